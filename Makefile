@@ -1,0 +1,45 @@
+# Babka build and checks
+
+SHELL := bash
+CARGO ?= cargo
+PYTHON ?= python3
+BABKA := target/release/babka
+
+DESIGNS := $(wildcard designs/primitives/*.toml)
+CELLS := $(patsubst designs/primitives/%.toml,%,$(DESIGNS))
+VIEWS := $(foreach cell,$(CELLS),build/primitives/$(cell).gds)
+SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+CONFIGS := signoff/primitives.toml signoff/vga.toml
+
+.PHONY: all views check test cargo-test pytest reference signoff clean
+
+all: views
+
+$(BABKA): $(SOURCES)
+	$(CARGO) build --release --locked
+
+# Each design writes its GDS, subcircuit and LEF together
+build/primitives/%.gds: designs/primitives/%.toml $(BABKA)
+	$(BABKA) build $< --out build/primitives
+
+views: $(VIEWS)
+
+check: test signoff
+
+test: cargo-test pytest reference
+
+cargo-test:
+	$(CARGO) test --release --locked
+
+pytest:
+	$(PYTHON) -m pytest -q tests/python
+
+reference: views
+	$(PYTHON) python/reference.py --all designs/primitives build/primitives
+
+# Every configuration runs whole; a FAIL or ERROR stops make
+signoff: views
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+//! babka command line
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: babka build DESIGN.toml --out DIR";
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match args.first().map(String::as_str) {
+        Some("build") => build(&args[1..]),
+        Some("help") | Some("--help") | Some("-h") => {
+            println!("{}", USAGE);
+            ExitCode::SUCCESS
+        }
+        _ => {
+            eprintln!("{}", USAGE);
+            ExitCode::from(2)
+        }
+    }
+}
+
+fn build(args: &[String]) -> ExitCode {
+    let mut design = None;
+    let mut out = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = rest.next().map(PathBuf::from),
+            other if design.is_none() && !other.starts_with('-') => design = Some(PathBuf::from(other)),
+            other => {
+                eprintln!("babka build: unexpected argument '{}'\n{}", other, USAGE);
+                return ExitCode::from(2);
+            }
+        }
+    }
+    let (Some(design), Some(out)) = (design, out) else {
+        eprintln!("{}", USAGE);
+        return ExitCode::from(2);
+    };
+    match babka::build(&design, &out) {
+        Ok(paths) => {
+            for path in paths {
+                println!("babka: wrote {}", path.display());
+            }
+            ExitCode::SUCCESS
+        }
+        Err(err) => {
+            eprintln!("babka: {}", err);
+            ExitCode::from(err.exit_code() as u8)
+        }
+    }
+}

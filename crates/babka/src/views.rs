@@ -1,0 +1,162 @@
+//! GDS, LEF and ngspice views of a cell
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use gds21::{
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPoint, LefPort, LefShape,
+};
+
+use crate::error::{Error, Result};
+use crate::geom::{Cell, Rect};
+use crate::tech::Tech;
+
+/// Build a GDS library holding one cell
+pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
+    let mut lib = GdsLibrary::new(format!("{}_lib", cell.name));
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    let mut structure = GdsStruct::new(cell.name.clone());
+    for shape in &cell.shapes {
+        let layer = tech.layer(shape.layer)?;
+        structure.elems.push(boundary(shape.rect, layer.layer, layer.datatype));
+    }
+    for pin in &cell.pins {
+        let drawn = tech.layer(&format!("{}.pin", pin.metal))?;
+        structure.elems.push(boundary(pin.rect, drawn.layer, drawn.datatype));
+        let text = tech.layer(&format!("{}.text", pin.metal))?;
+        let (x, y) = pin.rect.centre();
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: pin.name.clone(),
+            layer: text.layer,
+            texttype: text.datatype,
+            xy: GdsPoint::new(x as i32, y as i32),
+            ..Default::default()
+        }));
+    }
+    lib.structs.push(structure);
+    Ok(lib)
+}
+
+fn boundary(rect: Rect, layer: i16, datatype: i16) -> GdsElement {
+    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+        ..Default::default()
+    })
+}
+
+fn um(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn lef_rect(rect: Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(um(rect.x0), um(rect.y0)),
+        LefPoint::new(um(rect.x1), um(rect.y1)),
+    ))
+}
+
+/// LEF abstract: outline, pins on their metal and every other metal as obstruction
+pub fn lef_text(cell: &Cell) -> Result<String> {
+    let mut mac = LefMacro::new(cell.name.clone());
+    mac.class = Some(LefMacroClass::Block { tp: None });
+    mac.origin = Some(LefPoint::new(um(0), um(0)));
+    mac.size = Some((um(cell.outline.width()), um(cell.outline.height())));
+    for port in &cell.ports {
+        let shapes: Vec<&crate::geom::Pin> = cell.pins.iter().filter(|pin| &pin.name == port).collect();
+        if shapes.is_empty() {
+            return Err(Error::Layout(format!("port '{}' has no pin shape", port)));
+        }
+        let mut pin = LefPin {
+            name: port.clone(),
+            ..Default::default()
+        };
+        pin.direction = Some(LefPinDirection::Inout);
+        let layers = shapes
+            .iter()
+            .map(|shape| LefLayerGeometries {
+                layer_name: shape.metal.to_string(),
+                geometries: vec![lef_rect(shape.rect)],
+                ..Default::default()
+            })
+            .collect();
+        pin.ports.push(LefPort {
+            layers,
+            ..Default::default()
+        });
+        mac.pins.push(pin);
+    }
+    for (layer, metal) in [("Metal1.drawing", "Metal1"), ("Metal2.drawing", "Metal2")] {
+        let geometries: Vec<LefGeometry> = cell
+            .on_layer(layer)
+            .filter(|rect| !cell.pins.iter().any(|pin| pin.metal == metal && pin.rect == **rect))
+            .map(|rect| lef_rect(*rect))
+            .collect();
+        if !geometries.is_empty() {
+            mac.obs.push(LefLayerGeometries {
+                layer_name: metal.to_string(),
+                geometries,
+                ..Default::default()
+            });
+        }
+    }
+    let mut lib = LefLibrary::new();
+    lib.version = Some(LefDecimal::new(58, 1));
+    lib.macros.push(mac);
+    let text = lib
+        .to_string()
+        .map_err(|err| Error::Io(format!("LEF of {}: {}", cell.name, err)))?;
+
+    // lef21 ends the MACRO line with a semicolon, which LEF readers refuse
+    let header = format!("MACRO {} ;", cell.name);
+    Ok(text
+        .lines()
+        .map(|line| if line.trim_end() == header { format!("MACRO {}", cell.name) } else { line.to_string() })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n")
+}
+
+/// Write CELL.gds, CELL.spice and CELL.lef into a folder.
+/// Views go to temporary names first, so a failure leaves no half-written view.
+pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>> {
+    let lib = gds_library(cell, tech)?;
+    let lef = lef_text(cell)?;
+    fs::create_dir_all(out)
+        .map_err(|err| Error::Io(format!("cannot make {}: {}", out.display(), err)))?;
+    let finals: Vec<PathBuf> = ["gds", "spice", "lef"]
+        .iter()
+        .map(|ext| out.join(format!("{}.{}", cell.name, ext)))
+        .collect();
+    let temps: Vec<PathBuf> = finals
+        .iter()
+        .map(|path| path.with_extension(format!("{}.part", path.extension().unwrap().to_string_lossy())))
+        .collect();
+    let written = (|| -> Result<()> {
+        let mut bytes = Vec::new();
+        lib.write(&mut bytes)
+            .map_err(|err| Error::Io(format!("GDS of {}: {:?}", cell.name, err)))?;
+        for (path, data) in temps.iter().zip([bytes, cell.netlist.clone().into_bytes(), lef.into_bytes()]) {
+            fs::write(path, data)
+                .map_err(|err| Error::Io(format!("cannot write {}: {}", path.display(), err)))?;
+        }
+        for (temp, path) in temps.iter().zip(&finals) {
+            fs::rename(temp, path)
+                .map_err(|err| Error::Io(format!("cannot write {}: {}", path.display(), err)))?;
+        }
+        Ok(())
+    })();
+    if let Err(err) = written {
+        for path in temps.iter() {
+            let _ = fs::remove_file(path);
+        }
+        return Err(err);
+    }
+    Ok(finals)
+}

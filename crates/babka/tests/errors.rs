@@ -1,0 +1,259 @@
+//! Refused designs, kits and command lines
+
+use std::ffi::OsStr;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const KIT: &str = "ihp-sg13g2";
+const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech/sg13g2.lyp";
+const RULE_VALUES: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+
+fn repo_root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .ancestors()
+        .nth(2)
+        .unwrap()
+        .to_path_buf()
+}
+
+fn case(name: &str) -> PathBuf {
+    repo_root().join("tests/cases/babka").join(name)
+}
+
+fn good_design() -> PathBuf {
+    repo_root().join("designs/primitives/nmos_array_small.toml")
+}
+
+fn pdk_root() -> PathBuf {
+    std::env::var_os("PDK_ROOT")
+        .filter(|value| !value.is_empty())
+        .map(PathBuf::from)
+        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
+}
+
+/// Run babka in a scratch folder; without a PDK root the variable is removed
+fn babka<S: AsRef<OsStr>>(args: &[S], pdk: Option<&Path>, scratch: &Path) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_babka"));
+    command.args(args).current_dir(scratch);
+    match pdk {
+        Some(root) => command.env("PDK_ROOT", root),
+        None => command.env_remove("PDK_ROOT"),
+    };
+    command.output().expect("babka runs")
+}
+
+/// Build a design into a scratch folder and check that it is refused cleanly
+fn refuse(design: &Path, pdk: Option<&Path>) -> String {
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let output = babka(
+        &[
+            OsStr::new("build"),
+            design.as_os_str(),
+            OsStr::new("--out"),
+            out.as_os_str(),
+        ],
+        pdk,
+        scratch.path(),
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    eprintln!("  stderr: {}", stderr.trim_end());
+    assert_eq!(
+        output.status.code(),
+        Some(2),
+        "exit status, stderr: {}",
+        stderr
+    );
+    assert!(!stderr.contains("panicked"), "babka panicked: {}", stderr);
+    assert!(!stderr.trim().is_empty(), "stderr is empty");
+    assert_no_views(scratch.path());
+    stderr
+}
+
+/// Fail if any view or partial view was left anywhere below a folder
+fn assert_no_views(folder: &Path) {
+    for entry in fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            assert_no_views(&path);
+            continue;
+        }
+        let ext = path.extension().and_then(OsStr::to_str).unwrap_or("");
+        assert!(
+            !["gds", "spice", "lef", "part"].contains(&ext),
+            "view left behind: {}",
+            path.display()
+        );
+    }
+}
+
+/// True when a word appears with no name characters on either side
+fn names(text: &str, word: &str) -> bool {
+    let is_name = |c: char| c.is_ascii_alphanumeric() || c == '_';
+    text.match_indices(word).any(|(start, _)| {
+        let before = text[..start].chars().next_back();
+        let after = text[start + word.len()..].chars().next();
+        !before.is_some_and(is_name) && !after.is_some_and(is_name)
+    })
+}
+
+/// Refuse a design file under tests/cases/babka and check the message names it and the key
+fn refuse_design(file: &str, key: &str, detail: Option<&str>) {
+    eprintln!("design error: {}", file);
+    let stderr = refuse(&case(file), Some(&pdk_root()));
+    assert!(
+        stderr.contains(file),
+        "message does not name {}: {}",
+        file,
+        stderr
+    );
+    assert!(
+        names(&stderr, key),
+        "message does not name key {}: {}",
+        key,
+        stderr
+    );
+    if let Some(detail) = detail {
+        assert!(
+            stderr.contains(detail),
+            "message does not mention {}: {}",
+            detail,
+            stderr
+        );
+    }
+}
+
+/// Kit tree in a scratch folder holding only the given files, copied from the real kit
+fn partial_kit(files: &[&str]) -> tempfile::TempDir {
+    let root = tempfile::tempdir().unwrap();
+    for file in files {
+        let target = root.path().join(KIT).join(file);
+        fs::create_dir_all(target.parent().unwrap()).unwrap();
+        fs::copy(pdk_root().join(KIT).join(file), &target).unwrap();
+    }
+    root
+}
+
+#[test]
+fn malformed_toml_is_refused() {
+    refuse_design("malformed_toml.toml", "pattern", None);
+}
+
+#[test]
+fn missing_finger_width_is_refused() {
+    refuse_design(
+        "missing_finger_width.toml",
+        "mos_array.finger_width",
+        Some("missing"),
+    );
+}
+
+#[test]
+fn pattern_splitting_a_drain_is_refused() {
+    refuse_design(
+        "split_drain.toml",
+        "mos_array.pattern",
+        Some("fingers 0 and 1"),
+    );
+}
+
+#[test]
+fn unknown_primitive_is_refused() {
+    refuse_design("unknown_primitive.toml", "primitive", Some("res_array"));
+}
+
+#[test]
+fn misspelt_primitive_names_the_primitive_key() {
+    refuse_design("misspelt_primitive.toml", "primitive", Some("mosarray"));
+}
+
+#[test]
+fn unknown_key_is_refused() {
+    refuse_design(
+        "unknown_key.toml",
+        "mos_array.gate_spacing",
+        Some("unknown"),
+    );
+}
+
+#[test]
+fn length_below_gat_a1_is_refused() {
+    refuse_design("short_length.toml", "mos_array.length", Some("Gat.a1"));
+}
+
+#[test]
+fn strap_below_m2_a_is_refused() {
+    refuse_design("narrow_strap.toml", "mos_array.strap_width", Some("M2.a"));
+}
+
+#[test]
+fn kit_error_without_pdk_root() {
+    eprintln!("kit error: PDK_ROOT unset");
+    let stderr = refuse(&good_design(), None);
+    assert!(stderr.contains("PDK_ROOT"), "{}", stderr);
+}
+
+#[test]
+fn kit_error_for_empty_pdk_root() {
+    eprintln!("kit error: empty PDK_ROOT");
+    let empty = tempfile::tempdir().unwrap();
+    let stderr = refuse(&good_design(), Some(empty.path()));
+    assert!(stderr.contains(KIT), "{}", stderr);
+}
+
+#[test]
+fn kit_error_for_unknown_kit() {
+    eprintln!("kit error: kit nokit");
+    let stderr = refuse(&case("wrong_kit.toml"), Some(&pdk_root()));
+    assert!(stderr.contains("nokit"), "{}", stderr);
+}
+
+#[test]
+fn kit_error_without_layer_properties() {
+    eprintln!("kit error: no layer properties");
+    let kit = partial_kit(&[RULE_VALUES]);
+    let stderr = refuse(&good_design(), Some(kit.path()));
+    assert!(stderr.contains("sg13g2.lyp"), "{}", stderr);
+}
+
+#[test]
+fn kit_error_for_garbled_rule_values() {
+    eprintln!("kit error: garbled rule JSON");
+    let kit = partial_kit(&[LAYER_PROPERTIES, RULE_VALUES]);
+
+    // Cut the rule file in half, as an interrupted copy would
+    let rules = kit.path().join(KIT).join(RULE_VALUES);
+    let text = fs::read(&rules).unwrap();
+    fs::write(&rules, &text[..text.len() / 2]).unwrap();
+
+    let stderr = refuse(&good_design(), Some(kit.path()));
+    assert!(stderr.contains("sg13g2_tech_default.json"), "{}", stderr);
+}
+
+#[test]
+fn usage_errors_exit_with_status_2() {
+    let design = good_design();
+    let design = design.to_str().unwrap();
+    for args in [
+        vec![],
+        vec!["build", design],
+        vec!["build", design, "--out"],
+        vec!["build", "--out", "out"],
+    ] {
+        eprintln!("usage error: babka {}", args.join(" "));
+        let scratch = tempfile::tempdir().unwrap();
+        let output = babka(&args, Some(&pdk_root()), scratch.path());
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(
+            output.status.code(),
+            Some(2),
+            "babka {:?}: {}",
+            args,
+            stderr
+        );
+        assert!(!stderr.contains("panicked"), "babka panicked: {}", stderr);
+        assert!(stderr.contains("usage"), "no usage line: {}", stderr);
+        assert_no_views(scratch.path());
+    }
+}

@@ -1,0 +1,546 @@
+//! Views of the primitive designs
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use babka::tech::{Tech, KIT_IHP};
+use gds21::{GdsElement, GdsLibrary};
+use lef21::{LefDecimal, LefLibrary};
+use tempfile::TempDir;
+
+const MFG_GRID: i64 = 5;
+const PLACE_GRID: i64 = 500;
+
+// GDS layer and datatype pairs of the IHP SG13G2 layer map
+const ACTIV: (i16, i16) = (1, 0);
+const GATPOLY: (i16, i16) = (5, 0);
+const CONT: (i16, i16) = (6, 0);
+const OUTLINE: (i16, i16) = (189, 4);
+const METALS: [(&str, i16); 2] = [("Metal1", 8), ("Metal2", 10)];
+const PIN: i16 = 2;
+const LABEL: i16 = 25;
+
+/// Rectangle in nanometres
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+struct Rect {
+    x0: i64,
+    y0: i64,
+    x1: i64,
+    y1: i64,
+}
+
+impl Rect {
+    fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
+    fn holds(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+}
+
+/// Parameters of a design file that the checks need
+struct Design {
+    path: PathBuf,
+    cell: String,
+    pattern: String,
+    dummies: usize,
+    length: i64,
+}
+
+/// Views of one design, written into their own temporary folder
+struct Built {
+    design: Design,
+    _folder: TempDir,
+    gds: GdsLibrary,
+    spice: String,
+    lef: PathBuf,
+}
+
+impl Built {
+    fn boxes(&self, layer: (i16, i16)) -> Vec<Rect> {
+        self.gds.structs[0]
+            .elems
+            .iter()
+            .filter_map(|elem| match elem {
+                GdsElement::GdsBoundary(shape) if (shape.layer, shape.datatype) == layer => {
+                    let xs = shape.xy.iter().map(|point| point.x as i64);
+                    let ys = shape.xy.iter().map(|point| point.y as i64);
+                    Some(Rect {
+                        x0: xs.clone().min().unwrap(),
+                        y0: ys.clone().min().unwrap(),
+                        x1: xs.max().unwrap(),
+                        y1: ys.max().unwrap(),
+                    })
+                }
+                _ => None,
+            })
+            .collect()
+    }
+
+    fn outline(&self) -> Rect {
+        let outlines = self.boxes(OUTLINE);
+        assert_eq!(
+            outlines.len(),
+            1,
+            "{}: expected one prBoundary shape",
+            self.design.cell
+        );
+        outlines[0]
+    }
+
+    /// Ports of the .subckt line
+    fn ports(&self) -> Vec<String> {
+        let line = self
+            .spice
+            .lines()
+            .find(|line| line.to_ascii_lowercase().starts_with(".subckt"))
+            .unwrap_or_else(|| panic!("{}: netlist has no .subckt line", self.design.cell));
+        let mut words = line.split_whitespace().skip(1);
+        assert_eq!(words.next(), Some(self.design.cell.as_str()));
+        words.map(str::to_string).collect()
+    }
+}
+
+fn repo_root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .ancestors()
+        .nth(2)
+        .unwrap()
+        .to_path_buf()
+}
+
+fn pdk_root() -> PathBuf {
+    std::env::var_os("PDK_ROOT")
+        .filter(|value| !value.is_empty())
+        .map(PathBuf::from)
+        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
+}
+
+/// Rule value in nanometres, read straight from the kit's rule JSON
+fn rule_nm(name: &str) -> i64 {
+    let path = pdk_root()
+        .join(KIT_IHP)
+        .join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json");
+    let text = fs::read_to_string(&path).expect("rule JSON is readable");
+    let json: serde_json::Value = serde_json::from_str(&text).expect("rule JSON parses");
+    let value = json["drc_rules"][name]
+        .as_f64()
+        .unwrap_or_else(|| panic!("rule {} is not in {}", name, path.display()));
+    (value * 1000.0).round() as i64
+}
+
+fn load_design(path: &Path) -> Design {
+    let text = fs::read_to_string(path).unwrap();
+    let table: toml::Table = text.parse().unwrap();
+    let params = table["mos_array"].as_table().unwrap();
+    Design {
+        path: path.to_path_buf(),
+        cell: table["cell"].as_str().unwrap().to_string(),
+        pattern: params["pattern"].as_str().unwrap().to_string(),
+        dummies: params["dummies"].as_integer().unwrap() as usize,
+        length: (params["length"].as_float().unwrap() * 1000.0).round() as i64,
+    }
+}
+
+fn designs() -> Vec<Design> {
+    let folder = repo_root().join("designs/primitives");
+    let mut paths: Vec<PathBuf> = fs::read_dir(&folder)
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
+        .collect();
+    paths.sort();
+    assert_eq!(
+        paths.len(),
+        6,
+        "expected six designs in {}",
+        folder.display()
+    );
+    paths.iter().map(|path| load_design(path)).collect()
+}
+
+/// Run babka on a design and read back the three views
+fn build(design: Design) -> Built {
+    eprintln!("building {}", design.cell);
+    let folder = tempfile::tempdir().unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_babka"))
+        .arg("build")
+        .arg(&design.path)
+        .arg("--out")
+        .arg(folder.path())
+        .env("PDK_ROOT", pdk_root())
+        .output()
+        .expect("babka runs");
+    assert!(
+        output.status.success(),
+        "{} failed: {}",
+        design.cell,
+        String::from_utf8_lossy(&output.stderr)
+    );
+
+    // Check the folder holds the three views and nothing else
+    let written: BTreeSet<String> = fs::read_dir(folder.path())
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    let expected: BTreeSet<String> = ["gds", "spice", "lef"]
+        .iter()
+        .map(|ext| format!("{}.{}", design.cell, ext))
+        .collect();
+    assert_eq!(
+        written, expected,
+        "{}: files in the output folder",
+        design.cell
+    );
+
+    // Read the GDS and the netlist back
+    let base = folder.path().join(&design.cell);
+    let gds = GdsLibrary::load(base.with_extension("gds"))
+        .unwrap_or_else(|err| panic!("{}: GDS does not read back: {:?}", design.cell, err));
+    let spice = fs::read_to_string(base.with_extension("spice")).unwrap();
+    let lef = base.with_extension("lef");
+    Built {
+        design,
+        _folder: folder,
+        gds,
+        spice,
+        lef,
+    }
+}
+
+fn small_nmos() -> Built {
+    let design = designs()
+        .into_iter()
+        .find(|design| design.cell == "nmos_array_small")
+        .expect("nmos_array_small is among the designs");
+    build(design)
+}
+
+/// Gates crossing each diffusion island, islands ordered left to right
+fn gates_by_island(built: &Built) -> Vec<(Rect, Vec<Rect>)> {
+    let gates = built.boxes(GATPOLY);
+    let mut islands: Vec<(Rect, Vec<Rect>)> = built
+        .boxes(ACTIV)
+        .into_iter()
+        .map(|island| {
+            let mut crossing: Vec<Rect> = gates
+                .iter()
+                .copied()
+                .filter(|gate| gate.overlaps(&island))
+                .collect();
+            crossing.sort_by_key(|gate| gate.x0);
+            (island, crossing)
+        })
+        .filter(|(_, crossing)| !crossing.is_empty())
+        .collect();
+    islands.sort_by_key(|(island, _)| island.x0);
+    islands
+}
+
+#[test]
+fn designs_build_into_one_cell_each() {
+    for design in designs() {
+        let built = build(design);
+        let names: Vec<&str> = built
+            .gds
+            .structs
+            .iter()
+            .map(|cell| cell.name.as_str())
+            .collect();
+        assert_eq!(names, vec![built.design.cell.as_str()], "GDS structures");
+    }
+}
+
+#[test]
+fn every_port_is_labelled_inside_its_pin() {
+    for design in designs() {
+        let built = build(design);
+        let ports = built.ports();
+        assert!(
+            !ports.is_empty(),
+            "{}: subcircuit has no ports",
+            built.design.cell
+        );
+        for port in &ports {
+            let labelled = built.gds.structs[0].elems.iter().any(|elem| {
+                let GdsElement::GdsTextElem(text) = elem else {
+                    return false;
+                };
+                if text.string != *port || text.texttype != LABEL {
+                    return false;
+                }
+                let Some((_, metal)) = METALS.iter().find(|(_, layer)| *layer == text.layer) else {
+                    return false;
+                };
+                built
+                    .boxes((*metal, PIN))
+                    .iter()
+                    .any(|pin| pin.holds(text.xy.x as i64, text.xy.y as i64))
+            });
+            assert!(
+                labelled,
+                "{}: port {} has no label inside a pin of its metal",
+                built.design.cell, port
+            );
+        }
+        eprintln!("  {} ports labelled: {}", ports.len(), ports.join(" "));
+    }
+}
+
+#[test]
+fn lef_reads_back_with_the_outline_size() {
+    for design in designs() {
+        let built = build(design);
+        let outline = built.outline();
+        let lef = LefLibrary::open(&built.lef).unwrap_or_else(|err| {
+            panic!("{}: LEF does not read back: {:?}", built.design.cell, err)
+        });
+        assert_eq!(lef.macros.len(), 1, "{}: LEF macros", built.design.cell);
+        let abstract_view = &lef.macros[0];
+        assert_eq!(abstract_view.name, built.design.cell);
+        let size = (
+            LefDecimal::new(outline.x1 - outline.x0, 3),
+            LefDecimal::new(outline.y1 - outline.y0, 3),
+        );
+        assert_eq!(
+            abstract_view.size,
+            Some(size),
+            "{}: LEF SIZE",
+            built.design.cell
+        );
+
+        // Compare the LEF origin with the outline's lower left corner
+        let origin = abstract_view
+            .origin
+            .as_ref()
+            .map(|point| (point.x, point.y));
+        let corner = (
+            LefDecimal::new(outline.x0, 3),
+            LefDecimal::new(outline.y0, 3),
+        );
+        assert_eq!(
+            origin.unwrap_or((LefDecimal::ZERO, LefDecimal::ZERO)),
+            corner
+        );
+    }
+}
+
+#[test]
+fn coordinates_sit_on_their_grids() {
+    let tech = Tech::load_from(&pdk_root(), KIT_IHP).expect("kit loads");
+    assert_eq!(tech.mfg_grid, MFG_GRID);
+    assert_eq!(tech.place_grid, PLACE_GRID);
+    for design in designs() {
+        let built = build(design);
+        let cell = built.design.cell.clone();
+        assert_eq!(built.gds.units.db_unit(), 1e-9, "{}: database unit", cell);
+
+        // Check the outline corners against the placement grid
+        let outline = built.outline();
+        for value in [outline.x0, outline.y0, outline.x1, outline.y1] {
+            assert_eq!(
+                value % PLACE_GRID,
+                0,
+                "{}: outline {:?} is off the placement grid",
+                cell,
+                outline
+            );
+        }
+
+        // Check every point against the manufacturing grid
+        let mut points = 0;
+        for elem in &built.gds.structs[0].elems {
+            let xy = match elem {
+                GdsElement::GdsBoundary(shape) => shape.xy.clone(),
+                GdsElement::GdsTextElem(text) => vec![text.xy.clone()],
+                other => panic!("{}: unexpected element {:?}", cell, other),
+            };
+            for point in xy {
+                points += 1;
+                assert!(
+                    point.x as i64 % MFG_GRID == 0 && point.y as i64 % MFG_GRID == 0,
+                    "{}: point ({}, {}) is off the {} nm grid",
+                    cell,
+                    point.x,
+                    point.y,
+                    MFG_GRID
+                );
+            }
+        }
+        eprintln!("  {} points on grid, outline {:?}", points, outline);
+    }
+}
+
+#[test]
+fn place_grid_matches_hand_calculation() {
+    // Add the Metal2 spacing to the via landing with its end caps
+    let landing = rule_nm("V1_a") + 2 * rule_nm("Vn_c1");
+    let pitch = landing + rule_nm("Mn_b");
+    assert_eq!((landing, pitch), (290, 500));
+
+    let tech = Tech::load_from(&pdk_root(), KIT_IHP).expect("kit loads");
+    eprintln!(
+        "placement grid {} nm, hand calculation {} nm",
+        tech.place_grid, pitch
+    );
+    assert_eq!(tech.place_grid, pitch);
+}
+
+#[test]
+fn small_nmos_gates_follow_contact_rules() {
+    let built = small_nmos();
+    let length = built.design.length;
+    let pitch = length + 2 * rule_nm("Cnt_f") + rule_nm("Cnt_a");
+    assert_eq!(pitch, 510);
+
+    // Check gate width and pitch on every island
+    let islands = gates_by_island(&built);
+    let mut steps = 0;
+    for (island, gates) in &islands {
+        for gate in gates {
+            assert_eq!(gate.x1 - gate.x0, length, "gate {:?} width", gate);
+        }
+        for pair in gates.windows(2) {
+            steps += 1;
+            assert_eq!(
+                pair[1].x0 - pair[0].x0,
+                pitch,
+                "gate pitch on island {:?}",
+                island
+            );
+        }
+    }
+    assert!(steps > 0, "no island holds two gates");
+
+    // Check gate extension past the diffusion
+    let endcap = rule_nm("Gat_c");
+    for (island, gates) in &islands {
+        for gate in gates {
+            assert!(
+                island.y0 - gate.y0 >= endcap,
+                "gate {:?} ends short below {:?}",
+                gate,
+                island
+            );
+            assert!(
+                gate.y1 - island.y1 >= endcap,
+                "gate {:?} ends short above {:?}",
+                gate,
+                island
+            );
+        }
+    }
+
+    // Check the diffusion enclosure of every contact on diffusion
+    let enclosure = rule_nm("Cnt_c");
+    let diffusion = built.boxes(ACTIV);
+    let mut contacts = 0;
+    for contact in built.boxes(CONT) {
+        for island in diffusion.iter().filter(|island| island.overlaps(&contact)) {
+            contacts += 1;
+            let margin = (contact.x0 - island.x0)
+                .min(contact.y0 - island.y0)
+                .min(island.x1 - contact.x1)
+                .min(island.y1 - contact.y1);
+            assert!(
+                margin >= enclosure,
+                "contact {:?} is enclosed by {} nm of {:?}, Cnt.c needs {} nm",
+                contact,
+                margin,
+                island,
+                enclosure
+            );
+        }
+    }
+    eprintln!(
+        "  {} gate steps of {} nm, {} contacts on diffusion",
+        steps, pitch, contacts
+    );
+}
+
+#[test]
+fn dummies_stand_apart_and_stay_out_of_netlist() {
+    let designs = designs();
+    assert!(
+        designs.iter().any(|design| design.dummies == 2),
+        "no design has two dummies"
+    );
+    for design in designs {
+        let built = build(design);
+        let Design {
+            cell,
+            pattern,
+            dummies,
+            ..
+        } = &built.design;
+
+        // Count the fingers of each device in the netlist
+        let mut listed: BTreeMap<char, usize> = BTreeMap::new();
+        for line in built
+            .spice
+            .lines()
+            .filter(|line| line.starts_with(['X', 'x', 'M', 'm']))
+        {
+            let name = line.split_whitespace().next().unwrap();
+            let letter = name.chars().last().unwrap();
+            let fingers: usize = line
+                .split_whitespace()
+                .find_map(|word| word.strip_prefix("ng="))
+                .unwrap_or_else(|| panic!("{}: device line without ng: {}", cell, line))
+                .parse()
+                .unwrap();
+            assert!(
+                listed.insert(letter, fingers).is_none(),
+                "{}: {} listed twice",
+                cell,
+                name
+            );
+        }
+        let mut expected: BTreeMap<char, usize> = BTreeMap::new();
+        for letter in pattern.chars() {
+            *expected.entry(letter).or_default() += 1;
+        }
+        assert_eq!(listed, expected, "{}: devices in the netlist", cell);
+
+        // Count the gates over diffusion and where they stand
+        let islands = gates_by_island(&built);
+        let counts: Vec<usize> = islands.iter().map(|(_, gates)| gates.len()).collect();
+        let total: usize = counts.iter().sum();
+        assert_eq!(
+            total,
+            pattern.len() + 2 * dummies,
+            "{}: gates over diffusion {:?}",
+            cell,
+            counts
+        );
+        if *dummies > 0 {
+            assert!(
+                counts.len() >= 3,
+                "{}: dummies share diffusion with devices {:?}",
+                cell,
+                counts
+            );
+            assert_eq!(counts[0], *dummies, "{}: left dummies {:?}", cell, counts);
+            assert_eq!(
+                counts[counts.len() - 1],
+                *dummies,
+                "{}: right dummies {:?}",
+                cell,
+                counts
+            );
+        }
+        for pair in islands.windows(2) {
+            assert!(
+                pair[0].0.x1 < pair[1].0.x0,
+                "{}: islands {:?} and {:?} touch",
+                cell,
+                pair[0].0,
+                pair[1].0
+            );
+        }
+        eprintln!("  {} dummies, gates per island {:?}", dummies, counts);
+    }
+}

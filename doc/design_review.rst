@@ -1,0 +1,198 @@
+Design review
+=============
+
+The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array is the only part built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
+
+Severity is serious where the finding would let a part fail the specification's limits or pass a check it should fail, and minor otherwise.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - The degeneration factor charged the whole MR resistance to each side and left out the body effect, so the null of the subtracting cell fell inside the control range and a clamp kept too little gain.
+     - serious
+     - x = (g_a + g_mb) R_MR/2 with the output-conductance correction. The degenerated pair, which has no null, is the starting candidate. If the subtracting cell returns, its clamp sits between the bottom setting and the null, 5 sigma of the MR-to-replica offset clear of the null.
+     - Sizing test of the transconductance against ngspice at every corner. The ac post script reports an error on any phase inversion of the 100 MHz gain, with a test case.
+     - not built yet: listed in signoff/pending
+   * - 2
+     - The gain budget came from a probe off the control law, and the subtracting cell with bleed loads fell far short of the top gain.
+     - serious
+     - The degenerated pair with the whole law in the converter became the starting point. The budget was rebased on transistor sinks, bleeds and a 30% capacitance allowance, with separate rows for the two cells. The topology comes back for review if the budget does not close.
+     - Sizing report at ss_hot with transistor sinks, and its ngspice comparison.
+     - not built yet: listed in signoff/pending
+   * - 3
+     - The load current was the small difference of mirrored tail and bleed currents, so it moved strongly with corner and mismatch, and a starved cross-coupled load could latch.
+     - serious
+     - A common-mode loop senses the outputs through rppd resistors and drives the bleed gates. The load current must stay within 25% of its design value, and each cell's net output conductance must stay positive with 30% margin.
+     - Operating-point test of the load current at three corners, the crossing study, and a start-up and loop-stability run at ff_cold.
+     - not built yet: listed in signoff/pending
+   * - 4
+     - The headroom rows conflicted: the input device needs more gate voltage at slow corners than the common-mode window allowed, and DC coupling moved the second cell's law with the first cell's output common mode.
+     - serious
+     - The input common mode comes from a replica of M1 at its tail density plus 0.2 V. The cells are AC-coupled, with bias resistors to one V_icm node. Every sink keeps Vds at least Vdsat + 50 mV slow and cold at 1.14 V, and the two cells' input common modes agree within 5 mV.
+     - Headroom table of the sizing report at every corner and crossing, and the operating-point test.
+     - not built yet: listed in signoff/pending
+   * - 5
+     - With the Taylor approximation I and a control linear in vctl, the law error of two cells used up most of the 1 dB.
+     - serious
+     - The converter carries the law through an approximation-II servo on a replica of the half-circuit, and the 1 dB is split between law, response, corner tracking and mismatch.
+     - The ac bench's lin_error at every corner and over 30 samples, and the sizing's law against ngspice.
+     - not built yet: listed in signoff/pending
+   * - 6
+     - A dummy tied to the rail but sharing diffusion with a signal net stays in the extracted netlist, so no independent schematic can match it.
+     - serious
+     - A dummy beside a net that is not the rail stands on its own diffusion with every terminal on the rail. Neither the schematic nor the Python reference lists dummies.
+     - signoff lvs on every primitive and on the VGA, and the Python reference test.
+     - MOS arrays: signoff lvs and the Python reference test; mirror and pair not built yet
+   * - 7
+     - Extraction with capacitance only hides the straps' resistance, so the MOS array's current loss, the mirror's ratio error and the pair's offset read zero whatever the wiring.
+     - serious
+     - parasitics = "rc" on every cell with transistors. The rppd and cap_cmim arrays keep "c".
+     - A printed loss compared with strap resistance times current times gm/Id.
+     - MOS arrays: parasitics rc, the mos bench (idsat loss) and its hand-calculation test
+   * - 8
+     - Faults that remake the schematic and the layout would be judged on a stale klayout-pex netlist, and a silent fallback to Babka's RC netlist would turn a failed extraction into a pass.
+     - serious
+     - The extracted netlist is named once in signoff/vga.toml and remade by the same make target in every fault's build. A failing klayout-pex run fails CI, and a change of extractor is a change of the Babka architecture.
+     - The two spec faults in signoff run.
+     - not built yet: listed in signoff/pending
+   * - 9
+     - The bandwidth was referred to the 100 MHz gain while the gain rows read 1 GHz, so a peaked response passed both the bandwidth and gain_top.
+     - serious
+     - The bandwidth ends at the first frequency above 100 MHz where the gain leaves +/-3 dB of its 100 MHz value, and the peaking of every setting is printed.
+     - Post-script tests just past +3 dB of peaking and just past -3 dB of droop.
+     - not built yet: listed in signoff/pending
+   * - 10
+     - A mirror with one diode strap per reference finger keeps its net when one strap is cut, so LVS passes the fault.
+     - minor
+     - The diode connection is one strap, and the fault deletes it.
+     - Fault open_mirror_strap.
+     - not built yet: listed in signoff/pending
+   * - 11
+     - The pair primitive had one source port, so it could not build M1 and M3 with MR between their sources.
+     - minor
+     - Joined or separate sources are a parameter of the pair.
+     - The pair at three sizes in each form.
+     - not built yet: listed in signoff/pending
+   * - 12
+     - Separate contact squares never form a closed loop, so a rule asking for a closed contact loop fails every clean ring.
+     - minor
+     - Diffusion and Metal1 must each close, and neighbouring contacts may be at most twice the generator's contact pitch apart.
+     - Ring-check tests: a closed ring, a gap one grid step wide, and a contact gap just past the limit.
+     - not built yet: listed in signoff/pending
+   * - 13
+     - LVS on the kit's KLayout deck is required, while signoff extracts with Magic first.
+     - minor
+     - No fix. LVS is signoff's check, and on IHP it uses the kit's deck as the second extractor, so the project runs no LVS of its own.
+     - signoff lvs.
+     - MOS arrays: signoff lvs; the other parts not built yet: listed in signoff/pending
+   * - 14
+     - The CI budget nearly filled the 60 minutes before the mismatch runs of the pair and the mirror were counted.
+     - minor
+     - The budget is 45 minutes with those runs counted, and the measured step times go in the README.
+     - The step times that .ci/run prints, given in each closing note.
+     - .ci/run prints its step times; the times are to be measured
+   * - 15
+     - Shorting Rg costs only part of the bandwidth, so the fault is caught only if the design's worst bandwidth lies close to the limit.
+     - minor
+     - No fix, because the design is not weakened to catch a fault. The sizing report records the bandwidth with Rg shorted, and a fault the design survives stays listed as a miss.
+     - Fault shorted_gate_resistor.
+     - not built yet: listed in signoff/pending
+   * - 16
+     - Near the null the -3 dB measure finds no crossing, and signoff voids a run on a failed measure.
+     - minor
+     - The bandwidth is computed for in-window settings only, and an in-window setting with no crossing below 30 GHz is an error.
+     - Post-script test.
+     - not built yet: listed in signoff/pending
+   * - 17
+     - The P1dB setting nearest 0 dB had no tie-break, and the S11 middle setting was not defined.
+     - minor
+     - P1dB is taken at the in-window setting nearest 0 dB (the lower vctl on a tie), and S11 over every in-window setting.
+     - Post-script tests with unequal values in both orders.
+     - not built yet: listed in signoff/pending
+   * - 18
+     - In plain ngspice, alterparam with reset draws new mismatch at every control setting, so a home-made Monte Carlo mixes samples.
+     - minor
+     - Monte Carlo runs through signoff, which keeps a sample's mismatch across alterparam and reset.
+     - signoff sim with samples.
+     - not built yet: listed in signoff/pending
+   * - 19
+     - The gain spread at the middle setting over mismatch exceeds the stretch row.
+     - minor
+     - No fix now. It is a stretch row and stays printed.
+     - Stretch row gain_spread.
+     - not built yet: listed in signoff/pending
+   * - 20
+     - With transistor sinks the source nodes carry enough capacitance that the degeneration falls with frequency: the gain floor rises, low settings peak past +3 dB before 1.4 GHz and the law error grows. A larger sink meets the sink rule but raises the floor further.
+     - serious
+     - The core is no longer fixed. The candidates are listed with their weaknesses, and the hand sizing settles the core against two added rows: each cell's floor at least 4 dB below its share of the window bottom, and the lowest in-window setting within +3 dB of its 100 MHz gain up to 1.4 GHz. The choice is reviewed again before layout.
+     - Sizing report with transistor sinks and the allowance at every corner, and the ac bench.
+     - not built yet: listed in signoff/pending
+   * - 21
+     - At the slow-cold crossing the input pair leaves saturation, its output conductance rises and the top gain falls.
+     - serious
+     - The sink rule covers M1 and M3 at every control setting, and the budget is shown at the slow-cold crossing as well as at ss_hot.
+     - The crossing study, and the operating-point test at the slow-cold crossing.
+     - not built yet: listed in signoff/pending
+   * - 22
+     - The offset of a small replica moves the whole law under mismatch.
+     - serious
+     - A budget row requires every sample's window to cover -10 dB to +10 dB inside the converter's range, and the replica current counts in the supply budget.
+     - gain_top_mc, gain_bottom_mc and lin_error_mc over 30 samples.
+     - not built yet: listed in signoff/pending
+   * - 23
+     - A converter that tracks M1 through its replicas restores most of a halved input pair, so the fault may be caught only at ss_hot.
+     - minor
+     - No weakening of the design. The replicas are derived from M1 in sizes.toml, the fault runs gain_top at all three corners, and the sizing report records the halved-pair top gain at ss_hot. A fault the design survives stays listed as a miss.
+     - Fault halved_input_pair.
+     - not built yet: listed in signoff/pending
+   * - 24
+     - The overdrive of MR at the top of the control range is close to zero at every corner, so a rule of positive overdrive cannot hold, and strap resistance beside MR lowers the top gain.
+     - serious
+     - The overdrive rule is replaced by a bound of 0.1 dB per mV on the gain's sensitivity to the control device's threshold, per cell. The VGA is extracted with resistance and capacitance.
+     - Sizing report, and klayout-pex in RC mode.
+     - not built yet: listed in signoff/pending
+   * - 25
+     - The approximation-II slope lacked its 1 + k factor, the error split left out the response between 100 MHz and 1 GHz, and the servo's loop transconductance varies widely over the control range.
+     - minor
+     - The slope is exp(-4 a v/(1 + k)). The 1 dB is split as law 0.1 dB, response 0.3 dB, corner tracking 0.3 dB and mismatch 0.2 dB. The loop's phase margin is checked at the lowest setting of the law and its settling at the top.
+     - Sizing report.
+     - not built yet: listed in signoff/pending
+   * - 26
+     - The stretch row gain_spread is out of reach for the servo candidate.
+     - minor
+     - No fix now. It is a stretch row and stays printed.
+     - Stretch row gain_spread.
+     - not built yet: listed in signoff/pending
+
+Cases of issue 7
+----------------
+
+Issue 7 holds two cases from a second reading of the plan and the specification. Nothing was simulated for them, and both parts are not built yet, so each case is carried as a rule for its part and is to be shown by the shortest simulation once the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - Case
+     - Failing case
+     - Rule to be built
+     - Status
+   * - 7.1
+     - No check ties the -10 dB to +10 dB window to vctl from 0.2 V to 1.0 V, or fixes that the gain rises with vctl. The ac bench sweeps to 1.2 V, so a law that drops 3 dB still passes gain_top there while the gain at 1.0 V is short of +10 dB, and lin_error fits a new line to each run. A law that falls with vctl passes every row.
+     - The gain rises with vctl. In every corner and mismatch sample the ac bench reports an error unless the interpolated gain is at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, and unless the gain rises with vctl.
+     - not built yet, listed in signoff/pending
+   * - 7.2
+     - The resistor_ratio_error row cannot see wiring resistance when the rppd arrays are extracted with capacitance only, so it passes with any routing.
+     - The rppd arrays are extracted with "rc" too. If signoff cannot do so, the row stays on signoff/pending with a 'tool:' reason, and an own check computes each resistor's wire and via resistance.
+     - not built yet, listed in signoff/pending

@@ -1,0 +1,421 @@
+#!/usr/bin/env python3
+# Babka netlist reference
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PASS = 0
+FAIL = 1
+UNREADABLE = 2
+
+RELATIVE_TOLERANCE = 1e-6
+
+SCALE = {
+    "t": 1e12,
+    "g": 1e9,
+    "meg": 1e6,
+    "k": 1e3,
+    "m": 1e-3,
+    "u": 1e-6,
+    "n": 1e-9,
+    "p": 1e-12,
+    "f": 1e-15,
+}
+
+VALUE = re.compile(
+    r"([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?",
+    re.IGNORECASE,
+)
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+class Unreadable(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: tuple
+    params: dict = field(default_factory=dict)
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list
+
+
+def parse_value(text):
+    match = VALUE.fullmatch(text.strip())
+    if not match:
+        raise Unreadable(f"cannot read value '{text}'")
+    number, suffix = match.groups()
+    return float(number) * SCALE.get((suffix or "").lower(), 1.0)
+
+
+def microns(value):
+    return f"{value * 1e6:.6g}u"
+
+
+def describe(device):
+    shown = []
+    for key, value in device.params.items():
+        shown.append(f"{key}={microns(value) if key in ('w', 'l') else f'{value:g}'}")
+    return f"{device.name} {device.model} ({' '.join(device.nets)}) {' '.join(shown)}"
+
+
+# Design checks
+
+def positive_number(table, key, where):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise Unreadable(f"{where}.{key} must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise Unreadable(f"{where}.{key} must be positive, not {value!r}")
+    return float(value)
+
+
+def choice(table, key, allowed, where):
+    value = table[key]
+    if value not in allowed:
+        raise Unreadable(f"{where}.{key} must be one of {', '.join(allowed)}, not {value!r}")
+    return value
+
+
+def check_keys(table, required, where):
+    missing = [key for key in required if key not in table]
+    if missing:
+        raise Unreadable(f"{where} is missing {', '.join(missing)}")
+    unknown = sorted(set(table) - set(required))
+    if unknown:
+        raise Unreadable(f"{where} has unknown keys {', '.join(unknown)}")
+
+
+# Expected devices, one function per primitive kind
+
+def expect_mos_array(cell, table):
+    where = "mos_array"
+    check_keys(
+        table,
+        ["device", "finger_width", "length", "pattern", "dummies", "sources", "strap_width"],
+        where,
+    )
+    device = choice(table, "device", ["nmos", "pmos"], where)
+    finger_width = positive_number(table, "finger_width", where)
+    length = positive_number(table, "length", where)
+    positive_number(table, "strap_width", where)
+    sources = choice(table, "sources", ["joined", "separate"], where)
+
+    # Check the dummy count
+    dummies = table["dummies"]
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise Unreadable(f"{where}.dummies must be a whole number >= 0, not {dummies!r}")
+
+    # Check the finger pattern
+    pattern = table["pattern"]
+    if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+", pattern):
+        raise Unreadable(f"{where}.pattern must be capital letters, not {pattern!r}")
+    if len(pattern) % 2:
+        raise Unreadable(f"{where}.pattern has odd length {len(pattern)}")
+
+    # Fingers 2k and 2k+1 sit either side of one drain, so they belong to one device.
+    for first in range(0, len(pattern), 2):
+        if pattern[first] != pattern[first + 1]:
+            raise Unreadable(
+                f"{where}.pattern fingers {first} and {first + 1} share a drain"
+                f" but carry {pattern[first]} and {pattern[first + 1]}"
+            )
+
+    # Build one device per letter
+    letters = sorted(set(pattern))
+    model = f"sg13_lv_{device}"
+    devices = []
+    for letter in letters:
+        low = letter.lower()
+        fingers = pattern.count(letter)
+        source = "s" if sources == "joined" else f"s{low}"
+        devices.append(Device(
+            name=f"XM{letter}",
+            model=model,
+            nets=(f"d{low}", f"g{low}", source, "b"),
+            params={"w": finger_width * fingers * 1e-6, "l": length * 1e-6, "ng": fingers},
+        ))
+
+    # List the ports
+    ports = []
+    for letter in letters:
+        ports += [f"d{letter.lower()}", f"g{letter.lower()}"]
+    if sources == "joined":
+        ports.append("s")
+    else:
+        ports += [f"s{letter.lower()}" for letter in letters]
+    ports.append("b")
+
+    return Circuit(cell, ports, devices)
+
+
+PRIMITIVES = {
+    "mos_array": expect_mos_array,
+}
+
+
+def load_design(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise Unreadable(f"cannot read design: {error.strerror}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise Unreadable(f"bad TOML: {error}")
+
+    for key in ("cell", "primitive"):
+        if not isinstance(data.get(key), str):
+            raise Unreadable(f"design needs a string '{key}'")
+    cell = data["cell"]
+    kind = data["primitive"]
+    if not NAME.fullmatch(cell):
+        raise Unreadable(f"cell name {cell!r} is not a SPICE name")
+    if kind not in PRIMITIVES:
+        raise Unreadable(f"unknown primitive kind {kind!r}")
+    if not isinstance(data.get(kind), dict):
+        raise Unreadable(f"design has no [{kind}] table")
+    unknown = sorted(set(data) - {"cell", "primitive", kind})
+    if unknown:
+        raise Unreadable(f"design has unknown keys {', '.join(unknown)}")
+
+    return PRIMITIVES[kind](cell, data[kind])
+
+
+# Netlist reading
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise Unreadable(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def parse_instance(number, line):
+    # Join 'w = 8u' into one token before splitting
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    positional = []
+    params = {}
+    for token in tokens:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            key = key.lower()
+            if not NAME.fullmatch(key) or not value:
+                raise Unreadable(f"line {number}: cannot read parameter '{token}'")
+            if key in params:
+                raise Unreadable(f"line {number}: parameter {key} given twice")
+            try:
+                params[key] = parse_value(value)
+            except Unreadable as error:
+                raise Unreadable(f"line {number}: {error}")
+        elif params:
+            raise Unreadable(f"line {number}: '{token}' after the parameters")
+        else:
+            positional.append(token)
+    if len(positional) < 2:
+        raise Unreadable(f"line {number}: instance without a model")
+    return Device(positional[0], positional[-1], tuple(positional[1:-1]), params)
+
+
+def parse_netlist(path):
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise Unreadable(f"cannot read netlist: {error.strerror}")
+    except UnicodeDecodeError:
+        raise Unreadable("netlist is not UTF-8 text")
+
+    name = None
+    ports = []
+    devices = []
+    closed = False
+    for number, line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if closed:
+            raise Unreadable(f"line {number}: '{line}' after .ends")
+        if keyword == ".subckt":
+            if name is not None:
+                raise Unreadable(f"line {number}: second .subckt")
+            if len(tokens) < 2 or any("=" in token or ":" in token for token in tokens):
+                raise Unreadable(f"line {number}: cannot read '{line}'")
+            name, ports = tokens[1], tokens[2:]
+        elif keyword == ".ends":
+            if name is None:
+                raise Unreadable(f"line {number}: .ends without .subckt")
+            if len(tokens) > 2 or (len(tokens) == 2 and tokens[1].lower() != name.lower()):
+                raise Unreadable(f"line {number}: '{line}' does not close {name}")
+            closed = True
+        elif keyword.startswith("x") and name is not None:
+            device = parse_instance(number, line)
+            if any(other.name.lower() == device.name.lower() for other in devices):
+                raise Unreadable(f"line {number}: instance {device.name} given twice")
+            devices.append(device)
+        else:
+            raise Unreadable(f"line {number}: cannot read '{line}'")
+
+    if name is None:
+        raise Unreadable("netlist has no .subckt")
+    if not closed:
+        raise Unreadable(f"netlist has no .ends for {name}")
+    return Circuit(name, ports, devices)
+
+
+# Comparison
+
+def same(first, second):
+    return first.lower() == second.lower()
+
+
+def compare_device(expected, found):
+    problems = []
+    if not same(found.model, expected.model):
+        problems.append(f"model {found.model}, expected {expected.model}")
+
+    found_nets = [net.lower() for net in found.nets]
+    if found_nets != [net.lower() for net in expected.nets]:
+        problems.append(f"terminals ({' '.join(found.nets)}), expected ({' '.join(expected.nets)})")
+
+    for key, want in expected.params.items():
+        if key not in found.params:
+            problems.append(f"no {key}")
+            continue
+        have = found.params[key]
+        if key == "ng":
+            if have != want:
+                problems.append(f"ng {have:g}, expected {want}")
+        elif not math.isclose(have, want, rel_tol=RELATIVE_TOLERANCE):
+            problems.append(f"{key} {microns(have)}, expected {microns(want)}")
+
+    for key in found.params:
+        if key not in expected.params:
+            problems.append(f"unexpected parameter {key}")
+    return problems
+
+
+def compare(expected, found):
+    mismatches = 0
+
+    # Check the subcircuit name and ports
+    if same(found.name, expected.name):
+        print(f"  subckt {found.name}: ok")
+    else:
+        print(f"  subckt {found.name}: expected {expected.name}")
+        mismatches += 1
+    found_ports = " ".join(found.ports)
+    expected_ports = " ".join(expected.ports)
+    if same(found_ports, expected_ports):
+        print(f"  ports {found_ports}: ok")
+    else:
+        print(f"  ports {found_ports}: expected {expected_ports}")
+        mismatches += 1
+
+    # Check the device count
+    if len(found.devices) == len(expected.devices):
+        print(f"  devices: {len(found.devices)}")
+    else:
+        print(f"  devices: {len(found.devices)}, expected {len(expected.devices)}")
+        mismatches += 1
+
+    # Check each expected device
+    by_name = {device.name.lower(): device for device in found.devices}
+    for device in expected.devices:
+        match = by_name.pop(device.name.lower(), None)
+        if match is None:
+            print(f"  {describe(device)}: missing")
+            mismatches += 1
+            continue
+        problems = compare_device(device, match)
+        print(f"  {describe(match)}: {'; '.join(problems) if problems else 'ok'}")
+        mismatches += len(problems)
+
+    # Report devices nobody asked for
+    for device in by_name.values():
+        leaked = device.nets and all(same(net, "b") for net in device.nets)
+        print(f"  {describe(device)}: {'dummy in netlist' if leaked else 'not expected'}")
+        mismatches += 1
+
+    return mismatches
+
+
+def check(design_path, netlist_path):
+    print(f"reference: {design_path} against {netlist_path}")
+    try:
+        expected = load_design(design_path)
+    except Unreadable as error:
+        print(f"reference: {design_path}: {error}", file=sys.stderr)
+        return UNREADABLE
+    try:
+        found = parse_netlist(netlist_path)
+    except Unreadable as error:
+        print(f"reference: {netlist_path}: {error}", file=sys.stderr)
+        return UNREADABLE
+
+    mismatches = compare(expected, found)
+    if mismatches:
+        print(f"reference: {expected.name} FAIL ({mismatches} mismatches)")
+        return FAIL
+    print(f"reference: {expected.name} pass")
+    return PASS
+
+
+def check_all(design_dir, build_dir):
+    designs = sorted(Path(design_dir).glob("*.toml"))
+    if not designs:
+        print(f"reference: no designs in {design_dir}", file=sys.stderr)
+        return UNREADABLE
+
+    results = []
+    for design in designs:
+        # Read the cell name first, because it names the netlist
+        try:
+            cell = load_design(design).name
+        except Unreadable as error:
+            print(f"reference: {design}: {error}", file=sys.stderr)
+            results.append(UNREADABLE)
+            continue
+        results.append(check(design, Path(build_dir) / f"{cell}.spice"))
+
+    passed = results.count(PASS)
+    print(f"reference: {passed} of {len(results)} designs pass")
+    return max(results)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Check Babka netlists against their design files.",
+        usage="%(prog)s DESIGN.toml NETLIST.spice | %(prog)s --all DESIGN_DIR BUILD_DIR",
+    )
+    parser.add_argument("--all", action="store_true", help="check every design in a folder")
+    parser.add_argument("first", metavar="DESIGN")
+    parser.add_argument("second", metavar="NETLIST")
+    args = parser.parse_args(argv)
+
+    if args.all:
+        return check_all(args.first, args.second)
+    return check(args.first, args.second)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

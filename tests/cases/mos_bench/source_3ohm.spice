@@ -1,0 +1,6 @@
+* Stand-in with 3 ohm in the source strap
+.subckt nmos_array_large da ga db gb s b
+XMA da ga source b sg13_lv_nmos w=32u l=0.5u ng=16
+XMB db gb source b sg13_lv_nmos w=32u l=0.5u ng=16
+Rstrap source s 3
+.ends nmos_array_large

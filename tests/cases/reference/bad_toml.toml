@@ -1,0 +1,4 @@
+# Reference case, bad TOML
+cell = "nmos_separate
+primitive = mos_array
+[mos_array

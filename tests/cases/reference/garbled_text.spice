@@ -1,0 +1,2 @@
+The quick brown fox
+jumps over 12 lazy dogs; .subckt? no.

@@ -1,0 +1,11 @@
+# Reference case, missing cell
+primitive = "mos_array"
+
+[mos_array]
+device = "nmos"
+finger_width = 2.0
+length = 0.25
+pattern = "AABBAABB"
+dummies = 2
+sources = "separate"
+strap_width = 0.5

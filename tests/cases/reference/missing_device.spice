@@ -1,0 +1,4 @@
+* nmos_separate, missing device
+.subckt nmos_separate da ga db gb sa sb b
+XMA da ga sa b sg13_lv_nmos w=8u l=0.25u ng=4
+.ends nmos_separate

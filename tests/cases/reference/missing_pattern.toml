@@ -1,0 +1,11 @@
+# Reference case, missing pattern
+cell = "nmos_separate"
+primitive = "mos_array"
+
+[mos_array]
+device = "nmos"
+finger_width = 2.0
+length = 0.25
+dummies = 2
+sources = "separate"
+strap_width = 0.5

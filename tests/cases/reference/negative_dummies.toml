@@ -1,0 +1,12 @@
+# Reference case, negative dummies
+cell = "nmos_separate"
+primitive = "mos_array"
+
+[mos_array]
+device = "nmos"
+finger_width = 2.0
+length = 0.25
+pattern = "AABBAABB"
+dummies = -1
+sources = "separate"
+strap_width = 0.5

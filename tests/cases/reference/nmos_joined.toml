@@ -1,0 +1,12 @@
+# Reference case, nmos_joined
+cell = "nmos_joined"
+primitive = "mos_array"
+
+[mos_array]
+device = "nmos"
+finger_width = 1.0
+length = 0.13
+pattern = "AABB"
+dummies = 1
+sources = "joined"
+strap_width = 0.5

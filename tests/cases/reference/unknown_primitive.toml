@@ -1,0 +1,12 @@
+# Reference case, unknown primitive
+cell = "nmos_separate"
+primitive = "inductor"
+
+[inductor]
+device = "nmos"
+finger_width = 2.0
+length = 0.25
+pattern = "AABBAABB"
+dummies = 2
+sources = "separate"
+strap_width = 0.5

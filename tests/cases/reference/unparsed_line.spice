@@ -1,0 +1,6 @@
+* nmos_separate, unparsed line
+.subckt nmos_separate da ga db gb sa sb b
+XMA da ga sa b sg13_lv_nmos w=8u l=0.25u ng=4
+XMB db gb sb b sg13_lv_nmos w=8u l=0.25u ng=4
+R1 da sa 1k
+.ends nmos_separate

@@ -1,0 +1,117 @@
+# Babka
+
+Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). The shared-diffusion MOS array (NMOS and PMOS) is the first primitive built, and every other part of the Babka architecture is listed as not built yet on signoff/pending.
+
+## Set-up
+
+With the tools below installed and PDK_ROOT set to the folder that holds the kit, two commands do the work:
+
+```sh
+make          # builds every view from source into build/primitives/
+make check    # runs cargo test, pytest and the sign-off
+```
+
+`make` writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives. `make check` runs cargo test, then pytest, then `signoff run signoff/primitives.toml`, and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
+
+## Tools
+
+| Tool | Use | Installed version |
+|---|---|---|
+| Rust with cargo | builds the babka program | 1.95 |
+| Python 3.11 with the packages in requirements.txt | Python reference, bench post-processing, pytest | 3.11.7 |
+| ngspice | benches | 45 |
+| KLayout | DRC and the kit's LVS deck, through signoff | 0.30.8 |
+| Magic | extraction, through signoff | 8.3.629 |
+| Netgen | netlist comparison, through signoff | 1.5.321 |
+| IHP SG13G2 kit | layers, rules and device models, read from $PDK_ROOT/ihp-sg13g2 | |
+| signoff | the project's sign-off | |
+
+Install the Python packages with `python3 -m pip install -r requirements.txt`. The kit name is ihp-sg13g2 (set PDK=ihp-sg13g2 for ngspice).
+
+The `signoff` command is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed on signoff/pending, each row with its reason. Any other verdict, or a non-zero exit status, fails `make check`.
+
+## Command line
+
+```sh
+babka build DESIGN.toml --out DIR
+```
+
+This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design's cell name. A malformed design file gives an error that names the file and the key, exits with status 2 and leaves no half-written view in DIR. A parameter below a kit rule is refused with the rule's name. A missing PDK_ROOT, a missing kit file or an unknown kit name also gives exit status 2.
+
+## Design file of the MOS array
+
+```toml
+cell = "nmos_array_small"
+primitive = "mos_array"
+
+[mos_array]
+device = "nmos"
+finger_width = 1.0
+length = 0.13
+pattern = "AABB"
+dummies = 1
+sources = "joined"
+strap_width = 0.5
+```
+
+| Key | Meaning |
+|---|---|
+| device | nmos or pmos (sg13_lv_nmos or sg13_lv_pmos) |
+| finger_width | width of one gate finger in um |
+| length | gate length in um |
+| pattern | one capital letter per gate finger, naming its device; fingers 2k and 2k+1 share a drain, so they must carry the same letter |
+| dummies | dummy fingers at each end of the array |
+| sources | joined (one source port) or separate (one source port per device) |
+| strap_width | width of the metal straps in um |
+
+Dummies have gate, source and drain on the rail. A dummy beside a signal net stands on its own diffusion, and dummies are absent from the subcircuit. The PMOS array sits in NWell with an n-well tap for its body.
+
+The subcircuit holds one device per letter, with w, l and ng. Its ports come in this order:
+
+| Ports | Meaning |
+|---|---|
+| `d<x>`, `g<x>` | drain and gate of device x, for each letter in alphabetical order (da, ga, db, gb) |
+| `s`, or `s<x>` for each letter | joined source, or the source of each device |
+| b | body |
+
+## Primitive cells
+
+The six cells in designs/primitives are built by `make` and signed off by `make check`.
+
+| Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
+|---|---|---|---|---|---|---|---|---|
+| nmos_array_small | nmos | 1.0 | 0.13 | AABB | 2 | 1 | joined | 0.5 |
+| nmos_array_medium | nmos | 2.0 | 0.25 | AABBAABB | 4 | 2 | separate | 0.5 |
+| nmos_array_large | nmos | 2.0 | 0.5 | (AABB) x 8 | 16 | 2 | joined | 1.0 |
+| pmos_array_small | pmos | 1.0 | 0.13 | AABB | 2 | 1 | joined | 0.5 |
+| pmos_array_medium | pmos | 2.0 | 0.25 | AABBAABB | 4 | 2 | separate | 0.5 |
+| pmos_array_large | pmos | 2.0 | 0.5 | (AABB) x 8 | 16 | 2 | joined | 1.0 |
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| crates/babka | the Rust library and the babka program |
+| designs/primitives | design files of the primitive cells |
+| python | the Python reference, which computes each cell's devices from its design file apart from the Rust netlister |
+| tests | pytest tests and their cases |
+| benches | ngspice testbenches (mos) |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | the design review table |
+| .ci/run | the CI script |
+| build | everything `make` and signoff write (not in the repository) |
+
+## CI step times
+
+The CI run must end within 60 minutes on a 2-core machine. The budgets below are those of the Babka architecture for the steps run so far.
+
+| Step | Budget on 2 cores | Measured |
+|---|---|---|
+| Install and build | 6 min | not measured yet |
+| cargo test and pytest | 3 min | not measured yet |
+| Sign-off of the primitives | 10 min | not measured yet |
+| Total | | not measured yet |
+
+## Python packages
+
+Every package in requirements.txt (numpy, scipy, sympy, scikit-rf, spicelib and pytest) is served by PyPI, so no substitute is used.
