@@ -191,7 +191,7 @@ Issue 7 holds two cases from a second reading of the plan and the specification.
    * - 7.1
      - No check ties the -10 dB to +10 dB window to vctl from 0.2 V to 1.0 V, or fixes that the gain rises with vctl. The ac bench sweeps to 1.2 V, so a law that drops 3 dB still passes gain_top there while the gain at 1.0 V is short of +10 dB, and lin_error fits a new line to each run. A law that falls with vctl passes every row.
      - The gain rises with vctl. In every corner and mismatch sample the ac bench reports an error unless the interpolated gain is at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, and unless the gain rises with vctl.
-     - not built yet, listed in signoff/pending
+     - not built yet: the rows gain_at_vctl_low, gain_at_vctl_high and their mismatch forms stand in signoff/vga.toml and on signoff/pending
    * - 7.2
      - The resistor_ratio_error row cannot see wiring resistance when the rppd arrays are extracted with capacitance only, so it passes with any routing.
      - The rppd arrays are extracted with "rc" too. If signoff cannot do so, the row stays on signoff/pending with a 'tool:' reason, and an own check computes each resistor's wire and via resistance.
