@@ -135,7 +135,7 @@ Findings on the plan
    * - 20
      - With transistor sinks the source nodes carry enough capacitance that the degeneration falls with frequency: the gain floor rises, low settings peak past +3 dB before 1.4 GHz and the law error grows. A larger sink meets the sink rule but raises the floor further.
      - serious
-     - The core is no longer fixed. The candidates are listed with their weaknesses, and the hand sizing settles the core against two added rows: each cell's floor at least 4 dB below its share of the window bottom, and the lowest in-window setting within +3 dB of its 100 MHz gain up to 1.4 GHz. The choice is reviewed again before layout.
+     - The core is no longer fixed. The candidates are listed with their weaknesses, and the hand sizing settles the core against two added rows: each cell's floor at least 4 dB below its share of the window bottom, and the lowest in-window setting within +3 dB of its 100 MHz gain up to 1.4 GHz. The choice must pass a second review before layout.
      - Sizing report with transistor sinks and the allowance at every corner, and the ac bench.
      - not built yet: listed in signoff/pending
    * - 21
