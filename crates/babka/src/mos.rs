@@ -782,7 +782,8 @@ impl Drawing {
     fn body_tie(&mut self) {
         let m1_inset = self.rules.activ_cont - self.rules.m1_endcap;
         let tie_height = self.rules.cont + 2 * self.rules.activ_cont;
-        let m1_top = self.strap_bottom - self.rules.m1_space;
+        // The wide straps above run parallel to the tie, so the wide-metal spacing applies
+        let m1_top = self.strap_bottom - self.rules.m1_space.max(self.rules.m1_wide_space);
         let y0 = floor_to(m1_top + m1_inset - tie_height, self.rules.mfg);
         self.tie_y0 = y0;
         let last = self.islands.last().expect("an array has at least one island");

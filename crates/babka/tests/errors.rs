@@ -183,6 +183,34 @@ fn length_below_gat_a1_is_refused() {
 }
 
 #[test]
+fn finger_below_contact_enclosure_is_refused() {
+    refuse_design("narrow_finger.toml", "mos_array.finger_width", Some("Cnt.c"));
+}
+
+#[test]
+fn design_at_every_rule_limit_builds() {
+    eprintln!("design at its rule limits: at_limits.toml");
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let design = case("at_limits.toml");
+    let output = babka(
+        &[
+            OsStr::new("build"),
+            design.as_os_str(),
+            OsStr::new("--out"),
+            out.as_os_str(),
+        ],
+        Some(&pdk_root()),
+        scratch.path(),
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+    for ext in ["gds", "spice", "lef"] {
+        assert!(out.join(format!("nmos_at_limits.{}", ext)).is_file(), "no .{} view", ext);
+    }
+}
+
+#[test]
 fn strap_below_m2_a_is_refused() {
     refuse_design("narrow_strap.toml", "mos_array.strap_width", Some("M2.a"));
 }

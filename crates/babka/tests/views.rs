@@ -153,10 +153,9 @@ fn designs() -> Vec<Design> {
         .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
         .collect();
     paths.sort();
-    assert_eq!(
-        paths.len(),
-        6,
-        "expected six designs in {}",
+    assert!(
+        paths.len() >= 6,
+        "expected at least the six sized designs in {}",
         folder.display()
     );
     paths.iter().map(|path| load_design(path)).collect()

@@ -1,4 +1,4 @@
-# NMOS array with Metal2 straps narrower than M2.a
+# NMOS array with Metal2 straps one grid step narrower than M2.a
 cell = "nmos_narrow_strap"
 primitive = "mos_array"
 
@@ -9,4 +9,4 @@ length = 0.13
 pattern = "AABB"
 dummies = 1
 sources = "joined"
-strap_width = 0.1
+strap_width = 0.195

@@ -89,7 +89,7 @@ The fingers stand in one row. Neighbouring fingers of one device share their dra
 
 ## Primitive cells
 
-The six cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, and the bench mos measures the largest NMOS array.
+The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, and the bench mos measures the largest NMOS array.
 
 | Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -99,6 +99,11 @@ The six cells in designs/primitives are built by `make` and signed off by `make 
 | pmos_array_small | pmos | 1.0 | 0.13 | AABB | 2 | 1 | joined | 0.5 |
 | pmos_array_medium | pmos | 2.0 | 0.25 | AABBAABB | 4 | 2 | separate | 0.5 |
 | pmos_array_large | pmos | 2.0 | 0.5 | (AABB) x 8 | 16 | 2 | joined | 1.0 |
+| nmos_array_minimum | nmos | 0.3 | 0.13 | AABB | 2 | 1 | joined | 0.2 |
+| pmos_array_minimum | pmos | 0.3 | 0.13 | AABB | 2 | 1 | separate | 0.2 |
+| pmos_array_long | pmos | 5.0 | 1.0 | AAAA | 4 | 3 | joined | 2.0 |
+
+The last three are rule corners of the generator rather than sizes of the library. The two minimum cells hold every parameter at its kit rule, and the long cell has wide straps running beside the body tie, where the kit's wide-metal spacing (M1.e) applies.
 
 ## Bench mos
 
