@@ -82,14 +82,6 @@ def degeneration_loss_pct(conductance, resistance):
     return 100 * conductance * resistance / (1 + conductance * resistance)
 
 
-@pytest.fixture
-def report(capsys):
-    def write(message):
-        with capsys.disabled():
-            print(f"  mos bench: {message}", flush=True)
-    return write
-
-
 @pytest.fixture(scope="module")
 def reference_point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reference_op")

@@ -104,14 +104,6 @@ def loss_pct(point, source_ohm, drain_ohm):
     return 100 * degeneration / (1 + degeneration)
 
 
-@pytest.fixture
-def report(capsys):
-    def write(message):
-        with capsys.disabled():
-            print(f"  mos extracted: {message}", flush=True)
-    return write
-
-
 def test_extracted_loss_matches_strap_resistance(tmp_path_factory, report):
     netlist = extract_array(report)
     assert subckt_ports(netlist) == subckt_ports(SCHEMATIC.read_text()) == PORTS
