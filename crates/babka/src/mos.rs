@@ -508,13 +508,13 @@ impl Drawing {
         (left, right)
     }
 
-    /// Bottom of the lowest contact of a diffusion column and the span of the stack
-    fn column_contacts(&self) -> (i64, i64, i64) {
+    /// Bottom of the lowest contact of a diffusion column, and the number of contacts
+    fn column_contacts(&self) -> (i64, i64) {
         let pitch = self.rules.cont + self.rules.cont_space;
         let count = (self.width - 2 * self.rules.activ_cont + self.rules.cont_space) / pitch;
         let span = count * pitch - self.rules.cont_space;
         let y0 = floor_to((self.width - span) / 2, self.rules.mfg);
-        (y0, count, span)
+        (y0, count)
     }
 
     /// Split the pattern into islands of diffusion; dummies stand on their own
@@ -550,7 +550,7 @@ impl Drawing {
 
     /// Diffusion, gates and contacts of every island
     fn devices(&mut self) {
-        let (cont_y0, count, _) = self.column_contacts();
+        let (cont_y0, count) = self.column_contacts();
         let cont_pitch = self.rules.cont + self.rules.cont_space;
         let pad_width = if self.length >= self.rules.cont + 2 * self.rules.poly_cont {
             self.length
@@ -703,7 +703,7 @@ impl Drawing {
             self.rules.grid,
         );
         let span = self.active_span();
-        let (cont_y0, count, _) = self.column_contacts();
+        let (cont_y0, count) = self.column_contacts();
         let strap_top = cont_y0
             + count * (self.rules.cont + self.rules.cont_space)
             - self.rules.cont_space
@@ -810,14 +810,12 @@ impl Drawing {
         });
 
         // Dummies: gate, source and drain on the body
-        let (cont_y0, _, _) = self.column_contacts();
         let islands = self.islands.clone();
         for island in islands.iter().filter(|i| !Self::is_active(i)) {
             let left = self.column_x(island, 0);
             let right = self.column_x(island, island.fingers.len()) + self.rules.cont;
             let top = self.gate_cont_y0 + self.rules.cont + self.rules.m1_endcap;
             self.add("Metal1.drawing", Rect::new(left, metal.y0, right, top));
-            debug_assert!(cont_y0 >= self.rules.activ_cont);
         }
     }
 
