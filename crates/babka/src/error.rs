@@ -58,7 +58,7 @@ impl fmt::Display for Error {
                 message,
             } => write!(
                 f,
-                "{}: key '{}': below kit rule {}: {}",
+                "{}: key '{}': breaks kit rule {}: {}",
                 file.display(),
                 key,
                 rule,

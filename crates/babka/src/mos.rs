@@ -321,8 +321,32 @@ impl MosArray {
         draw.gate_straps();
         draw.source_drain_straps();
         draw.body_tie();
+        self.check_tie_reach(tech, &draw)?;
         draw.implants();
         Ok(draw.finish(self))
+    }
+
+    /// Every device diffusion must lie within the latch-up distance of the body tie
+    fn check_tie_reach(&self, tech: &Tech, draw: &Drawing) -> Result<()> {
+        let (rule, name) = match self.device {
+            Device::Nmos => ("LU_b", "LU.b"),
+            Device::Pmos => ("LU_a", "LU.a"),
+        };
+        let limit = tech.nm(rule)?;
+        let tie_top = draw.tie_y0 + draw.rules.cont + 2 * draw.rules.activ_cont;
+        let reach = self.finger_width - tie_top;
+        if reach > limit {
+            return Err(Error::Rule {
+                file: self.file.clone(),
+                key: "mos_array.finger_width".into(),
+                rule: name.into(),
+                message: format!(
+                    "the top of the fingers lies {} nm from the body tie, beyond {} nm",
+                    reach, limit
+                ),
+            });
+        }
+        Ok(())
     }
 }
 

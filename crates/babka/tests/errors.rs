@@ -211,6 +211,11 @@ fn design_at_every_rule_limit_builds() {
 }
 
 #[test]
+fn fingers_beyond_latch_up_reach_are_refused() {
+    refuse_design("tall_fingers.toml", "mos_array.finger_width", Some("LU.b"));
+}
+
+#[test]
 fn strap_below_m2_a_is_refused() {
     refuse_design("narrow_strap.toml", "mos_array.strap_width", Some("M2.a"));
 }
