@@ -196,3 +196,38 @@ Issue 7 holds two cases from a second reading of the plan and the specification.
      - The resistor_ratio_error row cannot see wiring resistance when the rppd arrays are extracted with capacitance only, so it passes with any routing.
      - The rppd arrays are extracted with "rc" too. If signoff cannot do so, the row stays on signoff/pending with a 'tool:' reason, and an own check computes each resistor's wire and via resistance.
      - not built yet, listed in signoff/pending
+
+Findings while building the MOS array
+-------------------------------------
+
+These cases came up while the MOS array was built and checked. Each was fixed in the generator, and none needed a change of the Babka architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With one Via1 and a 0.16 um Metal1 strap per source column, nmos_array_large lost 3.26 % of its current at ff_cold against the specification's 3 %. A via of the kit's extraction is about 9 ohm, so the vias dominated the strap resistance.
+     - serious
+     - Source and drain straps widen below the diffusion to the wide-metal spacing of their neighbours and land on the Metal2 strap through a Via1 array. The loss fell to 1.85 % at ff_cold.
+     - The row mos_idsat_loss at three corners, and the hand calculation of tests/python/test_mos_extracted.py.
+   * - B2
+     - In a probe array of 5 um fingers with 2 um straps, the widened straps ran parallel to the body tie at the minimum Metal1 spacing, and the kit's deck reported M1.e (0.22 um beside wide metal).
+     - serious
+     - The body tie keeps the wide-metal spacing from the straps.
+     - The cell pmos_array_long in signoff drc.
+   * - B3
+     - A finger wide enough puts the far end of the device diffusion beyond the latch-up distance of 20 um from the body tie (LU.a, LU.b), and the generator drew such an array.
+     - serious
+     - The generator refuses the design and names the rule. A one-off run showed a 16.65 um finger, whose far end lies 19.995 um from the tie, clean in the kit's deck. That run is not part of CI.
+     - cargo test fingers_beyond_latch_up_reach_are_refused (16.7 um is refused).
+   * - B4
+     - lef21 writes the MACRO line with a semicolon, which LEF readers, lef21 among them, refuse.
+     - minor
+     - Babka rewrites that line before the LEF is written.
+     - cargo test lef_reads_back_with_the_outline_size.
