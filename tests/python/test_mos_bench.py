@@ -77,12 +77,16 @@ def run_bench(folder, stand_in):
     return parse_figures(run_ngspice(bench_folder, DECK.name), BENCH_FIGURES)
 
 
-def degeneration_loss_pct(conductance, resistance):
-    """First-order current loss of a device whose terminal voltages drop by resistance * current."""
-    return 100 * conductance * resistance / (1 + conductance * resistance)
+def degeneration_loss_pct(point, source_ohm=0.0, drain_ohm=0.0):
+    """First-order current loss of a device whose terminal voltages drop by resistance * current.
+
+    The source voltage acts through gm + gmb + gds, the drain voltage through gds alone.
+    """
+    degeneration = (point["gm"] + point["gmb"] + point["gds"]) * source_ohm + point["gds"] * drain_ohm
+    return 100 * degeneration / (1 + degeneration)
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def reference_point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reference_op")
     shutil.copy(CASES / "reference_op.sp", folder)
@@ -113,9 +117,7 @@ def test_ideal_stand_in_loses_nothing(tmp_path, report):
 def test_source_resistance_matches_hand_calculation(tmp_path, report, reference_point, resistance):
     figures = run_bench(tmp_path, f"source_{resistance}ohm.spice")
 
-    # Sum the conductances that the source voltage acts through
-    conductance = reference_point["gm"] + reference_point["gmb"] + reference_point["gds"]
-    expected = degeneration_loss_pct(conductance, resistance)
+    expected = degeneration_loss_pct(reference_point, source_ohm=resistance)
     report(f"{resistance} ohm source: printed {figures['idsat_loss_pct']:.4f} %, hand {expected:.4f} %")
 
     assert figures["idsat_ref_ma"] == pytest.approx(1000 * reference_point["ids"], rel=1e-4)
@@ -124,7 +126,7 @@ def test_source_resistance_matches_hand_calculation(tmp_path, report, reference_
 
 def test_drain_resistance_loses_less_than_source(tmp_path, report, reference_point, source_3ohm):
     figures = run_bench(tmp_path, "drain_3ohm.spice")
-    expected = degeneration_loss_pct(reference_point["gds"], 3)
+    expected = degeneration_loss_pct(reference_point, drain_ohm=3)
     report(f"3 ohm drain: printed {figures['idsat_loss_pct']:.4f} %, hand {expected:.4f} %, "
            f"3 ohm source {source_3ohm['idsat_loss_pct']:.4f} %")
 

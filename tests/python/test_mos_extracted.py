@@ -1,13 +1,13 @@
 # Extracted MOS array bench test
 
 import re
-import shutil
 import subprocess
 import time
 
 import pytest
 
-from test_mos_bench import CASES, POINT_FIGURES, ROOT, parse_figures, run_bench, run_ngspice
+from test_mos_bench import (ROOT, degeneration_loss_pct, parse_figures, reference_point,
+                            run_bench, run_ngspice)
 
 CELL = "nmos_array_large"
 VIEW = ROOT / "build" / "primitives" / f"{CELL}.gds"
@@ -99,12 +99,7 @@ def strap_deck(resistors, sources, drains, current):
     return "\n".join(lines) + "\n"
 
 
-def loss_pct(point, source_ohm, drain_ohm):
-    degeneration = (point["gm"] + point["gmb"] + point["gds"]) * source_ohm + point["gds"] * drain_ohm
-    return 100 * degeneration / (1 + degeneration)
-
-
-def test_extracted_loss_matches_strap_resistance(tmp_path_factory, report):
+def test_extracted_loss_matches_strap_resistance(tmp_path_factory, report, reference_point):
     netlist = extract_array(report)
     assert subckt_ports(netlist) == subckt_ports(SCHEMATIC.read_text()) == PORTS
     resistors, sources, drains = split_netlist(netlist)
@@ -124,14 +119,12 @@ def test_extracted_loss_matches_strap_resistance(tmp_path_factory, report):
     report(f"R_s = {straps['source_ohm']:.4f} ohm, R_d = {straps['drain_ohm']:.4f} ohm")
 
     # Read the reference device at the bench bias
-    folder = tmp_path_factory.mktemp("reference_op")
-    shutil.copy(CASES / "reference_op.sp", folder)
-    point = parse_figures(run_ngspice(folder, "reference_op.sp"), POINT_FIGURES)
+    point = reference_point
     report(", ".join(f"{name} = {value:.6g}" for name, value in point.items()))
 
     # Compare with the hand value and with source and drain exchanged
-    expected = loss_pct(point, straps["source_ohm"], straps["drain_ohm"])
-    exchanged = loss_pct(point, straps["drain_ohm"], straps["source_ohm"])
+    expected = degeneration_loss_pct(point, straps["source_ohm"], straps["drain_ohm"])
+    exchanged = degeneration_loss_pct(point, straps["drain_ohm"], straps["source_ohm"])
     printed = figures["idsat_loss_pct"]
     report(f"printed {printed:.4f} %, hand {expected:.4f} %, "
            f"off by {100 * (expected - printed) / printed:+.1f} % (exchanged {exchanged:.4f} %)")

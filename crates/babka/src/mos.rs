@@ -333,7 +333,7 @@ impl MosArray {
             Device::Pmos => ("LU_a", "LU.a"),
         };
         let limit = tech.nm(rule)?;
-        let tie_top = draw.tie_y0 + draw.rules.cont + 2 * draw.rules.activ_cont;
+        let tie_top = draw.tie_y0 + draw.tie_height();
         let reach = self.finger_width - tie_top;
         if reach > limit {
             return Err(Error::Rule {
@@ -532,13 +532,18 @@ impl Drawing {
         (left, right)
     }
 
-    /// Bottom of the lowest contact of a diffusion column, and the number of contacts
-    fn column_contacts(&self) -> (i64, i64) {
+    /// Contacts of a diffusion column: bottom of the lowest, their number, top of the highest
+    fn column_contacts(&self) -> (i64, i64, i64) {
         let pitch = self.rules.cont + self.rules.cont_space;
         let count = (self.width - 2 * self.rules.activ_cont + self.rules.cont_space) / pitch;
         let span = count * pitch - self.rules.cont_space;
         let y0 = floor_to((self.width - span) / 2, self.rules.mfg);
-        (y0, count)
+        (y0, count, y0 + span)
+    }
+
+    /// Height of the body tie's diffusion, one contact with its enclosure
+    fn tie_height(&self) -> i64 {
+        self.rules.cont + 2 * self.rules.activ_cont
     }
 
     /// Split the pattern into islands of diffusion; dummies stand on their own
@@ -574,7 +579,7 @@ impl Drawing {
 
     /// Diffusion, gates and contacts of every island
     fn devices(&mut self) {
-        let (cont_y0, count) = self.column_contacts();
+        let (cont_y0, count, _) = self.column_contacts();
         let cont_pitch = self.rules.cont + self.rules.cont_space;
         let pad_width = if self.length >= self.rules.cont + 2 * self.rules.poly_cont {
             self.length
@@ -727,11 +732,8 @@ impl Drawing {
             self.rules.grid,
         );
         let span = self.active_span();
-        let (cont_y0, count) = self.column_contacts();
-        let strap_top = cont_y0
-            + count * (self.rules.cont + self.rules.cont_space)
-            - self.rules.cont_space
-            + self.rules.m1_endcap;
+        let (_, _, cont_top) = self.column_contacts();
+        let strap_top = cont_top + self.rules.m1_endcap;
         let islands = self.islands.clone();
         self.strap_bottom = first;
         for (track, net) in nets.iter().enumerate() {
@@ -805,7 +807,7 @@ impl Drawing {
     /// Body tie along the bottom, and dummies strapped to it
     fn body_tie(&mut self) {
         let m1_inset = self.rules.activ_cont - self.rules.m1_endcap;
-        let tie_height = self.rules.cont + 2 * self.rules.activ_cont;
+        let tie_height = self.tie_height();
         // The wide straps above run parallel to the tie, so the wide-metal spacing applies
         let m1_top = self.strap_bottom - self.rules.m1_space.max(self.rules.m1_wide_space);
         let y0 = floor_to(m1_top + m1_inset - tie_height, self.rules.mfg);
@@ -856,7 +858,7 @@ impl Drawing {
             device_box.x0,
             self.tie_y0,
             device_box.x1,
-            self.tie_y0 + self.rules.cont + 2 * self.rules.activ_cont,
+            self.tie_y0 + self.tie_height(),
         );
         match self.device {
             Device::Nmos => {

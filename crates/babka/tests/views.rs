@@ -153,11 +153,12 @@ fn designs() -> Vec<Design> {
         .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
         .collect();
     paths.sort();
-    assert!(
-        paths.len() >= 6,
-        "expected at least the six sized designs in {}",
-        folder.display()
-    );
+    for size in ["small", "medium", "large"] {
+        for device in ["nmos", "pmos"] {
+            let sized = folder.join(format!("{}_array_{}.toml", device, size));
+            assert!(paths.contains(&sized), "{} is missing", sized.display());
+        }
+    }
     paths.iter().map(|path| load_design(path)).collect()
 }
 
