@@ -5,16 +5,20 @@ use std::path::Path;
 
 use crate::error::{Error, Result};
 use crate::geom::Cell;
+use crate::mirror::Mirror;
 use crate::mos::MosArray;
-use crate::tech::{Tech, KIT_IHP};
+use crate::pair::Pair;
+use crate::tech::{um_to_nm, Tech, KIT_IHP};
 
 /// Primitive kinds a design file may name
-pub const PRIMITIVES: [&str; 1] = ["mos_array"];
+pub const PRIMITIVES: [&str; 3] = ["mos_array", "mirror", "pair"];
 
 /// A primitive described by a design file
 #[derive(Debug, Clone)]
 pub enum Primitive {
     MosArray(MosArray),
+    Mirror(Mirror),
+    Pair(Pair),
 }
 
 /// A parsed design file
@@ -83,6 +87,8 @@ impl Design {
         };
         let primitive = match kind.as_str() {
             "mos_array" => Primitive::MosArray(MosArray::from_table(&cell, params, file)?),
+            "mirror" => Primitive::Mirror(Mirror::from_table(&cell, params, file)?),
+            "pair" => Primitive::Pair(Pair::from_table(&cell, params, file)?),
             other => {
                 return Err(Error::design(
                     file,
@@ -102,6 +108,8 @@ impl Design {
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         match &self.primitive {
             Primitive::MosArray(array) => array.layout(tech),
+            Primitive::Mirror(mirror) => mirror.layout(tech),
+            Primitive::Pair(pair) => pair.layout(tech),
         }
     }
 }
@@ -110,4 +118,56 @@ fn valid_name(name: &str) -> bool {
     !name.is_empty()
         && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
         && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
+}
+
+/// Refuse a key of a primitive's table that is not among its keys
+pub fn check_keys(table: &toml::Table, section: &str, keys: &[&str], file: &Path) -> Result<()> {
+    for key in table.keys() {
+        if !keys.contains(&key.as_str()) {
+            return Err(Error::design(file, &format!("{}.{}", section, key), "unknown key"));
+        }
+    }
+    Ok(())
+}
+
+/// A text value of a primitive's table
+pub fn text(table: &toml::Table, section: &str, key: &str, file: &Path) -> Result<String> {
+    match table.get(key) {
+        Some(toml::Value::String(text)) => Ok(text.clone()),
+        Some(_) => Err(Error::design(file, &format!("{}.{}", section, key), "must be text")),
+        None => Err(Error::design(file, &format!("{}.{}", section, key), "missing")),
+    }
+}
+
+/// A positive length in micrometres, returned in nanometres
+pub fn length_nm(table: &toml::Table, section: &str, key: &str, file: &Path) -> Result<i64> {
+    let name = format!("{}.{}", section, key);
+    let value = match table.get(key) {
+        Some(toml::Value::Float(value)) => *value,
+        Some(toml::Value::Integer(value)) => *value as f64,
+        Some(_) => return Err(Error::design(file, &name, "must be a number in micrometres")),
+        None => return Err(Error::design(file, &name, "missing")),
+    };
+    if !(value.is_finite() && value > 0.0) {
+        return Err(Error::design(
+            file,
+            &name,
+            "must be a positive length in micrometres",
+        ));
+    }
+    Ok(um_to_nm(value))
+}
+
+/// A whole number of at least min
+pub fn count(table: &toml::Table, section: &str, key: &str, min: i64, file: &Path) -> Result<usize> {
+    let name = format!("{}.{}", section, key);
+    match table.get(key) {
+        Some(toml::Value::Integer(value)) if *value >= min => Ok(*value as usize),
+        Some(_) => Err(Error::design(
+            file,
+            &name,
+            format!("must be a whole number of {} or more", min),
+        )),
+        None => Err(Error::design(file, &name, "missing")),
+    }
 }

@@ -1,9 +1,12 @@
 //! Babka, a layout compiler for analog primitives on IHP SG13G2
 
 pub mod design;
+pub mod draw;
 pub mod error;
 pub mod geom;
+pub mod mirror;
 pub mod mos;
+pub mod pair;
 pub mod tech;
 pub mod views;
 

@@ -92,7 +92,11 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
         });
         mac.pins.push(pin);
     }
-    for (layer, metal) in [("Metal1.drawing", "Metal1"), ("Metal2.drawing", "Metal2")] {
+    for (layer, metal) in [
+        ("Metal1.drawing", "Metal1"),
+        ("Metal2.drawing", "Metal2"),
+        ("Metal3.drawing", "Metal3"),
+    ] {
         let geometries: Vec<LefGeometry> = cell
             .on_layer(layer)
             .filter(|rect| !cell.pins.iter().any(|pin| pin.metal == metal && pin.rect == **rect))
