@@ -84,6 +84,13 @@ def positive_number(table, key, where):
     return float(value)
 
 
+def whole_number(table, key, minimum, where):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < minimum:
+        raise Unreadable(f"{where}.{key} must be a whole number >= {minimum}, not {value!r}")
+    return value
+
+
 def choice(table, key, allowed, where):
     value = table[key]
     if value not in allowed:
@@ -102,6 +109,15 @@ def check_keys(table, required, where):
 
 # Expected devices, one function per primitive kind
 
+def transistor(name, nets, device, finger_width, length, fingers):
+    return Device(
+        name=name,
+        model=f"sg13_lv_{device}",
+        nets=nets,
+        params={"w": finger_width * fingers * 1e-6, "l": length * 1e-6, "ng": fingers},
+    )
+
+
 def expect_mos_array(cell, table):
     where = "mos_array"
     check_keys(
@@ -114,11 +130,7 @@ def expect_mos_array(cell, table):
     length = positive_number(table, "length", where)
     positive_number(table, "strap_width", where)
     sources = choice(table, "sources", ["joined", "separate"], where)
-
-    # Check the dummy count
-    dummies = table["dummies"]
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
-        raise Unreadable(f"{where}.dummies must be a whole number >= 0, not {dummies!r}")
+    whole_number(table, "dummies", 0, where)
 
     # Check the finger pattern
     pattern = table["pattern"]
@@ -137,17 +149,17 @@ def expect_mos_array(cell, table):
 
     # Build one device per letter
     letters = sorted(set(pattern))
-    model = f"sg13_lv_{device}"
     devices = []
     for letter in letters:
         low = letter.lower()
-        fingers = pattern.count(letter)
         source = "s" if sources == "joined" else f"s{low}"
-        devices.append(Device(
-            name=f"XM{letter}",
-            model=model,
-            nets=(f"d{low}", f"g{low}", source, "b"),
-            params={"w": finger_width * fingers * 1e-6, "l": length * 1e-6, "ng": fingers},
+        devices.append(transistor(
+            f"XM{letter}",
+            (f"d{low}", f"g{low}", source, "b"),
+            device,
+            finger_width,
+            length,
+            pattern.count(letter),
         ))
 
     # List the ports
@@ -163,8 +175,75 @@ def expect_mos_array(cell, table):
     return Circuit(cell, ports, devices)
 
 
+def expect_mirror(cell, table):
+    where = "mirror"
+    check_keys(
+        table,
+        ["device", "finger_width", "length", "ratio", "ref_units", "dummies", "strap_width"],
+        where,
+    )
+    device = choice(table, "device", ["nmos", "pmos"], where)
+    finger_width = positive_number(table, "finger_width", where)
+    length = positive_number(table, "length", where)
+    ratio = whole_number(table, "ratio", 1, where)
+    ref_units = whole_number(table, "ref_units", 1, where)
+    whole_number(table, "dummies", 0, where)
+    positive_number(table, "strap_width", where)
+
+    # Build the diode-connected reference and the output
+    reference_fingers = 2 * ref_units
+    output_fingers = ratio * reference_fingers
+    devices = [
+        transistor(
+            "XMREF", ("ref", "ref", "s", "b"), device, finger_width, length, reference_fingers
+        ),
+        transistor("XMOUT", ("out", "ref", "s", "b"), device, finger_width, length, output_fingers),
+    ]
+    return Circuit(cell, ["ref", "out", "s", "b"], devices)
+
+
+def expect_pair(cell, table):
+    where = "pair"
+    check_keys(
+        table,
+        [
+            "device", "finger_width", "length", "unit_fingers",
+            "groups", "dummies", "sources", "strap_width",
+        ],
+        where,
+    )
+    device = choice(table, "device", ["nmos", "pmos"], where)
+    finger_width = positive_number(table, "finger_width", where)
+    length = positive_number(table, "length", where)
+    unit_fingers = whole_number(table, "unit_fingers", 2, where)
+    groups = whole_number(table, "groups", 1, where)
+    whole_number(table, "dummies", 0, where)
+    sources = choice(table, "sources", ["joined", "separate"], where)
+    positive_number(table, "strap_width", where)
+
+    # Check the unit finger count
+    if unit_fingers % 2:
+        raise Unreadable(f"{where}.unit_fingers must be even, not {unit_fingers}")
+
+    # Build both devices, two units per group in each of the two rows
+    fingers = 4 * groups * unit_fingers
+    if sources == "joined":
+        source_a, source_b = "s", "s"
+        ports = ["da", "ga", "db", "gb", "s", "b"]
+    else:
+        source_a, source_b = "sa", "sb"
+        ports = ["da", "ga", "db", "gb", "sa", "sb", "b"]
+    devices = [
+        transistor("XMA", ("da", "ga", source_a, "b"), device, finger_width, length, fingers),
+        transistor("XMB", ("db", "gb", source_b, "b"), device, finger_width, length, fingers),
+    ]
+    return Circuit(cell, ports, devices)
+
+
 PRIMITIVES = {
     "mos_array": expect_mos_array,
+    "mirror": expect_mirror,
+    "pair": expect_pair,
 }
 
 
