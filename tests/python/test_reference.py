@@ -14,6 +14,28 @@ CASES = ROOT / "tests" / "cases" / "reference"
 DESIGNS = ROOT / "designs" / "primitives"
 
 MATCHING = ["nmos_joined", "nmos_separate", "pmos_joined", "pmos_separate"]
+MIRRORS_AND_PAIRS = ["mirror_nmos", "mirror_pmos", "pair_joined", "pair_separate"]
+
+MIRROR = {
+    "device": "nmos",
+    "finger_width": 2.0,
+    "length": 0.5,
+    "ratio": 4,
+    "ref_units": 2,
+    "dummies": 2,
+    "strap_width": 1.0,
+}
+
+PAIR = {
+    "device": "nmos",
+    "finger_width": 2.5,
+    "length": 0.13,
+    "unit_fingers": 2,
+    "groups": 2,
+    "dummies": 2,
+    "sources": "separate",
+    "strap_width": 1.0,
+}
 
 
 def load_reference():
@@ -43,9 +65,10 @@ def last_line(result):
 
 # Matching netlists
 
-@pytest.mark.parametrize("case", MATCHING)
-def test_matching_netlist_passes(case):
+@pytest.mark.parametrize("case", MATCHING + MIRRORS_AND_PAIRS)
+def test_matching_netlist_passes(case, report):
     result = run(CASES / f"{case}.toml", CASES / f"{case}.spice")
+    report(last_line(result))
     assert result.returncode == 0
     assert last_line(result) == f"reference: {case} pass"
 
@@ -146,6 +169,180 @@ def test_split_pair_is_named():
     assert "fingers 0 and 1 share a drain" in result.stderr
 
 
+# Mirrors and pairs
+
+@pytest.mark.parametrize(
+    "design, case, device, reason, mismatches",
+    [
+        ("mirror_nmos", "mirror_wrong_output_width", "XMOUT", "w 24u, expected 32u", 1),
+        (
+            "mirror_nmos",
+            "mirror_not_diode",
+            "XMREF",
+            "terminals (ref bias s b), expected (ref ref s b)",
+            1,
+        ),
+        (
+            "pair_separate",
+            "pair_swapped_sources",
+            "XMA",
+            "terminals (da ga sb b), expected (da ga sa b)",
+            2,
+        ),
+        (
+            "pair_separate",
+            "pair_swapped_sources",
+            "XMB",
+            "terminals (db gb sa b), expected (db gb sb b)",
+            2,
+        ),
+        ("pair_separate", "pair_dummy_leak", "XDUMMY", "dummy in netlist", 2),
+    ],
+)
+def test_mismatching_mirror_or_pair_fails(design, case, device, reason, mismatches, report):
+    result = run(CASES / f"{design}.toml", CASES / f"{case}.spice")
+    report(f"{case}: {last_line(result)}")
+    assert result.returncode == 1
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    assert any(line.startswith(f"{device} ") and line.endswith(reason) for line in lines)
+    assert last_line(result) == f"reference: {design} FAIL ({mismatches} mismatches)"
+
+
+@pytest.mark.parametrize(
+    "case, netlist, message",
+    [
+        ("mirror_zero_ratio", "mirror_nmos", "mirror.ratio must be a whole number >= 1, not 0"),
+        (
+            "mirror_fractional_ratio",
+            "mirror_nmos",
+            "mirror.ratio must be a whole number >= 1, not 2.5",
+        ),
+        ("mirror_misspelt_key", "mirror_nmos", "mirror is missing ref_units"),
+        ("pair_odd_unit_fingers", "pair_separate", "pair.unit_fingers must be even, not 3"),
+        ("pair_misspelt_key", "pair_separate", "pair is missing groups"),
+        ("misspelt_top_key", "mirror_nmos", "design needs a string 'primitive'"),
+    ],
+)
+def test_unreadable_mirror_or_pair_design_is_an_error(case, netlist, message, report):
+    result = run(CASES / f"{case}.toml", CASES / f"{netlist}.spice")
+    report(f"{case}: {result.stderr.strip()}")
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "pass" not in result.stdout
+
+
+@pytest.mark.parametrize(
+    "expect, table, name, fingers",
+    [
+        ("expect_mirror", MIRROR, "XMREF", 4),
+        ("expect_mirror", MIRROR, "XMOUT", 16),
+        ("expect_mirror", {**MIRROR, "ratio": 1, "ref_units": 1}, "XMOUT", 2),
+        ("expect_mirror", {**MIRROR, "ratio": 3, "ref_units": 5}, "XMOUT", 30),
+        ("expect_pair", PAIR, "XMA", 16),
+        ("expect_pair", {**PAIR, "unit_fingers": 6, "groups": 1}, "XMB", 24),
+        ("expect_pair", {**PAIR, "unit_fingers": 2, "groups": 1, "dummies": 0}, "XMA", 8),
+    ],
+)
+def test_fingers_follow_the_design(expect, table, name, fingers, report):
+    circuit = getattr(reference, expect)("cell", dict(table))
+    device = next(device for device in circuit.devices if device.name == name)
+    report(f"{expect} {name}: ng={device.params['ng']}")
+    assert device.params["ng"] == fingers
+    assert device.params["w"] == pytest.approx(table["finger_width"] * fingers * 1e-6)
+    assert device.params["l"] == pytest.approx(table["length"] * 1e-6)
+
+
+@pytest.mark.parametrize(
+    "expect, table, ports, nets",
+    [
+        ("expect_mirror", MIRROR, "ref out s b", ["ref ref s b", "out ref s b"]),
+        (
+            "expect_mirror",
+            {**MIRROR, "device": "pmos"},
+            "ref out s b",
+            ["ref ref s b", "out ref s b"],
+        ),
+        ("expect_pair", PAIR, "da ga db gb sa sb b", ["da ga sa b", "db gb sb b"]),
+        (
+            "expect_pair",
+            {**PAIR, "sources": "joined", "device": "pmos"},
+            "da ga db gb s b",
+            ["da ga s b", "db gb s b"],
+        ),
+    ],
+)
+def test_ports_and_terminals_follow_the_design(expect, table, ports, nets, report):
+    circuit = getattr(reference, expect)("cell", dict(table))
+    report(f"{expect} {table['device']}: {' '.join(circuit.ports)}")
+    assert " ".join(circuit.ports) == ports
+    assert [" ".join(device.nets) for device in circuit.devices] == nets
+    assert {device.model for device in circuit.devices} == {f"sg13_lv_{table['device']}"}
+
+
+def changed(table, key, value):
+    table = dict(table)
+    if value is None:
+        del table[key]
+    else:
+        table[key] = value
+    return table
+
+
+BAD_MIRRORS = [(key, None) for key in MIRROR] + [
+    ("colour", "red"),
+    ("device", "npn"),
+    ("finger_width", 0),
+    ("finger_width", "2u"),
+    ("length", -0.5),
+    ("length", True),
+    ("ratio", 0),
+    ("ratio", 2.5),
+    ("ratio", 4.0),
+    ("ratio", "4"),
+    ("ratio", True),
+    ("ref_units", 0),
+    ("ref_units", -1),
+    ("ref_units", 1.5),
+    ("dummies", -1),
+    ("dummies", 0.5),
+    ("dummies", False),
+    ("strap_width", 0),
+    ("strap_width", float("inf")),
+]
+
+BAD_PAIRS = [(key, None) for key in PAIR] + [
+    ("ratio", 2),
+    ("device", "PMOS"),
+    ("finger_width", -1.0),
+    ("length", float("nan")),
+    ("unit_fingers", 0),
+    ("unit_fingers", 1),
+    ("unit_fingers", 3),
+    ("unit_fingers", 2.0),
+    ("unit_fingers", "2"),
+    ("groups", 0),
+    ("groups", 1.5),
+    ("groups", True),
+    ("dummies", -2),
+    ("dummies", 1.0),
+    ("sources", "shared"),
+    ("sources", 1),
+    ("strap_width", "1.0"),
+]
+
+
+@pytest.mark.parametrize(
+    "expect, key, table",
+    [("expect_mirror", key, changed(MIRROR, key, value)) for key, value in BAD_MIRRORS]
+    + [("expect_pair", key, changed(PAIR, key, value)) for key, value in BAD_PAIRS],
+)
+def test_bad_table_is_refused(expect, key, table, report):
+    with pytest.raises(reference.Unreadable) as caught:
+        getattr(reference, expect)("cell", table)
+    report(f"{expect}: {caught.value}")
+    assert key in str(caught.value)
+
+
 # Folder mode
 
 @pytest.fixture
@@ -187,6 +384,17 @@ def test_all_fails_on_a_bad_design(folders):
     shutil.copy(CASES / "split_pair.toml", designs)
     result = run("--all", designs, build)
     assert result.returncode == 2
+
+
+def test_all_pass_with_every_primitive(folders, report):
+    designs, build = folders
+    for case in MIRRORS_AND_PAIRS:
+        shutil.copy(CASES / f"{case}.toml", designs)
+        shutil.copy(CASES / f"{case}.spice", build)
+    result = run("--all", designs, build)
+    report(last_line(result))
+    assert result.returncode == 0
+    assert last_line(result) == "reference: 8 of 8 designs pass"
 
 
 def test_all_fails_on_an_empty_folder(tmp_path):

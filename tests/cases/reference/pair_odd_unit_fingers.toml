@@ -1,0 +1,13 @@
+# Reference case, odd unit fingers
+cell = "pair_separate"
+primitive = "pair"
+
+[pair]
+device = "nmos"
+finger_width = 2.5
+length = 0.13
+unit_fingers = 3
+groups = 2
+dummies = 2
+sources = "separate"
+strap_width = 1.0
