@@ -1,0 +1,10 @@
+cell = "mirror_large"
+primitive = "mirror"
+
+[mirror]
+device = "nmos"
+finger_width = 2.0
+length = 0.5
+ref_units = 2
+dummies = 2
+strap_width = 1.0
