@@ -1,7 +1,7 @@
 Design review
 =============
 
-The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array is the only part built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
+The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array, the current mirror and the differential pair are built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
 
 Severity is serious where the finding would let a part fail the specification's limits or pass a check it should fail, and minor otherwise.
 
@@ -53,13 +53,13 @@ Findings on the plan
      - serious
      - A dummy beside a net that is not the rail stands on its own diffusion with every terminal on the rail. Neither the schematic nor the Python reference lists dummies.
      - signoff lvs on every primitive and on the VGA, and the Python reference test.
-     - MOS arrays: signoff lvs and the Python reference test; mirror and pair not built yet
+     - MOS arrays, mirrors and pairs: signoff lvs and the Python reference test; the other parts not built yet
    * - 7
      - Extraction with capacitance only hides the straps' resistance, so the MOS array's current loss, the mirror's ratio error and the pair's offset read zero whatever the wiring.
      - serious
      - parasitics = "rc" on every cell with transistors. The rppd and cap_cmim arrays keep "c".
      - A printed loss compared with strap resistance times current times gm/Id.
-     - MOS arrays: parasitics rc, the mos bench (idsat loss) and its hand-calculation test
+     - MOS arrays, mirrors and pairs: parasitics rc; the mos bench with its hand-calculation test, the mirror bench with tests/python/test_mirror_extracted.py, and the pair bench, whose stand-in test moves the offset by I R (gm + gmb + gds) / gm for 2 ohm in either source
    * - 8
      - Faults that remake the schematic and the layout would be judged on a stale klayout-pex netlist, and a silent fallback to Babka's RC netlist would turn a failed extraction into a pass.
      - serious
@@ -77,13 +77,13 @@ Findings on the plan
      - minor
      - The diode connection is one strap, and the fault deletes it.
      - Fault open_mirror_strap.
-     - not built yet: listed in signoff/pending
+     - caught by signoff lvs of mirror_large
    * - 11
      - The pair primitive had one source port, so it could not build M1 and M3 with MR between their sources.
      - minor
      - Joined or separate sources are a parameter of the pair.
      - The pair at three sizes in each form.
-     - not built yet: listed in signoff/pending
+     - six pair cells pass signoff drc, lvs, pex and lef
    * - 12
      - Separate contact squares never form a closed loop, so a rule asking for a closed contact loop fails every clean ring.
      - minor
@@ -95,13 +95,13 @@ Findings on the plan
      - minor
      - No fix. LVS is signoff's check, and on IHP it uses the kit's deck as the second extractor, so the project runs no LVS of its own.
      - signoff lvs.
-     - MOS arrays: signoff lvs; the other parts not built yet: listed in signoff/pending
+     - MOS arrays, mirrors and pairs: signoff lvs; the other parts not built yet: listed in signoff/pending
    * - 14
      - The CI budget nearly filled the 60 minutes before the mismatch runs of the pair and the mirror were counted.
      - minor
      - The budget is 45 minutes with those runs counted, and the measured step times go in the README.
      - The step times that .ci/run prints, given in each closing note.
-     - .ci/run prints its step times; the times are to be measured
+     - .ci/run prints its step times, and the README gives the times of the last measured run
    * - 15
      - Shorting Rg costs only part of the bandwidth, so the fault is caught only if the design's worst bandwidth lies close to the limit.
      - minor
@@ -231,3 +231,43 @@ These cases came up while the MOS array was built and checked. Each was fixed in
      - minor
      - Babka rewrites that line before the LEF is written.
      - cargo test lef_reads_back_with_the_outline_size.
+
+Findings while building the mirror and the pair
+-----------------------------------------------
+
+These cases came up while the current mirror and the differential pair were built and checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A pair whose second row is only the first row mirrored keeps A's drain track nearer the diffusion in both rows, so A and B see different strap resistance and the pair has a systematic offset. Found by reading the first drawing, not by a run.
+     - serious
+     - The upper row is the lower row turned by 180 degrees with A and B exchanged, in its pattern (BAAB over ABBA), its track order and the side of its Metal3 joins. A's pins lie on the lower row and B's on the upper row, and joined sources take their pin at the centre. The sign-off run prints an offset of 0.0256 uV at tt.
+     - The row pair_offset, and the rotation test of crates/babka/tests/mirror_pair.rs.
+   * - C2
+     - With the pin ref on the gate track, the reference current would flow along that track to the diode strap, so gates on either side of the pin would see different voltages. Found by reasoning.
+     - minor
+     - The pin ref sits on the reference drain track, and the gate track carries no DC current.
+     - The row mirror_ratio_error (0.0128 % at tt).
+   * - C3
+     - signoff counts a DRC item that its clean run lacks only when that run has no errored item. The cells not built yet error there, so the Act.b failures of the fault narrow_pair_spacing, which appear as new items, are not counted as a catch.
+     - minor
+     - No fix in the project, because the rule is signoff's. The fault stays on signoff/pending with a 'tool:' reason, and tests/python/test_fault_patches.py stands in until every primitive is built.
+     - tests/python/test_fault_patches.py, and the faults check of signoff run, which prints the fault each run.
+   * - C4
+     - The symmetric pair prints an offset of 0.0256 uV, which signoff takes for a figure that lacks its unit prefix.
+     - minor
+     - The pair bench lists offset_abs_uv under as_printed. The stand-in test shows that 2 ohm in one source gives 1391 uV, so the figure is in microvolts.
+     - tests/python/test_pair_bench.py.
+   * - C5
+     - Over 30 mismatch samples at tt the mirror's ratio error has a standard deviation of 2.68 % against 0.5 %, and the pair's offset 2.64 mV against 1 mV.
+     - minor
+     - No fix now. Both are stretch rows, which stay printed as missed. The mirror would need about thirty times its gate area by a Pelgrom estimate, and the pair's size is set by the VGA's gain and bandwidth.
+     - The stretch rows mirror_ratio_spread and pair_offset_spread.

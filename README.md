@@ -1,6 +1,6 @@
 # Babka
 
-Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). The shared-diffusion MOS array (NMOS and PMOS) is the first primitive built, and every other part of the Babka architecture is listed as not built yet on signoff/pending.
+Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Three primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror and the common-centroid differential pair. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
 
 ## Set-up
 
@@ -34,7 +34,7 @@ The `signoff` command is the project's sign-off. Only a run whose last line is S
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", and the bench mos. The cells not built yet (mirror, pair, resistor and capacitor arrays, guard rings) are listed under their future names, so that their checks stay open. |
+| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror and pair, and the faults open_mirror_strap and narrow_pair_spacing. The cells not built yet (resistor and capacitor arrays, guard rings) are listed under their future names, so that their checks stay open. |
 | signoff/vga.toml | the VGA, which has no schematic or layout yet, its specification, and four rows of the project's own on the control window: the gain at 1 GHz must be at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, at every corner and in every mismatch sample, so that the gain rises with vctl over the promised range. |
 
 Each configuration includes its locked limits file (signoff/*.limits.toml, equal copies of the locked ones). Every row, cell and fault of the Babka architecture that is not built or not met stands on signoff/pending with its reason, and .ci/run prints that list.
@@ -87,9 +87,74 @@ The subcircuit holds one device per letter, with w, l and ng. Its ports come in 
 
 The fingers stand in one row. Neighbouring fingers of one device share their drain, and the source diffusion is shared between devices when the sources are joined. With separate sources the diffusion is broken wherever the device changes. Each gate has a contacted poly pad above the diffusion, and a Metal1 stub takes it to its device's Metal2 gate strap above the row. Source and drain columns drop to Metal2 straps below the row, widening under the diffusion and landing on the strap through a Via1 array. The body tie runs along the bottom (p+ in the substrate for NMOS, n+ in the NWell for PMOS), and the dummies at each end stand on their own diffusion with gate, source and drain strapped to it in Metal1. Every port is a pin on its strap, labelled at the strap's centre. The outline snaps to the placement grid of 0.5 um, which tech.rs derives from the Via1 landing with its end caps and the Metal2 spacing.
 
+## Design file of the current mirror
+
+```toml
+cell = "mirror_large"
+primitive = "mirror"
+
+[mirror]
+device = "nmos"
+finger_width = 2.0
+length = 0.5
+ratio = 4
+ref_units = 2
+dummies = 2
+strap_width = 1.0
+```
+
+| Key | Meaning |
+|---|---|
+| device, finger_width, length, dummies, strap_width | as for the MOS array |
+| ratio | whole number of 1 or more; the output device is ratio times the reference device |
+| ref_units | whole number of 1 or more; units of the reference device, where a unit is two gate fingers around one drain |
+
+The reference has 2 ref_units fingers and the output 2 ratio ref_units fingers. The subcircuit has the ports ref, out, s and b:
+
+```
+.subckt mirror_large ref out s b
+XMREF ref ref s b sg13_lv_nmos w=8u l=0.5u ng=4
+XMOUT out ref s b sg13_lv_nmos w=32u l=0.5u ng=16
+.ends mirror_large
+```
+
+## Layout of the current mirror
+
+The mirror is one row of the MOS array with joined sources. The reference units are spread among the output units, each placed at the unit nearest the centre of its share of the row, so the pattern is symmetric wherever the counts allow it (BBABBBBABB for a 1:4 mirror with two reference units, in units of two fingers). One Metal2 gate track above the row joins every gate. Below the row lie the source track, the reference drain track and the output track. The diode connection is a single Metal3 strap beyond the right end of the row, which joins the gate track to the reference drain track through a Via2 array at each end. The pin ref sits on the reference drain track, so the gate track carries no DC current and every gate sees one voltage. Deleting the strap leaves the gates on a net of their own, which LVS reports.
+
+## Design file of the differential pair
+
+```toml
+cell = "pair_separate_large"
+primitive = "pair"
+
+[pair]
+device = "nmos"
+finger_width = 2.5
+length = 0.13
+unit_fingers = 2
+groups = 2
+dummies = 2
+sources = "separate"
+strap_width = 1.0
+```
+
+| Key | Meaning |
+|---|---|
+| device, finger_width, length, dummies, strap_width | as for the MOS array; dummies stand at both ends of each row |
+| unit_fingers | even whole number of 2 or more; gate fingers of one unit |
+| groups | whole number of 1 or more; ABBA groups in each row |
+| sources | joined (port s) or separate (ports sa and sb), so that the VGA's input pair can have MR between its sources |
+
+Each device has 4 groups unit_fingers fingers. The ports are da, ga, db, gb, then s or sa and sb, then b. The subcircuit holds XMA and XMB.
+
+## Layout of the differential pair
+
+The pair has two rows of the MOS array that share one body tie. The lower row holds the ABBA groups and is mirrored below the tie, and the upper row holds BAAB above it. The track order of the upper row is that of the lower row with A and B exchanged, so the whole layout maps onto itself under a turn of 180 degrees about its centre with A and B exchanged, and both devices see the same wiring. A's source, drain and gate tracks of the two rows are joined by Metal3 columns beyond the left end, and B's beyond the right end. With joined sources the two source tracks meet in a Metal3 strap at the centre of the cell, which carries the pin s. A's pins lie on the lower row and B's on the upper row. All gate fingers point the same way, and every device has as many fingers with the source on the left as on the right.
+
 ## Primitive cells
 
-The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, and the bench mos measures the largest NMOS array.
+The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`. The bench mos measures the largest NMOS array, the bench mirror measures mirror_large and the bench pair measures pair_separate_large.
 
 | Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -105,6 +170,20 @@ The cells in designs/primitives are built by `make` and signed off by `make chec
 
 The last three are rule corners of the generator rather than sizes of the library. The two minimum cells hold every parameter at its kit rule, and the long cell has wide straps running beside the body tie, where the kit's wide-metal spacing (M1.e) applies.
 
+| Mirror | Device | Finger width (um) | Length (um) | Ratio | Reference units | Units (reference A) | Dummies per end | Strap width (um) |
+|---|---|---|---|---|---|---|---|---|
+| mirror_small | nmos | 1.0 | 0.5 | 1:1 | 2 | BAAB | 1 | 0.5 |
+| mirror_medium | pmos | 2.0 | 0.5 | 1:2 | 1 | BAB | 2 | 0.5 |
+| mirror_large | nmos | 2.0 | 0.5 | 1:4 | 2 | BBABBBBABB | 2 | 1.0 |
+
+| Pair | Device | Finger width (um) | Length (um) | Unit fingers | Groups per row | Fingers per device | Dummies per end | Strap width (um) |
+|---|---|---|---|---|---|---|---|---|
+| pair_joined_small, pair_separate_small | nmos | 1.0 | 0.13 | 2 | 1 | 8 | 1 | 0.5 |
+| pair_joined_medium, pair_separate_medium | nmos | 2.0 | 0.25 | 2 | 2 | 16 | 2 | 0.5 |
+| pair_joined_large, pair_separate_large | nmos | 2.5 | 0.13 | 2 | 2 | 16 | 2 | 1.0 |
+
+The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the plan's feasibility study, as 16 fingers in place of 20, because the two rows of ABBA groups need a multiple of 8.
+
 ## Bench mos
 
 benches/mos.sp drives both devices of nmos_array_large in parallel at Vgs = Vds = 0.8 V and compares the drain current with a single sg13_lv_nmos of the same total size (w = 64 um, l = 0.5 um, ng = 32) placed directly in the deck. It prints mos.idsat_loss_pct, the current lost to the array's wiring, which the specification limits to 3 %. On the extracted array (parasitics "rc") the sign-off run of this commit printed:
@@ -117,6 +196,33 @@ benches/mos.sp drives both devices of nmos_array_large in parallel at Vgs = Vds 
 
 The test tests/python/test_mos_extracted.py compares the tt loss with a hand calculation. It reduces the extracted wiring to an effective source resistance (0.556 ohm) and drain resistance (0.486 ohm), and the loss (gm + gmb + gds) R_s + gds R_d, with the reference device's operating point, comes to 1.31 % against the printed 1.30 %.
 
+## Bench mirror
+
+benches/mirror.sp forces 50 uA into ref of mirror_large and holds out at the voltage of ref through a unity voltage follower, with s and b at 0 V. The post script benches/mirror_post.py reads both currents and the ratio from the design file and prints mirror.ratio_error_signed_pct, 100 (I_out / (ratio I_ref) - 1), and its magnitude mirror.ratio_error_pct, which the specification limits to 1 %. The sign-off run of this commit printed:
+
+| Corner | Ratio error (%) |
+|---|---|
+| tt | 0.0128 |
+| ss_hot | 0.0109 |
+| ff_cold | 0.0154 |
+
+Over 30 mismatch samples at tt the standard deviation of the signed error is 2.68 %, against 0.5 % in the stretch row, which therefore stays missed. By a Pelgrom estimate, not a run, the 4 um^2 reference and 16 um^2 output have a threshold mismatch of a few millivolts against a gm/Id near 12 per volt, so meeting 0.5 % would take roughly thirty times the gate area.
+
+## Bench pair
+
+benches/pair.sp joins sa and sb of pair_separate_large to an ideal 1.2 mA sink, holds both drains at 0.9 V, sets the gates to 0.75 V plus and minus half of a differential input, and sweeps that input from -20 mV to 20 mV. The post script benches/pair_post.py finds where the two drain currents are equal and prints pair.offset_uv and its magnitude pair.offset_abs_uv, which the specification limits to 500 uV. The sign-off run of this commit printed 0.0256 uV at tt and ff_cold and 0.0254 uV at ss_hot. The figure is that small because the two rows cancel each other's wiring. The bench lists it under as_printed, since signoff would otherwise take it for a figure without its unit prefix. The unit is shown by the stand-in test of tests/python/test_pair_bench.py, where 2 ohm in series with sa moves the offset to +1391 uV and 2 ohm in series with sb to -1391 uV, as I R (gm + gmb + gds) / gm predicts. The joined form is not measured by the sign-off. A one-off run of the same deck on the extracted pair_joined_large, outside CI, gave -0.0009 uV.
+
+Over 30 mismatch samples at tt the standard deviation of the offset is 2.64 mV, against 1 mV in the stretch row, which stays missed. The pair's size is set by the VGA's gain and bandwidth, not by this row.
+
+## Faults
+
+| Fault | How it is planted | What fails |
+|---|---|---|
+| open_mirror_strap | tests/faults/open_mirror_strap.py deletes the one Metal3 shape of the built mirror_large.gds, the diode strap | lvs of mirror_large (5 nets in the layout, 4 in the schematic) |
+| narrow_pair_spacing | tests/faults/narrow_pair_spacing.patch sets the pair's island spacing 10 nm below the kit rule Act.b | drc reports Act.b on all six pair cells, but signoff does not count it yet (see below) |
+
+signoff counts a DRC item that its clean run lacks only when that run has no errored item. The resistor, capacitor and ring cells that are not built yet error in the clean run, so the Act.b failures of the patched pair cells, which are new items, go uncounted. The fault therefore stands on signoff/pending with a reason that starts with 'tool:', and tests/python/test_fault_patches.py stands in. It applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b. Once every primitive is built the clean run has no errored item, and the pending row must go.
+
 ## Repository layout
 
 | Path | Contents |
@@ -124,8 +230,8 @@ The test tests/python/test_mos_extracted.py compares the tt loss with a hand cal
 | crates/babka | the Rust library and the babka program |
 | designs/primitives | design files of the primitive cells |
 | python | the Python reference, which computes each cell's devices from its design file apart from the Rust netlister |
-| tests | pytest tests and their cases |
-| benches | ngspice testbenches (mos) |
+| tests | pytest tests, their cases, and the patches and scripts of the faults (tests/faults) |
+| benches | ngspice testbenches (mos, mirror, pair) and their post scripts |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | the design review table |
 | .ci/run | the CI script |
@@ -144,4 +250,4 @@ The CI run must end within 60 minutes on a 2-core machine. The times below come 
 
 ## Python packages
 
-Every package in requirements.txt (numpy, scipy, sympy, scikit-rf, spicelib and pytest) is served by PyPI, so no substitute is used.
+Every package in requirements.txt (numpy, scipy, sympy, scikit-rf, spicelib, pytest and klayout) is served by PyPI, so no substitute is used. The klayout package reads and edits GDS files in the fault scripts and tests.
