@@ -10,7 +10,6 @@ from test_mos_bench import (ROOT, degeneration_loss_pct, parse_figures, referenc
                             run_bench, run_ngspice)
 
 CELL = "nmos_array_large"
-VIEW = ROOT / "build" / "primitives" / f"{CELL}.gds"
 SCHEMATIC = ROOT / "build" / "primitives" / f"{CELL}.spice"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 CONFIG = "signoff/primitives.toml"
@@ -21,35 +20,38 @@ DRAINS = ("da", "db")
 STRAP_FIGURES = ("source_ohm", "drain_ohm")
 
 
-def run_tool(command, report, timeout):
+def run_tool(command, report, timeout, folder=ROOT, environment=None):
     report(" ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=timeout)
     if result.returncode != 0:
         pytest.fail(f"{' '.join(command)} exited with {result.returncode}: "
                     f"{(result.stdout + result.stderr).strip()[-600:]}")
 
 
-def extract_array(report):
-    if not VIEW.exists():
+def extract_cell(cell, report):
+    view = ROOT / "build" / "primitives" / f"{cell}.gds"
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not view.exists():
         run_tool(["make", "-s", "views"], report, timeout=900)
 
     # Allow for the coarse file system clock when checking that the netlist is new
     started = time.time() - 1
-    run_tool(["signoff", "extract", CONFIG, CELL], report, timeout=120)
-    if not EXTRACTED.exists():
-        pytest.fail(f"signoff extract wrote no {EXTRACTED.relative_to(ROOT)}")
-    if EXTRACTED.stat().st_mtime < started:
-        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is older than this run")
-    return EXTRACTED.read_text()
+    run_tool(["signoff", "extract", CONFIG, cell], report, timeout=120)
+    if not extracted.exists():
+        pytest.fail(f"signoff extract wrote no {extracted.relative_to(ROOT)}")
+    if extracted.stat().st_mtime < started:
+        pytest.fail(f"{extracted.relative_to(ROOT)} is older than this run")
+    return extracted.read_text()
 
 
 def net(node):
     return node.split("__")[0].lower()
 
 
-def subckt_ports(text):
-    found = re.findall(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", text)
-    assert len(found) == 1, f"{len(found)} subcircuits named {CELL}"
+def subckt_ports(text, cell):
+    found = re.findall(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    assert len(found) == 1, f"{len(found)} subcircuits named {cell}"
     return tuple(found[0].lower().split())
 
 
@@ -100,8 +102,8 @@ def strap_deck(resistors, sources, drains, current):
 
 
 def test_extracted_loss_matches_strap_resistance(tmp_path_factory, report, reference_point):
-    netlist = extract_array(report)
-    assert subckt_ports(netlist) == subckt_ports(SCHEMATIC.read_text()) == PORTS
+    netlist = extract_cell(CELL, report)
+    assert subckt_ports(netlist, CELL) == subckt_ports(SCHEMATIC.read_text(), CELL) == PORTS
     resistors, sources, drains = split_netlist(netlist)
     report(f"{len(resistors)} resistors, {len(sources)} active fingers "
            f"on {len(set(sources))} source and {len(set(drains))} drain nodes")
