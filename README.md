@@ -206,7 +206,7 @@ benches/mirror.sp forces 50 uA into ref of mirror_large and holds out at the vol
 | ss_hot | 0.0109 |
 | ff_cold | 0.0154 |
 
-The test tests/python/test_mirror_extracted.py compares the tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and +0.0299 % of the wrong sign with source and drain exchanged.
+The test tests/python/test_mirror_extracted.py compares the tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and -0.0299 %, of the wrong sign, with source and drain exchanged.
 
 Over 30 mismatch samples at tt the standard deviation of the signed error is 2.68 %, against 0.5 % in the stretch row, which therefore stays missed. By a Pelgrom estimate, not a run, the 4 um^2 reference and 16 um^2 output have a threshold mismatch of a few millivolts against a gm/Id near 12 per volt, so meeting 0.5 % would take roughly thirty times the gate area.
 
