@@ -99,7 +99,7 @@ fn names(text: &str, word: &str) -> bool {
 }
 
 /// Refuse a design file under tests/cases/babka and check the message names it and the key
-fn refuse_design(file: &str, key: &str, detail: Option<&str>) {
+fn refuse_design(file: &str, key: &str, detail: Option<&str>) -> String {
     eprintln!("design error: {}", file);
     let stderr = refuse(&case(file), Some(&pdk_root()));
     assert!(
@@ -122,6 +122,17 @@ fn refuse_design(file: &str, key: &str, detail: Option<&str>) {
             stderr
         );
     }
+    stderr
+}
+
+/// Refuse a design file that breaks a kit rule and check the message names the rule
+fn refuse_rule(file: &str, key: &str, rule: &str) {
+    let stderr = refuse_design(file, key, Some(rule));
+    assert!(
+        stderr.contains("kit rule"),
+        "message does not say a kit rule is broken: {}",
+        stderr
+    );
 }
 
 /// Kit tree in a scratch folder holding only the given files, copied from the real kit
@@ -179,12 +190,12 @@ fn unknown_key_is_refused() {
 
 #[test]
 fn length_below_gat_a1_is_refused() {
-    refuse_design("short_length.toml", "mos_array.length", Some("Gat.a1"));
+    refuse_rule("short_length.toml", "mos_array.length", "Gat.a1");
 }
 
 #[test]
 fn finger_below_contact_enclosure_is_refused() {
-    refuse_design("narrow_finger.toml", "mos_array.finger_width", Some("Cnt.c"));
+    refuse_rule("narrow_finger.toml", "mos_array.finger_width", "Cnt.c");
 }
 
 #[test]
@@ -206,18 +217,56 @@ fn design_at_every_rule_limit_builds() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
     for ext in ["gds", "spice", "lef"] {
-        assert!(out.join(format!("nmos_at_limits.{}", ext)).is_file(), "no .{} view", ext);
+        assert!(
+            out.join(format!("nmos_at_limits.{}", ext)).is_file(),
+            "no .{} view",
+            ext
+        );
     }
 }
 
 #[test]
 fn fingers_beyond_latch_up_reach_are_refused() {
-    refuse_design("tall_fingers.toml", "mos_array.finger_width", Some("LU.b"));
+    refuse_rule("tall_fingers.toml", "mos_array.finger_width", "LU.b");
 }
 
 #[test]
 fn strap_below_m2_a_is_refused() {
-    refuse_design("narrow_strap.toml", "mos_array.strap_width", Some("M2.a"));
+    refuse_rule("narrow_strap.toml", "mos_array.strap_width", "M2.a");
+}
+
+#[test]
+fn mirror_with_zero_ratio_is_refused() {
+    refuse_design(
+        "mirror_zero_ratio.toml",
+        "mirror.ratio",
+        Some("whole number"),
+    );
+}
+
+#[test]
+fn mirror_unknown_key_is_refused() {
+    refuse_design("mirror_unknown_key.toml", "mirror.gain", Some("unknown"));
+}
+
+#[test]
+fn pair_with_odd_unit_fingers_is_refused() {
+    refuse_design("pair_odd_unit.toml", "pair.unit_fingers", Some("even"));
+}
+
+#[test]
+fn pair_with_shared_sources_is_refused() {
+    refuse_design("pair_shared_sources.toml", "pair.sources", Some("shared"));
+}
+
+#[test]
+fn pair_strap_below_m2_a_is_refused() {
+    refuse_rule("pair_narrow_strap.toml", "pair.strap_width", "M2.a");
+}
+
+#[test]
+fn pair_length_below_gat_a1_is_refused() {
+    refuse_rule("pair_short_length.toml", "pair.length", "Gat.a1");
 }
 
 #[test]

@@ -17,10 +17,40 @@ const PLACE_GRID: i64 = 500;
 const ACTIV: (i16, i16) = (1, 0);
 const GATPOLY: (i16, i16) = (5, 0);
 const CONT: (i16, i16) = (6, 0);
+const VIA1: (i16, i16) = (19, 0);
+const VIA2: (i16, i16) = (29, 0);
 const OUTLINE: (i16, i16) = (189, 4);
-const METALS: [(&str, i16); 2] = [("Metal1", 8), ("Metal2", 10)];
+const METALS: [(&str, i16); 3] = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30)];
+const DRAWING: i16 = 0;
 const PIN: i16 = 2;
 const LABEL: i16 = 25;
+
+/// Primitive kinds and the designs each must have
+const REQUIRED: [(&str, &[&str]); 3] = [
+    (
+        "mos_array",
+        &[
+            "nmos_array_small",
+            "nmos_array_medium",
+            "nmos_array_large",
+            "pmos_array_small",
+            "pmos_array_medium",
+            "pmos_array_large",
+        ],
+    ),
+    ("mirror", &["mirror_small", "mirror_medium", "mirror_large"]),
+    (
+        "pair",
+        &[
+            "pair_joined_small",
+            "pair_joined_medium",
+            "pair_joined_large",
+            "pair_separate_small",
+            "pair_separate_medium",
+            "pair_separate_large",
+        ],
+    ),
+];
 
 /// Rectangle in nanometres
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -39,15 +69,51 @@ impl Rect {
     fn holds(&self, x: i64, y: i64) -> bool {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
+
+    fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
+    }
 }
 
-/// Parameters of a design file that the checks need
+/// A design file with its primitive's table
 struct Design {
     path: PathBuf,
     cell: String,
-    pattern: String,
-    dummies: usize,
-    length: i64,
+    primitive: String,
+    params: toml::Table,
+}
+
+impl Design {
+    fn array_param(&self, key: &str) -> &toml::Value {
+        assert_eq!(
+            self.primitive, "mos_array",
+            "{}: not a MOS array",
+            self.cell
+        );
+        &self.params[key]
+    }
+
+    fn pattern(&self) -> String {
+        self.array_param("pattern").as_str().unwrap().to_string()
+    }
+
+    fn dummies(&self) -> usize {
+        self.array_param("dummies").as_integer().unwrap() as usize
+    }
+
+    fn length(&self) -> i64 {
+        (self.array_param("length").as_float().unwrap() * 1000.0).round() as i64
+    }
+
+    /// Metal a port's pin is drawn on
+    fn port_metal(&self, port: &str) -> &'static str {
+        let joined = self.params.get("sources").and_then(toml::Value::as_str) == Some("joined");
+        match port {
+            "b" => "Metal1",
+            "s" if self.primitive == "pair" && joined => "Metal3",
+            _ => "Metal2",
+        }
+    }
 }
 
 /// Views of one design, written into their own temporary folder
@@ -135,16 +201,20 @@ fn rule_nm(name: &str) -> i64 {
 fn load_design(path: &Path) -> Design {
     let text = fs::read_to_string(path).unwrap();
     let table: toml::Table = text.parse().unwrap();
-    let params = table["mos_array"].as_table().unwrap();
+    let primitive = table["primitive"].as_str().unwrap().to_string();
+    let params = table[&primitive]
+        .as_table()
+        .unwrap_or_else(|| panic!("{}: no [{}] table", path.display(), primitive))
+        .clone();
     Design {
         path: path.to_path_buf(),
         cell: table["cell"].as_str().unwrap().to_string(),
-        pattern: params["pattern"].as_str().unwrap().to_string(),
-        dummies: params["dummies"].as_integer().unwrap() as usize,
-        length: (params["length"].as_float().unwrap() * 1000.0).round() as i64,
+        primitive,
+        params,
     }
 }
 
+/// Every design under designs/primitives, of every primitive kind
 fn designs() -> Vec<Design> {
     let folder = repo_root().join("designs/primitives");
     let mut paths: Vec<PathBuf> = fs::read_dir(&folder)
@@ -153,13 +223,39 @@ fn designs() -> Vec<Design> {
         .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
         .collect();
     paths.sort();
-    for size in ["small", "medium", "large"] {
-        for device in ["nmos", "pmos"] {
-            let sized = folder.join(format!("{}_array_{}.toml", device, size));
-            assert!(paths.contains(&sized), "{} is missing", sized.display());
+    let designs: Vec<Design> = paths.iter().map(|path| load_design(path)).collect();
+
+    // Check each kind is known and holds its required designs
+    for design in &designs {
+        assert!(
+            REQUIRED.iter().any(|(kind, _)| *kind == design.primitive),
+            "{}: unknown primitive {}",
+            design.path.display(),
+            design.primitive
+        );
+    }
+    for (kind, cells) in REQUIRED {
+        for cell in cells {
+            assert!(
+                designs
+                    .iter()
+                    .any(|design| design.cell == *cell && design.primitive == kind),
+                "{} design {} is missing from {}",
+                kind,
+                cell,
+                folder.display()
+            );
         }
     }
-    paths.iter().map(|path| load_design(path)).collect()
+    designs
+}
+
+/// The MOS array designs only
+fn mos_arrays() -> Vec<Design> {
+    designs()
+        .into_iter()
+        .filter(|design| design.primitive == "mos_array")
+        .collect()
 }
 
 /// Run babka on a design and read back the three views
@@ -212,7 +308,7 @@ fn build(design: Design) -> Built {
 }
 
 fn small_nmos() -> Built {
-    let design = designs()
+    let design = mos_arrays()
         .into_iter()
         .find(|design| design.cell == "nmos_array_small")
         .expect("nmos_array_small is among the designs");
@@ -251,6 +347,10 @@ fn designs_build_into_one_cell_each() {
             .map(|cell| cell.name.as_str())
             .collect();
         assert_eq!(names, vec![built.design.cell.as_str()], "GDS structures");
+        eprintln!(
+            "  {} ({}) holds one structure",
+            built.design.cell, built.design.primitive
+        );
     }
 }
 
@@ -265,16 +365,15 @@ fn every_port_is_labelled_inside_its_pin() {
             built.design.cell
         );
         for port in &ports {
+            let name = built.design.port_metal(port);
+            let (_, metal) = METALS.iter().find(|(metal, _)| *metal == name).unwrap();
             let labelled = built.gds.structs[0].elems.iter().any(|elem| {
                 let GdsElement::GdsTextElem(text) = elem else {
                     return false;
                 };
-                if text.string != *port || text.texttype != LABEL {
+                if text.string != *port || (text.layer, text.texttype) != (*metal, LABEL) {
                     return false;
                 }
-                let Some((_, metal)) = METALS.iter().find(|(_, layer)| *layer == text.layer) else {
-                    return false;
-                };
                 built
                     .boxes((*metal, PIN))
                     .iter()
@@ -282,11 +381,16 @@ fn every_port_is_labelled_inside_its_pin() {
             });
             assert!(
                 labelled,
-                "{}: port {} has no label inside a pin of its metal",
-                built.design.cell, port
+                "{}: port {} has no label inside a pin on {}",
+                built.design.cell, port, name
             );
         }
-        eprintln!("  {} ports labelled: {}", ports.len(), ports.join(" "));
+        eprintln!(
+            "  {}: {} ports labelled: {}",
+            built.design.cell,
+            ports.len(),
+            ports.join(" ")
+        );
     }
 }
 
@@ -325,6 +429,7 @@ fn lef_reads_back_with_the_outline_size() {
             origin.unwrap_or((LefDecimal::ZERO, LefDecimal::ZERO)),
             corner
         );
+        eprintln!("  {}: LEF size {} x {}", built.design.cell, size.0, size.1);
     }
 }
 
@@ -375,6 +480,43 @@ fn coordinates_sit_on_their_grids() {
 }
 
 #[test]
+fn vias_sit_inside_the_metals_they_join() {
+    let metal = |name: &str| {
+        let (_, layer) = METALS.iter().find(|(metal, _)| *metal == name).unwrap();
+        (*layer, DRAWING)
+    };
+    for design in designs() {
+        let built = build(design);
+        let cell = built.design.cell.clone();
+        let mut counts = Vec::new();
+        for (via, name, below, above) in [
+            (VIA1, "Via1", "Metal1", "Metal2"),
+            (VIA2, "Via2", "Metal2", "Metal3"),
+        ] {
+            let (lower, upper) = (built.boxes(metal(below)), built.boxes(metal(above)));
+            let vias = built.boxes(via);
+            for cut in &vias {
+                for (metal_name, shapes) in [(below, &lower), (above, &upper)] {
+                    assert!(
+                        shapes.iter().any(|shape| shape.contains(cut)),
+                        "{}: {} {:?} is not inside one {} shape",
+                        cell,
+                        name,
+                        cut,
+                        metal_name
+                    );
+                }
+            }
+            counts.push(format!("{} {}", vias.len(), name));
+        }
+        if built.design.primitive != "mos_array" {
+            assert!(!built.boxes(VIA2).is_empty(), "{}: no Via2", cell);
+        }
+        eprintln!("  {}: {} inside their metals", cell, counts.join(", "));
+    }
+}
+
+#[test]
 fn place_grid_matches_hand_calculation() {
     // Add the Metal2 spacing to the via landing with its end caps
     let landing = rule_nm("V1_a") + 2 * rule_nm("Vn_c1");
@@ -392,7 +534,7 @@ fn place_grid_matches_hand_calculation() {
 #[test]
 fn small_nmos_gates_follow_contact_rules() {
     let built = small_nmos();
-    let length = built.design.length;
+    let length = built.design.length();
     let pitch = length + 2 * rule_nm("Cnt_f") + rule_nm("Cnt_a");
     assert_eq!(pitch, 510);
 
@@ -463,19 +605,16 @@ fn small_nmos_gates_follow_contact_rules() {
 
 #[test]
 fn dummies_stand_apart_and_stay_out_of_netlist() {
-    let designs = designs();
+    let designs = mos_arrays();
     assert!(
-        designs.iter().any(|design| design.dummies == 2),
-        "no design has two dummies"
+        designs.iter().any(|design| design.dummies() == 2),
+        "no array has two dummies"
     );
     for design in designs {
         let built = build(design);
-        let Design {
-            cell,
-            pattern,
-            dummies,
-            ..
-        } = &built.design;
+        let cell = &built.design.cell;
+        let pattern = built.design.pattern();
+        let dummies = built.design.dummies();
 
         // Count the fingers of each device in the netlist
         let mut listed: BTreeMap<char, usize> = BTreeMap::new();
@@ -516,17 +655,17 @@ fn dummies_stand_apart_and_stay_out_of_netlist() {
             cell,
             counts
         );
-        if *dummies > 0 {
+        if dummies > 0 {
             assert!(
                 counts.len() >= 3,
                 "{}: dummies share diffusion with devices {:?}",
                 cell,
                 counts
             );
-            assert_eq!(counts[0], *dummies, "{}: left dummies {:?}", cell, counts);
+            assert_eq!(counts[0], dummies, "{}: left dummies {:?}", cell, counts);
             assert_eq!(
                 counts[counts.len() - 1],
-                *dummies,
+                dummies,
                 "{}: right dummies {:?}",
                 cell,
                 counts
