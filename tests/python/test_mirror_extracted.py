@@ -1,13 +1,12 @@
 # Extracted mirror bench test
 
-import re
 
 import pytest
 
 from test_mirror_bench import (BENCH_FIGURES, DECK, OUTPUT_DEVICE, POINT_FIGURES, post_figures,
                                run_bench, run_deck)
 from test_mos_bench import ROOT, parse_figures, run_ngspice
-from test_mos_extracted import extract_cell, net, subckt_ports
+from test_mos_extracted import extract_cell, net, subckt_ports, wiring
 
 CELL = "mirror_large"
 DESIGN = ROOT / "designs" / "primitives" / f"{CELL}.toml"
@@ -22,14 +21,7 @@ RISE_FIGURES = tuple(f"{device}_{terminal}_v" for device in DEVICES for terminal
 
 def split_netlist(text):
     """Return the resistor lines and, for each device, the source and drain node of every finger."""
-    text = re.sub(r"\n\+", " ", text)
-    resistors = [line.strip() for line in text.splitlines() if re.match(r"(?i)\s*r", line)]
-    fingers = [line.split() for line in text.splitlines() if re.match(r"(?i)\s*x", line)]
-
-    # Keep every net's wiring apart so that its ports can be grounded alone
-    for line in resistors:
-        ends = line.split()[1:3]
-        assert net(ends[0]) == net(ends[1]), f"{line} joins two nets"
+    resistors, fingers = wiring(text)
 
     # Sort each finger's diffusions by net, since Magic lists some fingers source first
     nodes = {device: {"source": [], "drain": []} for device in DEVICES}

@@ -55,8 +55,8 @@ def subckt_ports(text, cell):
     return tuple(found[0].lower().split())
 
 
-def split_netlist(text):
-    """Return the resistor lines and the source and drain node of every active finger."""
+def wiring(text):
+    """Return the resistor lines and the fields of every finger of an extracted netlist."""
     text = re.sub(r"\n\+", " ", text)
     resistors = [line.strip() for line in text.splitlines() if re.match(r"(?i)\s*r", line)]
     fingers = [line.split() for line in text.splitlines() if re.match(r"(?i)\s*x", line)]
@@ -65,6 +65,12 @@ def split_netlist(text):
     for line in resistors:
         ends = line.split()[1:3]
         assert net(ends[0]) == net(ends[1]), f"{line} joins two nets"
+    return resistors, fingers
+
+
+def split_netlist(text):
+    """Return the resistor lines and the source and drain node of every active finger."""
+    resistors, fingers = wiring(text)
 
     # Sort each finger's diffusions by net, since Magic lists some fingers source first
     sources, drains = [], []

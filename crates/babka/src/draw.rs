@@ -385,6 +385,14 @@ impl Row {
             .unwrap_or_else(|| panic!("the row has no track {}", net))
     }
 
+    /// A canvas holding the row's shapes and no pins
+    pub fn canvas(&self) -> Canvas {
+        Canvas {
+            shapes: self.shapes.clone(),
+            pins: Vec::new(),
+        }
+    }
+
     pub fn tie_top(&self) -> i64 {
         self.tie_activ.y1
     }

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::design::{check_keys, count};
-use crate::draw::{column, device_line, netlist_header, Canvas, Fingers, Row, RowSpec, Rules, Sources, Terminals};
+use crate::draw::{column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals};
 use crate::error::Result;
 use crate::geom::{Cell, Rect};
 use crate::tech::Tech;
@@ -101,10 +101,7 @@ impl Mirror {
         let rules = Rules::read(tech)?;
         let row = Row::draw(&self.row_spec(&rules), &rules);
         self.fingers.check_tie_reach(tech, &row, SECTION, &self.file)?;
-        let mut canvas = Canvas {
-            shapes: row.shapes.clone(),
-            pins: Vec::new(),
-        };
+        let mut canvas = row.canvas();
 
         // Diode strap beyond the active end
         let width = self.fingers.strap_width;

@@ -4,7 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::design::{check_keys, count, text};
-use crate::draw::{device_line, netlist_header, Canvas, Fingers, Row, RowSpec, Rules, Sources, Terminals};
+use crate::draw::{device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals};
 use crate::error::{Error, Result};
 use crate::geom::Cell;
 use crate::tech::Tech;
@@ -135,10 +135,7 @@ impl MosArray {
         let rules = Rules::read(tech)?;
         let row = Row::draw(&self.row_spec(&rules), &rules);
         self.fingers.check_tie_reach(tech, &row, SECTION, &self.file)?;
-        let mut canvas = Canvas {
-            shapes: row.shapes.clone(),
-            pins: Vec::new(),
-        };
+        let mut canvas = row.canvas();
         for (net, rect) in &row.tracks {
             canvas.pin(net, "Metal2", *rect);
         }

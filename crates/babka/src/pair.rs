@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::design::{check_keys, count};
-use crate::draw::{column, device_line, netlist_header, Canvas, Fingers, Row, RowSpec, Rules, Sources, Terminals};
+use crate::draw::{column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
 use crate::mos::sources;
@@ -169,8 +169,7 @@ impl Pair {
         lower.mirror_y();
         lower.translate(0, upper.tie_activ.y0 + upper.tie_activ.y1);
 
-        let mut canvas = Canvas::default();
-        canvas.shapes.extend(lower.shapes.iter().cloned());
+        let mut canvas = lower.canvas();
         canvas.shapes.extend(upper.shapes.iter().cloned());
 
         // Metal3 columns beyond each end, nearest first: source, drain, gate
