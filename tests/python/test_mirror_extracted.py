@@ -1,6 +1,5 @@
 # Extracted mirror bench test
 
-
 import pytest
 
 from test_mirror_bench import (BENCH_FIGURES, DECK, OUTPUT_DEVICE, POINT_FIGURES, post_figures,
