@@ -247,7 +247,7 @@ These cases came up while the current mirror and the differential pair were buil
      - Fix, or reason for none
      - Covered by
    * - C1
-     - A pair whose second row is only the first row mirrored keeps A's drain track nearer the diffusion in both rows, so A and B see different strap resistance and the pair has a systematic offset. Found by reading the first drawing, not by a run.
+     - A pair whose second row is only the first row mirrored keeps A's drain track nearer the diffusion in both rows, so A and B see different strap resistance and the pair has a systematic offset. Found by reasoning while the layout was planned, not by a run.
      - serious
      - The upper row is the lower row turned by 180 degrees with A and B exchanged, in its pattern (BAAB over ABBA), its track order and the side of its Metal3 joins. A's pins lie on the lower row and B's on the upper row, and joined sources take their pin at the centre. The sign-off run prints an offset of 0.0256 uV at tt.
      - The row pair_offset, and the rotation test of crates/babka/tests/mirror_pair.rs.
@@ -271,3 +271,8 @@ These cases came up while the current mirror and the differential pair were buil
      - minor
      - No fix now. Both are stretch rows, which stay printed as missed. The mirror would need about thirty times its gate area by a Pelgrom estimate, and the pair's size is set by the VGA's gain and bandwidth.
      - The stretch rows mirror_ratio_spread and pair_offset_spread.
+   * - C6
+     - A Metal3 strap as narrow as its Via2 (0.2 um) that ends flush with the Metal2 track encloses the via by 5 nm on every side, and the kit's deck reports M3.c1, which asks for 50 nm on two opposite sides. The probe cells mirror_minimum and pair_minimum showed it; the wider straps of the other cells hide it at their sides.
+     - serious
+     - Every Metal3 join runs 50 nm past the outer edge of both tracks it joins.
+     - The rule-corner cells mirror_minimum, pair_minimum and pair_pmos in signoff drc, and cargo test via2_keeps_its_endcap_in_both_metals, which fails on the generator without the fix.

@@ -283,7 +283,13 @@ impl Canvas {
     /// Vertical Metal3 strap over x0..x1 joining two Metal2 tracks, with a
     /// Via2 array on each. Returns the strap.
     pub fn metal3_join(&mut self, rules: &Rules, (x0, x1): (i64, i64), first: Rect, second: Rect) -> Rect {
-        let strap = Rect::new(x0, first.y0.min(second.y0), x1, first.y1.max(second.y1));
+        // Run past both tracks, because a strap as narrow as a via has no endcap at its sides
+        let strap = Rect::new(
+            x0,
+            first.y0.min(second.y0) - rules.via2_endcap,
+            x1,
+            first.y1.max(second.y1) + rules.via2_endcap,
+        );
         self.add("Metal3.drawing", strap);
         for track in [first, second] {
             self.via2_array(rules, Rect::new(strap.x0, track.y0, strap.x1, track.y1));

@@ -34,6 +34,9 @@ const PAIRS: [&str; 6] = [
 
 const LARGE_PAIRS: [&str; 2] = ["pair_joined_large", "pair_separate_large"];
 
+/// Rule corners of both generators, with straps as narrow as a Via2 allows
+const RULE_CORNERS: [&str; 3] = ["mirror_minimum", "pair_minimum", "pair_pmos"];
+
 fn repo_root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .ancestors()
@@ -916,5 +919,52 @@ fn pair_netlist_has_no_dummy() {
             assert_eq!(device.fingers, fingers, "{}: ng of {}", name, device.name);
         }
         eprintln!("  XMA and XMB with ng = {} each", fingers);
+    }
+}
+
+/// Enclosures of a via by a metal: left, right, bottom, top
+fn enclosures(metal: &Rect, via: &Rect) -> [i64; 4] {
+    [via.x0 - metal.x0, metal.x1 - via.x1, via.y0 - metal.y0, metal.y1 - via.y1]
+}
+
+#[test]
+fn via2_keeps_its_endcap_in_both_metals() {
+    let tech = Tech::load_from(&pdk_root(), "ihp-sg13g2").expect("kit loads");
+    let endcap = tech.nm("Vn_c1").unwrap();
+    let side = tech.nm("Vn_c").unwrap().max(tech.nm("Mn_c").unwrap());
+    for name in MIRRORS.iter().chain(PAIRS.iter()).chain(RULE_CORNERS.iter()) {
+        let drawn = draw(name);
+        let vias = drawn.shapes("Via2.drawing");
+        assert!(!vias.is_empty(), "{}: no Via2", name);
+        for layer in ["Metal2.drawing", "Metal3.drawing"] {
+            let metals = drawn.shapes(layer);
+            for via in &vias {
+                // Take the widest hold of every shape that holds the via
+                let best = metals
+                    .iter()
+                    .filter(|metal| contains(metal, via))
+                    .map(|metal| enclosures(metal, via))
+                    .max_by_key(|[left, right, bottom, top]| (*left).min(*right).max((*bottom).min(*top)))
+                    .unwrap_or_else(|| panic!("{}: no {} holds the Via2 {:?}", name, layer, via));
+                let [left, right, bottom, top] = best;
+                assert!(
+                    best.iter().all(|value| *value >= side),
+                    "{}: {} encloses the Via2 {:?} by {:?}",
+                    name,
+                    layer,
+                    via,
+                    best
+                );
+                assert!(
+                    (left >= endcap && right >= endcap) || (bottom >= endcap && top >= endcap),
+                    "{}: {} gives the Via2 {:?} no endcap on two opposite sides ({:?})",
+                    name,
+                    layer,
+                    via,
+                    best
+                );
+            }
+        }
+        eprintln!("{}: {} Via2 keep their endcaps", name, vias.len());
     }
 }

@@ -175,12 +175,17 @@ The last three are rule corners of the generator rather than sizes of the librar
 | mirror_small | nmos | 1.0 | 0.5 | 1:1 | 2 | BAAB | 1 | 0.5 |
 | mirror_medium | pmos | 2.0 | 0.5 | 1:2 | 1 | BAB | 2 | 0.5 |
 | mirror_large | nmos | 2.0 | 0.5 | 1:4 | 2 | BBABBBBABB | 2 | 1.0 |
+| mirror_minimum | pmos | 0.3 | 0.13 | 1:1 | 2 | BAAB | 0 | 0.2 |
 
 | Pair | Device | Finger width (um) | Length (um) | Unit fingers | Groups per row | Fingers per device | Dummies per end | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
 | pair_joined_small, pair_separate_small | nmos | 1.0 | 0.13 | 2 | 1 | 8 | 1 | 0.5 |
 | pair_joined_medium, pair_separate_medium | nmos | 2.0 | 0.25 | 2 | 2 | 16 | 2 | 0.5 |
 | pair_joined_large, pair_separate_large | nmos | 2.5 | 0.13 | 2 | 2 | 16 | 2 | 1.0 |
+| pair_minimum (separate) | nmos | 0.3 | 0.13 | 2 | 1 | 8 | 0 | 0.2 |
+| pair_pmos (joined) | pmos | 2.0 | 0.13 | 2 | 1 | 8 | 1 | 0.5 |
+
+mirror_minimum and pair_minimum are rule corners, with every parameter at its kit rule and straps as narrow as a Via2 allows. pair_pmos is the PMOS form, as the VGA's cross-coupled load pair would use it.
 
 The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the plan's feasibility study, as 16 fingers in place of 20, because the two rows of ABBA groups need a multiple of 8.
 
