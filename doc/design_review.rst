@@ -101,7 +101,7 @@ Findings on the plan
      - minor
      - The budget is 45 minutes with those runs counted, and the measured step times go in the README.
      - The step times that .ci/run prints, given in each closing note.
-     - .ci/run prints its step times, and the README gives the times of the last measured run
+     - .ci/run prints its step times. The run of commit a72479d on 2 cores took 204 s with the mirror and pair mismatch runs, and the README gives its steps
    * - 15
      - Shorting Rg costs only part of the bandwidth, so the fault is caught only if the design's worst bandwidth lies close to the limit.
      - minor
