@@ -39,7 +39,11 @@ impl Design {
 
     pub fn parse(text: &str, file: &Path) -> Result<Design> {
         let table: toml::Table = text.parse().map_err(|err: toml::de::Error| {
-            Error::design(file, "-", format!("not valid TOML: {}", err.to_string().trim_end()))
+            Error::design(
+                file,
+                "-",
+                format!("not valid TOML: {}", err.to_string().trim_end()),
+            )
         })?;
         let cell = match table.get("cell") {
             Some(toml::Value::String(name)) if valid_name(name) => name.clone(),
@@ -66,7 +70,11 @@ impl Design {
             return Err(Error::design(
                 file,
                 "primitive",
-                format!("unknown primitive '{}' (known: {})", kind, PRIMITIVES.join(", ")),
+                format!(
+                    "unknown primitive '{}' (known: {})",
+                    kind,
+                    PRIMITIVES.join(", ")
+                ),
             ));
         }
         for key in table.keys() {
@@ -124,7 +132,11 @@ fn valid_name(name: &str) -> bool {
 pub fn check_keys(table: &toml::Table, section: &str, keys: &[&str], file: &Path) -> Result<()> {
     for key in table.keys() {
         if !keys.contains(&key.as_str()) {
-            return Err(Error::design(file, &format!("{}.{}", section, key), "unknown key"));
+            return Err(Error::design(
+                file,
+                &format!("{}.{}", section, key),
+                "unknown key",
+            ));
         }
     }
     Ok(())
@@ -134,8 +146,16 @@ pub fn check_keys(table: &toml::Table, section: &str, keys: &[&str], file: &Path
 pub fn text(table: &toml::Table, section: &str, key: &str, file: &Path) -> Result<String> {
     match table.get(key) {
         Some(toml::Value::String(text)) => Ok(text.clone()),
-        Some(_) => Err(Error::design(file, &format!("{}.{}", section, key), "must be text")),
-        None => Err(Error::design(file, &format!("{}.{}", section, key), "missing")),
+        Some(_) => Err(Error::design(
+            file,
+            &format!("{}.{}", section, key),
+            "must be text",
+        )),
+        None => Err(Error::design(
+            file,
+            &format!("{}.{}", section, key),
+            "missing",
+        )),
     }
 }
 
@@ -145,7 +165,13 @@ pub fn length_nm(table: &toml::Table, section: &str, key: &str, file: &Path) -> 
     let value = match table.get(key) {
         Some(toml::Value::Float(value)) => *value,
         Some(toml::Value::Integer(value)) => *value as f64,
-        Some(_) => return Err(Error::design(file, &name, "must be a number in micrometres")),
+        Some(_) => {
+            return Err(Error::design(
+                file,
+                &name,
+                "must be a number in micrometres",
+            ))
+        }
         None => return Err(Error::design(file, &name, "missing")),
     };
     if !(value.is_finite() && value > 0.0) {
@@ -159,7 +185,13 @@ pub fn length_nm(table: &toml::Table, section: &str, key: &str, file: &Path) -> 
 }
 
 /// A whole number of at least min
-pub fn count(table: &toml::Table, section: &str, key: &str, min: i64, file: &Path) -> Result<usize> {
+pub fn count(
+    table: &toml::Table,
+    section: &str,
+    key: &str,
+    min: i64,
+    file: &Path,
+) -> Result<usize> {
     let name = format!("{}.{}", section, key);
     match table.get(key) {
         Some(toml::Value::Integer(value)) if *value >= min => Ok(*value as usize),

@@ -79,7 +79,10 @@ impl Fingers {
                 return Err(rule(
                     key,
                     "grid",
-                    format!("{} nm is off the {} nm manufacturing grid", value, tech.mfg_grid),
+                    format!(
+                        "{} nm is off the {} nm manufacturing grid",
+                        value, tech.mfg_grid
+                    ),
                 ));
             }
         }
@@ -106,7 +109,9 @@ impl Fingers {
                 ),
             ));
         }
-        let min_strap = tech.nm("Mn_a")?.max(tech.nm("V1_a")? + 2 * tech.nm("Mn_c")?);
+        let min_strap = tech
+            .nm("Mn_a")?
+            .max(tech.nm("V1_a")? + 2 * tech.nm("Mn_c")?);
         if self.strap_width < min_strap {
             return Err(rule(
                 "strap_width",
@@ -118,7 +123,13 @@ impl Fingers {
     }
 
     /// Every device diffusion must lie within the latch-up distance of the body tie
-    pub fn check_tie_reach(&self, tech: &Tech, row: &Row, section: &str, file: &Path) -> Result<()> {
+    pub fn check_tie_reach(
+        &self,
+        tech: &Tech,
+        row: &Row,
+        section: &str,
+        file: &Path,
+    ) -> Result<()> {
         let (rule, name) = match self.device {
             Device::Nmos => ("LU_b", "LU.b"),
             Device::Pmos => ("LU_a", "LU.a"),
@@ -282,7 +293,13 @@ impl Canvas {
 
     /// Vertical Metal3 strap over x0..x1 joining two Metal2 tracks, with a
     /// Via2 array on each. Returns the strap.
-    pub fn metal3_join(&mut self, rules: &Rules, (x0, x1): (i64, i64), first: Rect, second: Rect) -> Rect {
+    pub fn metal3_join(
+        &mut self,
+        rules: &Rules,
+        (x0, x1): (i64, i64),
+        first: Rect,
+        second: Rect,
+    ) -> Rect {
         // Run past both tracks, because a strap as narrow as a via has no endcap at its sides
         let strap = Rect::new(
             x0,
@@ -315,7 +332,13 @@ impl Canvas {
     }
 
     /// Snap the outline to the placement grid and move the cell to the origin
-    pub fn finish(mut self, rules: &Rules, name: &str, ports: Vec<String>, netlist: String) -> Cell {
+    pub fn finish(
+        mut self,
+        rules: &Rules,
+        name: &str,
+        ports: Vec<String>,
+        netlist: String,
+    ) -> Cell {
         let bbox = self
             .shapes
             .iter()
@@ -622,7 +645,10 @@ impl<'a> RowDrawing<'a> {
                 let x = self.column_x(island, column);
                 for row in 0..count {
                     let y = cont_y0 + row * cont_pitch;
-                    self.add("Cont.drawing", Rect::new(x, y, x + self.rules.cont, y + self.rules.cont));
+                    self.add(
+                        "Cont.drawing",
+                        Rect::new(x, y, x + self.rules.cont, y + self.rules.cont),
+                    );
                 }
             }
 
@@ -671,7 +697,12 @@ impl<'a> RowDrawing<'a> {
     }
 
     fn track(&mut self, net: &str, y: i64, span: (i64, i64)) {
-        let rect = Rect::new(span.0, y - self.strap / 2, span.1, y - self.strap / 2 + self.strap);
+        let rect = Rect::new(
+            span.0,
+            y - self.strap / 2,
+            span.1,
+            y - self.strap / 2 + self.strap,
+        );
         self.add("Metal2.drawing", rect);
         self.tracks.push((net.to_string(), rect));
     }
@@ -686,7 +717,10 @@ impl<'a> RowDrawing<'a> {
     /// Metal2 gate tracks above the row
     fn gate_straps(&mut self) {
         let pitch = self.rules.strap_pitch(self.strap);
-        let first = ceil_to(self.pad_top + self.strap / 2 + self.rules.m2_space, self.rules.grid);
+        let first = ceil_to(
+            self.pad_top + self.strap / 2 + self.rules.m2_space,
+            self.rules.grid,
+        );
         let span = self.active_span();
         let islands = self.islands.clone();
         let nets = self.spec.gate_tracks.clone();
@@ -717,7 +751,11 @@ impl<'a> RowDrawing<'a> {
 
     /// Net of contact column j of an active island
     fn column_net(&self, island: &Island, column: usize) -> &str {
-        let finger = if column == island.fingers.len() { column - 1 } else { column };
+        let finger = if column == island.fingers.len() {
+            column - 1
+        } else {
+            column
+        };
         let terminals = &self.spec.terminals[&Self::letter(island, finger)];
         if column % 2 == 1 {
             &terminals.drain
@@ -825,13 +863,25 @@ impl<'a> RowDrawing<'a> {
         let pitch = self.rules.cont + self.rules.cont_space;
         let room = x1 - x0 - 2 * self.rules.activ_cont;
         let count = (room + self.rules.cont_space) / pitch;
-        let start = x0 + floor_to((x1 - x0 - (count * pitch - self.rules.cont_space)) / 2, self.rules.mfg);
+        let start = x0
+            + floor_to(
+                (x1 - x0 - (count * pitch - self.rules.cont_space)) / 2,
+                self.rules.mfg,
+            );
         for index in 0..count {
             let x = start + index * pitch;
             let y = y0 + self.rules.activ_cont;
-            self.add("Cont.drawing", Rect::new(x, y, x + self.rules.cont, y + self.rules.cont));
+            self.add(
+                "Cont.drawing",
+                Rect::new(x, y, x + self.rules.cont, y + self.rules.cont),
+            );
         }
-        let metal = Rect::new(x0 + m1_inset, y0 + m1_inset, x1 - m1_inset, y0 + tie_height - m1_inset);
+        let metal = Rect::new(
+            x0 + m1_inset,
+            y0 + m1_inset,
+            x1 - m1_inset,
+            y0 + tie_height - m1_inset,
+        );
         self.add("Metal1.drawing", metal);
         self.tie = metal;
 

@@ -4,7 +4,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::design::{check_keys, count};
-use crate::draw::{column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals};
+use crate::draw::{
+    column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals,
+};
 use crate::error::Result;
 use crate::geom::{Cell, Rect};
 use crate::tech::Tech;
@@ -34,7 +36,15 @@ impl Mirror {
         check_keys(
             table,
             SECTION,
-            &["device", "finger_width", "length", "ratio", "ref_units", "dummies", "strap_width"],
+            &[
+                "device",
+                "finger_width",
+                "length",
+                "ratio",
+                "ref_units",
+                "dummies",
+                "strap_width",
+            ],
             file,
         )?;
         Ok(Mirror {
@@ -48,7 +58,10 @@ impl Mirror {
     }
 
     pub fn ports(&self) -> Vec<String> {
-        ["ref", "out", "s", "b"].iter().map(|port| port.to_string()).collect()
+        ["ref", "out", "s", "b"]
+            .iter()
+            .map(|port| port.to_string())
+            .collect()
     }
 
     /// Device letter of every finger. Reference units are spread evenly among
@@ -66,7 +79,12 @@ impl Mirror {
     pub fn netlist(&self) -> String {
         let mut text = netlist_header(&self.cell, &self.file, &self.ports());
         let reference = 2 * self.ref_units as i64;
-        text.push_str(&device_line("XMREF", ["ref", "ref", "s", "b"], &self.fingers, reference));
+        text.push_str(&device_line(
+            "XMREF",
+            ["ref", "ref", "s", "b"],
+            &self.fingers,
+            reference,
+        ));
         text.push_str(&device_line(
             "XMOUT",
             ["out", "ref", "s", "b"],
@@ -100,12 +118,17 @@ impl Mirror {
         self.fingers.check_rules(tech, SECTION, &self.file)?;
         let rules = Rules::read(tech)?;
         let row = Row::draw(&self.row_spec(&rules), &rules);
-        self.fingers.check_tie_reach(tech, &row, SECTION, &self.file)?;
+        self.fingers
+            .check_tie_reach(tech, &row, SECTION, &self.file)?;
         let mut canvas = row.canvas();
 
         // Diode strap beyond the active end
         let width = self.fingers.strap_width;
-        let strap = column(&rules, row.active_span.1 + rules.strap_pitch(width) / 2, width);
+        let strap = column(
+            &rules,
+            row.active_span.1 + rules.strap_pitch(width) / 2,
+            width,
+        );
         let gate = canvas.stretch_track(&rules, row.track("g"), strap);
         let drain = canvas.stretch_track(&rules, row.track("ref"), strap);
         canvas.metal3_join(&rules, strap, gate, drain);
@@ -181,13 +204,25 @@ mod tests {
     fn netlist_carries_the_ratio() {
         let netlist = mirror(4, 2).netlist();
         assert!(netlist.contains(".subckt cut ref out s b\n"), "{}", netlist);
-        assert!(netlist.contains("XMREF ref ref s b sg13_lv_nmos w=8u l=0.5u ng=4\n"), "{}", netlist);
-        assert!(netlist.contains("XMOUT out ref s b sg13_lv_nmos w=32u l=0.5u ng=16\n"), "{}", netlist);
+        assert!(
+            netlist.contains("XMREF ref ref s b sg13_lv_nmos w=8u l=0.5u ng=4\n"),
+            "{}",
+            netlist
+        );
+        assert!(
+            netlist.contains("XMOUT out ref s b sg13_lv_nmos w=32u l=0.5u ng=16\n"),
+            "{}",
+            netlist
+        );
     }
 
     #[test]
     fn ratio_and_units_must_be_whole_and_positive() {
-        for (from, to) in [("ratio = 4", "ratio = 0"), ("ratio = 4", "ratio = 2.5"), ("ref_units = 2", "ref_units = 0")] {
+        for (from, to) in [
+            ("ratio = 4", "ratio = 0"),
+            ("ratio = 4", "ratio = 2.5"),
+            ("ref_units = 2", "ref_units = 0"),
+        ] {
             let text = "device = \"nmos\"\nfinger_width = 2.0\nlength = 0.5\nratio = 4\n\
                         ref_units = 2\ndummies = 2\nstrap_width = 1.0\n"
                 .replace(from, to);
@@ -195,7 +230,12 @@ mod tests {
                 .unwrap_err()
                 .to_string();
             let key = from.split(' ').next().unwrap();
-            assert!(err.contains(&format!("mirror.{}", key)), "{} gave {}", to, err);
+            assert!(
+                err.contains(&format!("mirror.{}", key)),
+                "{} gave {}",
+                to,
+                err
+            );
         }
     }
 }

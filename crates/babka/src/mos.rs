@@ -33,7 +33,15 @@ impl MosArray {
         check_keys(
             table,
             SECTION,
-            &["device", "finger_width", "length", "pattern", "dummies", "sources", "strap_width"],
+            &[
+                "device",
+                "finger_width",
+                "length",
+                "pattern",
+                "dummies",
+                "sources",
+                "strap_width",
+            ],
             file,
         )?;
         let fingers = Fingers::from_table(table, SECTION, file)?;
@@ -84,7 +92,8 @@ impl MosArray {
         let mut text = netlist_header(&self.cell, &self.file, &self.ports());
         for letter in self.letters() {
             let fingers = self.pattern.iter().filter(|c| **c == letter).count() as i64;
-            let (drain, gate, source) = (drain_net(letter), gate_net(letter), self.source_of(letter));
+            let (drain, gate, source) =
+                (drain_net(letter), gate_net(letter), self.source_of(letter));
             text.push_str(&device_line(
                 &format!("XM{}", letter),
                 [&drain, &gate, &source, "b"],
@@ -134,7 +143,8 @@ impl MosArray {
         self.fingers.check_rules(tech, SECTION, &self.file)?;
         let rules = Rules::read(tech)?;
         let row = Row::draw(&self.row_spec(&rules), &rules);
-        self.fingers.check_tie_reach(tech, &row, SECTION, &self.file)?;
+        self.fingers
+            .check_tie_reach(tech, &row, SECTION, &self.file)?;
         let mut canvas = row.canvas();
         for (net, rect) in &row.tracks {
             canvas.pin(net, "Metal2", *rect);
@@ -248,10 +258,14 @@ mod tests {
 
     #[test]
     fn fingers_sharing_a_drain_must_match() {
-        let err = parse(&GOOD.replace("AABBAA", "ABBA")).unwrap_err().to_string();
+        let err = parse(&GOOD.replace("AABBAA", "ABBA"))
+            .unwrap_err()
+            .to_string();
         assert!(err.contains("mos_array.pattern"), "{}", err);
         assert!(err.contains("fingers 0 and 1"), "{}", err);
-        let err = parse(&GOOD.replace("AABBAA", "AAB")).unwrap_err().to_string();
+        let err = parse(&GOOD.replace("AABBAA", "AAB"))
+            .unwrap_err()
+            .to_string();
         assert!(err.contains("even number"), "{}", err);
     }
 

@@ -4,7 +4,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::design::{check_keys, count};
-use crate::draw::{column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals};
+use crate::draw::{
+    column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals,
+};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
 use crate::mos::sources;
@@ -64,7 +66,10 @@ impl Pair {
     }
 
     pub fn ports(&self) -> Vec<String> {
-        let mut ports: Vec<String> = ["da", "ga", "db", "gb"].iter().map(|port| port.to_string()).collect();
+        let mut ports: Vec<String> = ["da", "ga", "db", "gb"]
+            .iter()
+            .map(|port| port.to_string())
+            .collect();
         match self.sources {
             Sources::Joined => ports.push("s".into()),
             Sources::Separate => ports.extend(["sa".to_string(), "sb".to_string()]),
@@ -90,7 +95,11 @@ impl Pair {
         let mut text = netlist_header(&self.cell, &self.file, &self.ports());
         let fingers = self.device_fingers() as i64;
         for side in ['a', 'b'] {
-            let (drain, gate, source) = (format!("d{}", side), format!("g{}", side), self.source(side));
+            let (drain, gate, source) = (
+                format!("d{}", side),
+                format!("g{}", side),
+                self.source(side),
+            );
             text.push_str(&device_line(
                 &format!("XM{}", side.to_ascii_uppercase()),
                 [&drain, &gate, &source, "b"],
@@ -164,7 +173,8 @@ impl Pair {
         self.fingers.check_rules(tech, SECTION, &self.file)?;
         let rules = Rules::read(tech)?;
         let upper = Row::draw(&self.row_spec(&rules, true), &rules);
-        self.fingers.check_tie_reach(tech, &upper, SECTION, &self.file)?;
+        self.fingers
+            .check_tie_reach(tech, &upper, SECTION, &self.file)?;
         let mut lower = Row::draw(&self.row_spec(&rules, false), &rules);
         lower.mirror_y();
         lower.translate(0, upper.tie_activ.y0 + upper.tie_activ.y1);
@@ -184,12 +194,16 @@ impl Pair {
         let mut columns: Vec<(&str, (i64, i64))> = Vec::new();
         for (index, net) in nets.iter().enumerate() {
             let offset = pitch / 2 + (index / 2) as i64 * pitch;
-            let x = if net.ends_with('a') { left - offset } else { right + offset };
+            let x = if net.ends_with('a') {
+                left - offset
+            } else {
+                right + offset
+            };
             columns.push((net, column(&rules, x, width)));
         }
-        let reach = columns
-            .iter()
-            .fold((left, right), |acc, (_, (x0, x1))| (acc.0.min(*x0), acc.1.max(*x1)));
+        let reach = columns.iter().fold((left, right), |acc, (_, (x0, x1))| {
+            (acc.0.min(*x0), acc.1.max(*x1))
+        });
 
         // Every track reaches across all columns, so both rows stay alike
         let mut tracks: BTreeMap<String, (Rect, Rect)> = BTreeMap::new();
@@ -206,7 +220,12 @@ impl Pair {
         // Joined sources meet in a Metal3 strap at the centre, where the pin sits
         if self.sources == Sources::Joined {
             let (lower_track, upper_track) = tracks["s"];
-            let strap = canvas.metal3_join(&rules, column(&rules, (left + right) / 2, width), lower_track, upper_track);
+            let strap = canvas.metal3_join(
+                &rules,
+                column(&rules, (left + right) / 2, width),
+                lower_track,
+                upper_track,
+            );
             canvas.pin("s", "Metal3", strap);
         }
 
@@ -238,7 +257,10 @@ mod tests {
         let pair = parse(GOOD).unwrap();
         let lower: String = pair.lower_pattern().into_iter().collect();
         assert_eq!(lower, "AABBBBAAAABBBBAA");
-        let upper: String = lower.chars().map(|c| if c == 'A' { 'B' } else { 'A' }).collect();
+        let upper: String = lower
+            .chars()
+            .map(|c| if c == 'A' { 'B' } else { 'A' })
+            .collect();
         assert_eq!(upper, "BBAAAABBBBAAAABB");
     }
 
@@ -247,8 +269,16 @@ mod tests {
         let pair = parse(GOOD).unwrap();
         assert_eq!(pair.ports(), vec!["da", "ga", "db", "gb", "sa", "sb", "b"]);
         let netlist = pair.netlist();
-        assert!(netlist.contains("XMA da ga sa b sg13_lv_nmos w=40u l=0.13u ng=16\n"), "{}", netlist);
-        assert!(netlist.contains("XMB db gb sb b sg13_lv_nmos w=40u l=0.13u ng=16\n"), "{}", netlist);
+        assert!(
+            netlist.contains("XMA da ga sa b sg13_lv_nmos w=40u l=0.13u ng=16\n"),
+            "{}",
+            netlist
+        );
+        assert!(
+            netlist.contains("XMB db gb sb b sg13_lv_nmos w=40u l=0.13u ng=16\n"),
+            "{}",
+            netlist
+        );
         let joined = parse(&GOOD.replace("separate", "joined")).unwrap();
         assert_eq!(joined.ports(), vec!["da", "ga", "db", "gb", "s", "b"]);
         assert!(joined.netlist().contains("XMB db gb s b "));
@@ -256,9 +286,17 @@ mod tests {
 
     #[test]
     fn odd_unit_fingers_are_refused() {
-        let err = parse(&GOOD.replace("unit_fingers = 2", "unit_fingers = 3")).unwrap_err().to_string();
-        assert!(err.contains("pair.unit_fingers") && err.contains("even"), "{}", err);
-        let err = parse(&GOOD.replace("groups = 2", "groups = 0")).unwrap_err().to_string();
+        let err = parse(&GOOD.replace("unit_fingers = 2", "unit_fingers = 3"))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            err.contains("pair.unit_fingers") && err.contains("even"),
+            "{}",
+            err
+        );
+        let err = parse(&GOOD.replace("groups = 2", "groups = 0"))
+            .unwrap_err()
+            .to_string();
         assert!(err.contains("pair.groups"), "{}", err);
     }
 }

@@ -924,7 +924,12 @@ fn pair_netlist_has_no_dummy() {
 
 /// Enclosures of a via by a metal: left, right, bottom, top
 fn enclosures(metal: &Rect, via: &Rect) -> [i64; 4] {
-    [via.x0 - metal.x0, metal.x1 - via.x1, via.y0 - metal.y0, metal.y1 - via.y1]
+    [
+        via.x0 - metal.x0,
+        metal.x1 - via.x1,
+        via.y0 - metal.y0,
+        metal.y1 - via.y1,
+    ]
 }
 
 #[test]
@@ -932,7 +937,11 @@ fn via2_keeps_its_endcap_in_both_metals() {
     let tech = Tech::load_from(&pdk_root(), "ihp-sg13g2").expect("kit loads");
     let endcap = tech.nm("Vn_c1").unwrap();
     let side = tech.nm("Vn_c").unwrap().max(tech.nm("Mn_c").unwrap());
-    for name in MIRRORS.iter().chain(PAIRS.iter()).chain(RULE_CORNERS.iter()) {
+    for name in MIRRORS
+        .iter()
+        .chain(PAIRS.iter())
+        .chain(RULE_CORNERS.iter())
+    {
         let drawn = draw(name);
         let vias = drawn.shapes("Via2.drawing");
         assert!(!vias.is_empty(), "{}: no Via2", name);
@@ -944,7 +953,9 @@ fn via2_keeps_its_endcap_in_both_metals() {
                     .iter()
                     .filter(|metal| contains(metal, via))
                     .map(|metal| enclosures(metal, via))
-                    .max_by_key(|[left, right, bottom, top]| (*left).min(*right).max((*bottom).min(*top)))
+                    .max_by_key(|[left, right, bottom, top]| {
+                        (*left).min(*right).max((*bottom).min(*top))
+                    })
                     .unwrap_or_else(|| panic!("{}: no {} holds the Via2 {:?}", name, layer, via));
                 let [left, right, bottom, top] = best;
                 assert!(
