@@ -118,6 +118,15 @@ def transistor(name, nets, device, finger_width, length, fingers):
     )
 
 
+def device_size(table, where):
+    """Return device, finger width and length of a transistor primitive, and check its strap."""
+    device = choice(table, "device", ["nmos", "pmos"], where)
+    finger_width = positive_number(table, "finger_width", where)
+    length = positive_number(table, "length", where)
+    positive_number(table, "strap_width", where)
+    return device, finger_width, length
+
+
 def expect_mos_array(cell, table):
     where = "mos_array"
     check_keys(
@@ -125,10 +134,7 @@ def expect_mos_array(cell, table):
         ["device", "finger_width", "length", "pattern", "dummies", "sources", "strap_width"],
         where,
     )
-    device = choice(table, "device", ["nmos", "pmos"], where)
-    finger_width = positive_number(table, "finger_width", where)
-    length = positive_number(table, "length", where)
-    positive_number(table, "strap_width", where)
+    device, finger_width, length = device_size(table, where)
     sources = choice(table, "sources", ["joined", "separate"], where)
     whole_number(table, "dummies", 0, where)
 
@@ -182,13 +188,10 @@ def expect_mirror(cell, table):
         ["device", "finger_width", "length", "ratio", "ref_units", "dummies", "strap_width"],
         where,
     )
-    device = choice(table, "device", ["nmos", "pmos"], where)
-    finger_width = positive_number(table, "finger_width", where)
-    length = positive_number(table, "length", where)
+    device, finger_width, length = device_size(table, where)
     ratio = whole_number(table, "ratio", 1, where)
     ref_units = whole_number(table, "ref_units", 1, where)
     whole_number(table, "dummies", 0, where)
-    positive_number(table, "strap_width", where)
 
     # Build the diode-connected reference and the output
     reference_fingers = 2 * ref_units
@@ -212,14 +215,11 @@ def expect_pair(cell, table):
         ],
         where,
     )
-    device = choice(table, "device", ["nmos", "pmos"], where)
-    finger_width = positive_number(table, "finger_width", where)
-    length = positive_number(table, "length", where)
+    device, finger_width, length = device_size(table, where)
     unit_fingers = whole_number(table, "unit_fingers", 2, where)
     groups = whole_number(table, "groups", 1, where)
     whole_number(table, "dummies", 0, where)
     sources = choice(table, "sources", ["joined", "separate"], where)
-    positive_number(table, "strap_width", where)
 
     # Check the unit finger count
     if unit_fingers % 2:

@@ -1,5 +1,9 @@
 //! Refused designs, kits and command lines
 
+mod common;
+
+use common::{pdk_root, repo_root};
+
 use std::ffi::OsStr;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -9,27 +13,12 @@ const KIT: &str = "ihp-sg13g2";
 const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech/sg13g2.lyp";
 const RULE_VALUES: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
 
-fn repo_root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .ancestors()
-        .nth(2)
-        .unwrap()
-        .to_path_buf()
-}
-
 fn case(name: &str) -> PathBuf {
     repo_root().join("tests/cases/babka").join(name)
 }
 
 fn good_design() -> PathBuf {
     repo_root().join("designs/primitives/nmos_array_small.toml")
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT")
-        .filter(|value| !value.is_empty())
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
 /// Run babka in a scratch folder; without a PDK root the variable is removed

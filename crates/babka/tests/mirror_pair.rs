@@ -1,7 +1,10 @@
 //! Mirror and pair layouts
 
+mod common;
+
+use common::{pdk_root, repo_root};
+
 use std::fs;
-use std::path::{Path, PathBuf};
 
 use babka::design::Design;
 use babka::geom::{Cell, Pin, Rect};
@@ -36,21 +39,6 @@ const LARGE_PAIRS: [&str; 2] = ["pair_joined_large", "pair_separate_large"];
 
 /// Rule corners of both generators, with straps as narrow as a Via2 allows
 const RULE_CORNERS: [&str; 3] = ["mirror_minimum", "pair_minimum", "pair_pmos"];
-
-fn repo_root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .ancestors()
-        .nth(2)
-        .unwrap()
-        .to_path_buf()
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT")
-        .filter(|value| !value.is_empty())
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
-}
 
 fn overlap(first: &Rect, second: &Rect) -> Option<Rect> {
     let rect = Rect {

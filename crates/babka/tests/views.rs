@@ -1,5 +1,9 @@
 //! Views of the primitive designs
 
+mod common;
+
+use common::{pdk_root, repo_root};
+
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -168,21 +172,6 @@ impl Built {
         assert_eq!(words.next(), Some(self.design.cell.as_str()));
         words.map(str::to_string).collect()
     }
-}
-
-fn repo_root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .ancestors()
-        .nth(2)
-        .unwrap()
-        .to_path_buf()
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT")
-        .filter(|value| !value.is_empty())
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
 /// Rule value in nanometres, read straight from the kit's rule JSON
