@@ -240,10 +240,23 @@ def expect_pair(cell, table):
     return Circuit(cell, ports, devices)
 
 
+def expect_ring(cell, table):
+    where = "ring"
+    check_keys(table, ["kind", "inner_width", "inner_height", "width"], where)
+    kind = choice(table, "kind", ["substrate", "nwell"], where)
+    for key in ("inner_width", "inner_height", "width"):
+        positive_number(table, key, where)
+
+    # A guard ring is a tie with no device
+    port = "vss" if kind == "substrate" else "vdd"
+    return Circuit(cell, [port], [])
+
+
 PRIMITIVES = {
     "mos_array": expect_mos_array,
     "mirror": expect_mirror,
     "pair": expect_pair,
+    "ring": expect_ring,
 }
 
 

@@ -8,10 +8,11 @@ use crate::geom::Cell;
 use crate::mirror::Mirror;
 use crate::mos::MosArray;
 use crate::pair::Pair;
+use crate::ring::Ring;
 use crate::tech::{um_to_nm, Tech, KIT_IHP};
 
 /// Primitive kinds a design file may name
-pub const PRIMITIVES: [&str; 3] = ["mos_array", "mirror", "pair"];
+pub const PRIMITIVES: [&str; 4] = ["mos_array", "mirror", "pair", "ring"];
 
 /// A primitive described by a design file
 #[derive(Debug, Clone)]
@@ -19,6 +20,7 @@ pub enum Primitive {
     MosArray(MosArray),
     Mirror(Mirror),
     Pair(Pair),
+    Ring(Ring),
 }
 
 /// A parsed design file
@@ -97,6 +99,7 @@ impl Design {
             "mos_array" => Primitive::MosArray(MosArray::from_table(&cell, params, file)?),
             "mirror" => Primitive::Mirror(Mirror::from_table(&cell, params, file)?),
             "pair" => Primitive::Pair(Pair::from_table(&cell, params, file)?),
+            "ring" => Primitive::Ring(Ring::from_table(&cell, params, file)?),
             other => {
                 return Err(Error::design(
                     file,
@@ -118,6 +121,7 @@ impl Design {
             Primitive::MosArray(array) => array.layout(tech),
             Primitive::Mirror(mirror) => mirror.layout(tech),
             Primitive::Pair(pair) => pair.layout(tech),
+            Primitive::Ring(ring) => ring.layout(tech),
         }
     }
 }

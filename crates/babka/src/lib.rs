@@ -7,6 +7,7 @@ pub mod geom;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
+pub mod ring;
 pub mod tech;
 pub mod views;
 

@@ -27,7 +27,9 @@ fn build(args: &[String]) -> ExitCode {
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--out" => out = rest.next().map(PathBuf::from),
-            other if design.is_none() && !other.starts_with('-') => design = Some(PathBuf::from(other)),
+            other if design.is_none() && !other.starts_with('-') => {
+                design = Some(PathBuf::from(other))
+            }
             other => {
                 eprintln!("babka build: unexpected argument '{}'\n{}", other, USAGE);
                 return ExitCode::from(2);

@@ -185,7 +185,10 @@ fn read_rule_values(path: &Path) -> Result<HashMap<String, f64>> {
         .filter_map(|(name, value)| value.as_f64().map(|number| (name.clone(), number)))
         .collect();
     if rules.is_empty() {
-        return Err(Error::Kit(format!("{} holds no rule values", path.display())));
+        return Err(Error::Kit(format!(
+            "{} holds no rule values",
+            path.display()
+        )));
     }
     Ok(rules)
 }

@@ -3,9 +3,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use gds21::{
-    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
-};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPoint, LefPort, LefShape,
@@ -22,11 +20,15 @@ pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
     let mut structure = GdsStruct::new(cell.name.clone());
     for shape in &cell.shapes {
         let layer = tech.layer(shape.layer)?;
-        structure.elems.push(boundary(shape.rect, layer.layer, layer.datatype));
+        structure
+            .elems
+            .push(boundary(shape.rect, layer.layer, layer.datatype));
     }
     for pin in &cell.pins {
         let drawn = tech.layer(&format!("{}.pin", pin.metal))?;
-        structure.elems.push(boundary(pin.rect, drawn.layer, drawn.datatype));
+        structure
+            .elems
+            .push(boundary(pin.rect, drawn.layer, drawn.datatype));
         let text = tech.layer(&format!("{}.text", pin.metal))?;
         let (x, y) = pin.rect.centre();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
@@ -42,7 +44,12 @@ pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
 }
 
 fn boundary(rect: Rect, layer: i16, datatype: i16) -> GdsElement {
-    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
+    let (x0, y0, x1, y1) = (
+        rect.x0 as i32,
+        rect.y0 as i32,
+        rect.x1 as i32,
+        rect.y1 as i32,
+    );
     GdsElement::GdsBoundary(GdsBoundary {
         layer,
         datatype,
@@ -69,7 +76,8 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
     mac.origin = Some(LefPoint::new(um(0), um(0)));
     mac.size = Some((um(cell.outline.width()), um(cell.outline.height())));
     for port in &cell.ports {
-        let shapes: Vec<&crate::geom::Pin> = cell.pins.iter().filter(|pin| &pin.name == port).collect();
+        let shapes: Vec<&crate::geom::Pin> =
+            cell.pins.iter().filter(|pin| &pin.name == port).collect();
         if shapes.is_empty() {
             return Err(Error::Layout(format!("port '{}' has no pin shape", port)));
         }
@@ -99,7 +107,12 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
     ] {
         let geometries: Vec<LefGeometry> = cell
             .on_layer(layer)
-            .filter(|rect| !cell.pins.iter().any(|pin| pin.metal == metal && pin.rect == **rect))
+            .filter(|rect| {
+                !cell
+                    .pins
+                    .iter()
+                    .any(|pin| pin.metal == metal && pin.rect == **rect)
+            })
             .map(|rect| lef_rect(*rect))
             .collect();
         if !geometries.is_empty() {
@@ -121,7 +134,13 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
     let header = format!("MACRO {} ;", cell.name);
     Ok(text
         .lines()
-        .map(|line| if line.trim_end() == header { format!("MACRO {}", cell.name) } else { line.to_string() })
+        .map(|line| {
+            if line.trim_end() == header {
+                format!("MACRO {}", cell.name)
+            } else {
+                line.to_string()
+            }
+        })
         .collect::<Vec<_>>()
         .join("\n")
         + "\n")
@@ -140,13 +159,22 @@ pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>>
         .collect();
     let temps: Vec<PathBuf> = finals
         .iter()
-        .map(|path| path.with_extension(format!("{}.part", path.extension().unwrap().to_string_lossy())))
+        .map(|path| {
+            path.with_extension(format!(
+                "{}.part",
+                path.extension().unwrap().to_string_lossy()
+            ))
+        })
         .collect();
     let written = (|| -> Result<()> {
         let mut bytes = Vec::new();
         lib.write(&mut bytes)
             .map_err(|err| Error::Io(format!("GDS of {}: {:?}", cell.name, err)))?;
-        for (path, data) in temps.iter().zip([bytes, cell.netlist.clone().into_bytes(), lef.into_bytes()]) {
+        for (path, data) in
+            temps
+                .iter()
+                .zip([bytes, cell.netlist.clone().into_bytes(), lef.into_bytes()])
+        {
             fs::write(path, data)
                 .map_err(|err| Error::Io(format!("cannot write {}: {}", path.display(), err)))?;
         }

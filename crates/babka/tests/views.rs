@@ -30,7 +30,7 @@ const PIN: i16 = 2;
 const LABEL: i16 = 25;
 
 /// Primitive kinds and the designs each must have
-const REQUIRED: [(&str, &[&str]); 3] = [
+const REQUIRED: [(&str, &[&str]); 4] = [
     (
         "mos_array",
         &[
@@ -52,6 +52,17 @@ const REQUIRED: [(&str, &[&str]); 3] = [
             "pair_separate_small",
             "pair_separate_medium",
             "pair_separate_large",
+        ],
+    ),
+    (
+        "ring",
+        &[
+            "ring_sub_small",
+            "ring_sub_medium",
+            "ring_sub_large",
+            "ring_nwell_small",
+            "ring_nwell_medium",
+            "ring_nwell_large",
         ],
     ),
 ];
@@ -113,7 +124,7 @@ impl Design {
     fn port_metal(&self, port: &str) -> &'static str {
         let joined = self.params.get("sources").and_then(toml::Value::as_str) == Some("joined");
         match port {
-            "b" => "Metal1",
+            "b" | "vss" | "vdd" => "Metal1",
             "s" if self.primitive == "pair" && joined => "Metal3",
             _ => "Metal2",
         }
@@ -498,7 +509,7 @@ fn vias_sit_inside_the_metals_they_join() {
             }
             counts.push(format!("{} {}", vias.len(), name));
         }
-        if built.design.primitive != "mos_array" {
+        if ["mirror", "pair"].contains(&built.design.primitive.as_str()) {
             assert!(!built.boxes(VIA2).is_empty(), "{}: no Via2", cell);
         }
         eprintln!("  {}: {} inside their metals", cell, counts.join(", "));

@@ -1,0 +1,315 @@
+//! Substrate and n-well guard rings
+
+use std::path::{Path, PathBuf};
+
+use crate::design::{check_keys, length_nm, text};
+use crate::draw::{netlist_header, Canvas, Rules};
+use crate::error::{Error, Result};
+use crate::geom::{Cell, Rect};
+use crate::tech::{floor_to, Tech};
+
+const SECTION: &str = "ring";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum RingKind {
+    /// p+ diffusion in the substrate, port vss
+    Substrate,
+    /// n+ diffusion in an NWell band, port vdd
+    Nwell,
+}
+
+impl RingKind {
+    pub fn port(&self) -> &'static str {
+        match self {
+            RingKind::Substrate => "vss",
+            RingKind::Nwell => "vdd",
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            RingKind::Substrate => "substrate",
+            RingKind::Nwell => "nwell",
+        }
+    }
+}
+
+/// Parameters of a guard ring, lengths in nanometres
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Ring {
+    pub cell: String,
+    pub kind: RingKind,
+    /// Free interior, a multiple of the placement grid each way
+    pub inner_width: i64,
+    pub inner_height: i64,
+    /// Width of the diffusion band
+    pub width: i64,
+    pub file: PathBuf,
+}
+
+/// Contacts across a band of diffusion: their number, spacing and pitch
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct ContactRows {
+    pub rows: i64,
+    pub space: i64,
+    pub pitch: i64,
+}
+
+/// Contact rows across a band of a given width. Bands with more rows than
+/// the kit's array limit take the wider array spacing both ways.
+pub fn contact_rows(tech: &Tech, width: i64) -> Result<ContactRows> {
+    let cont = tech.nm("Cnt_a")?;
+    let room = width - 2 * tech.nm("Cnt_c")?;
+    let fit = |space: i64| (room + space) / (cont + space);
+    let mut space = tech.nm("Cnt_b")?;
+    if fit(space) > tech.rule("Cnt_b1_nr")? as i64 {
+        space = tech.nm("Cnt_b1")?;
+    }
+    Ok(ContactRows {
+        rows: fit(space).max(1),
+        space,
+        pitch: cont + space,
+    })
+}
+
+/// Contact pitch along a ring band of a given width
+pub fn contact_pitch(tech: &Tech, width: i64) -> Result<i64> {
+    Ok(contact_rows(tech, width)?.pitch)
+}
+
+/// Space from the ring's diffusion to its interior, enough for any primitive
+/// whose outline fills the interior
+pub fn clearance(tech: &Tech, kind: RingKind) -> Result<i64> {
+    let common = tech
+        .nm("Act_b")?
+        .max(tech.nm("M1_e")?)
+        .max(tech.nm("M1_b")?);
+    let ring = match kind {
+        // pSD band against inner pSD, n+ diffusion and NWell
+        RingKind::Substrate => {
+            let psd = tech.nm("pSD_c")?;
+            (psd + tech.nm("pSD_b")?)
+                .max(psd + tech.nm("pSD_d")?)
+                .max(tech.nm("NW_f")?)
+        }
+        // NWell band against inner NWell, n+ diffusion and substrate ties
+        RingKind::Nwell => {
+            let well = tech.nm("NW_e")?;
+            (well + tech.nm("NW_b")?)
+                .max(well + tech.nm("NW_d")?)
+                .max(well + tech.nm("NW_f")?)
+        }
+    };
+    Ok(tech.snap_up(ring.max(common)))
+}
+
+impl Ring {
+    /// Parse the [ring] table of a design file
+    pub fn from_table(cell: &str, table: &toml::Table, file: &Path) -> Result<Ring> {
+        check_keys(
+            table,
+            SECTION,
+            &["kind", "inner_width", "inner_height", "width"],
+            file,
+        )?;
+        let kind = match text(table, SECTION, "kind", file)?.as_str() {
+            "substrate" => RingKind::Substrate,
+            "nwell" => RingKind::Nwell,
+            other => {
+                return Err(Error::design(
+                    file,
+                    "ring.kind",
+                    format!("'{}' is neither substrate nor nwell", other),
+                ))
+            }
+        };
+        Ok(Ring {
+            cell: cell.to_string(),
+            kind,
+            inner_width: length_nm(table, SECTION, "inner_width", file)?,
+            inner_height: length_nm(table, SECTION, "inner_height", file)?,
+            width: length_nm(table, SECTION, "width", file)?,
+            file: file.to_path_buf(),
+        })
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        vec![self.kind.port().to_string()]
+    }
+
+    /// ngspice subcircuit; a ring holds no device
+    pub fn netlist(&self) -> String {
+        let mut text = netlist_header(&self.cell, &self.file, &self.ports());
+        text.push_str(&format!(".ends {}\n", self.cell));
+        text
+    }
+
+    /// Refuse an interior off the placement grid and a band below the contact rule
+    fn check_rules(&self, tech: &Tech) -> Result<()> {
+        let grid = tech.place_grid;
+        for (key, value) in [
+            ("inner_width", self.inner_width),
+            ("inner_height", self.inner_height),
+        ] {
+            if value % grid != 0 {
+                return Err(Error::design(
+                    &self.file,
+                    &format!("{}.{}", SECTION, key),
+                    format!(
+                        "{} nm is not a multiple of the {} nm placement grid (nearest {} or {} nm)",
+                        value,
+                        grid,
+                        floor_to(value, grid).max(grid),
+                        floor_to(value, grid) + grid
+                    ),
+                ));
+            }
+        }
+        if self.width % tech.mfg_grid != 0 {
+            return Err(Error::Rule {
+                file: self.file.clone(),
+                key: format!("{}.width", SECTION),
+                rule: "grid".into(),
+                message: format!(
+                    "{} nm is off the {} nm manufacturing grid",
+                    self.width, tech.mfg_grid
+                ),
+            });
+        }
+        let min_width = tech.nm("Cnt_a")? + 2 * tech.nm("Cnt_c")?;
+        if self.width < min_width {
+            return Err(Error::Rule {
+                file: self.file.clone(),
+                key: format!("{}.width", SECTION),
+                rule: "Cnt.c".into(),
+                message: format!(
+                    "{} nm cannot enclose a contact, which needs {} nm",
+                    self.width, min_width
+                ),
+            });
+        }
+        Ok(())
+    }
+
+    /// Draw the ring round an interior whose lower left corner lies on the grid
+    pub fn layout(&self, tech: &Tech) -> Result<Cell> {
+        self.check_rules(tech)?;
+        let rules = Rules::read(tech)?;
+        let gap = clearance(tech, self.kind)?;
+        let interior = Rect::new(0, 0, self.inner_width, self.inner_height);
+        let inner = interior.grow(gap);
+        let outer = inner.grow(self.width);
+        let mut canvas = Canvas::default();
+
+        // Diffusion and Metal1 bands
+        let bands = band(outer, inner);
+        for rect in &bands {
+            canvas.add("Activ.drawing", *rect);
+            canvas.add("Metal1.drawing", *rect);
+        }
+
+        // Implant or well round the diffusion
+        let (layer, grow) = match self.kind {
+            RingKind::Substrate => ("pSD.drawing", tech.nm("pSD_c")?),
+            RingKind::Nwell => ("NWell.drawing", tech.nm("NW_e")?),
+        };
+        for rect in band(outer.grow(grow), inner.grow(-grow)) {
+            canvas.add(layer, rect);
+        }
+
+        self.contacts(tech, &mut canvas, outer, inner)?;
+        canvas.pin(self.kind.port(), "Metal1", bands[0]);
+        Ok(canvas.finish(&rules, &self.cell, self.ports(), self.netlist()))
+    }
+
+    /// Contacts along the bottom and top bands from corner to corner, and up
+    /// the sides between them, never closer than the pitch
+    fn contacts(&self, tech: &Tech, canvas: &mut Canvas, outer: Rect, inner: Rect) -> Result<()> {
+        let cont = tech.nm("Cnt_a")?;
+        let enclosure = tech.nm("Cnt_c")?;
+        let mfg = tech.mfg_grid;
+        let rows = contact_rows(tech, self.width)?;
+        let span = rows.rows * rows.pitch - rows.space;
+        let offset = floor_to((self.width - span) / 2, mfg);
+        let across = |start: i64| (0..rows.rows).map(move |row| start + offset + row * rows.pitch);
+
+        let along_x = spread(
+            outer.x0 + enclosure,
+            outer.x1 - enclosure - cont,
+            rows.pitch,
+            mfg,
+        );
+        for x in &along_x {
+            for y in across(outer.y0).chain(across(inner.y1)) {
+                canvas.add("Cont.drawing", Rect::new(*x, y, x + cont, y + cont));
+            }
+        }
+        let lowest = outer.y0 + offset + (rows.rows - 1) * rows.pitch + rows.pitch;
+        let highest = inner.y1 + offset - rows.pitch;
+        if highest >= lowest {
+            for y in spread(lowest, highest, rows.pitch, mfg) {
+                for x in across(outer.x0).chain(across(inner.x1)) {
+                    canvas.add("Cont.drawing", Rect::new(x, y, x + cont, y + cont));
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Four rectangles between an outer and an inner rectangle
+fn band(outer: Rect, inner: Rect) -> [Rect; 4] {
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
+/// Positions from first to last, evenly spread, at least pitch apart and
+/// on the manufacturing grid. The pitch must be a multiple of that grid.
+fn spread(first: i64, last: i64, pitch: i64, mfg: i64) -> Vec<i64> {
+    let length = last - first;
+    let steps = length / pitch;
+    if steps == 0 {
+        return vec![first + floor_to(length / 2, mfg)];
+    }
+    (0..=steps)
+        .map(|step| first + floor_to(step * length / steps, mfg))
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn spread_keeps_the_pitch_and_both_ends() {
+        let points = spread(0, 1000, 340, 5);
+        assert_eq!(points, vec![0, 500, 1000]);
+        let points = spread(70, 4750, 340, 5);
+        assert_eq!(points.first(), Some(&70));
+        assert_eq!(points.last(), Some(&4750));
+        for pair in points.windows(2) {
+            assert!(
+                pair[1] - pair[0] >= 340 && pair[1] - pair[0] < 680,
+                "{:?}",
+                pair
+            );
+        }
+        assert_eq!(spread(0, 100, 340, 5), vec![50]);
+    }
+
+    #[test]
+    fn kind_must_be_known() {
+        let table: toml::Table =
+            "kind = \"deep\"\ninner_width = 4.0\ninner_height = 4.0\nwidth = 0.3\n"
+                .parse()
+                .unwrap();
+        let err = Ring::from_table("cut", &table, Path::new("cut.toml"))
+            .unwrap_err()
+            .to_string();
+        assert!(err.contains("ring.kind"), "{}", err);
+    }
+}
