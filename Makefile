@@ -9,9 +9,10 @@ DESIGNS := $(wildcard designs/primitives/*.toml)
 CELLS := $(patsubst designs/primitives/%.toml,%,$(DESIGNS))
 VIEWS := $(foreach cell,$(CELLS),build/primitives/$(cell).gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+RINGS := $(filter ring_%,$(CELLS))
 CONFIGS := signoff/primitives.toml signoff/vga.toml
 
-.PHONY: all views check test cargo-test pytest reference signoff clean
+.PHONY: all views check test cargo-test pytest reference check-rings signoff clean
 
 all: views
 
@@ -26,7 +27,7 @@ views: $(VIEWS)
 
 check: test signoff
 
-test: cargo-test pytest reference
+test: cargo-test pytest reference check-rings
 
 cargo-test:
 	$(CARGO) test --release --locked
@@ -36,6 +37,10 @@ pytest:
 
 reference: views
 	$(PYTHON) python/reference.py --all designs/primitives build/primitives
+
+# Every guard ring must be closed, since extraction cannot see a gap
+check-rings: views
+	for cell in $(RINGS); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell || exit 1; done
 
 # Every configuration runs whole; a FAIL or ERROR stops make
 signoff: views

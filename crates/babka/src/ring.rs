@@ -34,11 +34,21 @@ impl RingKind {
     }
 }
 
+/// NWell of an n-well ring
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Well {
+    /// A band under the diffusion only; the interior stays substrate
+    Band,
+    /// The NWell covers the interior too, for PMOS parts that share the ring's well
+    Filled,
+}
+
 /// Parameters of a guard ring, lengths in nanometres
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Ring {
     pub cell: String,
     pub kind: RingKind,
+    pub well: Well,
     /// Free interior, a multiple of the placement grid each way
     pub inner_width: i64,
     pub inner_height: i64,
@@ -78,27 +88,31 @@ pub fn contact_pitch(tech: &Tech, width: i64) -> Result<i64> {
 }
 
 /// Space from the ring's diffusion to its interior, enough for any primitive
-/// whose outline fills the interior
-pub fn clearance(tech: &Tech, kind: RingKind) -> Result<i64> {
+/// whose outline fills the interior (only PMOS parts in a filled well)
+pub fn clearance(tech: &Tech, kind: RingKind, well: Well) -> Result<i64> {
     let common = tech
         .nm("Act_b")?
         .max(tech.nm("M1_e")?)
         .max(tech.nm("M1_b")?);
-    let ring = match kind {
+    let ring = match (kind, well) {
         // pSD band against inner pSD, n+ diffusion and NWell
-        RingKind::Substrate => {
+        (RingKind::Substrate, _) => {
             let psd = tech.nm("pSD_c")?;
             (psd + tech.nm("pSD_b")?)
                 .max(psd + tech.nm("pSD_d")?)
                 .max(tech.nm("NW_f")?)
         }
-        // NWell band against inner NWell, n+ diffusion and substrate ties
-        RingKind::Nwell => {
+        // NWell band against inner n+ diffusion, substrate ties and an inner
+        // NWell, which may be on another net until the level above ties it
+        (RingKind::Nwell, Well::Band) => {
             let well = tech.nm("NW_e")?;
-            (well + tech.nm("NW_b")?)
+            (well + tech.nm("NW_b1")?)
+                .max(well + tech.nm("NBL_d")?)
                 .max(well + tech.nm("NW_d")?)
                 .max(well + tech.nm("NW_f")?)
         }
+        // n+ diffusion against inner pSD in the shared well
+        (RingKind::Nwell, Well::Filled) => tech.nm("pSD_d1")?.max(tech.nm("Gat_d")?),
     };
     Ok(tech.snap_up(ring.max(common)))
 }
@@ -109,7 +123,7 @@ impl Ring {
         check_keys(
             table,
             SECTION,
-            &["kind", "inner_width", "inner_height", "width"],
+            &["kind", "inner_width", "inner_height", "width", "well"],
             file,
         )?;
         let kind = match text(table, SECTION, "kind", file)?.as_str() {
@@ -123,9 +137,31 @@ impl Ring {
                 ))
             }
         };
+        let well = match (kind, table.get("well")) {
+            (_, None) => Well::Band,
+            (RingKind::Nwell, Some(_)) => match text(table, SECTION, "well", file)?.as_str() {
+                "band" => Well::Band,
+                "filled" => Well::Filled,
+                other => {
+                    return Err(Error::design(
+                        file,
+                        "ring.well",
+                        format!("'{}' is neither band nor filled", other),
+                    ))
+                }
+            },
+            (RingKind::Substrate, Some(_)) => {
+                return Err(Error::design(
+                    file,
+                    "ring.well",
+                    "only an nwell ring has a well",
+                ))
+            }
+        };
         Ok(Ring {
             cell: cell.to_string(),
             kind,
+            well,
             inner_width: length_nm(table, SECTION, "inner_width", file)?,
             inner_height: length_nm(table, SECTION, "inner_height", file)?,
             width: length_nm(table, SECTION, "width", file)?,
@@ -195,7 +231,7 @@ impl Ring {
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         self.check_rules(tech)?;
         let rules = Rules::read(tech)?;
-        let gap = clearance(tech, self.kind)?;
+        let gap = clearance(tech, self.kind, self.well)?;
         let interior = Rect::new(0, 0, self.inner_width, self.inner_height);
         let inner = interior.grow(gap);
         let outer = inner.grow(self.width);
@@ -213,8 +249,13 @@ impl Ring {
             RingKind::Substrate => ("pSD.drawing", tech.nm("pSD_c")?),
             RingKind::Nwell => ("NWell.drawing", tech.nm("NW_e")?),
         };
-        for rect in band(outer.grow(grow), inner.grow(-grow)) {
-            canvas.add(layer, rect);
+        match self.well {
+            Well::Band => {
+                for rect in band(outer.grow(grow), inner.grow(-grow)) {
+                    canvas.add(layer, rect);
+                }
+            }
+            Well::Filled => canvas.add(layer, outer.grow(grow)),
         }
 
         self.contacts(tech, &mut canvas, outer, inner)?;

@@ -1,0 +1,132 @@
+# Guard rings round other primitives, checked with the kit's DRC deck
+
+import json
+import os
+import subprocess
+import tomllib
+import xml.etree.ElementTree as ElementTree
+
+import klayout.db as db
+import pytest
+
+from test_fault_patches import RULES
+from test_mos_bench import PDK_ROOT, ROOT
+
+BUILT = ROOT / "build" / "primitives"
+DESIGNS = ROOT / "designs" / "primitives"
+DRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+ACTIV = (1, 0)
+OUTLINE = (189, 4)
+PITCH_UM = 60
+
+# Ring, the primitive inside it and the interior corner it is pushed into
+ENCLOSURES = [
+    ("ring_sub_small", "nmos_array_small", "lower"),
+    ("ring_sub_medium", "pmos_array_medium", "lower"),
+    ("ring_sub_medium", "pmos_array_medium", "upper"),
+    ("ring_sub_medium", "pair_joined_small", "upper"),
+    ("ring_nwell_small", "pmos_array_minimum", "lower"),
+    ("ring_nwell_small", "pmos_array_minimum", "upper"),
+    ("ring_nwell_small", "nmos_array_minimum", "lower"),
+    ("ring_nwell_large", "nmos_array_large", "upper"),
+    ("ring_nwell_medium", "pmos_array_medium", "lower"),
+]
+
+
+def rule_nm(name):
+    return round(1000 * json.loads(RULES.read_text())["drc_rules"][name])
+
+
+def clearance_nm(ring):
+    """Space from the ring's diffusion to its interior, worked out from the rule values."""
+    design = tomllib.loads((DESIGNS / f"{ring}.toml").read_text())["ring"]
+    common = max(rule_nm("Act_b"), rule_nm("M1_b"), rule_nm("M1_e"))
+    if design["kind"] == "substrate":
+        psd = rule_nm("pSD_c")
+        return max(common, psd + rule_nm("pSD_b"), psd + rule_nm("pSD_d"), rule_nm("NW_f"))
+    if design.get("well") == "filled":
+        return max(common, rule_nm("pSD_d1"), rule_nm("Gat_d"))
+    # An inner NWell may sit on another net, which needs the wider PWell between wells
+    well = rule_nm("NW_e")
+    return max(common, well + rule_nm("NW_b1"), well + rule_nm("NBL_d"), well + rule_nm("NW_d"),
+               well + rule_nm("NW_f"))
+
+
+def read_cell(layout, name):
+    """Copy a built primitive into the layout as its own cell."""
+    source = db.Layout()
+    source.read(str(BUILT / f"{name}.gds"))
+    cell = layout.cell(name) or layout.create_cell(name)
+    if cell.is_empty():
+        cell.copy_tree(source.top_cell())
+    return cell
+
+
+def interior(layout, ring):
+    """The ring's interior: the hole in its diffusion, less the clearance."""
+    activ = db.Region(ring.begin_shapes_rec(layout.layer(*ACTIV))).merged()
+    polygons = list(activ.each())
+    assert len(polygons) == 1 and polygons[0].holes() == 1, f"{ring.name}: diffusion is no closed ring"
+    hole = db.Polygon(list(polygons[0].each_point_hole(0))).bbox()
+    return hole.enlarged(-clearance_nm(ring.name), -clearance_nm(ring.name))
+
+
+def compose(path, enclosures, shift_nm=0):
+    """Write one GDS with each primitive in its ring's interior corner, every pair its own column."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ring_enclosures")
+    for column, (ring_name, inner_name, corner) in enumerate(enclosures):
+        ring = read_cell(layout, ring_name)
+        inner = read_cell(layout, inner_name)
+        room = interior(layout, ring)
+        outline = db.Region(inner.begin_shapes_rec(layout.layer(*OUTLINE))).bbox()
+        assert outline.width() <= room.width() and outline.height() <= room.height(), \
+            f"{inner_name} does not fit in {ring_name}"
+        if corner == "lower":
+            dx, dy = room.left - outline.left, room.bottom - outline.bottom
+        else:
+            dx, dy = room.right - outline.right, room.top - outline.top
+        x = column * round(PITCH_UM * 1000)
+        top.insert(db.CellInstArray(ring.cell_index(), db.Trans(x, 0)))
+        top.insert(db.CellInstArray(inner.cell_index(), db.Trans(x + dx - shift_nm, dy - shift_nm)))
+    layout.write(str(path))
+    return path
+
+
+def violations(path, report):
+    """Run the kit's DRC deck and count what its report database holds."""
+    folder = path.parent / f"drc_{path.stem}"
+    environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
+    command = ["python3", str(DRC), f"--path={path}", f"--run_dir={folder}", "--topcell=ring_enclosures",
+               "--no_density", "--mp=1"]
+    report(" ".join(command[1:3]))
+
+    # The deck exits 1 when it finds violations, so its report database decides
+    done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
+    if done.returncode not in (0, 1):
+        pytest.fail(f"the DRC run exited with {done.returncode}: {(done.stdout + done.stderr)[-600:]}")
+    databases = list(folder.glob("*_full.lyrdb"))
+    assert len(databases) == 1, f"the DRC run left {len(databases)} report databases in {folder}"
+    items = ElementTree.parse(databases[0]).getroot().find("items")
+    assert items is not None, f"{databases[0].name} has no items section"
+    categories = [item.findtext("category").strip("'") for item in items.findall("item")]
+    report(f"{path.name}: {len(categories)} violations {sorted(set(categories))[:6]}")
+    return categories
+
+
+@pytest.fixture(scope="module")
+def built(request):
+    if not all((BUILT / f"{name}.gds").exists() for pair in ENCLOSURES for name in pair[:2]):
+        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, timeout=900)
+    return True
+
+
+def test_primitives_fit_their_rings_without_drc_errors(tmp_path, report, built):
+    assert violations(compose(tmp_path / "enclosures.gds", ENCLOSURES), report) == []
+
+
+def test_primitive_pushed_into_its_ring_breaks_a_rule(tmp_path, report, built):
+    # Push the NMOS array 1 um into the lower left of its ring, so the run must find something
+    pushed = compose(tmp_path / "pushed.gds", ENCLOSURES[:1], shift_nm=1000)
+    assert violations(pushed, report)
