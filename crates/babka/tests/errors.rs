@@ -328,3 +328,26 @@ fn usage_errors_exit_with_status_2() {
         assert_no_views(scratch.path());
     }
 }
+
+#[test]
+fn ring_interior_off_the_placement_grid_is_refused() {
+    refuse_design(
+        "ring_off_grid.toml",
+        "ring.inner_width",
+        Some("placement grid"),
+    );
+}
+
+#[test]
+fn ring_band_below_contact_enclosure_is_refused() {
+    refuse_rule("ring_narrow_band.toml", "ring.width", "Cnt.c");
+}
+
+#[test]
+fn substrate_ring_with_a_well_is_refused() {
+    refuse_design(
+        "ring_substrate_well.toml",
+        "ring.well",
+        Some("only an nwell ring"),
+    );
+}

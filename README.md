@@ -1,6 +1,6 @@
 # Babka
 
-Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Three primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror and the common-centroid differential pair. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
+Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Four primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror, the common-centroid differential pair, and the substrate and n-well guard rings with Babka's own ring-closure check. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
 
 ## Set-up
 
@@ -34,7 +34,7 @@ The `signoff` command is the project's sign-off. Only a run whose last line is S
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror and pair, and the faults open_mirror_strap and narrow_pair_spacing. The cells not built yet (resistor and capacitor arrays, guard rings) are listed under their future names, so that their checks stay open. |
+| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror and pair, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap. The cells not built yet (resistor and capacitor arrays, and the tiler's first block) are listed under their future names, so that their checks stay open. |
 | signoff/vga.toml | the VGA, which has no schematic or layout yet, its specification, and four rows of the project's own on the control window: the gain at 1 GHz must be at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, at every corner and in every mismatch sample, so that the gain rises with vctl over the promised range. |
 
 Each configuration includes its locked limits file (signoff/*.limits.toml, equal copies of the locked ones). Every row, cell and fault of the Babka architecture that is not built or not met stands on signoff/pending with its reason, and .ci/run prints that list.
@@ -152,9 +152,46 @@ Each device has 4 groups unit_fingers fingers. The ports are da, ga, db, gb, the
 
 The pair has two rows of the MOS array that share one body tie. The lower row holds the ABBA groups and is mirrored below the tie, and the upper row holds BAAB above it. The track order of the upper row is that of the lower row with A and B exchanged, so the whole layout maps onto itself under a turn of 180 degrees about its centre with A and B exchanged, and both devices see the same wiring. A's source, drain and gate tracks of the two rows are joined by Metal3 columns beyond the left end, and B's beyond the right end. With joined sources the two source tracks meet in a Metal3 strap at the centre of the cell, which carries the pin s. A's pins lie on the lower row and B's on the upper row. All gate fingers point the same way, and every device has as many fingers with the source on the left as on the right.
 
+## Design file of the guard rings
+
+```toml
+cell = "ring_nwell_medium"
+primitive = "ring"
+
+[ring]
+kind = "nwell"
+inner_width = 11.5
+inner_height = 9.5
+width = 0.7
+well = "filled"
+```
+
+| Key | Meaning |
+|---|---|
+| kind | substrate (p+ diffusion in the substrate, port vss) or nwell (n+ diffusion in NWell, port vdd) |
+| inner_width, inner_height | the free interior in um, each a multiple of the 0.5 um placement grid, so that any primitive outline of that size fits inside |
+| width | width of the diffusion band in um; at least a contact with its Activ enclosure (0.3 um, Cnt.c) |
+| well | nwell rings only: band (the default) or filled |
+
+A ring has one port and its subcircuit holds no device.
+
+## Layout of the guard rings
+
+The ring is a band of diffusion with Metal1 of the same width over it, drawn as four rectangles round the interior. Contacts run along the bottom and top bands from corner to corner and up the sides between them, in as many rows as the band holds, never closer than the contact pitch of 0.34 um (0.36 um where more than four rows trigger the array spacing Cnt.b1) and never further apart than twice that pitch. A substrate ring has a pSD band round its diffusion. An n-well ring has an NWell band, or with `well = "filled"` one NWell over the band and the interior, so that the PMOS parts inside share the ring's well and vdd ties their bodies. The port label sits on the bottom band's Metal1.
+
+The interior starts on the placement grid of the ring's outline, and the space between the interior and the ring's diffusion is worked out from the kit's rules so that a primitive whose outline fills the interior breaks none of them:
+
+| Ring | Space to the interior (um) | Rules that set it |
+|---|---|---|
+| substrate | 0.49 | pSD.c + pSD.b to an inner pSD, pSD.d to inner n+ diffusion, NW.f to an inner NWell |
+| nwell, band | 2.44 | NW.e + NBL.d (2.2 um) to an inner NWell on another net; NW.b1 (1.8 um) is also met |
+| nwell, filled | 0.22 | M1.e and Act.b; only PMOS parts and n-well ties may go inside |
+
+The band n-well ring keeps the wide PWell that the kit's deck asks for between NWells of different nets, because a PMOS array inside it has its own well until the level above ties that well to vdd. The test tests/python/test_ring_enclosure.py places nine primitives in the interior corners of their rings (NMOS and PMOS arrays and a pair, in all three kinds of ring) and runs the kit's DRC deck over them. It finds no violation, and it finds some when the NMOS array is pushed 1 um into its ring.
+
 ## Primitive cells
 
-The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`. The bench mos measures the largest NMOS array, the bench mirror measures mirror_large and the bench pair measures pair_separate_large.
+The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table. The bench mos measures the largest NMOS array, the bench mirror measures mirror_large and the bench pair measures pair_separate_large.
 
 | Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -188,6 +225,17 @@ The last three are rule corners of the generator rather than sizes of the librar
 mirror_minimum and pair_minimum are rule corners, with every parameter at its kit rule and straps as narrow as a Via2 allows. pair_pmos is the PMOS form, as the VGA's cross-coupled load pair would use it.
 
 The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the plan's feasibility study, as 16 fingers in place of 20, because the two rows of ABBA groups need a multiple of 8.
+
+| Ring | Kind | Interior (um) | Band width (um) | Contact rows | Outline (um) |
+|---|---|---|---|---|---|
+| ring_sub_small | substrate | 5.5 x 7.5 | 0.3 | 1 | 7.5 x 9.5 |
+| ring_sub_medium | substrate | 11.5 x 16 | 0.7 | 2 | 14.5 x 19 |
+| ring_sub_large | substrate | 34 x 25 | 1.0 | 3 | 38 x 29 |
+| ring_nwell_small | nwell, band | 6 x 5.5 | 0.3 | 1 | 12 x 11.5 |
+| ring_nwell_medium | nwell, filled | 11.5 x 9.5 | 0.7 | 2 | 14.5 x 12.5 |
+| ring_nwell_large | nwell, band | 34 x 11 | 1.0 | 3 | 42 x 19 |
+
+Each interior fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run on every ring cell by `make check`, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
 
 ## Bench mos
 
@@ -227,8 +275,9 @@ Over 30 mismatch samples at tt the standard deviation of the offset is 2.64 mV, 
 |---|---|---|
 | open_mirror_strap | tests/faults/open_mirror_strap.py deletes the one Metal3 shape of the built mirror_large.gds, the diode strap | lvs of mirror_large (5 nets in the layout, 4 in the schematic) |
 | narrow_pair_spacing | tests/faults/narrow_pair_spacing.patch sets the pair's island spacing 10 nm below the kit rule Act.b | drc reports Act.b on all six pair cells, but signoff does not count it yet (see below) |
+| ring_gap | tests/faults/cut_ring_gap.py cuts a gap of one grid step (5 nm) through the diffusion and Metal1 of the left side of the built ring_sub_large.gds | `babka check-rings` on that GDS exits 1 and prints "rings open" |
 
-signoff counts a DRC item that its clean run lacks only when that run has no errored item. The resistor, capacitor and ring cells that are not built yet error in the clean run, so the Act.b failures of the patched pair cells, which are new items, go uncounted. The fault therefore stands on signoff/pending with a reason that starts with 'tool:', and tests/python/test_fault_patches.py stands in. It applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b. Once every primitive is built the clean run has no errored item, and the pending row must go.
+signoff counts a DRC item that its clean run lacks only when that run has no errored item. The resistor, capacitor and stage cells that are not built yet error in the clean run, so the Act.b failures of the patched pair cells, which are new items, go uncounted. The fault therefore stands on signoff/pending with a reason that starts with 'tool:', and tests/python/test_fault_patches.py stands in. It applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b. Once every primitive is built the clean run has no errored item, and the pending row must go.
 
 ## Repository layout
 
