@@ -8,6 +8,7 @@ pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod ring;
+pub mod ring_check;
 pub mod tech;
 pub mod views;
 

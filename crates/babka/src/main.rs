@@ -3,12 +3,14 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: babka build DESIGN.toml --out DIR";
+const USAGE: &str =
+    "usage: babka build DESIGN.toml --out DIR\n       babka check-rings GDS --cell NAME";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
+        Some("check-rings") => check_rings(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);
             ExitCode::SUCCESS
@@ -50,6 +52,45 @@ fn build(args: &[String]) -> ExitCode {
         Err(err) => {
             eprintln!("babka: {}", err);
             ExitCode::from(err.exit_code() as u8)
+        }
+    }
+}
+
+fn check_rings(args: &[String]) -> ExitCode {
+    let mut gds = None;
+    let mut cell = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--cell" => cell = rest.next().cloned(),
+            other if gds.is_none() && !other.starts_with('-') => gds = Some(PathBuf::from(other)),
+            other => {
+                eprintln!(
+                    "babka check-rings: unexpected argument '{}'\n{}",
+                    other, USAGE
+                );
+                return ExitCode::from(2);
+            }
+        }
+    }
+    let (Some(gds), Some(cell)) = (gds, cell) else {
+        eprintln!("{}", USAGE);
+        return ExitCode::from(2);
+    };
+    match babka::ring_check::check_rings(&gds, &cell) {
+        Ok((lines, closed)) => {
+            for line in lines {
+                println!("{}", line);
+            }
+            if closed {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            }
+        }
+        Err(err) => {
+            eprintln!("babka: {}", err);
+            ExitCode::from(2)
         }
     }
 }

@@ -1,0 +1,1122 @@
+//! Guard-ring closure check
+
+use std::collections::{BTreeSet, HashMap};
+use std::fs;
+use std::path::Path;
+
+use gds21::{GdsElement, GdsError, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsUnits};
+
+use crate::error::{Error, Result};
+use crate::geom::Rect;
+use crate::ring::{contact_pitch, RingKind};
+use crate::tech::{Tech, KIT_IHP};
+
+/// Room kept round each piece of diffusion, so that the ring's Metal1 and its
+/// label just beyond the diffusion are still seen
+const MARGIN: i64 = 1000;
+
+/// Drawn layers the check reads, in the order of Layout::layer_mut
+const DRAWN: [&str; 6] = [
+    "Activ.drawing",
+    "pSD.drawing",
+    "NWell.drawing",
+    "GatPoly.drawing",
+    "Metal1.drawing",
+    "Cont.drawing",
+];
+const LABELS: &str = "Metal1.text";
+
+/// A text label on Metal1, in nanometres
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Label {
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+/// Flattened shapes of a cell on the layers the check reads, in nanometres
+#[derive(Debug, Clone, Default)]
+pub struct Layout {
+    pub activ: Vec<Rect>,
+    pub psd: Vec<Rect>,
+    pub nwell: Vec<Rect>,
+    pub gatpoly: Vec<Rect>,
+    pub metal1: Vec<Rect>,
+    pub cont: Vec<Rect>,
+    pub labels: Vec<Label>,
+}
+
+impl Layout {
+    fn layer_mut(&mut self, index: usize) -> &mut Vec<Rect> {
+        match index {
+            0 => &mut self.activ,
+            1 => &mut self.psd,
+            2 => &mut self.nwell,
+            3 => &mut self.gatpoly,
+            4 => &mut self.metal1,
+            _ => &mut self.cont,
+        }
+    }
+}
+
+/// Contact spacing along a ring, or why it was not judged
+#[derive(Debug, Clone, PartialEq)]
+pub enum Spacing {
+    /// Widest gap between neighbouring contacts and its limit, in nanometres
+    Judged {
+        widest: f64,
+        limit: i64,
+    },
+    NotJudged(&'static str),
+}
+
+/// What the check found for one ring
+#[derive(Debug, Clone, PartialEq)]
+pub struct RingReport {
+    pub kind: RingKind,
+    /// Bounding box of the ring's diffusion
+    pub diffusion: Rect,
+    pub diffusion_closed: bool,
+    pub metal_closed: bool,
+    pub contacts: usize,
+    pub spacing: Spacing,
+    /// Distinct Metal1 labels on the ring's Metal1
+    pub labels: Vec<String>,
+}
+
+impl RingReport {
+    pub fn label_ok(&self) -> bool {
+        self.labels.len() == 1 && self.labels[0] == self.kind.port()
+    }
+
+    pub fn spacing_ok(&self) -> bool {
+        matches!(self.spacing, Spacing::Judged { widest, limit } if widest <= limit as f64)
+    }
+
+    pub fn closed(&self) -> bool {
+        self.diffusion_closed && self.metal_closed && self.spacing_ok() && self.label_ok()
+    }
+
+    /// Report line of the ring with its number
+    pub fn line(&self, number: usize) -> String {
+        let state = |closed: bool| if closed { "closed" } else { "open" };
+        let box_um = [
+            self.diffusion.x0,
+            self.diffusion.y0,
+            self.diffusion.x1,
+            self.diffusion.y1,
+        ]
+        .map(|nm| um(nm as f64))
+        .join(" ");
+        let spacing = match &self.spacing {
+            Spacing::Judged { widest, limit } => {
+                format!("widest gap {} um of {} um", um(*widest), um(*limit as f64))
+            }
+            Spacing::NotJudged(reason) => format!("contacts not judged: {}", reason),
+        };
+        let port = self.kind.port();
+        let label = match self.labels.as_slice() {
+            [] => format!("no label (expected {})", port),
+            [only] if only == port => format!("label {}", only),
+            [only] => format!("label {} (expected {})", only, port),
+            many => format!("labels {} (expected {})", many.join(" "), port),
+        };
+        format!(
+            "ring {} {} {} at {} um: diffusion {}, Metal1 {}, {} contact{}, {}, {}: {}",
+            number,
+            self.kind.name(),
+            port,
+            box_um,
+            state(self.diffusion_closed),
+            state(self.metal_closed),
+            self.contacts,
+            if self.contacts == 1 { "" } else { "s" },
+            spacing,
+            label,
+            state(self.closed())
+        )
+    }
+}
+
+fn um(nm: f64) -> String {
+    format!("{:.3}", nm / 1000.0)
+}
+
+/// Last line of the report
+pub fn summary(cell: &str, reports: &[RingReport]) -> String {
+    let open = reports.iter().filter(|report| !report.closed()).count();
+    if open == 0 {
+        let plural = if reports.len() == 1 { "" } else { "s" };
+        format!(
+            "check-rings: {}: {} ring{}, all closed",
+            cell,
+            reports.len(),
+            plural
+        )
+    } else {
+        format!(
+            "check-rings: {}: {} of {} rings open",
+            cell,
+            open,
+            reports.len()
+        )
+    }
+}
+
+/// Check every ring of one cell of a GDS file on the default kit. Returns the
+/// report lines and whether every ring is closed.
+pub fn check_rings(gds: &Path, cell: &str) -> Result<(Vec<String>, bool)> {
+    let tech = Tech::load(KIT_IHP)?;
+    let layout = read_gds(gds, cell, &tech)?;
+    let reports = check_layout(&layout, cell, &tech)?;
+    let mut lines: Vec<String> = reports
+        .iter()
+        .enumerate()
+        .map(|(index, report)| report.line(index + 1))
+        .collect();
+    lines.push(summary(cell, &reports));
+    Ok((lines, reports.iter().all(RingReport::closed)))
+}
+
+/// Read a GDS file and flatten one of its cells
+pub fn read_gds(path: &Path, cell: &str, tech: &Tech) -> Result<Layout> {
+    let bytes = fs::read(path)
+        .map_err(|err| Error::Layout(format!("cannot read {}: {}", path.display(), err)))?;
+    let library = GdsLibrary::from_bytes(&bytes).map_err(|err| {
+        Error::Layout(format!(
+            "{} is not a readable GDS: {}",
+            path.display(),
+            gds_message(&err)
+        ))
+    })?;
+    flatten(&library, cell, tech)
+        .map_err(|err| Error::Layout(format!("{}: {}", path.display(), message(err))))
+}
+
+fn gds_message(err: &GdsError) -> String {
+    match err {
+        GdsError::Parse { msg, bytepos, .. } => format!("{} at byte {}", msg, bytepos),
+        GdsError::Boxed(inner) => inner.to_string(),
+        other => format!("{:?}", other),
+    }
+}
+
+fn message(err: Error) -> String {
+    match err {
+        Error::Layout(text) => text,
+        other => other.to_string(),
+    }
+}
+
+/// Nanometres per database unit, which must be whole
+pub fn unit_nm(units: &GdsUnits) -> Result<i64> {
+    let nm = units.db_unit() * 1e9;
+    let whole = nm.round();
+    if !(whole >= 1.0 && (nm - whole).abs() <= 1e-6 * whole) {
+        return Err(Error::Layout(format!(
+            "database unit of {:e} m is not a whole number of nanometres",
+            units.db_unit()
+        )));
+    }
+    Ok(whole as i64)
+}
+
+/// Flatten a cell of a library onto the layers the check reads
+pub fn flatten(library: &GdsLibrary, cell: &str, tech: &Tech) -> Result<Layout> {
+    let mut layers = HashMap::new();
+    for (index, name) in DRAWN.iter().enumerate() {
+        let layer = tech.layer(name)?;
+        layers.insert((layer.layer, layer.datatype), index);
+    }
+    let label = tech.layer(LABELS)?;
+    let mut reader = Reader {
+        structs: library
+            .structs
+            .iter()
+            .map(|structure| (structure.name.as_str(), structure))
+            .collect(),
+        layers,
+        label: (label.layer, label.datatype),
+        scale: unit_nm(&library.units)?,
+        layout: Layout::default(),
+        holds: HashMap::new(),
+    };
+    if !reader.structs.contains_key(cell) {
+        return Err(Error::Layout(format!("no cell {} in the library", cell)));
+    }
+    reader.walk(cell, Transform::IDENTITY, &mut Vec::new())?;
+    Ok(reader.layout)
+}
+
+/// A turn by quarters or a reflection, then a shift, in nanometres
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+struct Transform {
+    matrix: [i64; 4],
+    shift: (i64, i64),
+}
+
+impl Transform {
+    const IDENTITY: Transform = Transform {
+        matrix: [1, 0, 0, 1],
+        shift: (0, 0),
+    };
+
+    fn apply(&self, (x, y): (i64, i64)) -> (i64, i64) {
+        let [a, b, c, d] = self.matrix;
+        (a * x + b * y + self.shift.0, c * x + d * y + self.shift.1)
+    }
+
+    fn rect(&self, rect: Rect) -> Rect {
+        let (xa, ya) = self.apply((rect.x0, rect.y0));
+        let (xb, yb) = self.apply((rect.x1, rect.y1));
+        Rect::new(xa, ya, xb, yb)
+    }
+
+    /// This transform applied after an inner one
+    fn after(&self, inner: &Transform) -> Transform {
+        let [a, b, c, d] = self.matrix;
+        let [e, f, g, h] = inner.matrix;
+        Transform {
+            matrix: [a * e + b * g, a * f + b * h, c * e + d * g, c * f + d * h],
+            shift: self.apply(inner.shift),
+        }
+    }
+}
+
+/// Matrix of a reference's STRANS, or None for a transform the check cannot take
+fn orientation(strans: Option<&GdsStrans>) -> Option<[i64; 4]> {
+    let Some(strans) = strans else {
+        return Some(Transform::IDENTITY.matrix);
+    };
+    if strans.abs_mag || strans.abs_angle {
+        return None;
+    }
+    if strans.mag.is_some_and(|mag| (mag - 1.0).abs() > 1e-9) {
+        return None;
+    }
+    let angle = strans.angle.unwrap_or(0.0);
+    let quarters = (angle / 90.0).round();
+    if (angle - 90.0 * quarters).abs() > 1e-9 {
+        return None;
+    }
+    let (cos, sin) = match (quarters as i64).rem_euclid(4) {
+        0 => (1, 0),
+        1 => (0, 1),
+        2 => (-1, 0),
+        _ => (0, -1),
+    };
+    // GDS reflects about x before it turns
+    let flip = if strans.reflected { -1 } else { 1 };
+    Some([cos, -sin * flip, sin, cos * flip])
+}
+
+struct Reader<'a> {
+    structs: HashMap<&'a str, &'a GdsStruct>,
+    layers: HashMap<(i16, i16), usize>,
+    label: (i16, i16),
+    scale: i64,
+    layout: Layout,
+    /// Structures known to hold, or not to hold, anything the check reads
+    holds: HashMap<String, bool>,
+}
+
+impl<'a> Reader<'a> {
+    fn point(&self, point: &GdsPoint) -> (i64, i64) {
+        (point.x as i64 * self.scale, point.y as i64 * self.scale)
+    }
+
+    fn find(&self, name: &str) -> Result<&'a GdsStruct> {
+        self.structs
+            .get(name)
+            .copied()
+            .ok_or_else(|| Error::Layout(format!("structure {} is referenced but missing", name)))
+    }
+
+    fn layer_name(&self, key: (i16, i16)) -> Option<&'static str> {
+        match self.layers.get(&key) {
+            Some(index) => Some(DRAWN[*index]),
+            None if key == self.label => Some(LABELS),
+            None => None,
+        }
+    }
+
+    /// Refuse an element the check cannot read on a layer it reads
+    fn refuse(&self, structure: &str, what: &str, key: (i16, i16)) -> Result<()> {
+        match self.layer_name(key) {
+            Some(layer) => Err(Error::Layout(format!(
+                "structure {} holds {} on {}, which the check cannot read",
+                structure, what, layer
+            ))),
+            None => Ok(()),
+        }
+    }
+
+    fn walk(&mut self, name: &str, transform: Transform, stack: &mut Vec<String>) -> Result<()> {
+        if stack.iter().any(|outer| outer == name) {
+            return Err(Error::Layout(format!("structure {} places itself", name)));
+        }
+        let structure = self.find(name)?;
+        stack.push(name.to_string());
+        for element in &structure.elems {
+            match element {
+                GdsElement::GdsBoundary(shape) => {
+                    let Some(&index) = self.layers.get(&(shape.layer, shape.datatype)) else {
+                        continue;
+                    };
+                    let points: Vec<(i64, i64)> =
+                        shape.xy.iter().map(|point| self.point(point)).collect();
+                    let Some(rects) = manhattan_rects(&points) else {
+                        self.refuse(
+                            name,
+                            "a polygon that is not Manhattan",
+                            (shape.layer, shape.datatype),
+                        )?;
+                        continue;
+                    };
+                    for rect in rects {
+                        let placed = transform.rect(rect);
+                        self.layout.layer_mut(index).push(placed);
+                    }
+                }
+                GdsElement::GdsPath(path) => {
+                    self.refuse(name, "a path", (path.layer, path.datatype))?
+                }
+                GdsElement::GdsBox(shape) => {
+                    self.refuse(name, "a box", (shape.layer, shape.boxtype))?
+                }
+                GdsElement::GdsNode(node) => {
+                    self.refuse(name, "a node", (node.layer, node.nodetype))?
+                }
+                GdsElement::GdsTextElem(text) => {
+                    if (text.layer, text.texttype) == self.label {
+                        let (x, y) = transform.apply(self.point(&text.xy));
+                        self.layout.labels.push(Label {
+                            text: text.string.clone(),
+                            x,
+                            y,
+                        });
+                    }
+                }
+                GdsElement::GdsStructRef(reference) => {
+                    let Some(matrix) =
+                        self.orient(name, &reference.name, reference.strans.as_ref())?
+                    else {
+                        continue;
+                    };
+                    let inner = Transform {
+                        matrix,
+                        shift: self.point(&reference.xy),
+                    };
+                    self.walk(&reference.name, transform.after(&inner), stack)?;
+                }
+                GdsElement::GdsArrayRef(array) => {
+                    let Some(matrix) = self.orient(name, &array.name, array.strans.as_ref())?
+                    else {
+                        continue;
+                    };
+                    let (columns, rows) = (array.cols as i64, array.rows as i64);
+                    let origin = self.point(&array.xy[0]);
+                    let step = |end: (i64, i64), count: i64| {
+                        let span = (end.0 - origin.0, end.1 - origin.1);
+                        (count >= 1 && span.0 % count == 0 && span.1 % count == 0)
+                            .then(|| (span.0 / count, span.1 / count))
+                    };
+                    let (Some(across), Some(up)) = (
+                        step(self.point(&array.xy[1]), columns),
+                        step(self.point(&array.xy[2]), rows),
+                    ) else {
+                        return Err(Error::Layout(format!(
+                            "structure {} holds an array of {} whose pitch is not a whole number of units",
+                            name, array.name
+                        )));
+                    };
+                    for column in 0..columns {
+                        for row in 0..rows {
+                            let inner = Transform {
+                                matrix,
+                                shift: (
+                                    origin.0 + column * across.0 + row * up.0,
+                                    origin.1 + column * across.1 + row * up.1,
+                                ),
+                            };
+                            self.walk(&array.name, transform.after(&inner), stack)?;
+                        }
+                    }
+                }
+            }
+        }
+        stack.pop();
+        Ok(())
+    }
+
+    /// Matrix of a placement. A transform the check cannot take is refused when
+    /// the placed structure holds anything the check reads, and skipped otherwise.
+    fn orient(
+        &mut self,
+        parent: &str,
+        child: &str,
+        strans: Option<&GdsStrans>,
+    ) -> Result<Option<[i64; 4]>> {
+        if let Some(matrix) = orientation(strans) {
+            return Ok(Some(matrix));
+        }
+        if !self.holds_layers(child, &mut Vec::new())? {
+            return Ok(None);
+        }
+        let strans = strans.expect("a missing STRANS is the identity");
+        Err(Error::Layout(format!(
+            "structure {} places {} turned {} degrees at magnification {}{}, which the check cannot read",
+            parent,
+            child,
+            strans.angle.unwrap_or(0.0),
+            strans.mag.unwrap_or(1.0),
+            if strans.abs_mag || strans.abs_angle { " (absolute)" } else { "" }
+        )))
+    }
+
+    /// True when a structure or anything it places holds a layer the check reads
+    fn holds_layers(&mut self, name: &str, visiting: &mut Vec<String>) -> Result<bool> {
+        if let Some(known) = self.holds.get(name) {
+            return Ok(*known);
+        }
+        if visiting.iter().any(|outer| outer == name) {
+            return Ok(false);
+        }
+        let structure = self.find(name)?;
+        visiting.push(name.to_string());
+        let mut holds = false;
+        for element in &structure.elems {
+            let key = match element {
+                GdsElement::GdsBoundary(shape) => Some((shape.layer, shape.datatype)),
+                GdsElement::GdsPath(path) => Some((path.layer, path.datatype)),
+                GdsElement::GdsBox(shape) => Some((shape.layer, shape.boxtype)),
+                GdsElement::GdsNode(node) => Some((node.layer, node.nodetype)),
+                GdsElement::GdsTextElem(text) => Some((text.layer, text.texttype)),
+                GdsElement::GdsStructRef(reference) => {
+                    holds |= self.holds_layers(&reference.name, visiting)?;
+                    None
+                }
+                GdsElement::GdsArrayRef(array) => {
+                    holds |= self.holds_layers(&array.name, visiting)?;
+                    None
+                }
+            };
+            holds |= key.is_some_and(|key| self.layer_name(key).is_some());
+        }
+        visiting.pop();
+        self.holds.insert(name.to_string(), holds);
+        Ok(holds)
+    }
+}
+
+/// Rectangles of a Manhattan polygon, slab by slab with the even-odd rule;
+/// None when an edge is neither horizontal nor vertical
+fn manhattan_rects(points: &[(i64, i64)]) -> Option<Vec<Rect>> {
+    let mut points = points.to_vec();
+    if points.len() > 1 && points.first() == points.last() {
+        points.pop();
+    }
+    if points.len() < 3 {
+        return Some(Vec::new());
+    }
+    let mut edges = Vec::new();
+    for index in 0..points.len() {
+        let (xa, ya) = points[index];
+        let (xb, yb) = points[(index + 1) % points.len()];
+        if xa != xb && ya != yb {
+            return None;
+        }
+        if xa == xb && ya != yb {
+            edges.push((xa, ya.min(yb), ya.max(yb)));
+        }
+    }
+    let mut ys: Vec<i64> = points.iter().map(|point| point.1).collect();
+    ys.sort_unstable();
+    ys.dedup();
+    let mut rects = Vec::new();
+    for slab in ys.windows(2) {
+        let mut xs: Vec<i64> = edges
+            .iter()
+            .filter(|(_, low, high)| *low <= slab[0] && slab[1] <= *high)
+            .map(|(x, _, _)| *x)
+            .collect();
+        xs.sort_unstable();
+        for pair in xs.chunks(2) {
+            if let [left, right] = pair {
+                if left < right {
+                    rects.push(Rect::new(*left, slab[0], *right, slab[1]));
+                }
+            }
+        }
+    }
+    Some(rects)
+}
+
+/// Find and judge every guard ring of a flattened cell
+pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<RingReport>> {
+    let mut reports = Vec::new();
+    for group in groups(&layout.activ) {
+        let bounds = group
+            .iter()
+            .copied()
+            .reduce(|acc, rect| acc.union(&rect))
+            .expect("a group holds a rectangle");
+        let window = bounds.grow(MARGIN);
+        let near = |rects: &[Rect]| -> Vec<Rect> {
+            rects
+                .iter()
+                .filter_map(|rect| clip(rect, &window))
+                .collect()
+        };
+        let (psd, nwell, gatpoly, metal) = (
+            near(&layout.psd),
+            near(&layout.nwell),
+            near(&layout.gatpoly),
+            near(&layout.metal1),
+        );
+        let edges: Vec<Rect> = [&group, &psd, &nwell, &gatpoly, &metal]
+            .into_iter()
+            .flatten()
+            .copied()
+            .collect();
+        let grid = Grid::new(window, &edges);
+        let activ = grid.paint(&group);
+        let (psd, nwell, gatpoly) = (grid.paint(&psd), grid.paint(&nwell), grid.paint(&gatpoly));
+        let view = View {
+            metal: grid.paint(&metal),
+            contacts: near(&layout.cont),
+            labels: layout
+                .labels
+                .iter()
+                .filter(|label| window.x0 <= label.x && label.x <= window.x1)
+                .filter(|label| window.y0 <= label.y && label.y <= window.y1)
+                .cloned()
+                .collect(),
+            grid,
+        };
+
+        // Split the tap diffusion of each kind into pieces
+        for kind in [RingKind::Substrate, RingKind::Nwell] {
+            let tap: Vec<bool> = (0..view.grid.len())
+                .map(|cell| {
+                    let implant = match kind {
+                        RingKind::Substrate => psd[cell] && !nwell[cell],
+                        RingKind::Nwell => nwell[cell] && !psd[cell],
+                    };
+                    activ[cell] && implant && !gatpoly[cell]
+                })
+                .collect();
+            for piece in pieces(&view.grid, &tap) {
+                let area = view.grid.area(&piece);
+                let bounds = view.grid.bounds(&piece).expect("a piece holds a cell");
+                if area != bounds.width() * bounds.height() {
+                    reports.push(judge(&view, &piece, kind, tech)?);
+                }
+            }
+        }
+    }
+    if reports.is_empty() {
+        return Err(Error::Layout(format!("no guard ring found in {}", cell)));
+    }
+    reports.sort_by_key(|report| (report.diffusion.y0, report.diffusion.x0));
+    Ok(reports)
+}
+
+/// The raster round one group of diffusion, with what the rings in it are judged by
+struct View {
+    grid: Grid,
+    metal: Vec<bool>,
+    contacts: Vec<Rect>,
+    labels: Vec<Label>,
+}
+
+fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<RingReport> {
+    let grid = &view.grid;
+    let mut diffusion = vec![false; grid.len()];
+    for cell in piece {
+        diffusion[*cell] = true;
+    }
+
+    // Close the diffusion and the Metal1 on it
+    let hole = enclosed(grid, &diffusion);
+    let diffusion_closed = hole.contains(&true);
+    let metal: Vec<bool> = (0..grid.len())
+        .map(|cell| diffusion[cell] && view.metal[cell])
+        .collect();
+    let metal_hole = enclosed(grid, &metal);
+    let metal_closed = if diffusion_closed {
+        (0..grid.len()).all(|cell| !hole[cell] || metal_hole[cell])
+    } else {
+        metal_hole.contains(&true)
+    };
+
+    // Count the contacts centred on the diffusion
+    let centres: Vec<(i64, i64)> = view
+        .contacts
+        .iter()
+        .map(|contact| (contact.x0 + contact.x1, contact.y0 + contact.y1))
+        .filter(|(x, y)| grid.cell_at(*x, *y).is_some_and(|cell| diffusion[cell]))
+        .collect();
+
+    // Measure the widest gap round a rectangular band
+    let spacing = if !diffusion_closed {
+        Spacing::NotJudged("diffusion open")
+    } else if let Some((outer, inner)) = band(grid, piece, &hole) {
+        if centres.is_empty() {
+            Spacing::NotJudged("no contact")
+        } else {
+            let width = (inner.x0 - outer.x0)
+                .min(outer.x1 - inner.x1)
+                .min(inner.y0 - outer.y0)
+                .min(outer.y1 - inner.y1);
+            Spacing::Judged {
+                widest: widest_gap(outer, inner, &centres) as f64 / 2.0,
+                limit: 2 * contact_pitch(tech, width)?,
+            }
+        }
+    } else {
+        Spacing::NotJudged("ring not rectangular")
+    };
+
+    // Collect the labels on Metal1 joined to the ring's Metal1
+    let seeds: Vec<usize> = (0..grid.len()).filter(|cell| metal[*cell]).collect();
+    let mut reached = vec![false; grid.len()];
+    let joined = flood(grid, &seeds, |cell| view.metal[cell], false, &mut reached);
+    let labels: BTreeSet<String> = view
+        .labels
+        .iter()
+        .filter(|label| {
+            joined.iter().any(|cell| {
+                let rect = grid.cell(*cell);
+                (rect.x0..=rect.x1).contains(&label.x) && (rect.y0..=rect.y1).contains(&label.y)
+            })
+        })
+        .map(|label| label.text.clone())
+        .collect();
+
+    Ok(RingReport {
+        kind,
+        diffusion: grid.bounds(piece).expect("a piece holds a cell"),
+        diffusion_closed,
+        metal_closed,
+        contacts: centres.len(),
+        spacing,
+        labels: labels.into_iter().collect(),
+    })
+}
+
+/// Outer edge and hole of a ring that is a rectangle with one rectangular hole
+fn band(grid: &Grid, piece: &[usize], hole: &[bool]) -> Option<(Rect, Rect)> {
+    let outer = grid.bounds(piece)?;
+    let hole: Vec<usize> = (0..grid.len()).filter(|cell| hole[*cell]).collect();
+    let inner = grid.bounds(&hole)?;
+    let area = |rect: Rect| rect.width() * rect.height();
+    let hole_area = grid.area(&hole);
+    (hole_area == area(inner) && grid.area(piece) + hole_area == area(outer))
+        .then_some((outer, inner))
+}
+
+/// Widest gap between neighbouring contacts, wrap-around included, measured
+/// along the band's centre line in half nanometres. Centres are in half nanometres.
+fn widest_gap(outer: Rect, inner: Rect, centres: &[(i64, i64)]) -> i64 {
+    let line = Rect::new(
+        outer.x0 + inner.x0,
+        outer.y0 + inner.y0,
+        outer.x1 + inner.x1,
+        outer.y1 + inner.y1,
+    );
+    let perimeter = 2 * (line.width() + line.height());
+    let mut positions: Vec<i64> = centres
+        .iter()
+        .map(|centre| arc_position(line, *centre) % perimeter)
+        .collect();
+    positions.sort_unstable();
+    let wrap = perimeter - positions[positions.len() - 1] + positions[0];
+    positions
+        .windows(2)
+        .map(|pair| pair[1] - pair[0])
+        .chain([wrap])
+        .max()
+        .expect("at least one gap")
+}
+
+/// Distance along a rectangle's edge, anticlockwise from its lower left
+/// corner, of the edge point nearest to a point
+fn arc_position(line: Rect, (x, y): (i64, i64)) -> i64 {
+    let (width, height) = (line.width(), line.height());
+    let across = x.clamp(line.x0, line.x1);
+    let up = y.clamp(line.y0, line.y1);
+    let square = |dx: i64, dy: i64| dx * dx + dy * dy;
+    let sides = [
+        (square(x - across, y - line.y0), across - line.x0),
+        (square(x - line.x1, y - up), width + up - line.y0),
+        (
+            square(x - across, y - line.y1),
+            width + height + line.x1 - across,
+        ),
+        (
+            square(x - line.x0, y - up),
+            2 * width + height + line.y1 - up,
+        ),
+    ];
+    sides
+        .iter()
+        .min_by_key(|side| side.0)
+        .expect("four sides")
+        .1
+}
+
+/// Groups of rectangles that overlap or share an edge
+fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
+    let mut order: Vec<usize> = (0..rects.len()).collect();
+    order.sort_by_key(|index| rects[*index].x0);
+    let mut parent: Vec<usize> = (0..rects.len()).collect();
+    fn root(parent: &mut [usize], mut index: usize) -> usize {
+        while parent[index] != index {
+            parent[index] = parent[parent[index]];
+            index = parent[index];
+        }
+        index
+    }
+    for (position, first) in order.iter().enumerate() {
+        let a = rects[*first];
+        for second in &order[position + 1..] {
+            let b = rects[*second];
+            if b.x0 > a.x1 {
+                break;
+            }
+            let overlap_x = a.x1.min(b.x1) - a.x0.max(b.x0);
+            let overlap_y = a.y1.min(b.y1) - a.y0.max(b.y0);
+            if overlap_x >= 0 && overlap_y >= 0 && (overlap_x > 0 || overlap_y > 0) {
+                let (ra, rb) = (root(&mut parent, *first), root(&mut parent, *second));
+                parent[ra] = rb;
+            }
+        }
+    }
+    let mut grouped: HashMap<usize, Vec<Rect>> = HashMap::new();
+    for (index, rect) in rects.iter().enumerate() {
+        let top = root(&mut parent, index);
+        grouped.entry(top).or_default().push(*rect);
+    }
+    let mut groups: Vec<Vec<Rect>> = grouped.into_values().collect();
+    groups.sort_by_key(|group| (group[0].y0, group[0].x0));
+    groups
+}
+
+fn clip(rect: &Rect, window: &Rect) -> Option<Rect> {
+    let clipped = Rect {
+        x0: rect.x0.max(window.x0),
+        y0: rect.y0.max(window.y0),
+        x1: rect.x1.min(window.x1),
+        y1: rect.y1.min(window.y1),
+    };
+    (clipped.x0 < clipped.x1 && clipped.y0 < clipped.y1).then_some(clipped)
+}
+
+/// Raster of a window, cut at every shape edge inside it
+struct Grid {
+    xs: Vec<i64>,
+    ys: Vec<i64>,
+}
+
+impl Grid {
+    fn new(window: Rect, rects: &[Rect]) -> Grid {
+        let mut xs = vec![window.x0, window.x1];
+        let mut ys = vec![window.y0, window.y1];
+        for rect in rects.iter().filter_map(|rect| clip(rect, &window)) {
+            xs.extend([rect.x0, rect.x1]);
+            ys.extend([rect.y0, rect.y1]);
+        }
+        for cuts in [&mut xs, &mut ys] {
+            cuts.sort_unstable();
+            cuts.dedup();
+        }
+        Grid { xs, ys }
+    }
+
+    fn columns(&self) -> usize {
+        self.xs.len() - 1
+    }
+
+    fn rows(&self) -> usize {
+        self.ys.len() - 1
+    }
+
+    fn len(&self) -> usize {
+        self.columns() * self.rows()
+    }
+
+    fn cell(&self, cell: usize) -> Rect {
+        let (column, row) = (cell % self.columns(), cell / self.columns());
+        Rect::new(
+            self.xs[column],
+            self.ys[row],
+            self.xs[column + 1],
+            self.ys[row + 1],
+        )
+    }
+
+    fn area(&self, cells: &[usize]) -> i64 {
+        cells
+            .iter()
+            .map(|cell| {
+                let rect = self.cell(*cell);
+                rect.width() * rect.height()
+            })
+            .sum()
+    }
+
+    fn bounds(&self, cells: &[usize]) -> Option<Rect> {
+        cells
+            .iter()
+            .map(|cell| self.cell(*cell))
+            .reduce(|acc, rect| acc.union(&rect))
+    }
+
+    /// Cells covered by any of the rectangles
+    fn paint(&self, rects: &[Rect]) -> Vec<bool> {
+        let mut mask = vec![false; self.len()];
+        let window = Rect::new(
+            self.xs[0],
+            self.ys[0],
+            self.xs[self.columns()],
+            self.ys[self.rows()],
+        );
+        for rect in rects.iter().filter_map(|rect| clip(rect, &window)) {
+            let columns = self.xs.partition_point(|x| *x < rect.x0)
+                ..self.xs.partition_point(|x| *x < rect.x1);
+            for row in
+                self.ys.partition_point(|y| *y < rect.y0)..self.ys.partition_point(|y| *y < rect.y1)
+            {
+                for column in columns.clone() {
+                    mask[row * self.columns() + column] = true;
+                }
+            }
+        }
+        mask
+    }
+
+    /// Cell holding a point given in half nanometres, lower and left edges included
+    fn cell_at(&self, x: i64, y: i64) -> Option<usize> {
+        let column = self
+            .xs
+            .partition_point(|edge| 2 * edge <= x)
+            .checked_sub(1)?;
+        let row = self
+            .ys
+            .partition_point(|edge| 2 * edge <= y)
+            .checked_sub(1)?;
+        (column < self.columns() && row < self.rows()).then(|| row * self.columns() + column)
+    }
+
+    /// Neighbours of a cell across an edge, and across a corner when asked
+    fn neighbours(&self, cell: usize, corners: bool, out: &mut Vec<usize>) {
+        out.clear();
+        let (column, row) = (
+            (cell % self.columns()) as i64,
+            (cell / self.columns()) as i64,
+        );
+        for dy in -1..=1i64 {
+            for dx in -1..=1i64 {
+                if (dx == 0 && dy == 0) || (!corners && dx != 0 && dy != 0) {
+                    continue;
+                }
+                let (x, y) = (column + dx, row + dy);
+                if x >= 0 && y >= 0 && x < self.columns() as i64 && y < self.rows() as i64 {
+                    out.push(y as usize * self.columns() + x as usize);
+                }
+            }
+        }
+    }
+
+    fn on_border(&self, cell: usize) -> bool {
+        let (column, row) = (cell % self.columns(), cell / self.columns());
+        column == 0 || row == 0 || column + 1 == self.columns() || row + 1 == self.rows()
+    }
+}
+
+/// Flood from the seeds through passable cells not yet reached, marking
+/// them in reached. Returns the cells reached by this flood.
+fn flood(
+    grid: &Grid,
+    seeds: &[usize],
+    passable: impl Fn(usize) -> bool,
+    corners: bool,
+    reached: &mut [bool],
+) -> Vec<usize> {
+    let mut found: Vec<usize> = Vec::new();
+    for seed in seeds {
+        if passable(*seed) && !reached[*seed] {
+            reached[*seed] = true;
+            found.push(*seed);
+        }
+    }
+    let mut next = 0;
+    let mut around = Vec::with_capacity(8);
+    while next < found.len() {
+        grid.neighbours(found[next], corners, &mut around);
+        next += 1;
+        for cell in &around {
+            if !reached[*cell] && passable(*cell) {
+                reached[*cell] = true;
+                found.push(*cell);
+            }
+        }
+    }
+    found
+}
+
+/// Pieces of a mask joined edge to edge
+fn pieces(grid: &Grid, mask: &[bool]) -> Vec<Vec<usize>> {
+    let mut seen = vec![false; grid.len()];
+    (0..grid.len())
+        .filter_map(|start| {
+            let piece = flood(grid, &[start], |cell| mask[cell], false, &mut seen);
+            (!piece.is_empty()).then_some(piece)
+        })
+        .collect()
+}
+
+/// Cells off a mask that cannot reach the window's border, moving edge to
+/// edge or corner to corner, so that two pieces touching at a corner leave a way out
+fn enclosed(grid: &Grid, mask: &[bool]) -> Vec<bool> {
+    let border: Vec<usize> = (0..grid.len())
+        .filter(|cell| grid.on_border(*cell))
+        .collect();
+    let mut outside = vec![false; grid.len()];
+    flood(grid, &border, |cell| !mask[cell], true, &mut outside);
+    (0..grid.len())
+        .map(|cell| !mask[cell] && !outside[cell])
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn window() -> Rect {
+        Rect::new(-1000, -1000, 11000, 11000)
+    }
+
+    /// Enclosed cells of a piece drawn from rectangles
+    fn hole_of(rects: &[Rect]) -> (Grid, Vec<bool>) {
+        let grid = Grid::new(window(), rects);
+        let mask = grid.paint(rects);
+        let hole = enclosed(&grid, &mask);
+        (grid, hole)
+    }
+
+    fn square_ring() -> Vec<Rect> {
+        vec![
+            Rect::new(0, 0, 10000, 1000),
+            Rect::new(0, 9000, 10000, 10000),
+            Rect::new(0, 1000, 1000, 9000),
+            Rect::new(9000, 1000, 10000, 9000),
+        ]
+    }
+
+    #[test]
+    fn square_ring_encloses_its_hole() {
+        let (grid, hole) = hole_of(&square_ring());
+        let cells: Vec<usize> = (0..grid.len()).filter(|cell| hole[*cell]).collect();
+        assert_eq!(grid.bounds(&cells), Some(Rect::new(1000, 1000, 9000, 9000)));
+    }
+
+    #[test]
+    fn one_grid_step_opens_the_ring() {
+        let mut rects = square_ring();
+        rects[0] = Rect::new(0, 0, 5000, 1000);
+        rects.push(Rect::new(5005, 0, 10000, 1000));
+        let (grid, hole) = hole_of(&rects);
+        assert!(!hole.contains(&true));
+        assert_eq!(grid.xs.iter().filter(|x| **x == 5005).count(), 1);
+    }
+
+    #[test]
+    fn corner_touch_opens_the_ring() {
+        // The bottom band meets the right side only at a corner
+        let rects = [
+            Rect::new(0, 0, 5000, 1000),
+            Rect::new(0, 1000, 1000, 10000),
+            Rect::new(5000, 1000, 10000, 2000),
+            Rect::new(9000, 2000, 10000, 10000),
+            Rect::new(1000, 9000, 9000, 10000),
+        ];
+        let grid = Grid::new(window(), &rects);
+        let mask = grid.paint(&rects);
+        assert_eq!(pieces(&grid, &mask).len(), 1);
+        assert!(!enclosed(&grid, &mask).contains(&true));
+    }
+
+    #[test]
+    fn rectangle_has_no_hole_and_is_one_piece() {
+        let rects = [Rect::new(0, 0, 4000, 300), Rect::new(4000, 0, 8000, 300)];
+        let (grid, hole) = hole_of(&rects);
+        assert!(!hole.contains(&true));
+        let mask = grid.paint(&rects);
+        let found = pieces(&grid, &mask);
+        assert_eq!(found.len(), 1);
+        assert_eq!(grid.area(&found[0]), 8000 * 300);
+    }
+
+    #[test]
+    fn centre_line_positions_run_anticlockwise() {
+        let line = Rect::new(0, 0, 100, 50);
+        assert_eq!(arc_position(line, (0, 0)), 0);
+        assert_eq!(arc_position(line, (40, 3)), 40);
+        assert_eq!(arc_position(line, (98, 20)), 120);
+        assert_eq!(arc_position(line, (60, 52)), 190);
+        assert_eq!(arc_position(line, (1, 10)), 290);
+    }
+
+    #[test]
+    fn widest_gap_takes_the_wrap_around() {
+        let outer = Rect::new(0, 0, 100, 60);
+        let inner = Rect::new(10, 10, 90, 50);
+        // Centre line 5..95 by 5..55, perimeter 280 nm
+        let centres = [(10, 10), (100, 10), (190, 10)];
+        assert_eq!(widest_gap(outer, inner, &centres), 2 * 280 - 180);
+    }
+
+    #[test]
+    fn manhattan_polygon_splits_into_slabs() {
+        let ell = [(0, 0), (20, 0), (20, 5), (5, 5), (5, 20), (0, 20), (0, 0)];
+        let rects = manhattan_rects(&ell).unwrap();
+        assert_eq!(rects, vec![Rect::new(0, 0, 20, 5), Rect::new(0, 5, 5, 20)]);
+        assert!(manhattan_rects(&[(0, 0), (10, 0), (0, 10)]).is_none());
+    }
+
+    #[test]
+    fn quarter_turns_and_reflection() {
+        let turned = GdsStrans {
+            angle: Some(90.0),
+            reflected: true,
+            ..Default::default()
+        };
+        let matrix = orientation(Some(&turned)).unwrap();
+        let transform = Transform {
+            matrix,
+            shift: (0, 0),
+        };
+        // Reflect (1, 2) to (1, -2), then turn to (2, 1)
+        assert_eq!(transform.apply((1, 2)), (2, 1));
+        let odd = GdsStrans {
+            angle: Some(45.0),
+            ..Default::default()
+        };
+        assert!(orientation(Some(&odd)).is_none());
+        let scaled = GdsStrans {
+            mag: Some(2.0),
+            ..Default::default()
+        };
+        assert!(orientation(Some(&scaled)).is_none());
+    }
+
+    #[test]
+    fn database_unit_must_be_whole_nanometres() {
+        assert_eq!(unit_nm(&GdsUnits::new(1e-3, 1e-9)).unwrap(), 1);
+        assert_eq!(unit_nm(&GdsUnits::new(1e-2, 1e-8)).unwrap(), 10);
+        assert!(unit_nm(&GdsUnits::new(1e-4, 1e-10)).is_err());
+        assert!(unit_nm(&GdsUnits::new(1e-3, 2.5e-9)).is_err());
+    }
+}
