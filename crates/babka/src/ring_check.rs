@@ -11,8 +11,8 @@ use crate::geom::Rect;
 use crate::ring::{contact_pitch, RingKind};
 use crate::tech::{Tech, KIT_IHP};
 
-/// Room kept round each piece of diffusion, so that the ring's Metal1 and its
-/// label just beyond the diffusion are still seen
+/// Room kept round each group of diffusion. Metal1 shapes reaching into it
+/// are searched for the ring's labels.
 const MARGIN: i64 = 1000;
 
 /// Drawn layers the check reads, in the order of Layout::layer_mut
@@ -565,14 +565,24 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
         let near = |rects: &[Rect]| -> Vec<Rect> {
             rects
                 .iter()
-                .filter_map(|rect| clip(rect, &window))
+                .filter(|rect| clip(rect, &window).is_some())
+                .copied()
+                .collect()
+        };
+
+        // Keep the other layers only where they cover this diffusion, so that
+        // the raster stays small whatever the ring surrounds
+        let on_activ = |rects: &[Rect]| -> Vec<Rect> {
+            near(rects)
+                .iter()
+                .flat_map(|rect| group.iter().filter_map(|activ| clip(rect, activ)))
                 .collect()
         };
         let (psd, nwell, gatpoly, metal) = (
-            near(&layout.psd),
-            near(&layout.nwell),
-            near(&layout.gatpoly),
-            near(&layout.metal1),
+            on_activ(&layout.psd),
+            on_activ(&layout.nwell),
+            on_activ(&layout.gatpoly),
+            on_activ(&layout.metal1),
         );
         let edges: Vec<Rect> = [&group, &psd, &nwell, &gatpoly, &metal]
             .into_iter()
@@ -582,16 +592,13 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
         let grid = Grid::new(window, &edges);
         let activ = grid.paint(&group);
         let (psd, nwell, gatpoly) = (grid.paint(&psd), grid.paint(&nwell), grid.paint(&gatpoly));
+        let metal_rects = near(&layout.metal1);
         let view = View {
             metal: grid.paint(&metal),
+            metal_sets: joined_sets(&metal_rects),
+            metal_rects,
             contacts: near(&layout.cont),
-            labels: layout
-                .labels
-                .iter()
-                .filter(|label| window.x0 <= label.x && label.x <= window.x1)
-                .filter(|label| window.y0 <= label.y && label.y <= window.y1)
-                .cloned()
-                .collect(),
+            labels: &layout.labels,
             grid,
         };
 
@@ -623,11 +630,15 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
 }
 
 /// The raster round one group of diffusion, with what the rings in it are judged by
-struct View {
+struct View<'a> {
     grid: Grid,
+    /// Metal1 on the diffusion
     metal: Vec<bool>,
+    /// Metal1 shapes reaching into the window and the set each is joined to
+    metal_rects: Vec<Rect>,
+    metal_sets: Vec<usize>,
     contacts: Vec<Rect>,
-    labels: Vec<Label>,
+    labels: &'a [Label],
 }
 
 fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<RingReport> {
@@ -679,16 +690,23 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
     };
 
     // Collect the labels on Metal1 joined to the ring's Metal1
-    let seeds: Vec<usize> = (0..grid.len()).filter(|cell| metal[*cell]).collect();
-    let mut reached = vec![false; grid.len()];
-    let joined = flood(grid, &seeds, |cell| view.metal[cell], false, &mut reached);
+    let shapes = || view.metal_rects.iter().zip(&view.metal_sets);
+    let ring_sets: BTreeSet<usize> = shapes()
+        .filter(|(rect, _)| {
+            piece
+                .iter()
+                .any(|cell| clip(rect, &grid.cell(*cell)).is_some())
+        })
+        .map(|(_, set)| *set)
+        .collect();
     let labels: BTreeSet<String> = view
         .labels
         .iter()
         .filter(|label| {
-            joined.iter().any(|cell| {
-                let rect = grid.cell(*cell);
-                (rect.x0..=rect.x1).contains(&label.x) && (rect.y0..=rect.y1).contains(&label.y)
+            shapes().any(|(rect, set)| {
+                ring_sets.contains(set)
+                    && (rect.x0..=rect.x1).contains(&label.x)
+                    && (rect.y0..=rect.y1).contains(&label.y)
             })
         })
         .map(|label| label.text.clone())
@@ -766,11 +784,9 @@ fn arc_position(line: Rect, (x, y): (i64, i64)) -> i64 {
         .1
 }
 
-/// Groups of rectangles that overlap or share an edge
-fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
-    let mut order: Vec<usize> = (0..rects.len()).collect();
-    order.sort_by_key(|index| rects[*index].x0);
-    let mut parent: Vec<usize> = (0..rects.len()).collect();
+/// Set of each rectangle, where rectangles that overlap or share an edge
+/// are in one set
+fn joined_sets(rects: &[Rect]) -> Vec<usize> {
     fn root(parent: &mut [usize], mut index: usize) -> usize {
         while parent[index] != index {
             parent[index] = parent[parent[index]];
@@ -778,6 +794,9 @@ fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
         }
         index
     }
+    let mut order: Vec<usize> = (0..rects.len()).collect();
+    order.sort_by_key(|index| rects[*index].x0);
+    let mut parent: Vec<usize> = (0..rects.len()).collect();
     for (position, first) in order.iter().enumerate() {
         let a = rects[*first];
         for second in &order[position + 1..] {
@@ -793,10 +812,16 @@ fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
             }
         }
     }
+    (0..rects.len())
+        .map(|index| root(&mut parent, index))
+        .collect()
+}
+
+/// Groups of rectangles that overlap or share an edge
+fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
     let mut grouped: HashMap<usize, Vec<Rect>> = HashMap::new();
-    for (index, rect) in rects.iter().enumerate() {
-        let top = root(&mut parent, index);
-        grouped.entry(top).or_default().push(*rect);
+    for (rect, set) in rects.iter().zip(joined_sets(rects)) {
+        grouped.entry(set).or_default().push(*rect);
     }
     let mut groups: Vec<Vec<Rect>> = grouped.into_values().collect();
     groups.sort_by_key(|group| (group[0].y0, group[0].x0));

@@ -1,0 +1,4 @@
+# A GDS file that does not exist
+gds = "tests/cases/rings/absent.gds"
+expect = "error"
+says = ["cannot read", "absent.gds"]
