@@ -47,6 +47,44 @@ babka build DESIGN.toml --out DIR
 
 This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design's cell name. The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2. A malformed design file gives an error that names the file and the key, exits with status 2 and leaves no half-written view in DIR. A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, or fingers so wide that their far end lies beyond the latch-up distance from the body tie (LU.a, LU.b). A missing PDK_ROOT, a missing kit file or an unknown kit name also gives exit status 2.
 
+## Ring-closure check
+
+```sh
+babka check-rings GDS --cell NAME
+```
+
+Extraction cannot see a gap in a guard ring, because a ring with a gap is still one net, so this command reads the GDS back and checks the geometry of every guard ring in the named cell. The cell is flattened through its SREF and AREF placements, and the check reads Activ, pSD, NWell, GatPoly, Metal1, Cont and the Metal1 labels, with layer numbers taken from the kit as for `build`. Substrate tap is Activ under pSD and outside NWell, and n-well tap is Activ inside NWell and outside pSD. Neither may lie under GatPoly. Every connected piece of tap that is not a single rectangle is taken as a ring, so the body tie of a MOS array is never mistaken for one, while a ring that has been cut open is still found and judged.
+
+A ring is closed when all four of its parts are:
+
+| Part | Closed when |
+|---|---|
+| Diffusion | the piece encloses an interior. A gap of one 5 nm grid step opens it, and so do two parts that touch only at a corner. |
+| Metal1 | the Metal1 on the ring's diffusion forms a loop round that interior |
+| Contacts | no two neighbouring contacts, measured between centres along the middle of the band and including the gap that closes the loop, are further apart than twice the contact pitch the ring generator uses for the narrowest side of the band (0.680 um for a 0.3 um band) |
+| Label | the Metal1 of the ring, together with the Metal1 joined to it, carries the port of its kind (vss for substrate, vdd for n-well) and no other label |
+
+Contacts can be judged only on a ring that is a rectangle with one rectangular hole, so any other closed ring is reported open with the reason, as is a ring without contacts. The label stands in for LVS, which sign-off cannot run on a cell without devices. A substrate ring labelled vdd would short vdd to the substrate.
+
+Each ring gives one line, in order of the lower left corner of its diffusion, and a summary follows:
+
+```
+ring 1 substrate vss at 0.210 0.210 7.290 9.290 um: diffusion closed, Metal1 closed, 88 contacts, widest gap 0.360 um of 0.680 um, label vss: closed
+check-rings: ring_sub_small: 1 ring, all closed
+```
+
+The four numbers are the box of the ring's diffusion in um. Where the contacts cannot be judged, their place gives the reason (`contacts not judged: diffusion open`, `no contact` or `ring not rectangular`), and a wrong or missing label is shown beside the expected one (`label vdd (expected vss)`). When any ring is open, the summary reads `check-rings: CELL: 1 of 2 rings open`.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every ring is closed |
+| 1 | at least one ring is open, and only then does stdout hold the words "rings open" |
+| 2 | an input error, reported on stderr as `babka: ...` (a missing, unreadable or garbled GDS, a cell the GDS does not hold, a cell without a guard ring, an element the check cannot read, or a kit that cannot be loaded) |
+
+Anything on the layers the check reads that it cannot read exactly is refused rather than skipped: a path, a box, a polygon that is not Manhattan, a placement turned by other than a multiple of 90 degrees or at a magnification other than 1, and a database unit that is not a whole number of nanometres.
+
+The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Three of them are listed misses, which the test prints without failing. Contacts are counted on the diffusion whether or not Metal1 covers them (contacts_off_metal), although DRC reports the missing Metal1 enclosure. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub).
+
 ## Design file of the MOS array
 
 ```toml
