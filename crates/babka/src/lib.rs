@@ -3,6 +3,7 @@
 pub mod design;
 pub mod draw;
 pub mod error;
+pub mod gds_read;
 pub mod geom;
 pub mod mirror;
 pub mod mos;

@@ -9,9 +9,10 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use babka::design::{Design, Primitive};
+use babka::gds_read::flatten;
 use babka::geom::{Cell, Rect, Shape};
 use babka::ring::clearance;
-use babka::ring_check::{check_layout, flatten};
+use babka::ring_check::check_layout;
 use babka::tech::{Tech, KIT_IHP};
 use babka::views::gds_library;
 use gds21::{
@@ -699,7 +700,7 @@ fn every_ring_design_is_closed() {
         assert!(report.closed(), "{}: {}", cell.name, report.line(1));
 
         // Check the diffusion box against the design
-        let reach = 2 * (clearance(&tech, ring.kind).unwrap() + ring.width);
+        let reach = 2 * (clearance(&tech, ring.kind, ring.well).unwrap() + ring.width);
         assert_eq!(report.diffusion.width(), ring.inner_width + reach);
         assert_eq!(report.diffusion.height(), ring.inner_height + reach);
     }
