@@ -241,12 +241,12 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
         metal_hole.contains(&true)
     };
 
-    // Count the contacts centred on the diffusion
+    // Count the contacts centred on the ring's Metal1 over its diffusion
     let centres: Vec<(i64, i64)> = view
         .contacts
         .iter()
         .map(|contact| (contact.x0 + contact.x1, contact.y0 + contact.y1))
-        .filter(|(x, y)| grid.cell_at(*x, *y).is_some_and(|cell| diffusion[cell]))
+        .filter(|(x, y)| grid.cell_at(*x, *y).is_some_and(|cell| metal[cell]))
         .collect();
 
     // Measure the widest gap round a rectangular band

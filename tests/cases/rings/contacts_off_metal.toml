@@ -1,9 +1,8 @@
 # A band of 0.5 um with Metal1 only on its outer 0.1 um and contacts on its inner part.
-# No contact joins the diffusion to the Metal1 loop, so the ring is open, but contacts
-# are counted on the diffusion alone.
+# No contact joins the diffusion to the Metal1 loop, so the ring is open: only contacts
+# centred on the ring's Metal1 count.
 kind = "substrate"
 expect = "open"
-miss = "contacts are counted on the diffusion whether or not Metal1 covers them"
 rings = 1
 
 [[rect]]

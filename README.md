@@ -61,7 +61,7 @@ A ring is closed when all four of its parts are:
 |---|---|
 | Diffusion | the piece encloses an interior. A gap of one 5 nm grid step opens it, and so do two parts that touch only at a corner. |
 | Metal1 | the Metal1 on the ring's diffusion forms a loop round that interior |
-| Contacts | no two neighbouring contacts, measured between centres along the middle of the band and including the gap that closes the loop, are further apart than twice the contact pitch the ring generator uses for the narrowest side of the band (0.680 um for a 0.3 um band) |
+| Contacts | the contacts centred on the ring's Metal1 over its diffusion are counted, and no two neighbouring contacts, measured between centres along the middle of the band and including the gap that closes the loop, are further apart than twice the contact pitch the ring generator uses for the narrowest side of the band (0.680 um for a 0.3 um band) |
 | Label | the Metal1 of the ring, together with the Metal1 joined to it, carries the port of its kind (vss for substrate, vdd for n-well) and no other label |
 
 Contacts can be judged only on a ring that is a rectangle with one rectangular hole, so any other closed ring is reported open with the reason, as is a ring without contacts. The label stands in for LVS, which sign-off cannot run on a cell without devices. A substrate ring labelled vdd would short vdd to the substrate.
@@ -83,7 +83,7 @@ The four numbers are the box of the ring's diffusion in um. Where the contacts c
 
 Anything on the layers the check reads that it cannot read exactly is refused rather than skipped: a path, a box, a polygon that is not Manhattan, a placement turned by other than a multiple of 90 degrees or at a magnification other than 1, and a database unit that is not a whole number of nanometres.
 
-The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Three of them are listed misses, which the test prints without failing. Contacts are counted on the diffusion whether or not Metal1 covers them (contacts_off_metal), although DRC reports the missing Metal1 enclosure. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub).
+The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Two of them are listed misses, which the test prints without failing. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Two weaknesses have no case yet: on a band with several rows of contacts a missing inner row goes unnoticed, because every row falls on the same positions along the loop, and a gap in the diffusion is reported as open Metal1 too, because Metal1 is judged only over the diffusion.
 
 ## Design file of the MOS array
 
