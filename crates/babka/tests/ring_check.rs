@@ -50,6 +50,7 @@ cases! {
     closed_substrate,
     closed_nwell,
     diffusion_gap_5nm,
+    diffusion_gap_metal_whole,
     metal_gap_5nm,
     implant_gap_5nm,
     corner_touch,

@@ -83,7 +83,7 @@ The four numbers are the box of the ring's diffusion in um. Where the contacts c
 
 Anything on the layers the check reads that it cannot read exactly is refused rather than skipped: a path, a box, a polygon that is not Manhattan, a placement turned by other than a multiple of 90 degrees or at a magnification other than 1, and a database unit that is not a whole number of nanometres.
 
-The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Two of them are listed misses, which the test prints without failing. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Two weaknesses have no case yet: on a band with several rows of contacts a missing inner row goes unnoticed, because every row falls on the same positions along the loop, and a gap in the diffusion is reported as open Metal1 too, because Metal1 is judged only over the diffusion.
+The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Three of them are listed misses, which the test prints without failing. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Metal1 is judged only over the ring's diffusion, so a gap in the diffusion alone is reported as open Metal1 as well (diffusion_gap_metal_whole). The check does not look across the band: on a band with several rows of contacts a missing inner row goes unseen, because every row falls on the same positions along the loop.
 
 ## Design file of the MOS array
 
