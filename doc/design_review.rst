@@ -1,7 +1,7 @@
 Design review
 =============
 
-The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array, the current mirror and the differential pair are built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
+The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array, the current mirror, the differential pair and the guard rings are built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
 
 Severity is serious where the finding would let a part fail the specification's limits or pass a check it should fail, and minor otherwise.
 
@@ -89,13 +89,13 @@ Findings on the plan
      - minor
      - Diffusion and Metal1 must each close, and neighbouring contacts may be at most twice the generator's contact pitch apart.
      - Ring-check tests: a closed ring, a gap one grid step wide, and a contact gap just past the limit.
-     - not built yet: listed in signoff/pending
+     - ``babka check-rings`` and the cases of crates/babka/tests/ring_check.rs: closed rings of both kinds, diffusion and Metal1 gaps of 5 nm, a contact gap at 0.680 um (passes) and at 0.685 um (fails), and the fault ring_gap
    * - 13
      - LVS on the kit's KLayout deck is required, while signoff extracts with Magic first.
      - minor
      - No fix. LVS is signoff's check, and on IHP it uses the kit's deck as the second extractor, so the project runs no LVS of its own.
      - signoff lvs.
-     - MOS arrays, mirrors and pairs: signoff lvs; the other parts not built yet: listed in signoff/pending
+     - MOS arrays, mirrors and pairs: signoff lvs. Guard rings: signoff lvs cannot judge a cell without devices, so the rows stand on signoff/pending with a 'tool:' reason (finding D2). The other parts are not built yet and are listed in signoff/pending
    * - 14
      - The CI budget nearly filled the 60 minutes before the mismatch runs of the pair and the mirror were counted.
      - minor
@@ -276,3 +276,39 @@ These cases came up while the current mirror and the differential pair were buil
      - serious
      - Every Metal3 join runs 50 nm past the outer edge of both tracks it joins.
      - The rule-corner cells mirror_minimum, pair_minimum and pair_pmos in signoff drc, and cargo test via2_keeps_its_endcap_in_both_metals, which fails on the generator without the fix.
+
+Findings while building the guard rings
+---------------------------------------
+
+These cases came up while the substrate and n-well guard rings and the ring-closure check were built and checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - An n-well ring with an NWell band 0.62 um (NW.b) from its interior was drawn round pmos_array_minimum, and the kit's deck reported NW.b1 (1.8 um of PWell between NWells of different nets) and NBL.d (2.2 um). The PMOS array's well is a net of its own until the level above ties it to vdd.
+     - serious
+     - The band n-well ring keeps NW.e + NBL.d, 2.44 um, between its diffusion and the interior. For PMOS parts that share the ring's well, ``well = "filled"`` draws one NWell over the band and the interior, with 0.22 um of space.
+     - tests/python/test_ring_enclosure.py, which runs the kit's DRC deck over nine primitives in the corners of their rings and finds no violation.
+   * - D2
+     - signoff's analog lvs fails every schematic without a device ("the schematic holds no device"), and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit and reported that the netlists do not match.
+     - minor
+     - No fix in the project, because the rule is signoff's. The lvs rows of the ring cells stand on signoff/pending with a 'tool:' reason. ``babka check-rings`` stands in: it requires the port label of the ring's kind on the ring's closed Metal1.
+     - ``make check-rings`` on all six ring cells, and the ring-check cases substrate_labelled_vdd and ring_shorted_to_vdd.
+   * - D3
+     - The first form of the ring check counted every contact on the diffusion, so a ring whose contacts never reached its Metal1 passed (case contacts_off_metal).
+     - minor
+     - Only contacts centred on the ring's Metal1 over its diffusion are counted.
+     - The ring-check case contacts_off_metal.
+   * - D4
+     - Three ring-check cases are judged wrongly. A label on the far end of a Metal1 strap, more than 1 um from the ring, is not found (label_on_far_strap). A closed ring with a stub of diffusion is not a rectangle, so its contacts are not judged and it is reported open (ring_with_stub). A gap in the diffusion alone is reported as open Metal1 too (diffusion_gap_metal_whole).
+     - minor
+     - No fix yet. Each errs towards reporting a ring open, never closed, and Babka's own rings have none of these shapes. The cases stay in as listed misses.
+     - The listed misses of crates/babka/tests/ring_check.rs, which the test prints.
+
