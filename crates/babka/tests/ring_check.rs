@@ -30,6 +30,7 @@ use serde::Deserialize;
 //   kind = "substrate"       a hand-drawn cell of [[band]], [[rect]], [[polygon]], [[path]],
 //                            [[contacts]] rows and [[text]] labels, under pSD or NWell
 //   gds = "tests/..."        a file as it stands, or one that is missing
+//   bytes = "..."            text written to CASE.gds as it stands
 // expect is closed, open or error (exit status 0, 1 or 2), rings counts the ring lines and
 // says lists text that stdout, or stderr for an error, must hold. A case with miss = "why"
 // is one the check gets wrong. It is printed as a miss and does not fail.
@@ -116,6 +117,7 @@ struct Case {
     #[serde(default)]
     text: Vec<Text>,
     gds: Option<String>,
+    bytes: Option<String>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -520,6 +522,9 @@ fn write_gds(name: &str, case: &Case, tech: &Tech, folder: &Path) -> (PathBuf, S
     let (library, cell) = if let Some(file) = &case.gds {
         let cell = case.cell.clone().unwrap_or_else(|| name.to_string());
         return (repo_root().join(file), cell);
+    } else if let Some(bytes) = &case.bytes {
+        fs::write(&gds, bytes).expect("case file is written");
+        return (gds, case.cell.clone().unwrap_or_else(|| name.to_string()));
     } else if let Some(design) = &case.design {
         let (_, mut cell) = build(design, tech);
         edit(&mut cell, case);
@@ -752,7 +757,7 @@ fn check_rings_without_the_kit_exits_with_status_2() {
     let empty = tempfile::tempdir().unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_babka"))
         .arg("check-rings")
-        .arg(case_folder().join("garbled.gds"))
+        .arg(case_folder().join("garbled_gds.toml"))
         .arg("--cell")
         .arg("ring")
         .env("PDK_ROOT", empty.path())

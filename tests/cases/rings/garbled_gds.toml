@@ -1,4 +1,4 @@
-# A file of text, not GDS records
-gds = "tests/cases/rings/garbled.gds"
+# A file of text, not GDS records, written as garbled_gds.gds
+bytes = "This file holds a line of text and no GDSII stream records.\n"
 expect = "error"
-says = ["garbled.gds is not a readable GDS"]
+says = ["garbled_gds.gds is not a readable GDS"]
