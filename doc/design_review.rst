@@ -294,7 +294,7 @@ These cases came up while the substrate and n-well guard rings and the ring-clos
    * - D1
      - An n-well ring with an NWell band 0.62 um (NW.b) from its interior was drawn round pmos_array_minimum, and the kit's deck reported NW.b1 (1.8 um of PWell between NWells of different nets) and NBL.d (2.2 um). The PMOS array's well is a net of its own until the level above ties it to vdd.
      - serious
-     - The band n-well ring keeps NW.e + NBL.d, 2.44 um, between its diffusion and the interior. For PMOS parts that share the ring's well, ``well = "filled"`` draws one NWell over the band and the interior, with 0.22 um of space.
+     - The band n-well ring keeps NW.e + NW.b1, 2.04 um, between its diffusion and the interior. NBL.d holds then too, because the deck derives nBuLay 1 um (NW_NBL) inside every wide NWell; the first fix took NW.e + NBL.d, 2.44 um, until the independent review of this change pointed to that derivation. For PMOS parts that share the ring's well, ``well = "filled"`` draws one NWell over the band and the interior, with 0.22 um of space.
      - tests/python/test_ring_enclosure.py, which runs the kit's DRC deck over nine primitives in the corners of their rings and finds no violation.
    * - D2
      - signoff's analog lvs fails every schematic without a device ("the schematic holds no device"), and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit and reported that the netlists do not match.
@@ -311,4 +311,9 @@ These cases came up while the substrate and n-well guard rings and the ring-clos
      - minor
      - No fix yet. Each errs towards reporting a ring open, never closed, and Babka's own rings have none of these shapes. The cases stay in as listed misses.
      - The listed misses of crates/babka/tests/ring_check.rs, which the test prints.
+   * - D5
+     - An independent review of the ring change (given only the Babka architecture, the locked limits and the change) raised five points that fall on later parts. The NWell of a ring or a PMOS array comes within 0.34 um of its outline, so neighbours with wells on other nets need well-aware spacing. A ring holds no device, so LVS of a block cannot tell whether it is wired, and a ring joined only by its label would pass. Nothing keeps NMOS parts out of a filled ring. The latch-up rules LU.a and LU.b are not run over a part in the middle of a large ring. A band n-well ring spends 2.04 um per side even round NMOS parts alone, where 0.55 um (NW.e + NW.d) would do.
+     - serious
+     - No fix in the primitives. The tiler's issue takes the spacing between wells, a proof through metal that every ring reaches its port, and the contents of a filled ring. The VGA needs no band n-well ring, so its area is left as it is. The review's point that the ring check ignores pSD and NWell does not hold: ring diffusion is taken as Activ under pSD outside NWell, or in NWell without pSD, so an implant gap opens the ring (case implant_gap_5nm) and a ring without its implant is not found at all, which exits with status 2 (a one-off run on ring_sub_small with its pSD deleted printed "no guard ring found in ring_sub_small"; it is not a CI case).
+     - The tiler's issue, still open, and the ring-check case implant_gap_5nm.
 

@@ -48,8 +48,8 @@ def clearance_nm(ring):
         return max(common, rule_nm("pSD_d1"), rule_nm("Gat_d"))
     # An inner NWell may sit on another net, which needs the wider PWell between wells
     well = rule_nm("NW_e")
-    return max(common, well + rule_nm("NW_b1"), well + rule_nm("NBL_d"), well + rule_nm("NW_d"),
-               well + rule_nm("NW_f"))
+    return max(common, well + rule_nm("NW_b1"), well + rule_nm("NBL_d") - rule_nm("NW_NBL"),
+               well + rule_nm("NW_d"), well + rule_nm("NW_f"))
 
 
 def read_cell(layout, name):

@@ -103,11 +103,13 @@ pub fn clearance(tech: &Tech, kind: RingKind, well: Well) -> Result<i64> {
                 .max(tech.nm("NW_f")?)
         }
         // NWell band against inner n+ diffusion, substrate ties and an inner
-        // NWell, which may be on another net until the level above ties it
+        // NWell, which may be on another net until the level above ties it.
+        // The deck derives nBuLay NW_NBL inside any wide NWell, so NBL.d
+        // counts from that edge.
         (RingKind::Nwell, Well::Band) => {
             let well = tech.nm("NW_e")?;
             (well + tech.nm("NW_b1")?)
-                .max(well + tech.nm("NBL_d")?)
+                .max(well + tech.nm("NBL_d")? - tech.nm("NW_NBL")?)
                 .max(well + tech.nm("NW_d")?)
                 .max(well + tech.nm("NW_f")?)
         }

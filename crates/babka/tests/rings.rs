@@ -54,10 +54,10 @@ fn hole(cell: &Cell) -> Rect {
 fn clearance_matches_hand_values() {
     let tech = tech();
 
-    // pSD.c 0.18 + pSD.b 0.31; NW.e 0.24 + NBL.d 2.2; M1.e 0.22
+    // pSD.c 0.18 + pSD.b 0.31; NW.e 0.24 + NW.b1 1.8; M1.e 0.22
     let cases = [
         (RingKind::Substrate, Well::Band, 490),
-        (RingKind::Nwell, Well::Band, 2440),
+        (RingKind::Nwell, Well::Band, 2040),
         (RingKind::Nwell, Well::Filled, 220),
     ];
     for (kind, well, hand) in cases {

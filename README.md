@@ -222,10 +222,10 @@ The interior starts on the placement grid of the ring's outline, and the space b
 | Ring | Space to the interior (um) | Rules that set it |
 |---|---|---|
 | substrate | 0.49 | pSD.c + pSD.b to an inner pSD, pSD.d to inner n+ diffusion, NW.f to an inner NWell |
-| nwell, band | 2.44 | NW.e + NBL.d (2.2 um) to an inner NWell on another net; NW.b1 (1.8 um) is also met |
+| nwell, band | 2.04 | NW.e + NW.b1 (1.8 um of PWell) to an inner NWell on another net |
 | nwell, filled | 0.22 | M1.e and Act.b; only PMOS parts and n-well ties may go inside |
 
-The band n-well ring keeps the wide PWell that the kit's deck asks for between NWells of different nets, because a PMOS array inside it has its own well until the level above ties that well to vdd. The test tests/python/test_ring_enclosure.py places nine primitives in the interior corners of their rings (NMOS and PMOS arrays and a pair, in all three kinds of ring) and runs the kit's DRC deck over them. It finds no violation, and it finds some when the NMOS array is pushed 1 um into its ring.
+The band n-well ring keeps the wide PWell that the kit's deck asks for between NWells of different nets, because a PMOS array inside it has its own well until the level above ties that well to vdd. NBL.d (2.2 um) then holds as well, because the deck derives nBuLay 1 um (NW_NBL) inside every NWell wider than about 3 um. The test tests/python/test_ring_enclosure.py places nine primitives in the interior corners of their rings (NMOS and PMOS arrays and a pair, in all three kinds of ring) and runs the kit's DRC deck over them. It finds no violation, and it finds some when the NMOS array is pushed 1 um into its ring.
 
 ## Primitive cells
 
@@ -271,7 +271,7 @@ The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the p
 | ring_sub_large | substrate | 34 x 25 | 1.0 | 3 | 38 x 29 |
 | ring_nwell_small | nwell, band | 6 x 5.5 | 0.3 | 1 | 12 x 11.5 |
 | ring_nwell_medium | nwell, filled | 11.5 x 9.5 | 0.7 | 2 | 14.5 x 12.5 |
-| ring_nwell_large | nwell, band | 34 x 11 | 1.0 | 3 | 42 x 19 |
+| ring_nwell_large | nwell, band | 34 x 11 | 1.0 | 3 | 41 x 18 |
 
 Each interior fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run on every ring cell by `make check`, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
 
