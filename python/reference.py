@@ -242,10 +242,15 @@ def expect_pair(cell, table):
 
 def expect_ring(cell, table):
     where = "ring"
-    check_keys(table, ["kind", "inner_width", "inner_height", "width"], where)
+    required = ["kind", "inner_width", "inner_height", "width"]
+    check_keys(table, required + (["well"] if "well" in table else []), where)
     kind = choice(table, "kind", ["substrate", "nwell"], where)
     for key in ("inner_width", "inner_height", "width"):
         positive_number(table, key, where)
+    if "well" in table:
+        if kind != "nwell":
+            raise Unreadable(f"{where}.well is only for an nwell ring")
+        choice(table, "well", ["band", "filled"], where)
 
     # A guard ring is a tie with no device
     port = "vss" if kind == "substrate" else "vdd"

@@ -331,16 +331,42 @@ BAD_PAIRS = [(key, None) for key in PAIR] + [
 ]
 
 
+RING = {"kind": "nwell", "inner_width": 6.0, "inner_height": 5.5, "width": 0.3}
+
+BAD_RINGS = [(key, None) for key in RING] + [
+    ("kind", "deep"),
+    ("inner_width", 0),
+    ("inner_height", "5u"),
+    ("width", -0.3),
+    ("well", "full"),
+    ("shape", "round"),
+]
+
+
 @pytest.mark.parametrize(
     "expect, key, table",
     [("expect_mirror", key, changed(MIRROR, key, value)) for key, value in BAD_MIRRORS]
-    + [("expect_pair", key, changed(PAIR, key, value)) for key, value in BAD_PAIRS],
+    + [("expect_pair", key, changed(PAIR, key, value)) for key, value in BAD_PAIRS]
+    + [("expect_ring", key, changed(RING, key, value)) for key, value in BAD_RINGS]
+    + [("expect_ring", "well", changed(changed(RING, "kind", "substrate"), "well", "band"))],
 )
 def test_bad_table_is_refused(expect, key, table, report):
     with pytest.raises(reference.Unreadable) as caught:
         getattr(reference, expect)("cell", table)
     report(f"{expect}: {caught.value}")
     assert key in str(caught.value)
+
+
+@pytest.mark.parametrize("kind, well, port", [
+    ("substrate", None, "vss"), ("nwell", None, "vdd"), ("nwell", "filled", "vdd"), ("nwell", "band", "vdd"),
+])
+def test_ring_has_one_port_and_no_device(kind, well, port, report):
+    table = changed(RING, "kind", kind)
+    if well:
+        table["well"] = well
+    circuit = reference.expect_ring("ring", table)
+    report(f"expect_ring {kind} {well or ''}: {' '.join(circuit.ports)}, {len(circuit.devices)} devices")
+    assert (circuit.ports, circuit.devices) == ([port], [])
 
 
 # Folder mode
