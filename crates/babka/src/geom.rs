@@ -58,6 +58,17 @@ impl Rect {
     pub fn translate(&self, dx: i64, dy: i64) -> Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
+
+    /// Common part of two rectangles, if it has an area
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let common = Rect {
+            x0: self.x0.max(other.x0),
+            y0: self.y0.max(other.y0),
+            x1: self.x1.min(other.x1),
+            y1: self.y1.min(other.y1),
+        };
+        (common.x0 < common.x1 && common.y0 < common.y1).then_some(common)
+    }
 }
 
 /// A drawn rectangle on a named kit layer such as "Metal1.drawing"
@@ -129,5 +140,15 @@ mod tests {
         assert_eq!(rect, Rect::new(20, 20, 180, 180));
         assert_eq!(rect.grow(70), Rect::new(-50, -50, 250, 250));
         assert_eq!(rect.width(), 160);
+    }
+
+    #[test]
+    fn intersection_needs_an_area() {
+        let rect = Rect::new(0, 0, 10, 10);
+        assert_eq!(
+            rect.intersection(&Rect::new(5, -5, 20, 5)),
+            Some(Rect::new(5, 0, 10, 5))
+        );
+        assert_eq!(rect.intersection(&Rect::new(10, 0, 20, 10)), None);
     }
 }

@@ -145,7 +145,7 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
         let near = |rects: &[Rect]| -> Vec<Rect> {
             rects
                 .iter()
-                .filter(|rect| clip(rect, &window).is_some())
+                .filter(|rect| rect.intersection(&window).is_some())
                 .copied()
                 .collect()
         };
@@ -155,7 +155,7 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
         let on_activ = |rects: &[Rect]| -> Vec<Rect> {
             near(rects)
                 .iter()
-                .flat_map(|rect| group.iter().filter_map(|activ| clip(rect, activ)))
+                .flat_map(|rect| group.iter().filter_map(|activ| rect.intersection(activ)))
                 .collect()
         };
         let (psd, nwell, gatpoly, metal) = (
@@ -275,7 +275,7 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
         .filter(|(rect, _)| {
             piece
                 .iter()
-                .any(|cell| clip(rect, &grid.cell(*cell)).is_some())
+                .any(|cell| rect.intersection(&grid.cell(*cell)).is_some())
         })
         .map(|(_, set)| *set)
         .collect();
@@ -408,16 +408,6 @@ fn groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
     groups
 }
 
-fn clip(rect: &Rect, window: &Rect) -> Option<Rect> {
-    let clipped = Rect {
-        x0: rect.x0.max(window.x0),
-        y0: rect.y0.max(window.y0),
-        x1: rect.x1.min(window.x1),
-        y1: rect.y1.min(window.y1),
-    };
-    (clipped.x0 < clipped.x1 && clipped.y0 < clipped.y1).then_some(clipped)
-}
-
 /// Raster of a window, cut at every shape edge inside it
 struct Grid {
     xs: Vec<i64>,
@@ -428,7 +418,7 @@ impl Grid {
     fn new(window: Rect, rects: &[Rect]) -> Grid {
         let mut xs = vec![window.x0, window.x1];
         let mut ys = vec![window.y0, window.y1];
-        for rect in rects.iter().filter_map(|rect| clip(rect, &window)) {
+        for rect in rects.iter().filter_map(|rect| rect.intersection(&window)) {
             xs.extend([rect.x0, rect.x1]);
             ys.extend([rect.y0, rect.y1]);
         }
@@ -487,7 +477,7 @@ impl Grid {
             self.xs[self.columns()],
             self.ys[self.rows()],
         );
-        for rect in rects.iter().filter_map(|rect| clip(rect, &window)) {
+        for rect in rects.iter().filter_map(|rect| rect.intersection(&window)) {
             let columns = self.xs.partition_point(|x| *x < rect.x0)
                 ..self.xs.partition_point(|x| *x < rect.x1);
             for row in

@@ -40,16 +40,6 @@ const LARGE_PAIRS: [&str; 2] = ["pair_joined_large", "pair_separate_large"];
 /// Rule corners of both generators, with straps as narrow as a Via2 allows
 const RULE_CORNERS: [&str; 3] = ["mirror_minimum", "pair_minimum", "pair_pmos"];
 
-fn overlap(first: &Rect, second: &Rect) -> Option<Rect> {
-    let rect = Rect {
-        x0: first.x0.max(second.x0),
-        y0: first.y0.max(second.y0),
-        x1: first.x1.min(second.x1),
-        y1: first.y1.min(second.y1),
-    };
-    (rect.x0 < rect.x1 && rect.y0 < rect.y1).then_some(rect)
-}
-
 fn contains(outer: &Rect, inner: &Rect) -> bool {
     outer.x0 <= inner.x0 && inner.x1 <= outer.x1 && outer.y0 <= inner.y0 && inner.y1 <= outer.y1
 }
@@ -143,7 +133,7 @@ impl Drawn {
             .filter(|gate| {
                 diffusion
                     .iter()
-                    .any(|island| overlap(gate, island).is_some())
+                    .any(|island| gate.intersection(island).is_some())
             })
             .collect();
         gates.sort_by_key(|gate| gate.x0);
@@ -155,7 +145,7 @@ impl Drawn {
         let gates = self.gates();
         self.shapes("Activ.drawing")
             .into_iter()
-            .filter(|island| gates.iter().any(|gate| overlap(gate, island).is_some()))
+            .filter(|island| gates.iter().any(|gate| gate.intersection(island).is_some()))
             .collect()
     }
 
@@ -255,7 +245,8 @@ fn landings(drawn: &Drawn, strap: &Rect) -> Vec<Rect> {
         .shapes("Metal2.drawing")
         .into_iter()
         .filter(|track| {
-            overlap(track, strap)
+            track
+                .intersection(strap)
                 .is_some_and(|crossing| vias.iter().any(|via| contains(&crossing, via)))
         })
         .collect()
@@ -314,9 +305,11 @@ fn mirror_has_one_diode_strap() {
         let strap = straps[0];
 
         // Check the strap lands on the gate and reference drain tracks
-        let gate = overlap(&strap, &gate_track(&mirror))
+        let gate = strap
+            .intersection(&gate_track(&mirror))
             .unwrap_or_else(|| panic!("{}: strap {:?} misses the gate track", name, strap));
-        let drain = overlap(&strap, &mirror.pin_track("ref"))
+        let drain = strap
+            .intersection(&mirror.pin_track("ref"))
             .unwrap_or_else(|| panic!("{}: strap {:?} misses the ref track", name, strap));
 
         // Check Via2 on both ends and nowhere else
