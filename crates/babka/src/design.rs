@@ -8,11 +8,12 @@ use crate::geom::Cell;
 use crate::mirror::Mirror;
 use crate::mos::MosArray;
 use crate::pair::Pair;
+use crate::res::Resistors;
 use crate::ring::Ring;
 use crate::tech::{um_to_nm, Tech, KIT_IHP};
 
 /// Primitive kinds a design file may name
-pub const PRIMITIVES: [&str; 4] = ["mos_array", "mirror", "pair", "ring"];
+pub const PRIMITIVES: [&str; 5] = ["mos_array", "mirror", "pair", "resistors", "ring"];
 
 /// A primitive described by a design file
 #[derive(Debug, Clone)]
@@ -20,6 +21,7 @@ pub enum Primitive {
     MosArray(MosArray),
     Mirror(Mirror),
     Pair(Pair),
+    Resistors(Resistors),
     Ring(Ring),
 }
 
@@ -99,6 +101,7 @@ impl Design {
             "mos_array" => Primitive::MosArray(MosArray::from_table(&cell, params, file)?),
             "mirror" => Primitive::Mirror(Mirror::from_table(&cell, params, file)?),
             "pair" => Primitive::Pair(Pair::from_table(&cell, params, file)?),
+            "resistors" => Primitive::Resistors(Resistors::from_table(&cell, params, file)?),
             "ring" => Primitive::Ring(Ring::from_table(&cell, params, file)?),
             other => {
                 return Err(Error::design(
@@ -121,6 +124,7 @@ impl Design {
             Primitive::MosArray(array) => array.layout(tech),
             Primitive::Mirror(mirror) => mirror.layout(tech),
             Primitive::Pair(pair) => pair.layout(tech),
+            Primitive::Resistors(array) => array.layout(tech),
             Primitive::Ring(ring) => ring.layout(tech),
         }
     }

@@ -291,6 +291,32 @@ impl Canvas {
         }
     }
 
+    /// Via1 array joining a Metal1 strap and a Metal2 track where they cross,
+    /// with the end-cap enclosure on every side
+    pub fn via1_array(&mut self, rules: &Rules, crossing: Rect) {
+        let via = rules.via1;
+        let enclosure = rules.via1_m1_endcap.max(rules.via2_endcap);
+        let fit = |room: i64, space: i64| ((room + space) / (via + space)).max(1);
+        let columns = fit(crossing.width() - 2 * enclosure, rules.via1_space);
+        let mut rows = fit(crossing.height() - 2 * enclosure, rules.via1_space);
+        let mut space_y = rules.via1_space;
+        if columns > rules.via1_array && rows > rules.via1_array {
+            space_y = rules.via1_array_space;
+            rows = fit(crossing.height() - 2 * enclosure, space_y);
+        }
+        let span_x = columns * via + (columns - 1) * rules.via1_space;
+        let span_y = rows * via + (rows - 1) * space_y;
+        let x0 = floor_to((crossing.x0 + crossing.x1 - span_x) / 2, rules.mfg);
+        let y0 = floor_to((crossing.y0 + crossing.y1 - span_y) / 2, rules.mfg);
+        for column in 0..columns {
+            for row in 0..rows {
+                let vx = x0 + column * (via + rules.via1_space);
+                let vy = y0 + row * (via + space_y);
+                self.add("Via1.drawing", Rect::new(vx, vy, vx + via, vy + via));
+            }
+        }
+    }
+
     /// Vertical Metal3 strap over x0..x1 joining two Metal2 tracks, with a
     /// Via2 array on each. Returns the strap.
     pub fn metal3_join(

@@ -8,6 +8,7 @@ pub mod geom;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
+pub mod res;
 pub mod ring;
 pub mod ring_check;
 pub mod tech;

@@ -233,71 +233,98 @@ impl Ring {
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         self.check_rules(tech)?;
         let rules = Rules::read(tech)?;
-        let gap = clearance(tech, self.kind, self.well)?;
         let interior = Rect::new(0, 0, self.inner_width, self.inner_height);
-        let inner = interior.grow(gap);
-        let outer = inner.grow(self.width);
         let mut canvas = Canvas::default();
-
-        // Diffusion and Metal1 bands
-        let bands = band(outer, inner);
-        for rect in &bands {
-            canvas.add("Activ.drawing", *rect);
-            canvas.add("Metal1.drawing", *rect);
-        }
-
-        // Implant or well round the diffusion
-        let (layer, grow) = match self.kind {
-            RingKind::Substrate => ("pSD.drawing", tech.nm("pSD_c")?),
-            RingKind::Nwell => ("NWell.drawing", tech.nm("NW_e")?),
-        };
-        match self.well {
-            Well::Band => {
-                for rect in band(outer.grow(grow), inner.grow(-grow)) {
-                    canvas.add(layer, rect);
-                }
-            }
-            Well::Filled => canvas.add(layer, outer.grow(grow)),
-        }
-
-        self.contacts(tech, &mut canvas, outer, inner)?;
-        canvas.pin(self.kind.port(), "Metal1", bands[0]);
+        let bottom = draw_ring(
+            tech,
+            &mut canvas,
+            interior,
+            self.kind,
+            self.well,
+            self.width,
+        )?;
+        canvas.pin(self.kind.port(), "Metal1", bottom);
         Ok(canvas.finish(&rules, &self.cell, self.ports(), self.netlist()))
     }
+}
 
-    /// Contacts along the bottom and top bands from corner to corner, and up
-    /// the sides between them, never closer than the pitch
-    fn contacts(&self, tech: &Tech, canvas: &mut Canvas, outer: Rect, inner: Rect) -> Result<()> {
-        let cont = tech.nm("Cnt_a")?;
-        let enclosure = tech.nm("Cnt_c")?;
-        let mfg = tech.mfg_grid;
-        let rows = contact_rows(tech, self.width)?;
-        let span = rows.rows * rows.pitch - rows.space;
-        let offset = floor_to((self.width - span) / 2, mfg);
-        let across = |start: i64| (0..rows.rows).map(move |row| start + offset + row * rows.pitch);
+/// Draw a ring of a band width round an interior and return its bottom
+/// Metal1 band, where the port goes
+pub fn draw_ring(
+    tech: &Tech,
+    canvas: &mut Canvas,
+    interior: Rect,
+    kind: RingKind,
+    well: Well,
+    width: i64,
+) -> Result<Rect> {
+    let gap = clearance(tech, kind, well)?;
+    let inner = interior.grow(gap);
+    let outer = inner.grow(width);
 
-        let along_x = spread(
-            outer.x0 + enclosure,
-            outer.x1 - enclosure - cont,
-            rows.pitch,
-            mfg,
-        );
-        for x in &along_x {
-            for y in across(outer.y0).chain(across(inner.y1)) {
-                canvas.add("Cont.drawing", Rect::new(*x, y, x + cont, y + cont));
-            }
-        }
-        let lowest = outer.y0 + offset + (rows.rows - 1) * rows.pitch + rows.pitch;
-        let highest = inner.y1 + offset - rows.pitch;
-        if highest >= lowest {
-            for y in spread(lowest, highest, rows.pitch, mfg) {
-                for x in across(outer.x0).chain(across(inner.x1)) {
-                    canvas.add("Cont.drawing", Rect::new(x, y, x + cont, y + cont));
-                }
-            }
-        }
-        Ok(())
+    // Diffusion and Metal1 bands
+    let bands = band(outer, inner);
+    for rect in &bands {
+        canvas.add("Activ.drawing", *rect);
+        canvas.add("Metal1.drawing", *rect);
     }
+
+    // Implant or well round the diffusion
+    let (layer, grow) = match kind {
+        RingKind::Substrate => ("pSD.drawing", tech.nm("pSD_c")?),
+        RingKind::Nwell => ("NWell.drawing", tech.nm("NW_e")?),
+    };
+    match well {
+        Well::Band => {
+            for rect in band(outer.grow(grow), inner.grow(-grow)) {
+                canvas.add(layer, rect);
+            }
+        }
+        Well::Filled => canvas.add(layer, outer.grow(grow)),
+    }
+
+    ring_contacts(tech, canvas, outer, inner, width)?;
+    Ok(bands[0])
+}
+
+/// Contacts along the bottom and top bands from corner to corner, and up
+/// the sides between them, never closer than the pitch
+fn ring_contacts(
+    tech: &Tech,
+    canvas: &mut Canvas,
+    outer: Rect,
+    inner: Rect,
+    width: i64,
+) -> Result<()> {
+    let cont = tech.nm("Cnt_a")?;
+    let enclosure = tech.nm("Cnt_c")?;
+    let mfg = tech.mfg_grid;
+    let rows = contact_rows(tech, width)?;
+    let span = rows.rows * rows.pitch - rows.space;
+    let offset = floor_to((width - span) / 2, mfg);
+    let across = |start: i64| (0..rows.rows).map(move |row| start + offset + row * rows.pitch);
+
+    let along_x = spread(
+        outer.x0 + enclosure,
+        outer.x1 - enclosure - cont,
+        rows.pitch,
+        mfg,
+    );
+    for x in &along_x {
+        for y in across(outer.y0).chain(across(inner.y1)) {
+            canvas.add("Cont.drawing", Rect::new(*x, y, x + cont, y + cont));
+        }
+    }
+    let lowest = outer.y0 + offset + (rows.rows - 1) * rows.pitch + rows.pitch;
+    let highest = inner.y1 + offset - rows.pitch;
+    if highest >= lowest {
+        for y in spread(lowest, highest, rows.pitch, mfg) {
+            for x in across(outer.x0).chain(across(inner.x1)) {
+                canvas.add("Cont.drawing", Rect::new(x, y, x + cont, y + cont));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Four rectangles between an outer and an inner rectangle

@@ -351,3 +351,70 @@ fn substrate_ring_with_a_well_is_refused() {
         Some("only an nwell ring"),
     );
 }
+
+#[test]
+fn resistor_below_rppd_a_is_refused() {
+    refuse_rule("resistors_narrow.toml", "resistors.segment_width", "Rppd.a");
+}
+
+#[test]
+fn resistor_below_rppd_e_is_refused() {
+    refuse_rule("resistors_short.toml", "resistors.segment_length", "Rppd.e");
+}
+
+#[test]
+fn resistor_off_the_grid_is_refused() {
+    refuse_rule("resistors_off_grid.toml", "resistors.segment_width", "grid");
+}
+
+#[test]
+fn resistor_pattern_naming_no_resistor_is_refused() {
+    refuse_design(
+        "resistors_stray_digit.toml",
+        "resistors.pattern",
+        Some("names no resistor"),
+    );
+}
+
+#[test]
+fn resistor_pattern_short_of_segments_is_refused() {
+    refuse_design(
+        "resistors_short_pattern.toml",
+        "resistors.pattern",
+        Some("segments of resistor 1"),
+    );
+}
+
+#[test]
+fn resistor_connection_must_be_known() {
+    refuse_design(
+        "resistors_ladder.toml",
+        "resistors.connection",
+        Some("neither series nor parallel"),
+    );
+}
+
+#[test]
+fn resistor_segments_must_name_a_resistor() {
+    refuse_design("resistors_no_segments.toml", "resistors.segments", None);
+    refuse_design("resistors_zero_segments.toml", "resistors.segments", None);
+}
+
+#[test]
+fn resistor_unknown_and_missing_keys_are_refused() {
+    refuse_design(
+        "resistors_unknown_key.toml",
+        "resistors.spacing",
+        Some("unknown key"),
+    );
+    refuse_design(
+        "resistors_missing_pattern.toml",
+        "resistors.pattern",
+        Some("missing"),
+    );
+    refuse_design(
+        "resistors_garbled_width.toml",
+        "resistors.segment_width",
+        Some("must be a number"),
+    );
+}

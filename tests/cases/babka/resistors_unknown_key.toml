@@ -1,0 +1,11 @@
+cell = "resistors_unknown_key"
+primitive = "resistors"
+
+[resistors]
+segment_width = 1.0
+segment_length = 4.0
+segments = [2, 2]
+pattern = "1221"
+connection = "series"
+dummies = 1
+spacing = 0.5
