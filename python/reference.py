@@ -52,6 +52,7 @@ class Circuit:
     name: str
     ports: list
     devices: list
+    tie: str = None
 
 
 def parse_value(text):
@@ -96,6 +97,30 @@ def choice(table, key, allowed, where):
     if value not in allowed:
         raise Unreadable(f"{where}.{key} must be one of {', '.join(allowed)}, not {value!r}")
     return value
+
+
+def counts(table, key, where):
+    values = table[key]
+    if not isinstance(values, list) or not 1 <= len(values) <= 9:
+        raise Unreadable(f"{where}.{key} must list 1 to 9 counts, not {values!r}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise Unreadable(f"{where}.{key} must hold whole numbers >= 1, not {value!r}")
+    return values
+
+
+def digit_pattern(table, members, where):
+    """Return the pattern after checking that it places every member k as digit k."""
+    pattern = table["pattern"]
+    if not isinstance(pattern, str) or not re.fullmatch(r"[1-9]+", pattern):
+        raise Unreadable(f"{where}.pattern must be digits 1 to 9, not {pattern!r}")
+    for digit in sorted(set(pattern)):
+        if int(digit) > members:
+            raise Unreadable(f"{where}.pattern places {digit} but only {members} are listed")
+    for member in range(1, members + 1):
+        if str(member) not in pattern:
+            raise Unreadable(f"{where}.pattern never places {member}")
+    return pattern
 
 
 def check_keys(table, required, where):
@@ -178,7 +203,7 @@ def expect_mos_array(cell, table):
         ports += [f"s{letter.lower()}" for letter in letters]
     ports.append("b")
 
-    return Circuit(cell, ports, devices)
+    return Circuit(cell, ports, devices, tie="b")
 
 
 def expect_mirror(cell, table):
@@ -202,7 +227,7 @@ def expect_mirror(cell, table):
         ),
         transistor("XMOUT", ("out", "ref", "s", "b"), device, finger_width, length, output_fingers),
     ]
-    return Circuit(cell, ["ref", "out", "s", "b"], devices)
+    return Circuit(cell, ["ref", "out", "s", "b"], devices, tie="b")
 
 
 def expect_pair(cell, table):
@@ -237,7 +262,7 @@ def expect_pair(cell, table):
         transistor("XMA", ("da", "ga", source_a, "b"), device, finger_width, length, fingers),
         transistor("XMB", ("db", "gb", source_b, "b"), device, finger_width, length, fingers),
     ]
-    return Circuit(cell, ports, devices)
+    return Circuit(cell, ports, devices, tie="b")
 
 
 def expect_ring(cell, table):
@@ -254,7 +279,96 @@ def expect_ring(cell, table):
 
     # A guard ring is a tie with no device
     port = "vss" if kind == "substrate" else "vdd"
-    return Circuit(cell, [port], [])
+    return Circuit(cell, [port], [], tie=port)
+
+
+def expect_resistors(cell, table):
+    where = "resistors"
+    check_keys(
+        table,
+        ["segment_width", "segment_length", "segments", "pattern", "connection", "dummies"],
+        where,
+    )
+    width = positive_number(table, "segment_width", where)
+    length = positive_number(table, "segment_length", where)
+    segments = counts(table, "segments", where)
+    pattern = digit_pattern(table, len(segments), where)
+    connection = choice(table, "connection", ["parallel", "series"], where)
+    whole_number(table, "dummies", 0, where)
+
+    # Check the segment count of each resistor
+    for number, count in enumerate(segments, start=1):
+        placed = pattern.count(str(number))
+        if placed != count:
+            raise Unreadable(
+                f"{where}.pattern places resistor {number} {placed} times,"
+                f" but segments gives {count}"
+            )
+
+    # Chain or parallel the segments of each resistor
+    devices = []
+    ports = []
+    for number, count in enumerate(segments, start=1):
+        head, tail = f"a{number}", f"b{number}"
+        if connection == "series":
+            # Links run from the a end, so a segment written b to a fails as a swapped drain does.
+            nodes = [head] + [f"r{number}_{index}" for index in range(1, count)] + [tail]
+            links = list(zip(nodes, nodes[1:]))
+        else:
+            links = [(head, tail)] * count
+        for index, (first, second) in enumerate(links, start=1):
+            devices.append(Device(
+                name=f"XR{number}_{index}",
+                model="rppd",
+                nets=(first, second, "sub"),
+                params={"w": width * 1e-6, "l": length * 1e-6},
+            ))
+        ports += [head, tail]
+    ports.append("sub")
+
+    return Circuit(cell, ports, devices, tie="sub")
+
+
+def expect_capacitors(cell, table):
+    where = "capacitors"
+    check_keys(table, ["unit_width", "unit_height", "units", "pattern", "dummies"], where)
+    width = positive_number(table, "unit_width", where)
+    height = positive_number(table, "unit_height", where)
+    units = counts(table, "units", where)
+    pattern = digit_pattern(table, len(units), where)
+    dummies = whole_number(table, "dummies", 0, where)
+
+    # Check that every column holds the same number of rows
+    rows = set()
+    for number, count in enumerate(units, start=1):
+        columns = pattern.count(str(number))
+        if count % columns:
+            raise Unreadable(
+                f"{where}.units gives capacitor {number} {count} units,"
+                f" not a whole number of rows over {columns} columns"
+            )
+        rows.add(count // columns)
+    if len(rows) > 1:
+        raise Unreadable(f"{where}.units gives columns of {sorted(rows)} rows, not one height")
+
+    # Build one unit per line, top plate first
+    devices = []
+    ports = []
+    for number, count in enumerate(units, start=1):
+        for index in range(1, count + 1):
+            devices.append(Device(
+                name=f"XC{number}_{index}",
+                model="cap_cmim",
+                nets=(f"top{number}", f"bottom{number}"),
+                params={"w": width * 1e-6, "l": height * 1e-6},
+            ))
+        ports += [f"top{number}", f"bottom{number}"]
+
+    # Add vss only when dummy units need a tie
+    if dummies:
+        ports.append("vss")
+        return Circuit(cell, ports, devices, tie="vss")
+    return Circuit(cell, ports, devices)
 
 
 PRIMITIVES = {
@@ -262,6 +376,8 @@ PRIMITIVES = {
     "mirror": expect_mirror,
     "pair": expect_pair,
     "ring": expect_ring,
+    "resistors": expect_resistors,
+    "capacitors": expect_capacitors,
 }
 
 
@@ -449,7 +565,9 @@ def compare(expected, found):
 
     # Report devices nobody asked for
     for device in by_name.values():
-        leaked = device.nets and all(same(net, "b") for net in device.nets)
+        leaked = bool(expected.tie and device.nets) and all(
+            same(net, expected.tie) for net in device.nets
+        )
         print(f"  {describe(device)}: {'dummy in netlist' if leaked else 'not expected'}")
         mismatches += 1
 

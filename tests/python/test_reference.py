@@ -4,6 +4,7 @@ import importlib.util
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,9 @@ DESIGNS = ROOT / "designs" / "primitives"
 
 MATCHING = ["nmos_joined", "nmos_separate", "pmos_joined", "pmos_separate"]
 MIRRORS_AND_PAIRS = ["mirror_nmos", "mirror_pmos", "pair_joined", "pair_separate"]
+PASSIVES = [
+    "resistors_series", "resistors_parallel", "capacitors_dummies", "capacitors_no_dummies",
+]
 
 MIRROR = {
     "device": "nmos",
@@ -65,7 +69,7 @@ def last_line(result):
 
 # Matching netlists
 
-@pytest.mark.parametrize("case", MATCHING + MIRRORS_AND_PAIRS)
+@pytest.mark.parametrize("case", MATCHING + MIRRORS_AND_PAIRS + PASSIVES)
 def test_matching_netlist_passes(case, report):
     result = run(CASES / f"{case}.toml", CASES / f"{case}.spice")
     report(last_line(result))
@@ -333,6 +337,23 @@ BAD_PAIRS = [(key, None) for key in PAIR] + [
 
 RING = {"kind": "nwell", "inner_width": 6.0, "inner_height": 5.5, "width": 0.3}
 
+RESISTORS = {
+    "segment_width": 1.0,
+    "segment_length": 8.0,
+    "segments": [4, 4],
+    "pattern": "12211221",
+    "connection": "series",
+    "dummies": 1,
+}
+
+CAPACITORS = {
+    "unit_width": 5.0,
+    "unit_height": 5.0,
+    "units": [4, 4],
+    "pattern": "1221",
+    "dummies": 1,
+}
+
 BAD_RINGS = [(key, None) for key in RING] + [
     ("kind", "deep"),
     ("inner_width", 0),
@@ -342,12 +363,63 @@ BAD_RINGS = [(key, None) for key in RING] + [
     ("shape", "round"),
 ]
 
+BAD_RESISTORS = [(key, None) for key in RESISTORS] + [
+    ("bends", 2),
+    ("segment_width", 0),
+    ("segment_width", "2u"),
+    ("segment_length", -8.0),
+    ("segment_length", True),
+    ("segments", []),
+    ("segments", 4),
+    ("segments", [4, 0]),
+    ("segments", [4, 4.0]),
+    ("segments", [4, "4"]),
+    ("segments", [True, 4]),
+    ("segments", [1] * 10),
+    ("pattern", "12211222"),
+    ("pattern", "1221122"),
+    ("pattern", "22222222"),
+    ("pattern", "12311221"),
+    ("pattern", "1221A221"),
+    ("pattern", "02211221"),
+    ("pattern", 12211221),
+    ("pattern", ""),
+    ("connection", "serial"),
+    ("connection", 1),
+    ("dummies", -1),
+    ("dummies", 1.0),
+    ("dummies", False),
+]
+
+BAD_CAPACITORS = [(key, None) for key in CAPACITORS] + [
+    ("rows", 2),
+    ("unit_width", 0),
+    ("unit_width", "5u"),
+    ("unit_height", float("nan")),
+    ("units", []),
+    ("units", "4, 4"),
+    ("units", [4, -4]),
+    ("units", [4, 4.5]),
+    ("units", [4, 6]),
+    ("units", [3, 4]),
+    ("pattern", "1 2 2 1"),
+    ("pattern", "0120"),
+    ("pattern", "1231"),
+    ("pattern", "1111"),
+    ("pattern", ["1", "2"]),
+    ("dummies", -1),
+    ("dummies", "1"),
+    ("dummies", True),
+]
+
 
 @pytest.mark.parametrize(
     "expect, key, table",
     [("expect_mirror", key, changed(MIRROR, key, value)) for key, value in BAD_MIRRORS]
     + [("expect_pair", key, changed(PAIR, key, value)) for key, value in BAD_PAIRS]
     + [("expect_ring", key, changed(RING, key, value)) for key, value in BAD_RINGS]
+    + [("expect_resistors", key, changed(RESISTORS, key, value)) for key, value in BAD_RESISTORS]
+    + [("expect_capacitors", key, changed(CAPACITORS, key, value)) for key, value in BAD_CAPACITORS]
     + [("expect_ring", "well", changed(changed(RING, "kind", "substrate"), "well", "band"))],
 )
 def test_bad_table_is_refused(expect, key, table, report):
@@ -367,6 +439,252 @@ def test_ring_has_one_port_and_no_device(kind, well, port, report):
     circuit = reference.expect_ring("ring", table)
     report(f"expect_ring {kind} {well or ''}: {' '.join(circuit.ports)}, {len(circuit.devices)} devices")
     assert (circuit.ports, circuit.devices) == ([port], [])
+
+
+# Resistors and capacitors
+
+@pytest.mark.parametrize(
+    "design, case, line, reason, mismatches",
+    [
+        ("resistors_series", "resistors_missing_segment", "XR2_3", "missing", 2),
+        (
+            "resistors_series",
+            "resistors_broken_chain",
+            "XR1_2",
+            "terminals (r1_2 r1_3 sub), expected (r1_1 r1_2 sub)",
+            2,
+        ),
+        (
+            "resistors_series",
+            "resistors_broken_chain",
+            "XR1_3",
+            "terminals (r1_1 r1_2 sub), expected (r1_2 r1_3 sub)",
+            2,
+        ),
+        ("resistors_series", "resistors_wrong_l", "XR2_2", "l 6u, expected 8u", 1),
+        ("resistors_series", "resistors_dummy_leak", "XRD1", "dummy in netlist", 2),
+        (
+            "resistors_series",
+            "resistors_wrong_ports",
+            "ports",
+            "ports a1 a2 b1 b2 sub: expected a1 b1 a2 b2 sub",
+            1,
+        ),
+        ("capacitors_dummies", "capacitors_missing_unit", "XC1_4", "missing", 2),
+        (
+            "capacitors_dummies",
+            "capacitors_swapped_plates",
+            "XC2_1",
+            "terminals (bottom2 top2), expected (top2 bottom2)",
+            1,
+        ),
+        ("capacitors_dummies", "capacitors_wrong_w", "XC1_2", "w 4u, expected 5u", 1),
+        ("capacitors_dummies", "capacitors_dummy_leak", "XCD1", "dummy in netlist", 2),
+        (
+            "capacitors_dummies",
+            "capacitors_missing_vss",
+            "ports",
+            "expected top1 bottom1 top2 bottom2 vss",
+            1,
+        ),
+    ],
+)
+def test_mismatching_passive_fails(design, case, line, reason, mismatches, report):
+    result = run(CASES / f"{design}.toml", CASES / f"{case}.spice")
+    report(f"{case}: {last_line(result)}")
+    assert result.returncode == 1
+    lines = [text.strip() for text in result.stdout.splitlines()]
+    assert any(text.startswith(f"{line} ") and text.endswith(reason) for text in lines)
+    assert last_line(result) == f"reference: {design} FAIL ({mismatches} mismatches)"
+
+
+@pytest.mark.parametrize(
+    "case, netlist, message",
+    [
+        ("resistors_unknown_key", "resistors_series", "resistors has unknown keys bends"),
+        (
+            "resistors_short_pattern",
+            "resistors_series",
+            "resistors.pattern places resistor 1 3 times, but segments gives 4",
+        ),
+        (
+            "resistors_text_width",
+            "resistors_series",
+            "resistors.segment_width must be a number, not '1u'",
+        ),
+        ("capacitors_unknown_key", "capacitors_dummies", "capacitors has unknown keys rows"),
+        (
+            "capacitors_uneven_rows",
+            "capacitors_dummies",
+            "capacitors.units gives columns of [2, 3] rows, not one height",
+        ),
+        (
+            "capacitors_garbled_pattern",
+            "capacitors_dummies",
+            "capacitors.pattern must be digits 1 to 9, not '12-21'",
+        ),
+        (
+            "capacitors_fractional_units",
+            "capacitors_dummies",
+            "capacitors.units must hold whole numbers >= 1, not 4.5",
+        ),
+    ],
+)
+def test_unreadable_passive_design_is_an_error(case, netlist, message, report):
+    result = run(CASES / f"{case}.toml", CASES / f"{netlist}.spice")
+    report(f"{case}: {result.stderr.strip()}")
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "pass" not in result.stdout
+
+
+@pytest.mark.parametrize(
+    "expect, table, ports, nets",
+    [
+        (
+            "expect_resistors",
+            {**RESISTORS, "segments": [3, 1], "pattern": "1121"},
+            "a1 b1 a2 b2 sub",
+            ["a1 r1_1 sub", "r1_1 r1_2 sub", "r1_2 b1 sub", "a2 b2 sub"],
+        ),
+        (
+            "expect_resistors",
+            {**RESISTORS, "segments": [2, 1, 1], "pattern": "3112", "connection": "parallel"},
+            "a1 b1 a2 b2 a3 b3 sub",
+            ["a1 b1 sub", "a1 b1 sub", "a2 b2 sub", "a3 b3 sub"],
+        ),
+        (
+            "expect_resistors",
+            {**RESISTORS, "dummies": 0},
+            "a1 b1 a2 b2 sub",
+            [
+                "a1 r1_1 sub", "r1_1 r1_2 sub", "r1_2 r1_3 sub", "r1_3 b1 sub",
+                "a2 r2_1 sub", "r2_1 r2_2 sub", "r2_2 r2_3 sub", "r2_3 b2 sub",
+            ],
+        ),
+        (
+            "expect_capacitors",
+            {**CAPACITORS, "units": [2, 4], "pattern": "122"},
+            "top1 bottom1 top2 bottom2 vss",
+            ["top1 bottom1"] * 2 + ["top2 bottom2"] * 4,
+        ),
+        (
+            "expect_capacitors",
+            {**CAPACITORS, "units": [1], "pattern": "1", "dummies": 0},
+            "top1 bottom1",
+            ["top1 bottom1"],
+        ),
+    ],
+)
+def test_passive_ports_and_terminals_follow_the_design(expect, table, ports, nets, report):
+    circuit = getattr(reference, expect)("cell", dict(table))
+    report(f"{expect} {table['pattern']}: {' '.join(circuit.ports)}")
+    assert " ".join(circuit.ports) == ports
+    assert [" ".join(device.nets) for device in circuit.devices] == nets
+
+
+@pytest.mark.parametrize(
+    "expect, table, names, ports",
+    [
+        (
+            "expect_resistors",
+            {**RESISTORS, "segment_width": 0.5, "segment_length": 4.0,
+             "segments": [2, 2], "pattern": "1221"},
+            ["XR1_1", "XR1_2", "XR2_1", "XR2_2"],
+            "a1 b1 a2 b2 sub",
+        ),
+        (
+            "expect_resistors",
+            {**RESISTORS, "segment_width": 2.0, "segment_length": 16.0, "segments": [8, 8],
+             "pattern": "1221122112211221", "connection": "parallel", "dummies": 2},
+            [f"XR{number}_{index}" for number in (1, 2) for index in range(1, 9)],
+            "a1 b1 a2 b2 sub",
+        ),
+        (
+            "expect_capacitors",
+            {**CAPACITORS, "unit_width": 4.0, "unit_height": 4.0, "units": [2, 2]},
+            ["XC1_1", "XC1_2", "XC2_1", "XC2_2"],
+            "top1 bottom1 top2 bottom2 vss",
+        ),
+        (
+            "expect_capacitors",
+            {**CAPACITORS, "unit_width": 8.0, "unit_height": 6.5, "units": [8, 8]},
+            [f"XC{number}_{index}" for number in (1, 2) for index in range(1, 9)],
+            "top1 bottom1 top2 bottom2 vss",
+        ),
+    ],
+)
+def test_passive_sizes_follow_the_design(expect, table, names, ports, report):
+    circuit = getattr(reference, expect)("cell", dict(table))
+    report(f"{expect}: {len(circuit.devices)} devices")
+    assert [device.name for device in circuit.devices] == names
+    assert " ".join(circuit.ports) == ports
+    if expect == "expect_resistors":
+        width, length, model = table["segment_width"], table["segment_length"], "rppd"
+    else:
+        width, length, model = table["unit_width"], table["unit_height"], "cap_cmim"
+    for device in circuit.devices:
+        assert device.model == model
+        assert device.params == pytest.approx({"w": width * 1e-6, "l": length * 1e-6})
+
+
+@pytest.mark.parametrize(
+    "line, model, nets",
+    [
+        ("XR1_1 a1 r1_1 sub rppd w=2u l=16u", "rppd", ("a1", "r1_1", "sub")),
+        ("XC1_1 top1 bottom1 cap_cmim w = 8u l = 8u", "cap_cmim", ("top1", "bottom1")),
+        ("XMA da ga sa b sg13_lv_nmos w=8u l=0.25u ng=4", "sg13_lv_nmos", ("da", "ga", "sa", "b")),
+    ],
+)
+def test_instance_terminals_are_read(line, model, nets):
+    device = reference.parse_instance(1, line)
+    assert (device.model, device.nets) == (model, nets)
+    assert device.params["w"] > 0 and device.params["l"] > 0
+
+
+@pytest.mark.parametrize(
+    "expect, table, line, reason",
+    [
+        (
+            "expect_mos_array",
+            {"device": "nmos", "finger_width": 2.0, "length": 0.25, "pattern": "AABB",
+             "dummies": 2, "sources": "joined", "strap_width": 0.5},
+            "XMA da ga s sg13_lv_nmos w=4u l=0.25u ng=2",
+            "terminals (da ga s), expected (da ga s b)",
+        ),
+        (
+            "expect_resistors",
+            RESISTORS,
+            "XR1_1 a1 r1_1 sub sub rppd w=1u l=8u",
+            "terminals (a1 r1_1 sub sub), expected (a1 r1_1 sub)",
+        ),
+        (
+            "expect_resistors",
+            RESISTORS,
+            "XR1_1 a1 r1_1 rppd w=1u l=8u",
+            "terminals (a1 r1_1), expected (a1 r1_1 sub)",
+        ),
+        (
+            "expect_capacitors",
+            CAPACITORS,
+            "XC1_1 top1 bottom1 vss cap_cmim w=5u l=5u",
+            "terminals (top1 bottom1 vss), expected (top1 bottom1)",
+        ),
+        (
+            "expect_capacitors",
+            CAPACITORS,
+            "XC1_1 top1 bottom1 cap_cmim w=5u l=5u m=2",
+            "unexpected parameter m",
+        ),
+    ],
+)
+def test_terminal_count_is_compared(expect, table, line, reason, report):
+    found = reference.parse_instance(1, line)
+    circuit = getattr(reference, expect)("cell", dict(table))
+    wanted = next(device for device in circuit.devices if device.name == found.name)
+    problems = reference.compare_device(wanted, found)
+    report(f"{found.name}: {'; '.join(problems)}")
+    assert problems == [reason]
 
 
 # Folder mode
@@ -414,13 +732,13 @@ def test_all_fails_on_a_bad_design(folders):
 
 def test_all_pass_with_every_primitive(folders, report):
     designs, build = folders
-    for case in MIRRORS_AND_PAIRS:
+    for case in MIRRORS_AND_PAIRS + PASSIVES:
         shutil.copy(CASES / f"{case}.toml", designs)
         shutil.copy(CASES / f"{case}.spice", build)
     result = run("--all", designs, build)
     report(last_line(result))
     assert result.returncode == 0
-    assert last_line(result) == "reference: 8 of 8 designs pass"
+    assert last_line(result) == "reference: 12 of 12 designs pass"
 
 
 def test_all_fails_on_an_empty_folder(tmp_path):
@@ -461,10 +779,15 @@ def test_bad_value_is_refused(text):
 
 @pytest.mark.parametrize("design", sorted(DESIGNS.glob("*.toml")), ids=lambda path: path.stem)
 def test_project_design_loads(design):
+    kind = tomllib.loads(design.read_text())["primitive"]
     circuit = reference.load_design(design)
-    if design.stem.startswith("ring_"):
+    if kind == "ring":
         assert circuit.devices == []
         assert circuit.ports == (["vss"] if "_sub_" in design.stem else ["vdd"])
     else:
         assert circuit.devices
-        assert circuit.ports[-1] == "b"
+
+    # Check that the dummy tie closes the port list
+    if kind in ("mos_array", "mirror", "pair"):
+        assert circuit.tie == "b"
+    assert circuit.tie is None or circuit.ports[-1] == circuit.tie

@@ -1,0 +1,11 @@
+# Reference case, unknown key
+cell = "capacitors_dummies"
+primitive = "capacitors"
+
+[capacitors]
+unit_width = 5.0
+unit_height = 5.0
+units = [4, 4]
+pattern = "1221"
+dummies = 1
+rows = 2

@@ -1,0 +1,12 @@
+# Reference case, unknown key
+cell = "resistors_series"
+primitive = "resistors"
+
+[resistors]
+segment_width = 1.0
+segment_length = 8.0
+segments = [4, 4]
+pattern = "12211221"
+connection = "series"
+dummies = 1
+bends = 2
