@@ -1,0 +1,9 @@
+cell = "capacitors_large"
+primitive = "capacitors"
+
+[capacitors]
+unit_width = 8.0
+unit_height = 8.0
+units = [8, 7.5]
+pattern = "1221"
+dummies = 1

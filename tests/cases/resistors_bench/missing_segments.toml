@@ -1,0 +1,9 @@
+cell = "resistors_large"
+primitive = "resistors"
+
+[resistors]
+segment_width = 2.0
+segment_length = 16.0
+pattern = "1221122112211221"
+connection = "parallel"
+dummies = 2
