@@ -1,4 +1,4 @@
-//! Drawing shared by the transistor primitives
+//! Drawing shared by the primitives
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -246,6 +246,17 @@ impl Rules {
     }
 }
 
+/// Size and spacing of the cuts of one via layer
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Cut {
+    pub layer: &'static str,
+    pub size: i64,
+    pub space: i64,
+    /// Spacing of arrays with more than array_limit rows and columns
+    pub array_space: i64,
+    pub array_limit: i64,
+}
+
 /// Shapes and pins of a cell being drawn
 #[derive(Debug, Clone, Default)]
 pub struct Canvas {
@@ -268,27 +279,40 @@ impl Canvas {
 
     /// Via2 array joining a Metal2 track and a Metal3 strap where they cross
     pub fn via2_array(&mut self, rules: &Rules, crossing: Rect) {
-        let via = rules.via2;
+        let cut = Cut {
+            layer: "Via2.drawing",
+            size: rules.via2,
+            space: rules.via2_space,
+            array_space: rules.via2_array_space,
+            array_limit: rules.via2_array,
+        };
         let enclosure = rules.via2_m2.max(rules.via2_m3);
-        let fit = |room: i64, space: i64| ((room + space) / (via + space)).max(1);
-        let columns = fit(crossing.width() - 2 * enclosure, rules.via2_space);
-        let mut rows = fit(crossing.height() - 2 * enclosure, rules.via2_space);
-        let mut space_y = rules.via2_space;
-        if columns > rules.via2_array && rows > rules.via2_array {
-            space_y = rules.via2_array_space;
-            rows = fit(crossing.height() - 2 * enclosure, space_y);
+        self.cuts(&cut, crossing.grow(-enclosure), rules.mfg);
+    }
+
+    /// Centred array of cuts filling an area, at least one. Arrays above the
+    /// kit's limit both ways take the wider spacing between rows.
+    pub fn cuts(&mut self, cut: &Cut, area: Rect, mfg: i64) -> usize {
+        let fit = |room: i64, space: i64| ((room + space) / (cut.size + space)).max(1);
+        let columns = fit(area.width(), cut.space);
+        let mut rows = fit(area.height(), cut.space);
+        let mut space_y = cut.space;
+        if columns > cut.array_limit && rows > cut.array_limit {
+            space_y = cut.array_space;
+            rows = fit(area.height(), space_y);
         }
-        let span_x = columns * via + (columns - 1) * rules.via2_space;
-        let span_y = rows * via + (rows - 1) * space_y;
-        let x0 = floor_to((crossing.x0 + crossing.x1 - span_x) / 2, rules.mfg);
-        let y0 = floor_to((crossing.y0 + crossing.y1 - span_y) / 2, rules.mfg);
+        let span_x = columns * cut.size + (columns - 1) * cut.space;
+        let span_y = rows * cut.size + (rows - 1) * space_y;
+        let x0 = floor_to((area.x0 + area.x1 - span_x) / 2, mfg);
+        let y0 = floor_to((area.y0 + area.y1 - span_y) / 2, mfg);
         for column in 0..columns {
             for row in 0..rows {
-                let vx = x0 + column * (via + rules.via2_space);
-                let vy = y0 + row * (via + space_y);
-                self.add("Via2.drawing", Rect::new(vx, vy, vx + via, vy + via));
+                let x = x0 + column * (cut.size + cut.space);
+                let y = y0 + row * (cut.size + space_y);
+                self.add(cut.layer, Rect::new(x, y, x + cut.size, y + cut.size));
             }
         }
+        (columns * rows) as usize
     }
 
     /// Vertical Metal3 strap over x0..x1 joining two Metal2 tracks, with a

@@ -82,7 +82,7 @@ pub struct Shape {
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Pin {
     pub name: String,
-    /// Metal name as the kit spells it, "Metal1" or "Metal2"
+    /// Metal name as the kit spells it, such as "Metal1" or "TopMetal1"
     pub metal: &'static str,
     pub rect: Rect,
 }

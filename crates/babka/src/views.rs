@@ -104,6 +104,10 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
         ("Metal1.drawing", "Metal1"),
         ("Metal2.drawing", "Metal2"),
         ("Metal3.drawing", "Metal3"),
+        ("Metal4.drawing", "Metal4"),
+        ("Metal5.drawing", "Metal5"),
+        ("TopMetal1.drawing", "TopMetal1"),
+        ("TopMetal2.drawing", "TopMetal2"),
     ] {
         let geometries: Vec<LefGeometry> = cell
             .on_layer(layer)
