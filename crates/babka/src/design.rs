@@ -3,6 +3,7 @@
 use std::fs;
 use std::path::Path;
 
+use crate::cap::Capacitors;
 use crate::error::{Error, Result};
 use crate::geom::Cell;
 use crate::mirror::Mirror;
@@ -12,7 +13,7 @@ use crate::ring::Ring;
 use crate::tech::{um_to_nm, Tech, KIT_IHP};
 
 /// Primitive kinds a design file may name
-pub const PRIMITIVES: [&str; 4] = ["mos_array", "mirror", "pair", "ring"];
+pub const PRIMITIVES: [&str; 5] = ["mos_array", "mirror", "pair", "ring", "capacitors"];
 
 /// A primitive described by a design file
 #[derive(Debug, Clone)]
@@ -21,6 +22,7 @@ pub enum Primitive {
     Mirror(Mirror),
     Pair(Pair),
     Ring(Ring),
+    Capacitors(Capacitors),
 }
 
 /// A parsed design file
@@ -100,6 +102,7 @@ impl Design {
             "mirror" => Primitive::Mirror(Mirror::from_table(&cell, params, file)?),
             "pair" => Primitive::Pair(Pair::from_table(&cell, params, file)?),
             "ring" => Primitive::Ring(Ring::from_table(&cell, params, file)?),
+            "capacitors" => Primitive::Capacitors(Capacitors::from_table(&cell, params, file)?),
             other => {
                 return Err(Error::design(
                     file,
@@ -122,6 +125,7 @@ impl Design {
             Primitive::Mirror(mirror) => mirror.layout(tech),
             Primitive::Pair(pair) => pair.layout(tech),
             Primitive::Ring(ring) => ring.layout(tech),
+            Primitive::Capacitors(capacitors) => capacitors.layout(tech),
         }
     }
 }

@@ -1,5 +1,6 @@
 //! Babka, a layout compiler for analog primitives on IHP SG13G2
 
+pub mod cap;
 pub mod design;
 pub mod draw;
 pub mod error;
