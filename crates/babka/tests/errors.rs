@@ -351,3 +351,95 @@ fn substrate_ring_with_a_well_is_refused() {
         Some("only an nwell ring"),
     );
 }
+
+#[test]
+fn capacitor_unit_below_mim_a_is_refused() {
+    refuse_rule("cap_narrow_unit.toml", "capacitors.unit_width", "MIM.a");
+}
+
+#[test]
+fn capacitor_unit_below_mim_f_is_refused() {
+    refuse_rule("cap_small_area.toml", "capacitors.unit_width", "MIM.f");
+}
+
+#[test]
+fn capacitor_unit_off_the_grid_is_refused() {
+    refuse_rule("cap_off_grid.toml", "capacitors.unit_width", "grid");
+}
+
+#[test]
+fn capacitor_unit_without_room_for_topvia2_is_refused() {
+    refuse_rule("cap_no_topvia2.toml", "capacitors.unit_width", "TV2.c");
+}
+
+#[test]
+fn capacitor_units_not_filling_whole_rows_are_refused() {
+    refuse_design(
+        "cap_units_not_divisible.toml",
+        "capacitors.units",
+        Some("not a whole number of rows"),
+    );
+}
+
+#[test]
+fn capacitors_of_unequal_rows_are_refused() {
+    refuse_design(
+        "cap_unequal_rows.toml",
+        "capacitors.units",
+        Some("same number of units"),
+    );
+}
+
+#[test]
+fn pattern_missing_a_capacitor_is_refused() {
+    refuse_design(
+        "cap_missing_capacitor.toml",
+        "capacitors.pattern",
+        Some("capacitor 2 has no column"),
+    );
+}
+
+#[test]
+fn pattern_naming_no_capacitor_is_refused() {
+    refuse_design(
+        "cap_stray_digit.toml",
+        "capacitors.pattern",
+        Some("names no capacitor"),
+    );
+}
+
+#[test]
+fn ten_capacitors_are_refused() {
+    refuse_design(
+        "cap_ten_capacitors.toml",
+        "capacitors.units",
+        Some("1 to 9"),
+    );
+}
+
+#[test]
+fn capacitor_unknown_key_is_refused() {
+    refuse_design(
+        "cap_unknown_key.toml",
+        "capacitors.spacing",
+        Some("unknown"),
+    );
+}
+
+#[test]
+fn capacitor_missing_key_is_refused() {
+    refuse_design(
+        "cap_missing_dummies.toml",
+        "capacitors.dummies",
+        Some("missing"),
+    );
+}
+
+#[test]
+fn capacitor_garbled_value_is_refused() {
+    refuse_design(
+        "cap_garbled_value.toml",
+        "capacitors.unit_height",
+        Some("number"),
+    );
+}

@@ -23,14 +23,25 @@ const GATPOLY: (i16, i16) = (5, 0);
 const CONT: (i16, i16) = (6, 0);
 const VIA1: (i16, i16) = (19, 0);
 const VIA2: (i16, i16) = (29, 0);
+const VIA4: (i16, i16) = (66, 0);
+const TOPVIA1: (i16, i16) = (125, 0);
+const TOPVIA2: (i16, i16) = (133, 0);
 const OUTLINE: (i16, i16) = (189, 4);
-const METALS: [(&str, i16); 3] = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30)];
+const METALS: [(&str, i16); 7] = [
+    ("Metal1", 8),
+    ("Metal2", 10),
+    ("Metal3", 30),
+    ("Metal4", 50),
+    ("Metal5", 67),
+    ("TopMetal1", 126),
+    ("TopMetal2", 134),
+];
 const DRAWING: i16 = 0;
 const PIN: i16 = 2;
 const LABEL: i16 = 25;
 
 /// Primitive kinds and the designs each must have
-const REQUIRED: [(&str, &[&str]); 4] = [
+const REQUIRED: [(&str, &[&str]); 5] = [
     (
         "mos_array",
         &[
@@ -64,6 +75,10 @@ const REQUIRED: [(&str, &[&str]); 4] = [
             "ring_nwell_medium",
             "ring_nwell_large",
         ],
+    ),
+    (
+        "capacitors",
+        &["capacitors_small", "capacitors_medium", "capacitors_large"],
     ),
 ];
 
@@ -123,6 +138,13 @@ impl Design {
     /// Metal a port's pin is drawn on
     fn port_metal(&self, port: &str) -> &'static str {
         let joined = self.params.get("sources").and_then(toml::Value::as_str) == Some("joined");
+        if self.primitive == "capacitors" {
+            return if port.starts_with("bottom") {
+                "Metal5"
+            } else {
+                "TopMetal1"
+            };
+        }
         match port {
             "b" | "vss" | "vdd" => "Metal1",
             "s" if self.primitive == "pair" && joined => "Metal3",
@@ -492,6 +514,9 @@ fn vias_sit_inside_the_metals_they_join() {
         for (via, name, below, above) in [
             (VIA1, "Via1", "Metal1", "Metal2"),
             (VIA2, "Via2", "Metal2", "Metal3"),
+            (VIA4, "Via4", "Metal4", "Metal5"),
+            (TOPVIA1, "TopVia1", "Metal5", "TopMetal1"),
+            (TOPVIA2, "TopVia2", "TopMetal1", "TopMetal2"),
         ] {
             let (lower, upper) = (built.boxes(metal(below)), built.boxes(metal(above)));
             let vias = built.boxes(via);

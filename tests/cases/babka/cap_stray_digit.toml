@@ -1,0 +1,11 @@
+# Pattern naming a third capacitor
+cell = "capacitors_refused"
+primitive = "capacitors"
+
+[capacitors]
+unit_width = 4.0
+unit_height = 4.0
+units = [2, 2]
+pattern = "1231"
+dummies = 1
+
