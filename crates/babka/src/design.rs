@@ -3,6 +3,7 @@
 use std::fs;
 use std::path::Path;
 
+use crate::cap::Capacitors;
 use crate::error::{Error, Result};
 use crate::geom::Cell;
 use crate::mirror::Mirror;
@@ -13,7 +14,14 @@ use crate::ring::Ring;
 use crate::tech::{um_to_nm, Tech, KIT_IHP};
 
 /// Primitive kinds a design file may name
-pub const PRIMITIVES: [&str; 5] = ["mos_array", "mirror", "pair", "resistors", "ring"];
+pub const PRIMITIVES: [&str; 6] = [
+    "mos_array",
+    "mirror",
+    "pair",
+    "resistors",
+    "capacitors",
+    "ring",
+];
 
 /// A primitive described by a design file
 #[derive(Debug, Clone)]
@@ -23,6 +31,7 @@ pub enum Primitive {
     Pair(Pair),
     Resistors(Resistors),
     Ring(Ring),
+    Capacitors(Capacitors),
 }
 
 /// A parsed design file
@@ -103,6 +112,7 @@ impl Design {
             "pair" => Primitive::Pair(Pair::from_table(&cell, params, file)?),
             "resistors" => Primitive::Resistors(Resistors::from_table(&cell, params, file)?),
             "ring" => Primitive::Ring(Ring::from_table(&cell, params, file)?),
+            "capacitors" => Primitive::Capacitors(Capacitors::from_table(&cell, params, file)?),
             other => {
                 return Err(Error::design(
                     file,
@@ -126,6 +136,7 @@ impl Design {
             Primitive::Pair(pair) => pair.layout(tech),
             Primitive::Resistors(array) => array.layout(tech),
             Primitive::Ring(ring) => ring.layout(tech),
+            Primitive::Capacitors(capacitors) => capacitors.layout(tech),
         }
     }
 }
