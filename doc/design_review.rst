@@ -1,7 +1,7 @@
 Design review
 =============
 
-The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array, the current mirror, the differential pair and the guard rings are built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
+The VGA and the Babka primitives are built to the Babka architecture, which already holds the fix of every finding below. This table keeps each finding with the test or run that must cover it and the state of that test or run. The shared-diffusion MOS array, the current mirror, the differential pair, the guard rings and the resistor and capacitor arrays are built so far, so most rows wait for their part, and each such part is listed on signoff/pending with its reason.
 
 Severity is serious where the finding would let a part fail the specification's limits or pass a check it should fail, and minor otherwise.
 
@@ -53,13 +53,13 @@ Findings on the plan
      - serious
      - A dummy beside a net that is not the rail stands on its own diffusion with every terminal on the rail. Neither the schematic nor the Python reference lists dummies.
      - signoff lvs on every primitive and on the VGA, and the Python reference test.
-     - MOS arrays, mirrors and pairs: signoff lvs and the Python reference test; the other parts not built yet
+     - MOS arrays, mirrors, pairs, resistor arrays and capacitor arrays: signoff lvs and the Python reference test (resistor dummies have both heads on sub, capacitor dummies both plates on vss, and LVS drops them); the VGA not built yet
    * - 7
      - Extraction with capacitance only hides the straps' resistance, so the MOS array's current loss, the mirror's ratio error and the pair's offset read zero whatever the wiring.
      - serious
-     - parasitics = "rc" on every cell with transistors. The rppd and cap_cmim arrays keep "c".
+     - parasitics = "rc" on every primitive. The plan first kept "c" on the rppd and cap_cmim arrays, which case 7.2 showed wrong, and the Babka architecture now extracts every primitive with resistance.
      - A printed loss compared with strap resistance times current times gm/Id.
-     - MOS arrays, mirrors and pairs: parasitics rc; the mos bench with its hand-calculation test, the mirror bench with tests/python/test_mirror_extracted.py, and the pair bench, whose stand-in test moves the offset by I R (gm + gmb + gds) / gm for 2 ohm in either source
+     - MOS arrays, mirrors and pairs: parasitics rc; the mos bench with its hand-calculation test, the mirror bench with tests/python/test_mirror_extracted.py, and the pair bench, whose stand-in test moves the offset by I R (gm + gmb + gds) / gm for 2 ohm in either source. Resistor and capacitor arrays: parasitics rc, see case 7.2
    * - 8
      - Faults that remake the schematic and the layout would be judged on a stale klayout-pex netlist, and a silent fallback to Babka's RC netlist would turn a failed extraction into a pass.
      - serious
@@ -195,7 +195,7 @@ Issue 7 holds two cases from a second reading of the plan and the specification.
    * - 7.2
      - The resistor_ratio_error row cannot see wiring resistance when the rppd arrays are extracted with capacitance only, so it passes with any routing.
      - The rppd arrays are extracted with "rc" too. If signoff cannot do so, the row stays on signoff/pending with a 'tool:' reason, and an own check computes each resistor's wire and via resistance.
-     - not built yet, listed in signoff/pending
+     - Built. Magic extracts the rppd arrays with their wire and via resistance (179 wiring resistors in resistors_large), so no 'tool:' row and no own wire check were needed. The wiring adds about 1.15 ohm to each 263 ohm resistor of resistors_large at tt, and the row resistor_ratio_error prints at most 0.0109 % (ff_cold) in the sign-off run.
 
 Findings while building the MOS array
 -------------------------------------
@@ -316,4 +316,54 @@ These cases came up while the substrate and n-well guard rings and the ring-clos
      - serious
      - No fix in the primitives. The tiler's issue takes the spacing between wells, a proof through metal that every ring reaches its port, and the contents of a filled ring. The VGA needs no band n-well ring, so its area is left as it is. The review's point that the ring check ignores pSD and NWell does not hold: ring diffusion is taken as Activ under pSD outside NWell, or in NWell without pSD, so an implant gap opens the ring (case implant_gap_5nm) and a ring without its implant is not found at all, which exits with status 2 (a one-off run on ring_sub_small with its pSD deleted printed "no guard ring found in ring_sub_small"; it is not a CI case).
      - The tiler's issue, still open, and the ring-check case implant_gap_5nm.
+
+Findings while building the resistor and capacitor arrays
+---------------------------------------------------------
+
+These cases came up while the rppd resistor array and the cap_cmim capacitor array were built and checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Parallel segments fed from one end of their tracks see less track resistance near the pins. The two resistors of an interleaved pattern sit at different places along the tracks, so their wiring would differ. Found by reasoning while the layout was planned, not by a run.
+     - serious
+     - Pin a sits at the left end of each resistor's upper track and pin b at the right end of its lower track, and every track spans all active segments, so the path through any segment has the same length of track.
+     - cargo test parallel_resistors_are_fed_from_opposite_ends, and the row resistor_ratio_error (at most 0.0109 %).
+   * - E2
+     - With the resistors' tracks in the same order above and below the row, one resistor would reach both its tracks by the short stubs and the other by the long ones. Found by reasoning.
+     - minor
+     - The tracks lie in opposite orders above and below, so every resistor has one near and one far stub.
+     - The same cargo test, which checks the order.
+   * - E3
+     - capacitors_large in the pattern 1221 gave a ratio error of 0.10 % at ff_cold in a one-off run of the capacitors bench on the extracted cell, outside CI. Only capacitor 2 had two of its own columns side by side, and their plates couple across the gap into its own capacitance.
+     - minor
+     - The pattern 12212112 gives each capacitor one pair of neighbouring own columns and, with the mirrored exits, makes the layout map onto itself under a turn of 180 degrees with the capacitors exchanged. The two capacitances now agree to twelve digits.
+     - The row capacitor_ratio_error (0 at all three corners), and the stand-in tests of the bench, which show a 1 % difference in either sign.
+   * - E4
+     - A hand calculation of an rppd segment with the width of the kit's PCell (w + 6 nm) lies 0.29 % above ngspice, because the kit's rppd subcircuit widens the segment by 6 nm and its r3_cmc card by another 6 nm.
+     - minor
+     - The hand model takes w + 12 nm and agrees with ngspice to 1e-6.
+     - tests/python/test_resistors_bench.py, test_kit_resistance_matches_hand_calculation.
+   * - E5
+     - The Babka architecture gives the capacitor array the ports top and bottom of each capacitor only, but its dummies must sit on a rail for LVS to drop them.
+     - minor
+     - The array has a port vss when it has dummies, and both plates of every dummy are on it. It has no substrate tie, so its extracted netlist names the substrate under it as a node of its own, which the tiler's issue must tie in a block.
+     - signoff lvs of the four capacitor cells, the reference case capacitors_missing_vss, and the tiler's issue, still open.
+   * - E6
+     - A column of one unit has no gap between its MIMs for the TopVia2 that lifts the top plate to its strap.
+     - minor
+     - TopVia2 sits over every unit, stacked on the Vmim cuts, which the kit's deck and Magic accept. Units below 1.78 um, where the top plate cannot hold a TopVia2 (TV2.c), are refused.
+     - capacitors_small (one unit per column) and capacitors_minimum (1.78 um units) in signoff drc and lvs, and the refusal case cap_no_topvia2.
+   * - E7
+     - The kit's deck did not flag a 7.8 um TopMetal2 strap with a 51.4 um parallel run against the recommended rule TM2.bR (5 um space beside straps wider than 5 um), in a probe array outside CI.
+     - minor
+     - The generator follows the written rule and keeps every TopMetal2 strap at most 5 um wide.
+     - cargo test top_metal2_straps_keep_to_the_recommended_width.
 

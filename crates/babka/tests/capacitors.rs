@@ -362,3 +362,23 @@ fn every_capacitor_sees_the_same_wiring() {
     }
     eprintln!("  {}: both capacitors wired alike", cell.name);
 }
+
+#[test]
+fn top_metal2_straps_keep_to_the_recommended_width() {
+    let tech = tech();
+    let widest = tech.nm("TM2_bR_w").unwrap();
+    for path in ARRAYS {
+        let (_, cell) = build(path, &tech);
+        for strap in cell.on_layer("TopMetal2.drawing") {
+            let width = strap.width().min(strap.height());
+            assert!(
+                width <= widest,
+                "{}: TopMetal2 {:?} is {} nm wide, beyond TM2.bR's {} nm",
+                path,
+                strap,
+                width,
+                widest
+            );
+        }
+    }
+}

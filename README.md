@@ -1,6 +1,6 @@
 # Babka
 
-Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Four primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror, the common-centroid differential pair, and the substrate and n-well guard rings with Babka's own ring-closure check. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
+Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Six primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror, the common-centroid differential pair, the substrate and n-well guard rings with Babka's own ring-closure check, the rppd resistor array and the cap_cmim capacitor array. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
 
 ## Set-up
 
@@ -34,7 +34,7 @@ The `signoff` command is the project's sign-off. Only a run whose last line is S
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror and pair, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap. The cells not built yet (resistor and capacitor arrays, and the tiler's first block) are listed under their future names, so that their checks stay open. |
+| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror, pair, resistors and capacitors, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap. The tiler's first block, which is not built yet, is listed under its future cell names, so that its checks stay open. |
 | signoff/vga.toml | the VGA, which has no schematic or layout yet, its specification, and four rows of the project's own on the control window: the gain at 1 GHz must be at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, at every corner and in every mismatch sample, so that the gain rises with vctl over the promised range. |
 
 Each configuration includes its locked limits file (signoff/*.limits.toml, equal copies of the locked ones). Every row, cell and fault of the Babka architecture that is not built or not met stands on signoff/pending with its reason, and .ci/run prints that list.
@@ -227,9 +227,74 @@ The interior starts on the placement grid of the ring's outline, and the space b
 
 The band n-well ring keeps the wide PWell that the kit's deck asks for between NWells of different nets, because a PMOS array inside it has its own well until the level above ties that well to vdd. NBL.d (2.2 um) then holds as well, because the deck derives nBuLay 1 um (NW_NBL) inside every NWell wider than about 3 um. The test tests/python/test_ring_enclosure.py places nine primitives in the interior corners of their rings (NMOS and PMOS arrays and a pair, in all three kinds of ring) and runs the kit's DRC deck over them. It finds no violation, and it finds some when the NMOS array is pushed 1 um into its ring.
 
+## Design file of the resistor array
+
+```toml
+cell = "resistors_large"
+primitive = "resistors"
+
+[resistors]
+segment_width = 2.0
+segment_length = 16.0
+segments = [8, 8]
+pattern = "1221122112211221"
+connection = "parallel"
+dummies = 2
+```
+
+| Key | Meaning |
+|---|---|
+| segment_width | width of each rppd segment in um, at least 0.5 um (Rppd.a) |
+| segment_length | length of each segment's body between its contact heads in um, at least 0.5 um (Rppd.e) |
+| segments | segments of each matched resistor; resistor k is the k-th entry, at most nine |
+| pattern | the resistor of each segment from left to right, as the digit k; resistor k appears as often as it has segments |
+| connection | series or parallel, the same for every resistor |
+| dummies | dummy segments at each end of the row, 0 or more |
+
+The ports are a and b of each resistor in order (a1, b1, a2, b2 and so on), then sub. The subcircuit holds one rppd per segment, XR1_1 onwards, with sub as its third terminal. Series segments are chained in their order in the pattern through the nets r1_1, r1_2 and so on. Dummies are not listed.
+
+## Layout of the resistor array
+
+The segments stand side by side, 0.24 um apart (the wide-metal spacing of Metal1 and Metal2, which is above Gat.b), under one pSD, one SalBlock over the bodies and one EXTBlock, with PolyRes over each body. Each head holds a row of contacts exactly 0.2 um from the SalBlock (Rppd.c), as the kit's device recognition asks. Every resistor owns one Metal2 track above the row and one below it, as wide as a segment, and each head reaches its resistor's track through a Metal1 stub and a Via1 array. The tracks lie in opposite orders above and below, so every resistor has one near and one far stub.
+
+In parallel, pin a of every resistor sits at the left end of its upper track and pin b at the right end of its lower track, and both tracks span all the active segments. The path along the tracks from a through any segment to b is then the same length for every segment. In series, neighbouring segments of a resistor are joined in turn at the top and the bottom, and the chain's ends run out to the edges of the active span, where a and b sit.
+
+The dummies have both heads on Metal1 bars that run out to a substrate ring round the whole array. The ring is drawn by the guard-ring generator with one row of contacts and carries the pin sub, so sub is the only net that taps the substrate and every segment's third terminal is on it.
+
+## Design file of the capacitor array
+
+```toml
+cell = "capacitors_large"
+primitive = "capacitors"
+
+[capacitors]
+unit_width = 8.0
+unit_height = 8.0
+units = [8, 8]
+pattern = "12212112"
+dummies = 1
+```
+
+| Key | Meaning |
+|---|---|
+| unit_width, unit_height | MIM of one unit cell in um, each at least 1.78 um, so that the top plate holds a TopVia2 (TV2.c), and never below MIM.a (1.14 um) or MIM.f (1.3 um^2) |
+| units | unit cells of each matched capacitor; capacitor k is the k-th entry, at most nine |
+| pattern | the capacitor of each column of the core from left to right, as the digit k |
+| dummies | rings of dummy units round the core, 0 or more |
+
+Every column holds the same number of units, units[k] divided by the number of columns of capacitor k, and a design whose capacitors would need different column heights is refused. The ports are top and bottom of each capacitor in order (top1, bottom1, top2, bottom2 and so on), then vss when the array has dummies. The subcircuit holds one cap_cmim per unit, XC1_1 onwards, with its top plate first. Dummies are not listed.
+
+## Layout of the capacitor array
+
+Every unit is a MIM over Metal5 with an array of Vmim cuts (0.42 um at 0.84 um, as the kit's own device) up to TopMetal1. The units of a column share one Metal5 bottom plate and one TopMetal1 top plate, and MIMs stand 1.8 um apart both ways, the largest of MIM.b, TM1.b, MIM.e and twice MIM.c plus the wide-metal spacing of Metal5. The column pitch is at least 4 um (TM2.a + TM2.b), so that a TopMetal2 strap fits over each column, at most 5 um wide because of the recommended rule TM2.bR. Top plates rise through TopVia2 arrays over each unit to their column's TopMetal2 strap, and bottom plates drop through Via4 rows beside each unit to a Metal4 strap under the column. The straps run out over and under the dummy rings, where no TopMetal1 may cross a MIM of another net, to one bus per plate beyond the rings (TopMetal1 for top plates, Metal5 for bottom plates), and every bus spans the whole core. Capacitor 1 leaves with its top plate upwards and its bottom plate downwards, capacitor 2 the other way round, and further pairs of capacitors follow the same rule.
+
+In capacitors_large the pattern 12212112 and the mirrored exits make the layout map onto itself under a turn of 180 degrees with the two capacitors exchanged, so both see exactly the same wiring. Each capacitor also has one pair of its own columns side by side, whose plates couple across the gap into its own capacitance. The pattern 1221, where only capacitor 2 has neighbouring columns, gave a ratio error of 0.10 % at ff_cold in a one-off run of the capacitors bench, outside CI.
+
+The dummy units have their own MIM and Vmim cuts. Their Metal5 and TopMetal1 are drawn as continuous bands round the core and tied together through TopVia1 cuts in the gaps between dummies, outside every MIM, so both plates of every dummy are on vss and LVS drops them. The pin vss lies on the left band's TopMetal1. A capacitor array has no substrate tie, and its extracted netlist names the substrate under it as a node of its own.
+
 ## Primitive cells
 
-The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table. The bench mos measures the largest NMOS array, the bench mirror measures mirror_large and the bench pair measures pair_separate_large.
+The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table. The bench mos measures the largest NMOS array, the bench mirror measures mirror_large, the bench pair measures pair_separate_large, and the benches resistors and capacitors measure resistors_large and capacitors_large.
 
 | Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -275,6 +340,22 @@ The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the p
 
 Each interior fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run on every ring cell by `make check`, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
 
+| Resistor array | Segment (um) | Segments | Pattern | Connection | Dummies per end | Each resistor at tt (ohm) | Outline (um) |
+|---|---|---|---|---|---|---|---|
+| resistors_small | 0.5 x 4 | 2 and 2 | 1221 | series | 1 | 4343 | 7 x 10 |
+| resistors_medium | 1 x 8 | 4 and 4 | 12211221 | series | 1 | 8501 | 15 x 16 |
+| resistors_large | 2 x 16 | 8 and 8 | (1221) x 4 | parallel | 2 | 262.8 | 47.5 x 28 |
+| resistors_minimum | 0.5 x 0.5 | 1 and 1 | 12 | series | 0 | 393.9 | 4 x 6.5 |
+
+| Capacitor array | Unit (um) | Units | Pattern of columns | Dummy rings | Each capacitor at tt (fF) | Outline (um) |
+|---|---|---|---|---|---|---|
+| capacitors_small | 4 x 4 | 2 and 2 | 1221 | 1 | 49.3 | 35 x 31.5 |
+| capacitors_medium | 5 x 5 | 4 and 4 | 1221 | 1 | 153.2 | 41 x 41.5 |
+| capacitors_large | 8 x 8 | 8 and 8 | 12212112 | 1 | 778.2 | 98 x 53.5 |
+| capacitors_minimum | 1.78 x 1.78 | 3, 6 and 3 | 2132 | 2 | 15.1, 30.2 and 15.1 | 31.5 x 46 |
+
+The values at tt are those of the kit's models for the drawn devices alone, without wiring. resistors_minimum and capacitors_minimum are rule corners: the first holds every length at the rppd rules, the second has three capacitors of the smallest unit that holds a TopVia2 in two dummy rings. resistors_large is a matched pair near 260 ohm in parallel, where the wiring weighs most against the 0.5 % ratio limit (10 ohm of wiring difference on 1 kohm would break it). All eight cells pass drc, lvs, pex with parasitics "rc", and lef in signoff. Magic extracts the rppd and cap_cmim devices with their wire and via resistance (179 wiring resistors in resistors_large and 176 in capacitors_large in the sign-off run of this commit), and LVS drops the dummies, whose terminals all lie on sub or vss.
+
 ## Bench mos
 
 benches/mos.sp drives both devices of nmos_array_large in parallel at Vgs = Vds = 0.8 V and compares the drain current with a single sg13_lv_nmos of the same total size (w = 64 um, l = 0.5 um, ng = 32) placed directly in the deck. It prints mos.idsat_loss_pct, the current lost to the array's wiring, which the specification limits to 3 %. On the extracted array (parasitics "rc") the sign-off run of this commit printed:
@@ -307,6 +388,30 @@ benches/pair.sp joins sa and sb of pair_separate_large to an ideal 1.2 mA sink, 
 
 Over 30 mismatch samples at tt the standard deviation of the offset is 2.64 mV, against 1 mV in the stretch row, which stays missed. The pair's size is set by the VGA's gain and bandwidth, not by this row.
 
+## Bench resistors
+
+benches/resistors.sp puts 0.1 V across each resistor of resistors_large, with b held at 0 V through a sense source and sub at 0 V, and prints the resistance of each, r1_ohm and r2_ohm, from the current at b, so that a leak from a to sub does not count. The post script benches/resistors_post.py reads the segments and the connection from the design file and prints resistors.ratio_error_signed_pct, 100 ((R1 / R2) / nominal - 1), where the nominal ratio is n1 / n2 in series and n2 / n1 in parallel, and its magnitude resistors.ratio_error_pct, which the specification limits to 0.5 %. On the extracted array (parasitics "rc") the sign-off run of this commit printed:
+
+| Corner | R1 (ohm) | R2 (ohm) | Ratio error (%) |
+|---|---|---|---|
+| tt | 263.978 | 264.003 | 0.0097 |
+| ss_hot | 292.798 | 292.824 | 0.0088 |
+| ff_cold | 236.144 | 236.169 | 0.0109 |
+
+The wiring adds about 1.15 ohm to each resistor at tt, and the two resistors differ by 0.026 ohm at every corner, which is why the error does not scale with the sheet resistance. The test tests/python/test_resistors_bench.py runs the deck on a netlist written to Babka's form of resistors_large with the kit's typical model and compares it with a hand calculation from the sheet and head resistance. One segment is 260 ohm/sq x 16 um / (2 um + 0.012 um) + 2 x 35e-6 ohm m / 2 um = 2102.6 ohm, because the kit's rppd subcircuit widens the segment by 6 nm and its r3_cmc card by another 6 nm, and eight in parallel give 262.824 ohm, against 262.824 ohm printed.
+
+## Bench capacitors
+
+benches/capacitors.sp holds every port of capacitors_large at 0 V, drives top1 alone with a 1 MHz AC source and then top2 alone, and reads the current into the matching bottom plate through a sense source. It prints c1_ff and c2_ff as Im(I) / (2 pi f), the capacitance from each capacitor's top plate to its own bottom plate, so capacitance to vss or to the other capacitor does not count, as on the virtual ground of a switched-capacitor stage. The post script benches/capacitors_post.py prints capacitors.ratio_error_signed_pct, 100 ((C1 / C2) / (units1 / units2) - 1), and its magnitude capacitors.ratio_error_pct, which the specification limits to 0.5 %. The sign-off run of this commit printed:
+
+| Corner | C1 (fF) | C2 (fF) | Ratio error (%) |
+|---|---|---|---|
+| tt | 785.98 | 785.98 | 0 |
+| ss_hot | 862.97 | 862.97 | 0 |
+| ff_cold | 709.02 | 709.02 | 0 |
+
+C1 and C2 agree to twelve digits in the runs' logs, because the layout maps one capacitor onto the other under a turn of 180 degrees, so the error prints as 0. The stand-in tests of tests/python/test_capacitors_bench.py show that the bench does see a difference: 808 fF against 800 fF prints +1 %, and the mirror case -1 %. The test also compares the deck on a netlist written to Babka's form of capacitors_large, with the kit's typical model, with the area and perimeter capacitance of the units: 8 x (1.5 fF/um^2 x 64 um^2 + 0.04 fF/um x 32 um) = 778.24 fF, against 778.24 fF printed. The extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring.
+
 ## Faults
 
 | Fault | How it is planted | What fails |
@@ -315,7 +420,7 @@ Over 30 mismatch samples at tt the standard deviation of the offset is 2.64 mV, 
 | narrow_pair_spacing | tests/faults/narrow_pair_spacing.patch sets the pair's island spacing 10 nm below the kit rule Act.b | drc reports Act.b on all six pair cells, but signoff does not count it yet (see below) |
 | ring_gap | tests/faults/cut_ring_gap.py cuts a gap of one grid step (5 nm) through the diffusion and Metal1 of the left side of the built ring_sub_large.gds | `babka check-rings` on that GDS exits 1 and prints "rings open" |
 
-signoff counts a DRC item that its clean run lacks only when that run has no errored item. The resistor, capacitor and stage cells that are not built yet error in the clean run, so the Act.b failures of the patched pair cells, which are new items, go uncounted. The fault therefore stands on signoff/pending with a reason that starts with 'tool:', and tests/python/test_fault_patches.py stands in. It applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b. Once every primitive is built the clean run has no errored item, and the pending row must go.
+signoff counts a DRC item that its clean run lacks only when that run has no errored item. The stage cells of the tiler, which are not built yet, error in the clean run, so the Act.b failures of the patched pair cells, which are new items, go uncounted. The fault therefore stands on signoff/pending with a reason that starts with 'tool:', and tests/python/test_fault_patches.py stands in. It applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b. Once the stage cells are built the clean run has no errored item, and the pending row must go.
 
 ## Repository layout
 
@@ -325,7 +430,7 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 | designs/primitives | design files of the primitive cells |
 | python | the Python reference, which computes each cell's devices from its design file apart from the Rust netlister |
 | tests | pytest tests, their cases, and the patches and scripts of the faults (tests/faults) |
-| benches | ngspice testbenches (mos, mirror, pair) and their post scripts |
+| benches | ngspice testbenches (mos, mirror, pair, resistors, capacitors) and their post scripts |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | the design review table |
 | .ci/run | the CI script |
