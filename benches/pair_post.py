@@ -3,21 +3,18 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+import bench_post
+from bench_post import NUMBER, PostError, figure
+
 SWEEP = "pair_sweep.txt"
 CURRENT_NAMES = ("ia", "ib")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class PostError(Exception):
-    pass
 
 
 def progress(message):
-    print(f"pair_post: {message}", file=sys.stderr, flush=True)
+    bench_post.progress("pair_post", message)
 
 
 def read_sweep(text):
@@ -75,12 +72,6 @@ def find_offset(vid, ia, ib):
             raise PostError(f"ia does not rise or ib does not fall between vid = {vid[k]:g} V "
                             f"and {vid[k + 1]:g} V")
     return crossings[0]
-
-
-def figure(name, value, decimals):
-    # Print zero without a sign
-    rounded = round(value, decimals) or 0.0
-    return f"{name} = {rounded:.{decimals}f}"
 
 
 def main():

@@ -1,0 +1,98 @@
+# Shared reading and printing of the bench posts
+
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+LOG = "run.log"
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class PostError(Exception):
+    pass
+
+
+def progress(tool, message):
+    print(f"{tool}: {message}", file=sys.stderr, flush=True)
+
+
+def read_printed(text, names):
+    """Return the values that the deck printed once each under the given names."""
+    if re.search(r"(?im)^\s*error\b", text):
+        raise PostError("the log holds an ngspice error")
+
+    values = []
+    for name in names:
+        found = re.findall(rf"(?m)^{name}[ \t]*=[ \t]*(.*?)\s*$", text)
+        if len(found) != 1:
+            raise PostError(f"{name} printed {len(found)} times, once expected")
+        if not NUMBER.fullmatch(found[0]):
+            raise PostError(f"{name} = {found[0]!r} is no number")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise PostError(f"{name} = {found[0]} is not finite")
+        values.append(value)
+    return tuple(values)
+
+
+def read_positive(text, names):
+    """Return printed values that must all be positive."""
+    values = read_printed(text, names)
+    for name, value in zip(names, values):
+        if value <= 0:
+            raise PostError(f"{name} = {value} must be positive")
+    return values
+
+
+def read_table(path, table):
+    """Return one table of a design file."""
+    try:
+        with open(path, "rb") as file:
+            design = tomllib.load(file)
+    except OSError as error:
+        raise PostError(f"cannot read the design file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PostError(f"{path} is no valid TOML: {error}") from None
+
+    found = design.get(table)
+    if not isinstance(found, dict):
+        raise PostError(f"{path} has no [{table}] table")
+    return found
+
+
+def whole(value):
+    # Refuse booleans, which Python counts as whole numbers
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
+
+
+def two_counts(values, name, path):
+    """Return a pair of whole numbers of at least 1."""
+    if not isinstance(values, list) or len(values) != 2 or not all(whole(count) for count in values):
+        raise PostError(f"{name} = {values!r} in {path} must be two whole numbers of at least 1")
+    return values
+
+
+def read_log(folder):
+    """Return the text of run.log in a run folder, $SIGNOFF_DIR when none is given."""
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set and no --folder is given")
+    log = Path(folder) / LOG
+    try:
+        return log, log.read_text(errors="replace")
+    except OSError as error:
+        raise PostError(f"cannot read {log}: {error.strerror}") from None
+
+
+def figure(name, value, decimals):
+    # Print zero without a sign
+    rounded = round(value, decimals) or 0.0
+    return f"{name} = {rounded:.{decimals}f}"
+
+
+def ratio_error_pct(first, second, nominal):
+    """Signed error of first / second against a nominal ratio, in percent."""
+    return 100 * (first / second / nominal - 1)
