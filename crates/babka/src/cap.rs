@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_keys, count, length_nm, text};
+use crate::design::{check_grid, check_keys, count, length_nm, text};
 use crate::draw::{netlist_header, nm_to_um_text, Canvas, Cut, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
@@ -272,16 +272,7 @@ impl Capacitors {
             ("unit_height", self.unit_height),
         ];
         for (key, value) in sides {
-            if value % tech.mfg_grid != 0 {
-                return Err(rule(
-                    key,
-                    "grid",
-                    format!(
-                        "{} nm is off the {} nm manufacturing grid",
-                        value, tech.mfg_grid
-                    ),
-                ));
-            }
+            check_grid(tech, &self.file, &format!("{}.{}", SECTION, key), value)?;
             let least = tech.nm("Mim_a")?;
             if value < least {
                 return Err(rule(

@@ -222,3 +222,19 @@ pub fn count(
         None => Err(Error::design(file, &name, "missing")),
     }
 }
+
+/// Refuse a length off the kit's manufacturing grid
+pub fn check_grid(tech: &Tech, file: &Path, key: &str, value: i64) -> Result<()> {
+    if value % tech.mfg_grid == 0 {
+        return Ok(());
+    }
+    Err(Error::Rule {
+        file: file.to_path_buf(),
+        key: key.to_string(),
+        rule: "grid".into(),
+        message: format!(
+            "{} nm is off the {} nm manufacturing grid",
+            value, tech.mfg_grid
+        ),
+    })
+}

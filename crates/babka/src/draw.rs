@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::design::{length_nm, text};
+use crate::design::{check_grid, length_nm, text};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Pin, Rect, Shape};
 use crate::tech::{ceil_to, floor_to, Tech};
@@ -75,16 +75,7 @@ impl Fingers {
             ("length", self.length),
             ("strap_width", self.strap_width),
         ] {
-            if value % tech.mfg_grid != 0 {
-                return Err(rule(
-                    key,
-                    "grid",
-                    format!(
-                        "{} nm is off the {} nm manufacturing grid",
-                        value, tech.mfg_grid
-                    ),
-                ));
-            }
+            check_grid(tech, file, &format!("{}.{}", section, key), value)?;
         }
         let (gate_rule, gate_name) = match self.device {
             Device::Nmos => ("Gat_a1", "Gat.a1"),

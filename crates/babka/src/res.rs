@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_keys, count, length_nm, text};
+use crate::design::{check_grid, check_keys, count, length_nm, text};
 use crate::draw::{netlist_header, nm_to_um_text, Canvas, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
@@ -154,17 +154,7 @@ impl Resistors {
                     message: format!("{} nm is below the kit's {} nm", value, least),
                 });
             }
-            if value % tech.mfg_grid != 0 {
-                return Err(Error::Rule {
-                    file: self.file.clone(),
-                    key: format!("{}.{}", SECTION, key),
-                    rule: "grid".into(),
-                    message: format!(
-                        "{} nm is off the {} nm manufacturing grid",
-                        value, tech.mfg_grid
-                    ),
-                });
-            }
+            check_grid(tech, &self.file, &format!("{}.{}", SECTION, key), value)?;
         }
         Ok(())
     }

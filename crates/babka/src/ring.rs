@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_keys, length_nm, text};
+use crate::design::{check_grid, check_keys, length_nm, text};
 use crate::draw::{netlist_header, Canvas, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
@@ -203,17 +203,7 @@ impl Ring {
                 ));
             }
         }
-        if self.width % tech.mfg_grid != 0 {
-            return Err(Error::Rule {
-                file: self.file.clone(),
-                key: format!("{}.width", SECTION),
-                rule: "grid".into(),
-                message: format!(
-                    "{} nm is off the {} nm manufacturing grid",
-                    self.width, tech.mfg_grid
-                ),
-            });
-        }
+        check_grid(tech, &self.file, &format!("{}.width", SECTION), self.width)?;
         let min_width = tech.nm("Cnt_a")? + 2 * tech.nm("Cnt_c")?;
         if self.width < min_width {
             return Err(Error::Rule {
