@@ -438,14 +438,14 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 
 ## CI step times
 
-The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit 9b59b69, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
+The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit 371a453, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| Install and build (pip, cargo build, make) | 6 min | 73 s |
-| cargo test, pytest, the Python reference and the ring check | 3 min | 78 s |
-| Sign-off of both configurations, with 60 mismatch runs and 3 faults | 10 min | 79 s |
-| Total | 45 min | 230 s |
+| Install and build (pip, cargo build, make) | 6 min | 76 s |
+| cargo test, pytest, the Python reference and the ring check | 3 min | 95 s |
+| Sign-off of both configurations: 38 cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 92 s |
+| Total | 45 min | 263 s |
 
 The kit's DRC runs of tests/python/test_ring_enclosure.py take about 40 s of the test step.
 
