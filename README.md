@@ -444,10 +444,10 @@ The CI run must end within 60 minutes on a 2-core machine. The times below come 
 |---|---|---|
 | Install and build (pip, cargo build, make) | 6 min | 76 s |
 | cargo test, pytest, the Python reference and the ring check | 3 min | 95 s |
-| Sign-off of both configurations: 38 cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 92 s |
+| Sign-off of both configurations: 35 built cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 92 s |
 | Total | 45 min | 263 s |
 
-The kit's DRC runs of tests/python/test_ring_enclosure.py take about 40 s of the test step.
+In the earlier run on commit 9b59b69, the kit's DRC runs of tests/python/test_ring_enclosure.py took about 40 s of the test step. This run did not time them apart.
 
 ## Python packages
 
