@@ -1,5 +1,6 @@
 # Shared reading and printing of the bench posts
 
+import argparse
 import math
 import os
 import re
@@ -96,3 +97,29 @@ def figure(name, value, decimals):
 def ratio_error_pct(first, second, nominal):
     """Signed error of first / second against a nominal ratio, in percent."""
     return 100 * (first / second / nominal - 1)
+
+
+def ratio_main(tool, about, design, read_values, read_nominal, unit, arguments=None):
+    """Print a ratio error from the two values of a bench run and the nominal ratio of its design."""
+    parser = argparse.ArgumentParser(description=about)
+    parser.add_argument("--design", type=Path, default=design, help="design file of the measured cell")
+    parser.add_argument("--folder", type=Path, help="run folder, $SIGNOFF_DIR by default")
+    options = parser.parse_args(arguments)
+
+    try:
+        # Read the two values and the nominal ratio
+        log, text = read_log(options.folder)
+        progress(tool, f"read {log}")
+        first, second = read_values(text)
+        progress(tool, f"reading {options.design}")
+        nominal = read_nominal(options.design)
+
+        # Print the figures
+        error = ratio_error_pct(first, second, nominal)
+        progress(tool, f"{first} {unit} against {second} {unit}, nominal ratio {nominal:g}")
+        print(figure("ratio_error_signed_pct", error, 6))
+        print(figure("ratio_error_pct", abs(error), 6))
+    except PostError as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return 1
+    return 0

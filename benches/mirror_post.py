@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 # Mirror bench post
 
-import argparse
 import sys
 from pathlib import Path
 
 import bench_post
-from bench_post import PostError, figure, progress, read_log, read_printed, read_table, whole
+from bench_post import PostError, ratio_main, read_printed, read_table, whole
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "primitives" / "mirror_large.toml"
@@ -37,28 +36,15 @@ def ratio_error_pct(iref, iout, ratio):
     return bench_post.ratio_error_pct(iout, iref, ratio)
 
 
+def output_over_reference(text):
+    """Return the output and reference currents, in the order of the ratio."""
+    iref, iout = read_currents(text)
+    return iout, iref
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the mirror's ratio error from a bench run.")
-    parser.add_argument("--design", type=Path, default=DESIGN, help="mirror design file")
-    options = parser.parse_args(arguments)
-
-    try:
-        # Read the currents and the ratio
-        log, text = read_log(None)
-        progress(TOOL, f"read {log}")
-        iref, iout = read_currents(text)
-        progress(TOOL, f"reading {options.design}")
-        ratio = read_ratio(options.design)
-
-        # Print the figures
-        error = ratio_error_pct(iref, iout, ratio)
-        progress(TOOL, f"iref {iref} uA, iout {iout} uA, ratio {ratio}")
-        print(figure("ratio_error_signed_pct", error, 6))
-        print(figure("ratio_error_pct", abs(error), 6))
-    except PostError as error:
-        print(f"{TOOL}: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ratio_main(TOOL, "Print the mirror's ratio error from a bench run.", DESIGN,
+                      output_over_reference, read_ratio, "uA", arguments)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 # Resistor bench post
 
-import argparse
 import sys
 from pathlib import Path
 
-from bench_post import (PostError, figure, progress, ratio_error_pct, read_log, read_positive,
-                        read_table, two_counts)
+from bench_post import PostError, ratio_main, read_positive, read_table, two_counts
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "primitives" / "resistors_large.toml"
@@ -35,28 +33,8 @@ def read_nominal_ratio(path):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Print the resistor array's ratio error from a bench run.")
-    parser.add_argument("--design", type=Path, default=DESIGN, help="resistor array design file")
-    parser.add_argument("--folder", type=Path, help="run folder, $SIGNOFF_DIR by default")
-    options = parser.parse_args(arguments)
-
-    try:
-        # Read the resistances and the nominal ratio
-        log, text = read_log(options.folder)
-        progress(TOOL, f"read {log}")
-        r1, r2 = read_resistances(text)
-        progress(TOOL, f"reading {options.design}")
-        nominal = read_nominal_ratio(options.design)
-
-        # Print the figures
-        error = ratio_error_pct(r1, r2, nominal)
-        progress(TOOL, f"r1 {r1} ohm, r2 {r2} ohm, nominal ratio {nominal:g}")
-        print(figure("ratio_error_signed_pct", error, 6))
-        print(figure("ratio_error_pct", abs(error), 6))
-    except PostError as error:
-        print(f"{TOOL}: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ratio_main(TOOL, "Print the resistor array's ratio error from a bench run.", DESIGN,
+                      read_resistances, read_nominal_ratio, "ohm", arguments)
 
 
 if __name__ == "__main__":

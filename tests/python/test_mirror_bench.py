@@ -12,6 +12,7 @@ from test_mos_bench import (ROOT, BenchError, degeneration_loss_pct, dut_include
                             run_ngspice)
 
 sys.path.insert(0, str(ROOT / "benches"))
+import bench_post  # noqa: E402
 import mirror_post  # noqa: E402
 
 DECK = ROOT / "benches" / "mirror.sp"
@@ -186,7 +187,7 @@ def test_ratio_error_arithmetic():
     assert mirror_post.ratio_error_pct(50, 200, 4) == 0
     assert mirror_post.ratio_error_pct(50, 202.02, 4) == pytest.approx(1.01, abs=1e-12)
     assert mirror_post.ratio_error_pct(25, 24.75, 1) == pytest.approx(-1, abs=1e-12)
-    assert mirror_post.figure("ratio_error_signed_pct", -1e-9, 6) == "ratio_error_signed_pct = 0.000000"
+    assert bench_post.figure("ratio_error_signed_pct", -1e-9, 6) == "ratio_error_signed_pct = 0.000000"
 
 
 def test_currents_parse():

@@ -12,6 +12,7 @@ from test_mirror_bench import run_deck
 from test_mos_bench import ROOT, BenchError, parse_figures
 
 sys.path.insert(0, str(ROOT / "benches"))
+import bench_post  # noqa: E402
 import resistors_post  # noqa: E402
 
 DECK = ROOT / "benches" / "resistors.sp"
@@ -202,10 +203,10 @@ def test_unset_folder_fails():
 
 
 def test_ratio_error_arithmetic():
-    assert resistors_post.ratio_error_pct(1000, 1000, 1) == 0
-    assert resistors_post.ratio_error_pct(1005.01, 1000, 1) == pytest.approx(0.501, abs=1e-12)
-    assert resistors_post.ratio_error_pct(1000, 1000, 2) == pytest.approx(-50, abs=1e-12)
-    assert resistors_post.figure("ratio_error_signed_pct", -1e-9, 6) == "ratio_error_signed_pct = 0.000000"
+    assert bench_post.ratio_error_pct(1000, 1000, 1) == 0
+    assert bench_post.ratio_error_pct(1005.01, 1000, 1) == pytest.approx(0.501, abs=1e-12)
+    assert bench_post.ratio_error_pct(1000, 1000, 2) == pytest.approx(-50, abs=1e-12)
+    assert bench_post.figure("ratio_error_signed_pct", -1e-9, 6) == "ratio_error_signed_pct = 0.000000"
 
 
 def test_resistances_parse():
