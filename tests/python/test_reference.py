@@ -173,6 +173,16 @@ def test_split_pair_is_named():
     assert "fingers 0 and 1 share a drain" in result.stderr
 
 
+def assert_mismatch(design, case, first_word, reason, mismatches, report):
+    """Check that a case netlist fails on a line that starts with first_word and ends with reason."""
+    result = run(CASES / f"{design}.toml", CASES / f"{case}.spice")
+    report(f"{case}: {last_line(result)}")
+    assert result.returncode == 1
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    assert any(line.startswith(f"{first_word} ") and line.endswith(reason) for line in lines)
+    assert last_line(result) == f"reference: {design} FAIL ({mismatches} mismatches)"
+
+
 # Mirrors and pairs
 
 @pytest.mark.parametrize(
@@ -204,12 +214,7 @@ def test_split_pair_is_named():
     ],
 )
 def test_mismatching_mirror_or_pair_fails(design, case, device, reason, mismatches, report):
-    result = run(CASES / f"{design}.toml", CASES / f"{case}.spice")
-    report(f"{case}: {last_line(result)}")
-    assert result.returncode == 1
-    lines = [line.strip() for line in result.stdout.splitlines()]
-    assert any(line.startswith(f"{device} ") and line.endswith(reason) for line in lines)
-    assert last_line(result) == f"reference: {design} FAIL ({mismatches} mismatches)"
+    assert_mismatch(design, case, device, reason, mismatches, report)
 
 
 @pytest.mark.parametrize(
@@ -490,12 +495,7 @@ def test_ring_has_one_port_and_no_device(kind, well, port, report):
     ],
 )
 def test_mismatching_passive_fails(design, case, line, reason, mismatches, report):
-    result = run(CASES / f"{design}.toml", CASES / f"{case}.spice")
-    report(f"{case}: {last_line(result)}")
-    assert result.returncode == 1
-    lines = [text.strip() for text in result.stdout.splitlines()]
-    assert any(text.startswith(f"{line} ") and text.endswith(reason) for text in lines)
-    assert last_line(result) == f"reference: {design} FAIL ({mismatches} mismatches)"
+    assert_mismatch(design, case, line, reason, mismatches, report)
 
 
 @pytest.mark.parametrize(
