@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 LOG = "run.log"
+DESIGNS = Path(__file__).resolve().parents[1] / "designs" / "primitives"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -97,6 +98,54 @@ def figure(name, value, decimals):
 def ratio_error_pct(first, second, nominal):
     """Signed error of first / second against a nominal ratio, in percent."""
     return 100 * (first / second / nominal - 1)
+
+
+def worst(errors):
+    """Return the cell whose signed error has the largest magnitude, with that error.
+
+    errors maps each cell to its signed error in the order in which the bench lists the cells,
+    and on a tie the cell listed first is returned.
+    """
+    if not errors:
+        raise PostError("no cell was measured")
+    cell = max(errors, key=lambda name: abs(errors[name]))
+    return cell, errors[cell]
+
+
+def cells_main(tool, about, cells, largest, cell_error, arguments=None):
+    """Print each cell's signed error, the largest cell's signed error and the worst magnitude.
+
+    cell_error(text, cell, design) returns the signed error in percent of one cell from the run's
+    log and the cell's design file. The largest cell's signed error is the figure of the mismatch
+    rows, which run on the largest cell; the worst magnitude over every cell is the binding figure.
+    """
+    parser = argparse.ArgumentParser(description=about)
+    parser.add_argument("--designs", type=Path, default=DESIGNS,
+                        help="folder of the cells' design files, designs/primitives by default")
+    parser.add_argument("--folder", type=Path, help="run folder, $SIGNOFF_DIR by default")
+    options = parser.parse_args(arguments)
+
+    try:
+        log, text = read_log(options.folder)
+        progress(tool, f"read {log}")
+
+        # Work out each cell's error
+        errors = {}
+        for cell in cells:
+            errors[cell] = cell_error(text, cell, options.designs / f"{cell}.toml")
+            progress(tool, f"{cell}: {errors[cell]:+.6f} %")
+
+        # Print the figures
+        cell, error = worst(errors)
+        progress(tool, f"worst cell {cell}: {error:+.6f} %")
+        for name in cells:
+            print(figure(f"{name}_error_signed_pct", errors[name], 6))
+        print(figure("ratio_error_signed_pct", errors[largest], 6))
+        print(figure("ratio_error_pct", abs(error), 6))
+    except PostError as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def ratio_main(tool, about, design, read_values, read_nominal, unit, arguments=None):
