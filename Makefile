@@ -32,7 +32,7 @@ test: cargo-test pytest reference check-rings
 cargo-test:
 	$(CARGO) test --release --locked
 
-pytest:
+pytest: views
 	$(PYTHON) -m pytest -q tests/python
 
 reference: views

@@ -8,8 +8,7 @@ import tomllib
 
 import pytest
 
-from test_mirror_bench import run_deck
-from test_mos_bench import ROOT, BenchError, parse_figures
+from bench_deck import ROOT, BenchError, parse_figures, run_deck
 
 sys.path.insert(0, str(ROOT / "benches"))
 import bench_post  # noqa: E402

@@ -7,7 +7,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from test_mos_bench import PDK_ROOT, ROOT
+from bench_deck import PDK_ROOT, ROOT
 from test_mos_extracted import run_tool
 
 RULES = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"

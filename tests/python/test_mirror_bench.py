@@ -1,15 +1,14 @@
 # Mirror bench tests
 
 import os
-import re
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-from test_mos_bench import (ROOT, BenchError, degeneration_loss_pct, dut_include, parse_figures,
-                            run_ngspice)
+from bench_deck import ROOT, BenchError, parse_figures, run_deck  # noqa: F401
+from test_mos_bench import degeneration_loss_pct
 
 sys.path.insert(0, str(ROOT / "benches"))
 import bench_post  # noqa: E402
@@ -42,31 +41,6 @@ def post_figures(folder, design=DESIGN):
 def post_log(tmp_path, log_name, design=DESIGN):
     shutil.copy(CASES / log_name, tmp_path / "run.log")
     return run_post(tmp_path, design)
-
-
-def run_deck(folder, deck, stand_in, figures, probes=()):
-    """Run a deck with the stand-in where it includes the cell, and return its folder and figures."""
-    bench_folder = folder / "benches"
-    bench_folder.mkdir()
-    deck_text = deck.read_text()
-
-    # Print operating-point values right after the op
-    if probes:
-        lines = "".join(f"let {name} = {value}\nprint {name}\n" for name, value in probes)
-        deck_text, count = re.subn(r"(?m)^op$", lambda match: "op\n" + lines, deck_text, count=1)
-        assert count == 1, "the deck has no op line"
-    (bench_folder / deck.name).write_text(deck_text)
-
-    # Write the stand-in at the deck's include path
-    if stand_in is not None:
-        target = (bench_folder / dut_include(deck_text)).resolve()
-        assert target.is_relative_to(folder.resolve()), f"the include {target} leaves the run folder"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(stand_in, target)
-
-    text = run_ngspice(bench_folder, deck.name)
-    names = figures + tuple(name for name, _ in probes)
-    return bench_folder, parse_figures(text, names)
 
 
 def run_bench(folder, stand_in, probes=()):

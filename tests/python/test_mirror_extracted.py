@@ -2,9 +2,8 @@
 
 import pytest
 
-from test_mirror_bench import (BENCH_FIGURES, DECK, OUTPUT_DEVICE, POINT_FIGURES, post_figures,
-                               run_bench, run_deck)
-from test_mos_bench import ROOT, parse_figures, run_ngspice
+from bench_deck import ROOT, parse_figures, run_deck, run_ngspice
+from test_mirror_bench import BENCH_FIGURES, DECK, OUTPUT_DEVICE, POINT_FIGURES, post_figures, run_bench
 from test_mos_extracted import extract_cell, net, subckt_ports, wiring
 
 CELL = "mirror_large"

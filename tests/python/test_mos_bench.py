@@ -1,80 +1,23 @@
 # MOS array bench tests
 
-import math
-import os
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
+from bench_deck import ROOT, BenchError, parse_figures, run_deck, run_ngspice
+
 DECK = ROOT / "benches" / "mos.sp"
 CASES = ROOT / "tests" / "cases" / "mos_bench"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 BENCH_FIGURES = ("idsat_ref_ma", "idsat_array_ma", "idsat_loss_pct")
 POINT_FIGURES = ("ids", "gm", "gmb", "gds")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class BenchError(Exception):
-    pass
-
-
-def parse_figures(text, names):
-    if re.search(r"(?im)^\s*error\b", text):
-        raise BenchError("ngspice reported an error")
-
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(.*?)\s*$", text)
-        if len(found) != 1:
-            raise BenchError(f"{name} printed {len(found)} times, once expected")
-        if not NUMBER.fullmatch(found[0]):
-            raise BenchError(f"{name} = {found[0]!r} is no number")
-        values[name] = float(found[0])
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[0]} is not finite")
-    return values
-
-
-def dut_include(deck_text):
-    names = re.findall(r"(?im)^\.inc\w*\s+['\"]?([^'\"\s]+)", deck_text)
-    if len(names) != 1:
-        raise BenchError(f"the deck includes {len(names)} files, one stand-in expected")
-    return names[0]
-
-
-def run_ngspice(folder, deck_name):
-    environment = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT)}
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}: {text.strip()[-300:]}")
-    return text
 
 
 def run_bench(folder, stand_in):
-    """Lay out the deck as in the project, with the stand-in where the deck includes the cell."""
-    bench_folder = folder / "benches"
-    bench_folder.mkdir()
-    deck_text = DECK.read_text()
-    (bench_folder / DECK.name).write_text(deck_text)
-
-    # Write the stand-in at the deck's include path
-    if stand_in is not None:
-        target = (bench_folder / dut_include(deck_text)).resolve()
-        assert target.is_relative_to(folder.resolve()), f"the include {target} leaves the run folder"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / stand_in, target)
-
-    return parse_figures(run_ngspice(bench_folder, DECK.name), BENCH_FIGURES)
+    """Run the deck with the stand-in where it includes the cell."""
+    stand_in = None if stand_in is None else CASES / stand_in
+    return run_deck(folder, DECK, stand_in, BENCH_FIGURES)[1]
 
 
 def degeneration_loss_pct(point, source_ohm=0.0, drain_ohm=0.0):

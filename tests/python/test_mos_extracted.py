@@ -6,8 +6,8 @@ import time
 
 import pytest
 
-from test_mos_bench import (ROOT, degeneration_loss_pct, parse_figures, reference_point,
-                            run_bench, run_ngspice)
+from bench_deck import ROOT, parse_figures, run_ngspice
+from test_mos_bench import degeneration_loss_pct, reference_point, run_bench  # noqa: F401
 
 CELL = "nmos_array_large"
 SCHEMATIC = ROOT / "build" / "primitives" / f"{CELL}.spice"

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from test_fault_patches import RULES
-from test_mos_bench import PDK_ROOT, ROOT
+from bench_deck import PDK_ROOT, ROOT
 
 BUILT = ROOT / "build" / "primitives"
 DESIGNS = ROOT / "designs" / "primitives"
