@@ -2,20 +2,21 @@
 # Resistor bench post
 
 import sys
-from pathlib import Path
 
-from bench_post import PostError, ratio_main, read_positive, read_table, two_counts
+from bench_post import PostError, cells_main, progress, ratio_error_pct, read_positive, read_table, two_counts, worst
 
-ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "primitives" / "resistors_large.toml"
 TOOL = "resistors_post"
-RESISTANCES = ("r1_ohm", "r2_ohm")
+CELLS = ("resistors_small", "resistors_medium", "resistors_large", "resistors_minimum")
+LARGEST = "resistors_large"
+HEADS = ("a", "b")
 CONNECTIONS = ("series", "parallel")
 
 
-def read_resistances(text):
-    """Return both resistances in ohm that the deck printed once each."""
-    return read_positive(text, RESISTANCES)
+def read_resistances(text, cell):
+    """Return each resistor's resistance from the current at each head, as {(resistor, head): ohm}."""
+    keys = [(resistor, head) for resistor in (1, 2) for head in HEADS]
+    names = [f"{cell}_r{resistor}_{head}_ohm" for resistor, head in keys]
+    return dict(zip(keys, read_positive(text, names)))
 
 
 def read_nominal_ratio(path):
@@ -32,9 +33,26 @@ def read_nominal_ratio(path):
     return first / second if connection == "series" else second / first
 
 
+def head_errors(resistances, nominal):
+    """Return the ratio error of R1 from each head against R2 from each head, keyed "a/b" and so on."""
+    return {f"{first}/{second}": ratio_error_pct(resistances[1, first], resistances[2, second], nominal)
+            for first in HEADS for second in HEADS}
+
+
+def cell_error(text, cell, design):
+    """Return the cell's worst signed ratio error over the pairs of heads."""
+    resistances = read_resistances(text, cell)
+    nominal = read_nominal_ratio(design)
+    heads, error = worst(head_errors(resistances, nominal))
+    progress(TOOL, f"{cell}: R1 {resistances[1, 'a']} ohm at a, {resistances[1, 'b']} ohm at b, "
+                   f"R2 {resistances[2, 'a']} ohm at a, {resistances[2, 'b']} ohm at b, "
+                   f"nominal ratio {nominal:g}, worst heads {heads}")
+    return error
+
+
 def main(arguments=None):
-    return ratio_main(TOOL, "Print the resistor array's ratio error from a bench run.", DESIGN,
-                      read_resistances, read_nominal_ratio, "ohm", arguments)
+    return cells_main(TOOL, "Print the resistor arrays' ratio errors from a bench run.", CELLS, LARGEST,
+                      cell_error, arguments)
 
 
 if __name__ == "__main__":
