@@ -390,15 +390,34 @@ Over 30 mismatch samples at tt the standard deviation of the offset is 2.64 mV, 
 
 ## Bench resistors
 
-benches/resistors.sp puts 0.1 V across each resistor of resistors_large, with b held at 0 V through a sense source and sub at 0 V, and prints the resistance of each, r1_ohm and r2_ohm, from the current at b, so that a leak from a to sub does not count. The post script benches/resistors_post.py reads the segments and the connection from the design file and prints resistors.ratio_error_signed_pct, 100 ((R1 / R2) / nominal - 1), where the nominal ratio is n1 / n2 in series and n2 / n1 in parallel, and its magnitude resistors.ratio_error_pct, which the specification limits to 0.5 %. On the extracted array (parasitics "rc") the sign-off run of this commit printed:
+benches/resistors.sp instantiates every resistor array of the library, resistors_small, resistors_medium, resistors_large and resistors_minimum, each with four sources of its own, and ties sub of every cell to 0 V. Every cell gets the same bias:
 
-| Corner | R1 (ohm) | R2 (ohm) | Ratio error (%) |
-|---|---|---|---|
-| tt | 263.978 | 264.003 | 0.0097 |
-| ss_hot | 292.798 | 292.824 | 0.0088 |
-| ff_cold | 236.144 | 236.169 | 0.0109 |
+| Port | Voltage (V) |
+|---|---|
+| a1 | 0.4 |
+| b1 | 0.2 |
+| a2 | 0.3 |
+| b2 | 0.1 |
+| sub | 0 |
 
-The wiring adds about 1.15 ohm to each resistor at tt, and the two resistors differ by 0.026 ohm at every corner, which is why the error does not scale with the sheet resistance. The test tests/python/test_resistors_bench.py runs the deck on a netlist written to Babka's form of resistors_large with the kit's typical model and compares it with a hand calculation from the sheet and head resistance. One segment is 260 ohm/sq x 16 um / (2 um + 0.012 um) + 2 x 35e-6 ohm m / 2 um = 2102.6 ohm, because the kit's rppd subcircuit widens the segment by 6 nm and its r3_cmc card by another 6 nm, and eight in parallel give 262.824 ohm, against 262.824 ohm printed.
+Each resistor sees 0.2 V, and any two ports differ by at least 0.1 V, so a leak between two ports or from a port to sub carries current into one head of a resistor that does not leave at the other. The deck prints each resistor's resistance from the current into a and from the current out of b, as CELL_r1_a_ohm, CELL_r1_b_ohm, CELL_r2_a_ohm and CELL_r2_b_ohm.
+
+The post script benches/resistors_post.py reads the segments and the connection of each cell from its design file in designs/primitives. It works out the ratio error 100 ((R1 / R2) / nominal - 1), where the nominal ratio is n1 / n2 in series and n2 / n1 in parallel, for each of the four pairs of heads (R1 from a or b against R2 from a or b), and takes the one of largest magnitude as the cell's figure. All four pairs are used, not just a against a and b against b, so that equal leaks at the a heads of both resistors cannot cancel. In a clean run the two heads of every resistor agree to about 1e-12 of the resistance. The post prints CELL_error_signed_pct for each cell, resistors.ratio_error_signed_pct, the signed error of resistors_large (the cell that a mismatch row would sample), and resistors.ratio_error_pct, the largest magnitude over every cell, which the specification limits to 0.5 %. Its log names the worst cell and its worst pair of heads.
+
+On the extracted arrays (parasitics "rc") a `signoff sim` run on commit 56680ae printed:
+
+| Cell | R1 at tt (ohm) | R2 at tt (ohm) | Error at tt (%) | Error at ss_hot (%) | Error at ff_cold (%) |
+|---|---|---|---|---|---|
+| resistors_small | 4403.576 | 4403.575 | +0.000032 | +0.000032 | +0.000031 |
+| resistors_medium | 8524.980 | 8524.977 | +0.000030 | +0.000031 | +0.000030 |
+| resistors_large | 263.978 | 264.003 | -0.009690 | -0.008732 | -0.010837 |
+| resistors_minimum | 424.393 | 424.393 | +0.000019 | +0.000020 | +0.000018 |
+
+resistors_large is the worst cell at every corner, and resistors.ratio_error_pct is at most 0.010837 %, at ff_cold. Its wiring adds about 1.15 ohm to each resistor at tt, and its two resistors differ by 0.0256 ohm at every corner, which is why the error does not scale with the sheet resistance.
+
+The two resistors of a cell sit 0.1 V apart in common mode, which the rppd model's depletion term sees. In a sweep of one 2 um by 16 um segment at typ, outside CI, the resistance rose by 3.1 ppm per volt of common mode over sub, and by 2.9 ppm at 0.8 V across the segment against 0.1 V (the field term). Both resistors see the same 0.2 V, so the field term is the same in both. A one-off run of the deck with the two resistors' biases exchanged (a1 at 0.3 V, b1 at 0.1 V, a2 at 0.4 V, b2 at 0.2 V), on the extracted netlists of the same run and outside CI, printed -0.009752 %, -0.008795 % and -0.010899 % for resistors_large at tt, ss_hot and ff_cold, about 0.00006 % below the table, and for each of the other three cells the negative of its figure in the table to within 0.000005 %. The common-mode term is therefore at most about 0.00003 %, and the figures of the three series cells are almost entirely that term. The mean of the two runs for resistors_large, -0.009721 % at tt, is the figure that the bench's earlier form, which drove a1 and a2 at 0.1 V and sensed only b, printed in a `signoff sim` run on commit 378da60.
+
+The tests in tests/python/test_resistors_bench.py run the deck on stand-ins with the kit's typical model. A netlist in Babka's form of resistors_large with one more 2 um by 16 um segment from a1 to sub prints -20.000 %, and one with that segment bridging a1 and a2 prints -11.765 %. Both agree with the head currents in units of one segment's conductance, 1.6 / (1.6 + 0.4) - 1 and (1.6 - 0.1) / (1.6 + 0.1) - 1, while the resistances from the b heads still agree to 1e-5. The same netlist without a dummy is compared with a hand calculation from the sheet and head resistance. One segment is 260 ohm/sq x 16 um / (2 um + 0.012 um) + 2 x 35e-6 ohm m / 2 um = 2102.6 ohm, because the kit's rppd subcircuit widens the segment by 6 nm and its r3_cmc card by another 6 nm, and eight in parallel give 262.824 ohm, against 262.825 ohm printed at every head. Stand-ins with resistors_small 2 % high and resistors_large 1 % low, and with resistors_small 1 % low and resistors_large 2 % high, check that the worst cell is named and that resistors.ratio_error_signed_pct stays that of resistors_large.
 
 ## Bench capacitors
 
