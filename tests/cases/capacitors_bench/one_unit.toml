@@ -4,6 +4,6 @@ primitive = "capacitors"
 [capacitors]
 unit_width = 8.0
 unit_height = 8.0
-units = [8, 8]
-pattern = "1221"
+units = [8]
+pattern = "1111"
 dummies = 1

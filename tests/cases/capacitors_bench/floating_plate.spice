@@ -1,4 +1,4 @@
-* capacitors_large, written by hand to the interface of Babka's netlist for designs/primitives/capacitors_large.toml
+* capacitors_large in the form of Babka's netlist, with the top plate of unit XC1_8 cut off from top1
 .subckt capacitors_large top1 bottom1 top2 bottom2 vss
 XC1_1 top1 bottom1 cap_cmim w=8u l=8u
 XC1_2 top1 bottom1 cap_cmim w=8u l=8u
@@ -7,7 +7,7 @@ XC1_4 top1 bottom1 cap_cmim w=8u l=8u
 XC1_5 top1 bottom1 cap_cmim w=8u l=8u
 XC1_6 top1 bottom1 cap_cmim w=8u l=8u
 XC1_7 top1 bottom1 cap_cmim w=8u l=8u
-XC1_8 top1 bottom1 cap_cmim w=8u l=8u
+XC1_8 plate1_8 bottom1 cap_cmim w=8u l=8u
 XC2_1 top2 bottom2 cap_cmim w=8u l=8u
 XC2_2 top2 bottom2 cap_cmim w=8u l=8u
 XC2_3 top2 bottom2 cap_cmim w=8u l=8u
