@@ -402,15 +402,30 @@ The wiring adds about 1.15 ohm to each resistor at tt, and the two resistors dif
 
 ## Bench capacitors
 
-benches/capacitors.sp holds every port of capacitors_large at 0 V, drives top1 alone with a 1 MHz AC source and then top2 alone, and reads the current into the matching bottom plate through a sense source. It prints c1_ff and c2_ff as Im(I) / (2 pi f), the capacitance from each capacitor's top plate to its own bottom plate, so capacitance to vss or to the other capacitor does not count, as on the virtual ground of a switched-capacitor stage. The post script benches/capacitors_post.py prints capacitors.ratio_error_signed_pct, 100 ((C1 / C2) / (units1 / units2) - 1), and its magnitude capacitors.ratio_error_pct, which the specification limits to 0.5 %. The sign-off run of this commit printed:
+benches/capacitors.sp instantiates every capacitor cell (capacitors_small, capacitors_medium, capacitors_large and capacitors_minimum) and holds every port at 0 V, the bottom plates through sense sources. It drives one top plate at a time with a 1 MHz AC source and reads the current into the same capacitor's bottom plate. Each capacitor k of a cell is printed once, as `<cell>_c<k>_ff` = Im(I) / (2 pi f), so capacitance to vss or to another capacitor does not count, as on the virtual ground of a switched-capacitor stage.
 
-| Corner | C1 (fF) | C2 (fF) | Ratio error (%) |
-|---|---|---|---|
-| tt | 785.98 | 785.98 | 0 |
-| ss_hot | 862.97 | 862.97 | 0 |
-| ff_cold | 709.02 | 709.02 | 0 |
+The post script benches/capacitors_post.py reads the units of each cell from its design file and compares every pair of capacitors i < j, 100 ((Ci / Cj) / (ni / nj) - 1). Every pair is taken rather than each capacitor against the first, so that capacitors 2 and 3 of capacitors_minimum are compared as well. A cell's signed error is that of its worst pair, the one of largest magnitude. The post prints `<cell>_error_signed_pct` for each cell, capacitors.ratio_error_signed_pct for capacitors_large, and capacitors.ratio_error_pct, the largest magnitude over every cell, which the specification limits to 0.5 %. Its log names each cell's worst pair and the worst cell. The post fails when the run's log shows that ngspice did not solve the operating point (a singular matrix, failed gmin or source stepping, or a transient op), because ngspice still prints capacitances after such a run.
 
-C1 and C2 agree to twelve digits in the runs' logs, because the layout maps one capacitor onto the other under a turn of 180 degrees, so the error prints as 0. The stand-in tests of tests/python/test_capacitors_bench.py show that the bench does see a difference: 808 fF against 800 fF prints +1 %, and the mirror case -1 %. The test also compares the deck on a netlist written to Babka's form of capacitors_large, with the kit's typical model, with the area and perimeter capacitance of the units: 8 x (1.5 fF/um^2 x 64 um^2 + 0.04 fF/um x 32 um) = 778.24 fF, against 778.24 fF printed. The extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring.
+A `signoff sim signoff/primitives.toml capacitors` run on commit f024c0e printed:
+
+| Cell | Units | Capacitors at tt (fF) | Error at tt (%) | Error at ss_hot (%) | Error at ff_cold (%) |
+|---|---|---|---|---|---|
+| capacitors_small | 2, 2 | 50.138, 50.219 | -0.161054 | -0.146972 | -0.178115 |
+| capacitors_medium | 4, 4 | 155.621, 155.851 | -0.147466 | -0.134491 | -0.163208 |
+| capacitors_large | 8, 8 | 785.982, 785.982 | 0 | 0 | 0 |
+| capacitors_minimum | 3, 6, 3 | 16.046, 32.092, 16.046 | 0.000006 | 0.000006 | 0.000007 |
+
+The worst cell is capacitors_small at every corner, so ratio_error_pct is 0.161054 % at tt, 0.146972 % at ss_hot and 0.178115 % at ff_cold. In the small and medium cells, whose pattern 1221 gives only capacitor 2 a pair of neighbouring columns, C2 exceeds C1 by 0.081 fF and 0.230 fF at every corner. That is the difference in the extracted coupling between each capacitor's own top and bottom wiring (0.939 fF against 0.858 fF in capacitors_small, 2.651 fF against 2.421 fF in capacitors_medium). The coupling does not scale with the MIM, so the error grows where the MIM capacitance is lowest (ff_cold). In capacitors_large C1 and C2 agree to twelve digits, because the layout maps one capacitor onto the other under a turn of 180 degrees, and the error prints as 0. Its extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring to the 778.24 fF of the units.
+
+tests/python/test_capacitors_bench.py runs the deck on stand-ins and the post on stand-in logs. A stand-in of capacitors_large with 808 fF against 800 fF, behind wiring resistance and stray capacitance, prints +1 %, and the mirror case -1 %. On Babka's own netlists with the kit's typical model, every capacitor of every cell matches the area and perimeter capacitance of its units, for example 8 x (1.5 fF/um^2 x 64 um^2 + 0.04 fF/um x 32 um) = 778.24 fF for each capacitor of capacitors_large. Three faults are planted in a netlist in Babka's form of capacitors_large:
+
+| Fault | What the bench gives |
+|---|---|
+| unit XC1_8 dropped | capacitors_large_error_signed_pct = -12.5 % |
+| top plate of XC1_8 floating | ngspice warns of a singular matrix and still prints C1 = 680.96 fF, and the post fails |
+| plates of capacitor 1 swapped | C1 and C2 both 778.24 fF and an error of 0, because the kit's cap_cmim has the same capacitance from either plate |
+
+The bench cannot see swapped plates, and only LVS can. The test of the swap stays in as a listed miss (strict xfail). In a one-off netgen run outside CI on the netlists of capacitors_large that `signoff sim` wrote for netgen, with capacitor 1's plates exchanged in the schematic, netgen reported that the top cell failed pin matching.
 
 ## Faults
 
