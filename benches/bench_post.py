@@ -17,6 +17,20 @@ class PostError(Exception):
     pass
 
 
+# ngspice still prints figures after a failed operating point, found by gmin or source stepping or
+# a transient op, so its warnings void the run.
+UNSOLVED = re.compile(r"singular matrix|gmin stepping failed|source stepping failed|transient op started"
+                      r"|iteration limit reached|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+def check_solved(text):
+    """Refuse a log in which ngspice did not solve the operating point."""
+    found = UNSOLVED.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise PostError(f"the operating point was not solved: {line}")
+
+
 def progress(tool, message):
     print(f"{tool}: {message}", file=sys.stderr, flush=True)
 
@@ -25,6 +39,7 @@ def read_printed(text, names):
     """Return the values that the deck printed once each under the given names."""
     if re.search(r"(?im)^\s*error\b", text):
         raise PostError("the log holds an ngspice error")
+    check_solved(text)
 
     values = []
     for name in names:
