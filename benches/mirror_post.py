@@ -2,23 +2,20 @@
 # Mirror bench post
 
 import sys
-from pathlib import Path
 
-import bench_post
-from bench_post import PostError, ratio_main, read_printed, read_table, whole
+from bench_post import PostError, cells_main, progress, ratio_error_pct, read_printed, read_table, whole
 
-ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "primitives" / "mirror_large.toml"
 TOOL = "mirror_post"
-CURRENTS = ("iref_ua", "iout_ua")
+CELLS = ("mirror_small", "mirror_medium", "mirror_large", "mirror_minimum")
+LARGEST = "mirror_large"
 
 
-def read_currents(text):
-    """Return the reference and output currents in uA that the deck printed once each."""
-    currents = read_printed(text, CURRENTS)
-    if currents[0] <= 0:
-        raise PostError(f"iref_ua = {currents[0]} must be positive")
-    return currents
+def read_currents(text, cell):
+    """Return one cell's reference and output currents in uA, each printed once."""
+    iref, iout = read_printed(text, (f"{cell}_iref_ua", f"{cell}_iout_ua"))
+    if iref <= 0:
+        raise PostError(f"{cell}_iref_ua = {iref} must be positive")
+    return iref, iout
 
 
 def read_ratio(path):
@@ -31,20 +28,17 @@ def read_ratio(path):
     return ratio
 
 
-def ratio_error_pct(iref, iout, ratio):
-    """Signed error of the output current against ratio times the reference, in percent."""
-    return bench_post.ratio_error_pct(iout, iref, ratio)
-
-
-def output_over_reference(text):
-    """Return the output and reference currents, in the order of the ratio."""
-    iref, iout = read_currents(text)
-    return iout, iref
+def cell_error(text, cell, design):
+    """Signed error of one cell's output current against ratio times its reference, in percent."""
+    iref, iout = read_currents(text, cell)
+    ratio = read_ratio(design)
+    progress(TOOL, f"{cell}: {iout} uA against {iref} uA, ratio {ratio} from {design}")
+    return ratio_error_pct(iout, iref, ratio)
 
 
 def main(arguments=None):
-    return ratio_main(TOOL, "Print the mirror's ratio error from a bench run.", DESIGN,
-                      output_over_reference, read_ratio, "uA", arguments)
+    return cells_main(TOOL, "Print every mirror's ratio error from a bench run.", CELLS, LARGEST,
+                      cell_error, arguments)
 
 
 if __name__ == "__main__":

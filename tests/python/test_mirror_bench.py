@@ -1,85 +1,192 @@
 # Mirror bench tests
 
 import os
-import shutil
-import subprocess
+import re
 import sys
+import tomllib
 
 import pytest
 
-from bench_deck import ROOT, BenchError, parse_figures, run_deck  # noqa: F401
+from bench_deck import ROOT, BenchError, deck_includes, parse_figures, run_deck
 from test_mos_bench import degeneration_loss_pct
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "mirror_bench"))
 import bench_post  # noqa: E402
 import mirror_post  # noqa: E402
+import write_logs  # noqa: E402
 
 DECK = ROOT / "benches" / "mirror.sp"
-POST = ROOT / "benches" / "mirror_post.py"
+POST = "mirror_post.py"
 CASES = ROOT / "tests" / "cases" / "mirror_bench"
-DESIGN = CASES / "mirror_large.toml"
+DESIGNS = ROOT / "designs" / "primitives"
+BUILT = ROOT / "build" / "primitives"
 
-BENCH_FIGURES = ("iref_ua", "iout_ua")
-POST_FIGURES = ("ratio_error_signed_pct", "ratio_error_pct")
+CELLS = ("mirror_small", "mirror_medium", "mirror_large", "mirror_minimum")
+LARGEST = "mirror_large"
+RATIOS = {"mirror_small": 1, "mirror_medium": 2, "mirror_large": 4, "mirror_minimum": 1}
+BENCH_FIGURES = tuple(f"{cell}_{quantity}" for cell in CELLS for quantity in ("iref_ua", "iout_ua"))
+CELL_FIGURES = tuple(f"{cell}_error_signed_pct" for cell in CELLS)
+POST_FIGURES = CELL_FIGURES + ("ratio_error_signed_pct", "ratio_error_pct")
 POINT_FIGURES = ("ids", "gm", "gmb", "gds")
-OUTPUT_DEVICE = "@n.xdut.xmout.nsg13_lv_nmos"
+DENSITY_UA_PER_UM = 6.25
 LIMIT_PCT = 1
 
 
-def run_post(folder, design=DESIGN, environment=None):
-    environment = (os.environ | {"SIGNOFF_DIR": str(folder)}) if environment is None else environment
-    return subprocess.run([sys.executable, str(POST), "--design", str(design)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+def device(cell, name):
+    kind = "pmos" if read_design(DESIGNS / f"{cell}.toml")["mirror"]["device"] == "pmos" else "nmos"
+    return f"@n.x{cell}.{name}.nsg13_lv_{kind}"
 
 
-def post_figures(folder, design=DESIGN):
-    result = run_post(folder, design)
+def read_design(path):
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
+def point_probes(cell):
+    return tuple((f"{cell}_{name}_{figure}", f"{device(cell, name)}[{figure}]")
+                 for name in ("xmref", "xmout") for figure in POINT_FIGURES)
+
+
+def device_point(figures, cell, name):
+    return {figure: figures[f"{cell}_{name}_{figure}"] for figure in POINT_FIGURES}
+
+
+def run_bench(folder, stand_ins, probes=()):
+    """Run the deck with the given stand-ins, taking every other cell from Babka's netlist."""
+    if stand_ins is not None:
+        stand_ins = {cell: CASES / name for cell, name in stand_ins.items()}
+    return run_deck(folder, DECK, stand_ins, BENCH_FIGURES, probes)
+
+
+def post_figures(run_post, log):
+    result = run_post(POST, log=log)
     assert result.returncode == 0, f"mirror_post exited with {result.returncode}: {result.stderr}"
-    return parse_figures(result.stdout, POST_FIGURES)
+    return parse_figures(result.stdout, POST_FIGURES), result.stderr
 
 
-def post_log(tmp_path, log_name, design=DESIGN):
-    shutil.copy(CASES / log_name, tmp_path / "run.log")
-    return run_post(tmp_path, design)
+def worst_cell(stderr):
+    found = re.findall(r"worst cell (\w+):", stderr)
+    assert len(found) == 1, f"the post named {len(found)} worst cells"
+    return found[0]
 
 
-def run_bench(folder, stand_in, probes=()):
-    stand_in = None if stand_in is None else CASES / stand_in
-    return run_deck(folder, DECK, stand_in, BENCH_FIGURES, probes)
+def reference_width_um(cell):
+    match = re.search(r"(?im)^XMREF\s.*\bw=([\d.]+)u\b", (BUILT / f"{cell}.spice").read_text())
+    assert match, f"no reference device in {cell}.spice"
+    return float(match.group(1))
+
+
+def reference_gain_pct(reference, output, source_ohm):
+    """First-order output rise when the reference device's source sits on a resistance.
+
+    The reference's gate, tied to its drain, rises until its current is back, and the output,
+    whose drain follows ref, sees that rise on its gate and drain.
+    """
+    gate_rise = ((reference["gm"] + reference["gmb"] + reference["gds"]) * reference["ids"] * source_ohm
+                 / (reference["gm"] + reference["gds"]))
+    return 100 * (output["gm"] + output["gds"]) * gate_rise / output["ids"]
 
 
 @pytest.fixture(scope="module")
-def output_point(tmp_path_factory):
-    probes = tuple((name, f"{OUTPUT_DEVICE}[{name}]") for name in POINT_FIGURES)
-    _, figures = run_bench(tmp_path_factory.mktemp("output_op"), "ideal.spice", probes)
-    return {name: figures[name] for name in POINT_FIGURES}
+def schematic_run(tmp_path_factory):
+    probes = sum((point_probes(cell) for cell in ("mirror_large", "mirror_medium")), ())
+    return run_bench(tmp_path_factory.mktemp("schematic"), {}, probes)
 
 
-def test_ideal_stand_in_has_no_ratio_error(tmp_path, report):
-    folder, figures = run_bench(tmp_path, "ideal.spice")
-    errors = post_figures(folder)
-    report(f"ideal: iref {figures['iref_ua']:.6f} uA, iout {figures['iout_ua']:.6f} uA, "
-           f"error {errors['ratio_error_signed_pct']:.6f} %")
+# Deck
 
-    assert figures["iref_ua"] == pytest.approx(50, rel=1e-9)
-    assert figures["iout_ua"] == pytest.approx(200, rel=1e-3)
-    assert abs(errors["ratio_error_signed_pct"]) <= 0.05
-    assert errors["ratio_error_pct"] == pytest.approx(abs(errors["ratio_error_signed_pct"]), abs=1e-6)
+def test_deck_holds_every_mirror(report):
+    mirrors = sorted(path.stem for path in DESIGNS.glob("*.toml")
+                     if read_design(path).get("primitive") == "mirror")
+    deck = DECK.read_text()
+    instances = re.findall(r"(?im)^x(\w+)\s.*\s(\w+)\s*$", deck)
+    report(f"designs {', '.join(mirrors)}; deck instances {', '.join(name for name, _ in instances)}")
+
+    assert sorted(CELLS) == mirrors
+    assert mirror_post.CELLS == CELLS and mirror_post.LARGEST == LARGEST
+    assert [name for name, _ in instances] == [cell for _, cell in instances] == list(CELLS)
+    assert deck_includes(deck) == [f"build/primitives/{cell}.spice" for cell in CELLS]
+    assert {cell: read_design(DESIGNS / f"{cell}.toml")["mirror"]["ratio"] for cell in CELLS} == RATIOS
 
 
-def test_source_resistance_matches_hand_calculation(tmp_path, report, output_point):
-    folder, figures = run_bench(tmp_path, "source_5ohm.spice")
-    errors = post_figures(folder)
+def test_schematic_cells_have_no_ratio_error(report, run_post, schematic_run):
+    folder, figures = schematic_run
+    errors, _ = post_figures(run_post, folder / "run.log")
+
+    for cell in CELLS:
+        iref, iout = figures[f"{cell}_iref_ua"], figures[f"{cell}_iout_ua"]
+        report(f"{cell}: iref {iref:.6f} uA, iout {iout:.6f} uA, error {errors[f'{cell}_error_signed_pct']:.6f} %")
+        assert iref == pytest.approx(DENSITY_UA_PER_UM * reference_width_um(cell), rel=1e-9)
+        assert iout == pytest.approx(RATIOS[cell] * iref, rel=1e-3)
+        assert abs(errors[f"{cell}_error_signed_pct"]) <= 0.05
+
+    assert errors["ratio_error_signed_pct"] == errors["mirror_large_error_signed_pct"]
+    assert errors["ratio_error_pct"] == pytest.approx(max(abs(errors[name]) for name in CELL_FIGURES), abs=1e-6)
+
+
+def test_output_source_resistance_matches_hand_calculation(tmp_path, report, run_post, schematic_run):
+    folder, figures = run_bench(tmp_path, {"mirror_large": "source_5ohm.spice"})
+    errors, stderr = post_figures(run_post, folder / "run.log")
+    output = device_point(schematic_run[1], "mirror_large", "xmout")
 
     # Lower the output current by the source degeneration of the output device
-    expected = -degeneration_loss_pct(output_point, source_ohm=5)
-    report(f"5 ohm source: iout {figures['iout_ua']:.4f} uA, printed {errors['ratio_error_signed_pct']:.4f} %, "
-           f"hand {expected:.4f} % (gm {output_point['gm']:.4e} S, gmb {output_point['gmb']:.4e} S, "
-           f"gds {output_point['gds']:.4e} S)")
+    expected = -degeneration_loss_pct(output, source_ohm=5)
+    signed = errors["mirror_large_error_signed_pct"]
+    report(f"5 ohm in mirror_large's output source: iout {figures['mirror_large_iout_ua']:.4f} uA, "
+           f"printed {signed:.4f} %, hand {expected:.4f} % (gm {output['gm']:.4e} S, "
+           f"gmb {output['gmb']:.4e} S, gds {output['gds']:.4e} S)")
 
-    assert output_point["ids"] == pytest.approx(200e-6, rel=1e-3)
-    assert errors["ratio_error_signed_pct"] == pytest.approx(expected, rel=0.1)
+    assert output["ids"] == pytest.approx(200e-6, rel=1e-3)
+    assert signed == pytest.approx(expected, rel=0.1)
+    assert errors["ratio_error_signed_pct"] == signed
+    assert errors["ratio_error_pct"] == pytest.approx(-signed, abs=1e-6) and -signed > LIMIT_PCT
+    assert worst_cell(stderr) == "mirror_large"
+
+
+@pytest.mark.parametrize("cell, stand_in, source_ohm", [
+    ("mirror_large", "reference_source_large.spice", 20),
+    ("mirror_medium", "reference_source_medium.spice", 60),
+])
+def test_reference_source_resistance_reads_positive(tmp_path, report, run_post, schematic_run,
+                                                     cell, stand_in, source_ohm):
+    folder, figures = run_bench(tmp_path, {cell: stand_in})
+    errors, stderr = post_figures(run_post, folder / "run.log")
+    reference = device_point(schematic_run[1], cell, "xmref")
+    output = device_point(schematic_run[1], cell, "xmout")
+
+    expected = reference_gain_pct(reference, output, source_ohm)
+    signed = errors[f"{cell}_error_signed_pct"]
+    report(f"{source_ohm} ohm in {cell}'s reference source: iout {figures[f'{cell}_iout_ua']:.4f} uA, "
+           f"printed {signed:+.4f} %, hand {expected:+.4f} %, worst cell {worst_cell(stderr)}")
+
+    assert signed > LIMIT_PCT
+    assert signed == pytest.approx(expected, rel=0.1)
+    assert errors["ratio_error_pct"] == pytest.approx(signed, abs=1e-6)
+    assert worst_cell(stderr) == cell
+
+
+@pytest.mark.parametrize("cell", [
+    pytest.param("mirror_small", marks=pytest.mark.xfail(strict=True, reason=(
+        "a 1:1 mirror is the same circuit with ref and out swapped, so swapped mirror_small "
+        "prints +0.000018 %, inside the 1 % limit"))),
+    "mirror_medium",
+    "mirror_large",
+    pytest.param("mirror_minimum", marks=pytest.mark.xfail(strict=True, reason=(
+        "a 1:1 mirror is the same circuit with ref and out swapped, so swapped mirror_minimum "
+        "prints +0.000014 %, inside the 1 % limit"))),
+])
+def test_swapped_ports_read_past_limit(tmp_path, report, run_post, cell):
+    folder, figures = run_bench(tmp_path, {cell: f"swapped_{cell.removeprefix('mirror_')}.spice"})
+    errors, stderr = post_figures(run_post, folder / "run.log")
+    signed = errors[f"{cell}_error_signed_pct"]
+    report(f"{cell} with ref and out swapped: iref {figures[f'{cell}_iref_ua']:.4f} uA, "
+           f"iout {figures[f'{cell}_iout_ua']:.4f} uA, printed {signed:+.6f} %")
+
+    # The output device now sets the voltage and the reference device copies it
+    assert signed == pytest.approx(100 * (1 / RATIOS[cell] ** 2 - 1), abs=0.5)
     assert errors["ratio_error_pct"] > LIMIT_PCT
+    assert worst_cell(stderr) == cell
 
 
 def test_missing_stand_in_fails(tmp_path, report):
@@ -88,83 +195,125 @@ def test_missing_stand_in_fails(tmp_path, report):
     report(f"missing stand-in: {str(caught.value).splitlines()[0]}")
 
 
-@pytest.mark.parametrize("log_name, expected", [
-    ("above_limit.txt", 1.01),
-    ("below_limit.txt", 0.99),
-    ("low_output.txt", -1.01),
-])
-def test_figures_beside_limit(tmp_path, report, log_name, expected):
-    result = post_log(tmp_path, log_name)
-    assert result.returncode == 0, result.stderr
-    figures = parse_figures(result.stdout, POST_FIGURES)
-    report(f"{log_name}: ratio_error_signed_pct {figures['ratio_error_signed_pct']}, "
-           f"ratio_error_pct {figures['ratio_error_pct']}")
+# Post
 
-    assert figures["ratio_error_signed_pct"] == pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("log_name, cell, expected", [
+    ("above_limit.txt", "mirror_large", 1.01),
+    ("below_limit.txt", "mirror_large", 0.99),
+    ("low_output.txt", "mirror_large", -1.01),
+    ("low_inside.txt", "mirror_medium", -0.99),
+])
+def test_figures_beside_limit(report, run_post, log_name, cell, expected):
+    figures, stderr = post_figures(run_post, CASES / log_name)
+    report(f"{log_name}: {cell}_error_signed_pct {figures[f'{cell}_error_signed_pct']}, "
+           f"ratio_error_pct {figures['ratio_error_pct']}, worst cell {worst_cell(stderr)}")
+
+    for name in CELLS:
+        assert figures[f"{name}_error_signed_pct"] == pytest.approx(expected if name == cell else 0, abs=1e-6)
+    assert figures["ratio_error_signed_pct"] == figures["mirror_large_error_signed_pct"]
     assert figures["ratio_error_pct"] == pytest.approx(abs(expected), abs=1e-6)
     assert (figures["ratio_error_pct"] > LIMIT_PCT) == (abs(expected) > LIMIT_PCT)
+    assert worst_cell(stderr) == cell
 
 
-def test_sign_follows_output_current(tmp_path):
-    high = post_log(tmp_path, "above_limit.txt")
-    low = post_log(tmp_path, "low_output.txt")
-    high_error = parse_figures(high.stdout, POST_FIGURES)["ratio_error_signed_pct"]
-    low_error = parse_figures(low.stdout, POST_FIGURES)["ratio_error_signed_pct"]
+@pytest.mark.parametrize("log_name, cell, expected", [
+    ("worst_first.txt", "mirror_small", -0.8),
+    ("worst_last.txt", "mirror_minimum", 0.8),
+])
+def test_worst_pick_in_both_orders(report, run_post, log_name, cell, expected):
+    figures, stderr = post_figures(run_post, CASES / log_name)
+    report(f"{log_name}: mirror_small {figures['mirror_small_error_signed_pct']:+.6f} %, "
+           f"mirror_minimum {figures['mirror_minimum_error_signed_pct']:+.6f} %, worst cell {worst_cell(stderr)}")
 
-    assert high_error > 0 > low_error
+    assert worst_cell(stderr) == cell
+    assert f"worst cell {cell}: {expected:+.6f} %" in stderr
+    assert figures["ratio_error_pct"] == pytest.approx(abs(expected), abs=1e-6)
+    assert figures["ratio_error_signed_pct"] == 0
+
+
+def test_sign_follows_output_current(run_post):
+    high, _ = post_figures(run_post, CASES / "above_limit.txt")
+    low, _ = post_figures(run_post, CASES / "low_output.txt")
+
+    assert high["ratio_error_signed_pct"] > 0 > low["ratio_error_signed_pct"]
 
 
 @pytest.mark.parametrize("log_name, message", [
     (None, "cannot read"),
-    ("empty.txt", "printed 0 times"),
-    ("missing_output.txt", "iout_ua printed 0 times"),
-    ("twice.txt", "iout_ua printed 2 times"),
+    ("", "mirror_small_iref_ua printed 0 times"),
+    ("missing_output.txt", "mirror_large_iout_ua printed 0 times"),
+    ("missing_cell.txt", "mirror_minimum_iref_ua printed 0 times"),
+    ("twice.txt", "mirror_large_iout_ua printed 2 times"),
     ("garbled.txt", "is no number"),
     ("nan.txt", "is no number"),
     ("infinite.txt", "is not finite"),
-    ("zero_reference.txt", "must be positive"),
-    ("negative_reference.txt", "must be positive"),
+    ("zero_reference.txt", "mirror_medium_iref_ua = 0.0 must be positive"),
+    ("negative_reference.txt", "mirror_minimum_iref_ua = -7.5 must be positive"),
     ("error.txt", "ngspice error"),
 ])
-def test_broken_log_fails(tmp_path, report, log_name, message):
-    result = run_post(tmp_path) if log_name is None else post_log(tmp_path, log_name)
-    report(f"{log_name or 'no run.log'}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+def test_broken_log_fails(report, run_post, log_name, message):
+    log = CASES / log_name if log_name else log_name
+    result = run_post(POST, log=log)
+    report(f"{log_name or ('empty run.log' if log_name == '' else 'no run.log')}: exit {result.returncode}, "
+           f"{result.stderr.strip().splitlines()[-1]}")
 
     assert result.returncode != 0
     assert message in result.stderr
-    assert "ratio_error" not in result.stdout
+    assert result.stdout == ""
 
 
-@pytest.mark.parametrize("design_name, message", [
-    ("missing_ratio.toml", "has no mirror.ratio"),
-    ("fractional_ratio.toml", "must be a whole number"),
-    ("zero_ratio.toml", "must be a whole number"),
-    ("absent.toml", "cannot read the design file"),
+@pytest.mark.parametrize("cell, design_name, message", [
+    ("mirror_medium", "broken.toml", "is no valid TOML"),
+    ("mirror_minimum", "no_mirror.toml", "has no [mirror] table"),
+    ("mirror_small", "missing_ratio.toml", "has no mirror.ratio"),
+    ("mirror_large", "fractional_ratio.toml", "must be a whole number"),
+    ("mirror_large", "zero_ratio.toml", "must be a whole number"),
+    ("mirror_medium", None, "cannot read the design file"),
 ])
-def test_broken_design_fails(tmp_path, report, design_name, message):
-    result = post_log(tmp_path, "below_limit.txt", CASES / design_name)
-    report(f"{design_name}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+def test_broken_design_fails(report, run_post, cell, design_name, message):
+    # Lay every cell's design beside the log and replace one
+    designs = {f"{name}.toml": DESIGNS / f"{name}.toml" for name in CELLS}
+    if design_name is None:
+        del designs[f"{cell}.toml"]
+    else:
+        designs[f"{cell}.toml"] = CASES / design_name
+    result = run_post(POST, log=CASES / "below_limit.txt", files=designs, arguments=("--designs", run_post.folder))
+    report(f"{design_name or 'no design'} as {cell}: exit {result.returncode}, "
+           f"{result.stderr.strip().splitlines()[-1]}")
 
     assert result.returncode != 0
     assert message in result.stderr
+    assert result.stdout == ""
 
 
-def test_unset_folder_fails():
+def test_designs_folder_is_read(run_post):
+    designs = {f"{name}.toml": DESIGNS / f"{name}.toml" for name in CELLS}
+    result = run_post(POST, log=CASES / "below_limit.txt", files=designs, arguments=("--designs", run_post.folder))
+    figures = parse_figures(result.stdout, POST_FIGURES)
+
+    assert result.returncode == 0, result.stderr
+    assert str(run_post.folder / "mirror_large.toml") in result.stderr
+    assert figures["ratio_error_pct"] == pytest.approx(0.99, abs=1e-6)
+
+
+def test_unset_folder_fails(run_post):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(ROOT, environment=environment)
+    result = run_post(POST, environment=environment)
 
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-def test_ratio_error_arithmetic():
-    assert mirror_post.ratio_error_pct(50, 200, 4) == 0
-    assert mirror_post.ratio_error_pct(50, 202.02, 4) == pytest.approx(1.01, abs=1e-12)
-    assert mirror_post.ratio_error_pct(25, 24.75, 1) == pytest.approx(-1, abs=1e-12)
+def test_log_cases_match_their_generator():
+    for name, changes in write_logs.CASES.items():
+        assert (CASES / name).read_text() == write_logs.log_text(changes), f"{name} differs from write_logs.py"
+
+
+def test_currents_and_ratios_parse():
+    text = (CASES / "low_inside.txt").read_text()
+
+    assert mirror_post.read_currents(text, "mirror_medium") == (25, 49.505)
+    assert mirror_post.read_currents(text, "mirror_minimum") == (7.5, 7.5)
+    assert all(mirror_post.read_ratio(DESIGNS / f"{cell}.toml") == RATIOS[cell] for cell in CELLS)
+    assert mirror_post.cell_error(text, "mirror_medium", DESIGNS / "mirror_medium.toml") == pytest.approx(-0.99)
     assert bench_post.figure("ratio_error_signed_pct", -1e-9, 6) == "ratio_error_signed_pct = 0.000000"
-
-
-def test_currents_parse():
-    text = (CASES / "below_limit.txt").read_text()
-    assert mirror_post.read_currents(text) == (50, 201.98)
-    assert mirror_post.read_ratio(DESIGN) == 4

@@ -3,11 +3,10 @@
 import pytest
 
 from bench_deck import ROOT, parse_figures, run_deck, run_ngspice
-from test_mirror_bench import BENCH_FIGURES, DECK, OUTPUT_DEVICE, POINT_FIGURES, post_figures, run_bench
+from test_mirror_bench import BENCH_FIGURES, DECK, device_point, point_probes, post_figures, run_bench
 from test_mos_extracted import extract_cell, net, subckt_ports, wiring
 
 CELL = "mirror_large"
-DESIGN = ROOT / "designs" / "primitives" / f"{CELL}.toml"
 SCHEMATIC = ROOT / "build" / "primitives" / f"{CELL}.spice"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 
@@ -75,13 +74,11 @@ def ratio_error_pct(point, rises):
 
 
 @pytest.fixture(scope="module")
-def ideal_run(tmp_path_factory):
-    probes = tuple((name, f"{OUTPUT_DEVICE}[{name}]") for name in POINT_FIGURES)
-    folder, figures = run_bench(tmp_path_factory.mktemp("ideal"), "ideal.spice", probes)
-    return post_figures(folder, DESIGN), {name: figures[name] for name in POINT_FIGURES}
+def schematic_run(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("schematic"), {}, point_probes(CELL))
 
 
-def test_extracted_ratio_error_matches_strap_resistance(tmp_path_factory, report, ideal_run):
+def test_extracted_ratio_error_matches_strap_resistance(tmp_path_factory, report, run_post, schematic_run):
     netlist = extract_cell(CELL, report)
     assert subckt_ports(netlist, CELL) == subckt_ports(SCHEMATIC.read_text(), CELL) == PORTS
     resistors, nodes = split_netlist(netlist)
@@ -89,39 +86,40 @@ def test_extracted_ratio_error_matches_strap_resistance(tmp_path_factory, report
         f"{FINGERS[device]} {device} fingers on {len(set(nodes[device]['source']))} source "
         f"and {len(set(nodes[device]['drain']))} drain nodes" for device in DEVICES))
 
-    # Run the bench with the extracted mirror as its cell
-    folder, figures = run_deck(tmp_path_factory.mktemp("bench"), DECK, EXTRACTED, BENCH_FIGURES)
-    printed = post_figures(folder, DESIGN)
-    report(f"bench: iref {figures['iref_ua']:.9g} uA, iout {figures['iout_ua']:.9g} uA, "
-           f"ratio_error_signed_pct {printed['ratio_error_signed_pct']:.6f}")
+    # Run the bench with the extracted mirror as its cell and the other cells from Babka
+    folder, figures = run_deck(tmp_path_factory.mktemp("bench"), DECK, {CELL: EXTRACTED}, BENCH_FIGURES)
+    printed, _ = post_figures(run_post, folder / "run.log")
+    report(f"bench: iref {figures[f'{CELL}_iref_ua']:.9g} uA, iout {figures[f'{CELL}_iout_ua']:.9g} uA, "
+           f"{CELL}_error_signed_pct {printed[f'{CELL}_error_signed_pct']:.6f}")
 
     # Measure the terminal rises with the bench currents
     folder = tmp_path_factory.mktemp("rises")
-    currents = {device: 1e-6 * figures[f"i{device}_ua"] for device in DEVICES}
+    currents = {device: 1e-6 * figures[f"{CELL}_i{device}_ua"] for device in DEVICES}
     (folder / "rises.sp").write_text(rise_deck(resistors, nodes, currents))
     rises = parse_figures(run_ngspice(folder, "rises.sp"), RISE_FIGURES)
     report(", ".join(f"{name} {1e6 * value:.3f} uV" for name, value in rises.items()))
 
-    # Read the output device at the ideal bench's bias
-    ideal_errors, point = ideal_run
-    report(", ".join(f"{name} = {value:.6g}" for name, value in point.items()))
+    # Read the output device at the schematic bench's bias
+    ideal_errors, _ = post_figures(run_post, schematic_run[0] / "run.log")
+    output = device_point(schematic_run[1], CELL, "xmout")
+    report(", ".join(f"{name} = {value:.6g}" for name, value in output.items()))
 
     # Compare with the hand value and with source and drain exchanged
     exchanged_rises = {}
     for device in DEVICES:
         exchanged_rises[f"{device}_source_v"] = -rises[f"{device}_drain_v"]
         exchanged_rises[f"{device}_drain_v"] = -rises[f"{device}_source_v"]
-    expected = ratio_error_pct(point, rises)
-    exchanged = ratio_error_pct(point, exchanged_rises)
-    signed = printed["ratio_error_signed_pct"]
+    expected = ratio_error_pct(output, rises)
+    exchanged = ratio_error_pct(output, exchanged_rises)
+    signed = printed[f"{CELL}_error_signed_pct"]
     report(f"printed {signed:.6f} %, hand {expected:.6f} %, "
            f"off by {100 * (expected - signed) / signed:+.1f} % (exchanged {exchanged:.6f} %, "
-           f"ideal stand-in {ideal_errors['ratio_error_signed_pct']:.6f} %)")
+           f"schematic cell {ideal_errors[f'{CELL}_error_signed_pct']:.6f} %)")
 
-    # Compare the printed figure itself and no stand-in, since the ideal devices print under
+    # Compare the printed figure itself and no stand-in, since the schematic cell prints under
     # a twentieth of it and tighter solver tolerances move the output current by under 1e-11 of it
-    assert printed["ratio_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
-    assert abs(ideal_errors["ratio_error_signed_pct"]) <= 0.05 * abs(signed)
+    assert printed["ratio_error_signed_pct"] == signed
+    assert abs(ideal_errors[f"{CELL}_error_signed_pct"]) <= 0.05 * abs(signed)
     assert rises["ref_source_v"] > 0 and rises["out_source_v"] > 0
     assert rises["ref_drain_v"] < 0 and rises["out_drain_v"] < 0
     assert abs(expected - signed) <= 0.1 * abs(signed)
