@@ -370,17 +370,48 @@ The test tests/python/test_mos_extracted.py compares the tt loss with a hand cal
 
 ## Bench mirror
 
-benches/mirror.sp forces 50 uA into ref of mirror_large and holds out at the voltage of ref through a unity voltage follower, with s and b at 0 V. The post script benches/mirror_post.py reads both currents and the ratio from the design file and prints mirror.ratio_error_signed_pct, 100 (I_out / (ratio I_ref) - 1), and its magnitude mirror.ratio_error_pct, which the specification limits to 1 %. The sign-off run of this commit printed:
+benches/mirror.sp measures every mirror of the library in one deck. mirror_small and mirror_large are NMOS cells with s and b at 0 V, and mirror_medium and mirror_minimum are PMOS cells with s and b on the 1.2 V supply. Each cell has its own reference current at 6.25 uA per um of reference gate width, the density of 50 uA in the 8 um reference of mirror_large, which flows into ref of an NMOS cell and is drawn out of ref of a PMOS cell. A unity voltage follower of its own holds each cell's out at the voltage of its ref, and sense sources in series with ref and out give the currents that the deck prints as `<cell>_iref_ua` and `<cell>_iout_ua`.
 
-| Corner | Ratio error (%) |
-|---|---|
-| tt | 0.0128 |
-| ss_hot | 0.0109 |
-| ff_cold | 0.0154 |
+| Cell | Device | Ratio | Reference gate width (um) | Reference current (uA) |
+|---|---|---|---|---|
+| mirror_small | nmos | 1:1 | 4 | 25 |
+| mirror_medium | pmos | 1:2 | 4 | 25 |
+| mirror_large | nmos | 1:4 | 8 | 50 |
+| mirror_minimum | pmos | 1:1 | 1.2 | 7.5 |
 
-The test tests/python/test_mirror_extracted.py compares the tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and -0.0299 %, of the wrong sign, with source and drain exchanged.
+The post script benches/mirror_post.py reads each cell's ratio from the cell's own design file in designs/primitives and prints `<cell>_error_signed_pct`, 100 (I_out / (ratio I_ref) - 1), for every cell. The binding figure mirror.ratio_error_pct is the largest magnitude over the four cells, which the specification limits to 1 %, and post.log names the cell that set it. mirror.ratio_error_signed_pct is the signed error of mirror_large, the cell on which the mismatch row is read. Resistance in a reference device's source adds its drop to the gate voltage that both devices share and reads positive. Resistance in an output device's source reads negative.
 
-Over 30 mismatch samples at tt the standard deviation of the signed error is 2.68 %, against 0.5 % in the stretch row, which therefore stays missed. By a Pelgrom estimate, not a run, the 4 um^2 reference and 16 um^2 output have a threshold mismatch of a few millivolts against a gm/Id near 12 per volt, so meeting 0.5 % would take roughly thirty times the gate area.
+A `signoff sim signoff/primitives.toml mirror` run on commit 1f25b3b, on the extracted netlists (parasitics "rc") of all four cells, printed these signed errors:
+
+| Cell | tt (%) | ss_hot (%) | ff_cold (%) |
+|---|---|---|---|
+| mirror_small | +0.020171 | +0.017297 | +0.024016 |
+| mirror_medium | +0.015804 | +0.014314 | +0.017947 |
+| mirror_large | +0.012811 | +0.010928 | +0.015385 |
+| mirror_minimum | +0.033105 | +0.030685 | +0.036659 |
+| mirror.ratio_error_pct | 0.033105 | 0.030685 | 0.036659 |
+
+mirror_minimum is the worst cell at every corner, and the row is met with 0.0367 % at ff_cold. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
+
+The test tests/python/test_mirror_extracted.py compares mirror_large's tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and -0.0299 %, of the wrong sign, with source and drain exchanged.
+
+The test tests/python/test_mirror_bench.py runs the deck on Babka's schematic netlists, where no cell prints more than 0.0001 %, and on stand-ins for one cell each. In a pytest run on commit 1f25b3b they printed:
+
+| Stand-in | Printed (%) | Hand calculation (%) |
+|---|---|---|
+| 5 ohm in the output source of mirror_large | -1.3666 | -1.3724 |
+| 20 ohm in the reference source of mirror_large | +1.3975 | +1.3915 |
+| 60 ohm in the reference source of mirror_medium | +1.2592 | +1.2551 |
+| ref and out swapped in mirror_large | -93.749997 | -93.75 |
+| ref and out swapped in mirror_medium | -74.999975 | -75 |
+| ref and out swapped in mirror_small | +0.000018 | 0 |
+| ref and out swapped in mirror_minimum | +0.000014 | 0 |
+
+For the reference source, the shared gate rises by (gm + gmb + gds) I_ref R / (gm + gds) of the reference device, and the output current follows through gm + gds of the output device, whose drain follows ref. With ref and out swapped, the output device takes the reference current and the reference device copies a ratio-th of it, so the error is 100 (1 / ratio^2 - 1), far past the limit. A 1:1 mirror is the same circuit with its ports swapped, so the bench cannot see a swap in mirror_small or mirror_minimum. Those two cases are kept as strict xfails, and such a swap is left to LVS.
+
+The post's own cases are generated by tests/cases/mirror_bench/write_logs.py. They hold +1.01 %, +0.99 % and -1.01 % on mirror_large and -0.99 % on mirror_medium. The worst pick is tested in both orders, with -0.8 % on mirror_small against +0.6 % on mirror_minimum and -0.6 % against +0.8 %. A missing run.log, an empty log, a current that is missing, repeated, garbled or infinite, a reference current that is not positive, an ngspice error, a missing design file, a broken TOML file, a design without a [mirror] table and a missing, zero or fractional ratio each make the post exit non-zero.
+
+Over 30 mismatch samples at tt the standard deviation of mirror_large's signed error is 2.74 %, against 0.5 % in the stretch row, which therefore stays missed. The samples are not those of the single-cell deck of earlier commits, which gave 2.68 %. Sample 1 run again with mirror_large alone printed 188.15 uA at out, against 199.47 uA in the four-cell deck, so the draws depend on the other devices in the deck. The same run printed a spread of 4.89 % for mirror_small, 1.27 % for mirror_medium and 9.13 % for mirror_minimum, which no row gates. By a Pelgrom estimate, not a run, the 4 um^2 reference and 16 um^2 output of mirror_large have a threshold mismatch of a few millivolts against a gm/Id near 12 per volt, so meeting 0.5 % would take roughly thirty times the gate area.
 
 ## Bench pair
 
