@@ -12,7 +12,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 RINGS := $(filter ring_%,$(CELLS))
 CONFIGS := signoff/primitives.toml signoff/vga.toml
 
-.PHONY: all views check test cargo-test pytest reference check-rings signoff clean
+.PHONY: all views check test cargo-test pytest reference check-rings centroid signoff clean
 
 all: views
 
@@ -27,7 +27,7 @@ views: $(VIEWS)
 
 check: test signoff
 
-test: cargo-test pytest reference check-rings
+test: cargo-test pytest reference check-rings centroid
 
 cargo-test:
 	$(CARGO) test --release --locked
@@ -41,6 +41,10 @@ reference: views
 # Every guard ring must be closed, since extraction cannot see a gap
 check-rings: views
 	for cell in $(RINGS); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell || exit 1; done
+
+# Matched devices drawn as common centroid must share it within 10 nm
+centroid: views
+	$(PYTHON) python/centroid.py --all designs/primitives build/primitives
 
 # Every configuration runs whole; a FAIL or ERROR stops make
 signoff: views
