@@ -11,7 +11,7 @@ make          # builds every view from source into build/primitives/
 make check    # runs cargo test, pytest and the sign-off
 ```
 
-`make` writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives. `make check` runs cargo test, pytest and the Python reference over every built netlist, then `signoff run` on each configuration (signoff/primitives.toml and signoff/vga.toml), and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
+`make` writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives. `make check` runs cargo test, pytest, the Python reference over every built netlist and the ring-closure and centroid checks over the built GDS files, then `signoff run` on each configuration (signoff/primitives.toml and signoff/vga.toml), and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
 
 ## Tools
 
@@ -84,6 +84,76 @@ The four numbers are the box of the ring's diffusion in um. Where the contacts c
 Anything on the layers the check reads that it cannot read exactly is refused rather than skipped: a path, a box, a polygon that is not Manhattan, a placement turned by other than a multiple of 90 degrees or at a magnification other than 1, and a database unit that is not a whole number of nanometres.
 
 The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Three of them are listed misses, which the test prints without failing. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Metal1 is judged only over the ring's diffusion, so a gap in the diffusion alone is reported as open Metal1 as well (diffusion_gap_metal_whole). The check does not look across the band: on a band with several rows of contacts a missing inner row goes unseen, because every row falls on the same positions along the loop.
+
+## Centroid check
+
+```sh
+python3 python/centroid.py --all designs/primitives build/primitives
+python3 python/centroid.py GDS --cell NAME --kind KIND [--common-centroid]
+```
+
+The kit's device models have no process gradient, so the benches cannot tell a common-centroid layout from one with every finger of a device at one end. This check measures the placement instead. It reads the drawn GDS with the klayout Python package, apart from Babka's own placement code, finds the matched devices of each cell by connectivity from its port labels, and prints the distance between their centroids in nm. `make check` runs the first form (the Makefile's `centroid` target) over every pair, mirror, MOS array, resistor array and capacitor array in build/primitives, which takes about 1.5 s on 2 cores.
+
+The top cell is flattened, and the layer numbers are taken from the kit's KLayout layer properties by name, as for `babka build`. Nets are traced through diffusion (Activ outside GatPoly), poly (GatPoly outside PolyRes), Cont, every metal and via up to TopMetal2, and from the MIM through Vmim to TopMetal1. They take their names from the labels on the text layers of the metals, where Babka writes its ports. Each device is made of units:
+
+| Kind (`--kind`) | Devices | A unit of device x is |
+|---|---|---|
+| pair | A and B | a gate (GatPoly over Activ) whose poly is on ga or gb |
+| mirror | ref and out | a gate beside diffusion on ref or on out, because all gates share one net |
+| mos_array | one per pattern letter | a gate whose poly is on g followed by the letter in lower case |
+| resistors | 1, 2 and so on | an rppd body (GatPoly under PolyRes) reached from ak through bodies and unlabelled nets without passing another port |
+| capacitors | 1, 2 and so on | a MIM whose top plate is on topk, and whose Metal5 bottom plate must be on bottomk |
+
+Units on other nets, which are the dummies, are left out. The centroid of a device is the mean position of its units weighted by their area (gate, body or MIM), and the figure of a cell is the largest distance between the centroids of any two of its devices.
+
+Whether a cell must be common centroid is decided from its design file alone, never from the GDS:
+
+| Kind | Common centroid required when |
+|---|---|
+| pair | always |
+| mirror | at most one of ref_units and ratio x ref_units is odd, so that a symmetric row exists |
+| MOS array, resistor array, capacitor array | every letter or digit has the same mean position in the pattern |
+
+Such a cell fails when its figure is above 10 nm. Every other cell prints its figure with no limit, and a MOS array of one device has no figure. In the library, every pair, every mirror and the small, medium and large resistor and capacitor arrays must be common centroid. No MOS array of the library must be, and neither must the rule corners resistors_minimum (pattern 12) and capacitors_minimum (pattern 2132).
+
+Each cell prints its devices with their units, area and centroid, then its figure:
+
+```
+centroid: mirror_large (mirror, common centroid required) in build/primitives/mirror_large.gds
+  ref: 4 fingers, area 4.000 um2, centroid 11720.0 6500.0 nm
+  out: 16 fingers, area 16.000 um2, centroid 11720.0 6500.0 nm
+centroid: mirror_large: 0.0 nm between ref and out, limit 10 nm: pass
+```
+
+With `--all`, each design's cell is read from BUILD_DIR/CELL.gds, and the number of units of every device is compared with the design file. The one-cell form takes its devices from the port labels instead, and applies the limit only with `--common-centroid`, for example to a MOS array drawn in place of a pair.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every cell that must be common centroid is within 10 nm |
+| 1 | a cell that must be common centroid is above 10 nm, or a cell is wired against its design: units that differ from the design file, two port labels on one net, one label on two nets, a capacitor unit whose bottom plate is not on its own bottom port, or a resistor that reaches another port |
+| 2 | an input error, reported on stderr: a missing or garbled GDS, a cell the GDS does not hold, a missing port label, fewer than two matched devices, a device without units, an unreadable design file or a kit that cannot be loaded |
+
+A run of `make centroid` on commit 14245ff printed:
+
+| Cell | Required | Furthest apart | Figure (nm) |
+|---|---|---|---|
+| pair_joined_small, pair_joined_medium, pair_joined_large | yes | A and B | 0.0 |
+| pair_separate_small, pair_separate_medium, pair_separate_large | yes | A and B | 0.0 |
+| pair_minimum, pair_pmos | yes | A and B | 0.0 |
+| mirror_small, mirror_medium, mirror_large, mirror_minimum | yes | ref and out | 0.0 |
+| resistors_small, resistors_medium, resistors_large | yes | 1 and 2 | 0.0 |
+| resistors_minimum | no | 1 and 2 | 740.0 |
+| capacitors_small, capacitors_medium, capacitors_large | yes | 1 and 2 | 0.0 |
+| capacitors_minimum | no | 1 and 3 | 4000.0 |
+| nmos_array_small, pmos_array_small, nmos_array_minimum | no | A and B | 1020.0 |
+| pmos_array_minimum | no | A and B | 1530.0 |
+| nmos_array_medium, pmos_array_medium | no | A and B | 1770.0 |
+| nmos_array_large, pmos_array_large | no | A and B | 1760.0 |
+| pmos_array_long | no | one device | none |
+
+The test tests/python/test_centroid.py builds two pairs from tests/cases/centroid as MOS arrays with the sizes of pair_separate_large and separate sources. With the 16 A fingers beside the 16 B fingers the centroids lie 8670 nm apart, and with interleaved AABB units 1530 nm apart, each the pitch of the diffusion islands that the kit's rules give (0.3 um for a contact with its Activ enclosure at both ends, 16 or 2 fingers at 0.51 um, and 0.21 um of Act.b). Both fail with `--common-centroid`. Moving one MIM of capacitors_small by 20 nm gives a figure of 10.0 nm, which passes, and by 21 nm gives 10.5 nm, which fails. For mirror_large the test works out the finger positions from the kit's rules, with a finger pitch of 0.5 + 0.16 + 2 x 0.11 = 0.88 um, and both devices of BBABBBBABB centre midway between the tenth and eleventh fingers of the active island. With the row's left end read from the GDS at 500 nm, that is 11720 nm from the cell's left edge. The printed centroids, finger counts and gate areas agree with it to within 2 nm.
+
+The check sees only the geometry of the units. It gives no weight to the wiring, which the benches measure, and it cannot tell whether the pattern suits a gradient that is not linear.
 
 ## Design file of the MOS array
 
@@ -428,7 +498,7 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 |---|---|
 | crates/babka | the Rust library and the babka program |
 | designs/primitives | design files of the primitive cells |
-| python | the Python reference, which computes each cell's devices from its design file apart from the Rust netlister |
+| python | the Python reference, which computes each cell's devices from its design file apart from the Rust netlister, and the centroid check |
 | tests | pytest tests, their cases, and the patches and scripts of the faults (tests/faults) |
 | benches | ngspice testbenches (mos, mirror, pair, resistors, capacitors) and their post scripts |
 | signoff | sign-off configuration, the locked limits and the pending list |
