@@ -358,13 +358,13 @@ Every column holds the same number of units, units[k] divided by the number of c
 
 Every unit is a MIM over Metal5 with an array of Vmim cuts (0.42 um at 0.84 um, as the kit's own device) up to TopMetal1. The units of a column share one Metal5 bottom plate and one TopMetal1 top plate, and MIMs stand 1.8 um apart both ways, the largest of MIM.b, TM1.b, MIM.e and twice MIM.c plus the wide-metal spacing of Metal5. The column pitch is at least 4 um (TM2.a + TM2.b), so that a TopMetal2 strap fits over each column, at most 5 um wide because of the recommended rule TM2.bR. Top plates rise through TopVia2 arrays over each unit to their column's TopMetal2 strap, and bottom plates drop through Via4 rows beside each unit to a Metal4 strap under the column. The straps run out over and under the dummy rings, where no TopMetal1 may cross a MIM of another net, to one bus per plate beyond the rings (TopMetal1 for top plates, Metal5 for bottom plates), and every bus spans the whole core. Capacitor 1 leaves with its top plate upwards and its bottom plate downwards, capacitor 2 the other way round, and further pairs of capacitors follow the same rule.
 
-In capacitors_large the pattern 12212112 and the mirrored exits make the layout map onto itself under a turn of 180 degrees with the two capacitors exchanged, so both see exactly the same wiring. Each capacitor also has one pair of its own columns side by side, whose plates couple across the gap into its own capacitance. The pattern 1221, where only capacitor 2 has neighbouring columns, gave a ratio error of 0.10 % at ff_cold in a one-off run of the capacitors bench, outside CI.
+In capacitors_large the pattern 12212112 and the mirrored exits make the layout map onto itself under a turn of 180 degrees with the two capacitors exchanged, so both see exactly the same wiring. Each capacitor also has one pair of its own columns side by side, whose plates couple across the gap into its own capacitance. The pattern 1221 of the smaller arrays, where only capacitor 2 has neighbouring columns, reads -0.178 % on capacitors_small and -0.163 % on capacitors_medium at ff_cold in the capacitors bench (see its section), and gave 0.10 % on the 8 um units of capacitors_large in an earlier one-off run outside CI.
 
 The dummy units have their own MIM and Vmim cuts. Their Metal5 and TopMetal1 are drawn as continuous bands round the core and tied together through TopVia1 cuts in the gaps between dummies, outside every MIM, so both plates of every dummy are on vss and LVS drops them. The pin vss lies on the left band's TopMetal1. A capacitor array has no substrate tie, and its extracted netlist names the substrate under it as a node of its own.
 
 ## Primitive cells
 
-The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table. The bench mos measures the largest NMOS array, the bench mirror measures mirror_large, the bench pair measures pair_separate_large, and the benches resistors and capacitors measure resistors_large and capacitors_large.
+The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table. The bench mos measures the largest NMOS array. The benches mirror, pair, resistors and capacitors each measure every cell of their kind, sizes and rule corners alike, and report the worst, while their mismatch samples are read on the largest cell.
 
 | Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
