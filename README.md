@@ -384,9 +384,34 @@ Over 30 mismatch samples at tt the standard deviation of the signed error is 2.6
 
 ## Bench pair
 
-benches/pair.sp joins sa and sb of pair_separate_large to an ideal 1.2 mA sink, holds both drains at 0.9 V, sets the gates to 0.75 V plus and minus half of a differential input, and sweeps that input from -20 mV to 20 mV. The post script benches/pair_post.py finds where the two drain currents are equal and prints pair.offset_uv and its magnitude pair.offset_abs_uv, which the specification limits to 500 uV. The sign-off run of this commit printed 0.0256 uV at tt and ff_cold and 0.0254 uV at ss_hot. The figure is that small because the two rows cancel each other's wiring. The bench lists it under as_printed, since signoff would otherwise take it for a figure without its unit prefix. The unit is shown by the stand-in test of tests/python/test_pair_bench.py, where 2 ohm in series with sa moves the offset to +1391 uV and 2 ohm in series with sb to -1391 uV, as I R (gm + gmb + gds) / gm predicts. The joined form is not measured by the sign-off. A one-off run of the same deck on the extracted pair_joined_large, outside CI, gave -0.0009 uV.
+benches/pair.sp holds every pair cell of the library, each with its own tail and drain sources and all driven by one differential input, vid. The NMOS gates sit at 0.75 V plus and minus half of vid, both drains are held at 0.9 V, and each tail sinks 15 uA per um of gate width, the current density of pair_separate_large at 1.2 mA. The separate cells have sa and sb joined at the tail. pair_pmos is fed from the 1.2 V supply, with its body on the supply, its drains at 0 V and its input at 0.3 V plus and minus half of vid, so that its tail stays 0.22 V to 0.30 V below the supply and each device has 0.90 V to 0.98 V from source to drain in the run below. One sweep of vid from -50 mV to 50 mV in steps of 0.5 mV writes pair_sweep.txt, with the columns `<cell>_ia` and `<cell>_ib` for each cell in the order of the table below. The sweep is that wide because mismatch samples act on every cell in the deck, and the offset of pair_minimum spreads by more than 11 mV.
 
-Over 30 mismatch samples at tt the standard deviation of the offset is 2.64 mV, against 1 mV in the stretch row, which stays missed. The pair's size is set by the VGA's gain and bandwidth, not by this row.
+The post script benches/pair_post.py first reads run.log and fails on any ngspice error there, since ngspice can exit with status 0 after an error and leave no sweep or an old one. It then checks the header of the sweep against the expected cells, name by name and in order, and reads each cell's device from its design file. For each cell it finds the one input at which the two drain currents are equal, and it fails unless A's current rises and B's falls at every step (the other way round for PMOS), because the opposite sense means swapped gates or drains and would turn the sign around. A positive offset means that ga must stand above gb for equal currents. The post prints:
+
+| Figure | Meaning |
+|---|---|
+| `<cell>_offset_uv` | signed offset of each cell |
+| offset_uv | signed offset of pair_separate_large, the figure of the mismatch row, because the sign-off takes its mismatch figure from the largest cell |
+| offset_abs_uv | largest magnitude over every cell, limited by the specification to 500 uV, with the worst cell named on stderr |
+
+The `signoff sim` run on commit 2d8dff2 printed, on the extracted cells (parasitics "rc"):
+
+| Cell | Device | Tail (uA) | tt (uV) | ss_hot (uV) | ff_cold (uV) | Sigma over 30 samples at tt (mV) |
+|---|---|---|---|---|---|---|
+| pair_joined_small | nmos | 240 | -0.0018 | -0.0019 | -0.0017 | 5.37 |
+| pair_joined_medium | nmos | 960 | -0.0021 | -0.0022 | -0.0020 | 1.64 |
+| pair_joined_large | nmos | 1200 | -0.0002 | -0.0003 | -0.0001 | 2.93 |
+| pair_separate_small | nmos | 240 | 0.0165 | 0.0164 | 0.0165 | 5.30 |
+| pair_separate_medium | nmos | 960 | 0.0494 | 0.0489 | 0.0498 | 2.00 |
+| pair_separate_large | nmos | 1200 | 0.0261 | 0.0259 | 0.0263 | 2.98 |
+| pair_minimum | nmos | 72 | 0.0123 | 0.0122 | 0.0123 | 11.6 |
+| pair_pmos | pmos | 480 | 0.0045 | 0.0045 | 0.0046 | 2.19 |
+
+The worst cell is pair_separate_medium at every corner, so offset_abs_uv is 0.0498 uV at ff_cold. The figures are that small because the two rows cancel each other's wiring. A rerun of the tt deck of this run outside CI, with reltol = 1e-6, vntol = 1e-9 and steps of 0.1 mV, moved no figure by more than 0.001 uV. The bench lists every offset under as_printed, since signoff would otherwise take such figures for ones without their unit prefix. The unit is shown by the stand-in tests of tests/python/test_pair_bench.py. With 2 ohm in series with sa of pair_separate_large the offset is +1391.2 uV and with 2 ohm in series with sb it is -1391.2 uV, as I R (gm + gmb + gds) / gm predicts (1391.2 uV) from the device's operating point at 0.6 mA. With 2 ohm in the source of device A of pair_pmos it is -569.2 uV against -569.2 uV by hand, negative because a PMOS gate must fall to make up for its source drop.
+
+Over 30 mismatch samples at tt the standard deviation of offset_uv is 2.98 mV, against 1 mV in the stretch row, which stays missed. The pair's size is set by the VGA's gain and bandwidth, not by this row. The single-cell deck before it gave 2.64 mV with the same seeds, but the seeds no longer fall on the same draws for pair_separate_large once every cell is in the deck (sample 1 gave +1771 uV alone and -1563 uV among the eight cells), and 30 samples give a standard deviation only to about 13 %.
+
+The run of commit 2d8dff2 took 55 s on 2 cores: about 10 s to extract the eight cells and about 2 s for each of its 33 ngspice runs. A nodeset at each tail spares the gmin stepping at the operating point and at the start of the sweep, which cost over a third of every run.
 
 ## Bench resistors
 
