@@ -18,17 +18,22 @@ class PostError(Exception):
 
 
 # ngspice still prints figures after a failed operating point, found by gmin or source stepping or
-# a transient op, so its warnings void the run.
+# a transient op, and exits 0 after many errors, so these lines void a run.
+NGSPICE_ERROR = re.compile(
+    r"^\s*(?:error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|unable to open input file|^undefined parameter|^too (?:few|many) parameters for subcircuit",
+    re.IGNORECASE)
 UNSOLVED = re.compile(r"singular matrix|gmin stepping failed|source stepping failed|transient op started"
-                      r"|iteration limit reached|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+                      r"|iteration limit reached", re.IGNORECASE)
 
 
-def check_solved(text):
-    """Refuse a log in which ngspice did not solve the operating point."""
-    found = UNSOLVED.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
-        raise PostError(f"the operating point was not solved: {line}")
+def check_log(text):
+    """Refuse a log that holds an ngspice error or an operating point that was not solved."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if NGSPICE_ERROR.search(line):
+            raise PostError(f"line {number} of the log holds an ngspice error: {line.strip()[:200]!r}")
+        if UNSOLVED.search(line):
+            raise PostError(f"the operating point was not solved: line {number}: {line.strip()[:200]!r}")
 
 
 def progress(tool, message):
@@ -37,9 +42,7 @@ def progress(tool, message):
 
 def read_printed(text, names):
     """Return the values that the deck printed once each under the given names."""
-    if re.search(r"(?im)^\s*error\b", text):
-        raise PostError("the log holds an ngspice error")
-    check_solved(text)
+    check_log(text)
 
     values = []
     for name in names:
@@ -156,32 +159,6 @@ def cells_main(tool, about, cells, largest, cell_error, arguments=None):
         for name in cells:
             print(figure(f"{name}_error_signed_pct", errors[name], 6))
         print(figure("ratio_error_signed_pct", errors[largest], 6))
-        print(figure("ratio_error_pct", abs(error), 6))
-    except PostError as error:
-        print(f"{tool}: error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-def ratio_main(tool, about, design, read_values, read_nominal, unit, arguments=None):
-    """Print a ratio error from the two values of a bench run and the nominal ratio of its design."""
-    parser = argparse.ArgumentParser(description=about)
-    parser.add_argument("--design", type=Path, default=design, help="design file of the measured cell")
-    parser.add_argument("--folder", type=Path, help="run folder, $SIGNOFF_DIR by default")
-    options = parser.parse_args(arguments)
-
-    try:
-        # Read the two values and the nominal ratio
-        log, text = read_log(options.folder)
-        progress(tool, f"read {log}")
-        first, second = read_values(text)
-        progress(tool, f"reading {options.design}")
-        nominal = read_nominal(options.design)
-
-        # Print the figures
-        error = ratio_error_pct(first, second, nominal)
-        progress(tool, f"{first} {unit} against {second} {unit}, nominal ratio {nominal:g}")
-        print(figure("ratio_error_signed_pct", error, 6))
         print(figure("ratio_error_pct", abs(error), 6))
     except PostError as error:
         print(f"{tool}: error: {error}", file=sys.stderr)

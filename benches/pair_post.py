@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -20,21 +19,8 @@ CELLS = (
 )
 LARGEST = "pair_separate_large"
 COLUMNS = tuple(f"{cell}_{current}" for cell in CELLS for current in ("ia", "ib"))
-NGSPICE_ERROR = re.compile(
-    r"^\s*(?:error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|unable to open input file|^undefined parameter|^too (?:few|many) parameters for subcircuit",
-    re.IGNORECASE)
-
-
 def progress(message):
     bench_post.progress(TOOL, message)
-
-
-def check_log(text):
-    """Refuse a run whose log holds an ngspice error, since its sweep may be partial or stale."""
-    for number, line in enumerate(text.splitlines(), 1):
-        if NGSPICE_ERROR.search(line):
-            raise PostError(f"line {number} of the log holds an ngspice error: {line.strip()[:200]!r}")
 
 
 def read_devices(designs):
@@ -130,7 +116,7 @@ def main(arguments=None):
         # Refuse a failed run
         log, text = bench_post.read_log(options.folder)
         progress(f"reading {log}")
-        check_log(text)
+        bench_post.check_log(text)
         devices = read_devices(options.designs)
 
         # Read the sweep
