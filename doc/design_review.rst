@@ -195,7 +195,7 @@ Issue 7 holds two cases from a second reading of the plan and the specification.
    * - 7.2
      - The resistor_ratio_error row cannot see wiring resistance when the rppd arrays are extracted with capacitance only, so it passes with any routing.
      - The rppd arrays are extracted with "rc" too. If signoff cannot do so, the row stays on signoff/pending with a 'tool:' reason, and an own check computes each resistor's wire and via resistance.
-     - Built. Magic extracts the rppd arrays with their wire and via resistance (179 wiring resistors in resistors_large), so no 'tool:' row and no own wire check were needed. The wiring adds about 1.15 ohm to each 263 ohm resistor of resistors_large at tt, and the row resistor_ratio_error prints at most 0.0109 % (ff_cold) in the sign-off run.
+     - Built. Magic extracts the rppd arrays with their wire and via resistance (179 wiring resistors in resistors_large), so no 'tool:' row and no own wire check were needed. The wiring adds about 1.15 ohm to each 263 ohm resistor of resistors_large at tt, and the row resistor_ratio_error prints at most 0.0108 % (resistors_large at ff_cold) in the `signoff sim` run of the resistors bench on commit 56680ae.
 
 Findings while building the MOS array
 -------------------------------------
@@ -335,7 +335,7 @@ These cases came up while the rppd resistor array and the cap_cmim capacitor arr
      - Parallel segments fed from one end of their tracks see less track resistance near the pins. The two resistors of an interleaved pattern sit at different places along the tracks, so their wiring would differ. Found by reasoning while the layout was planned, not by a run.
      - serious
      - Pin a sits at the left end of each resistor's upper track and pin b at the right end of its lower track, and every track spans all active segments, so the path through any segment has the same length of track.
-     - cargo test parallel_resistors_are_fed_from_opposite_ends, and the row resistor_ratio_error (at most 0.0109 %).
+     - cargo test parallel_resistors_are_fed_from_opposite_ends, and the row resistor_ratio_error (at most 0.0108 %, resistors_large at ff_cold).
    * - E2
      - With the resistors' tracks in the same order above and below the row, one resistor would reach both its tracks by the short stubs and the other by the long ones. Found by reasoning.
      - minor
@@ -366,4 +366,49 @@ These cases came up while the rppd resistor array and the cap_cmim capacitor arr
      - minor
      - The generator follows the written rule and keeps every TopMetal2 strap at most 5 um wide.
      - cargo test top_metal2_straps_keep_to_the_recommended_width.
+
+Findings of the review of the primitive benches
+-----------------------------------------------
+
+The review of the mirror, pair, rings and passive arrays ran the benches on copies of the extracted netlists with faults planted, and recomputed every printed figure by hand. These are the cases that the benches could not see, and the ones found while they were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The kit's models have no process gradient, so the pair bench sees only unequal wiring. A pair drawn as a MOS array with all A fingers on one side read -49.6 uV, and an interleaved AABB pair -34.2 uV, both far inside the 500 uV row. No check proved common centroid.
+     - serious
+     - python/centroid.py reads the drawn GDS with klayout.db, finds the matched devices by connectivity from the port labels, and fails any cell that Babka draws as common-centroid when its centroids lie more than 10 nm apart. It runs in `make check`.
+     - `make centroid` (18 cells required, every one at 0.0 nm), and tests/python/test_centroid.py, where the two broken pairs read 8670 nm and 1530 nm and fail, and mirror_large's centroids equal the hand calculation.
+   * - F2
+     - With a1 and a2 both at 0.1 V and the current sensed at b, a dummy from a1 to the substrate or a dummy bridging a1 to a2 left the resistor figure unchanged. Only LVS guarded them.
+     - serious
+     - Every port of each resistor array sits at its own voltage (0.4, 0.2, 0.3 and 0.1 V, sub at 0 V), the current is sensed at both heads of each resistor, and the figure is the worst ratio error over the four pairs of heads.
+     - The stand-ins leak_a1_sub (-20.000 %) and bridge_a1_a2 (-11.765 %) of tests/python/test_resistors_bench.py, each equal to its hand calculation.
+   * - F3
+     - Each bench measured only the largest cell of its kind, so the PMOS mirrors, the joined and PMOS pairs, the series resistor arrays and capacitors_minimum were never measured, and the capacitor post could read only two capacitors.
+     - serious
+     - Each of the mirror, pair, resistors and capacitors benches instantiates every signed-off cell of its kind and reports the worst magnitude, naming the cell. The signed figure of the mismatch rows stays on the largest cell.
+     - The rows mirror_ratio_error (worst mirror_minimum, 0.0367 % at ff_cold), pair_offset (worst pair_separate_medium, 0.0498 uV), resistor_ratio_error (worst resistors_large, 0.0108 %) and capacitor_ratio_error (worst capacitors_small, 0.178 %), and the worst-pick tests of each bench in both orders.
+   * - F4
+     - Post cases were missing: the mirror's -0.99 %, resistance in its reference source, swapped ports, a broken design file; the pair's -499 uV, columns out of order, a flat current, a nan, a falling vid and an ngspice error in run.log; the capacitors' dropped unit, floating plate and swapped plates.
+     - minor
+     - Each case is under tests/cases with its test. A swapped ref and out on a 1:1 mirror is the same circuit, and swapped plates of one capacitor give the same capacitance, so these three cases are listed misses that only LVS can see.
+     - tests/python/test_mirror_bench.py, test_pair_bench.py and test_capacitors_bench.py, with the misses as strict xfails.
+   * - F5
+     - ngspice prints figures after an operating point that it did not solve. A capacitor with a floating top plate printed 680.96 fF after a singular-matrix warning, and a post would have passed it.
+     - serious
+     - bench_post.check_log refuses a log with an ngspice error, a singular matrix, failed gmin or source stepping, a transient op or an iteration limit, and every post calls it.
+     - tests/python/test_bench_post.py and the floating-plate stand-in of tests/python/test_capacitors_bench.py.
+   * - F6
+     - The mismatch draws of a sample depend on every device in the deck, so the stretch figures moved when the benches gained cells (mirror sigma 2.68 % to 2.74 %, pair sigma 2.64 mV to 2.98 mV). With 30 samples a sigma is known to about 13 %.
+     - minor
+     - None needed. Both rows stay missed stretch rows, and the README gives the new figures.
+     - The rows mirror_ratio_spread and pair_offset_spread in every sign-off run.
 
