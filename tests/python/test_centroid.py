@@ -181,11 +181,17 @@ def test_limit_of_ten_nanometres(shift, code, tmp_path, report):
     assert result.returncode == code
 
 
-def test_all_mode_fails_on_a_moved_unit(tmp_path):
+def design_folders(tmp_path, cell):
+    """Return a design folder holding one cell's design file and an empty build folder."""
     designs, built = tmp_path / "designs", tmp_path / "built"
     designs.mkdir()
     built.mkdir()
-    shutil.copy(DESIGNS / "capacitors_small.toml", designs)
+    shutil.copy(DESIGNS / f"{cell}.toml", designs)
+    return designs, built
+
+
+def test_all_mode_fails_on_a_moved_unit(tmp_path):
+    designs, built = design_folders(tmp_path, "capacitors_small")
     edit(BUILT / "capacitors_small.gds", built / "capacitors_small.gds",
          lambda layout, cell: moved_unit(layout, cell, 21))
     result = run("--all", designs, built)
@@ -277,10 +283,7 @@ def test_all_mode_with_a_missing_gds_is_an_error(tmp_path):
 
 def test_drawn_units_must_match_the_design(tmp_path):
     # pair_separate_medium's design against pair_separate_small's GDS under its name
-    designs, built = tmp_path / "designs", tmp_path / "built"
-    designs.mkdir()
-    built.mkdir()
-    shutil.copy(DESIGNS / "pair_separate_medium.toml", designs)
+    designs, built = design_folders(tmp_path, "pair_separate_medium")
     edit(BUILT / "pair_separate_small.gds", built / "pair_separate_medium.gds",
          lambda layout, cell: cell.__setattr__("name", "pair_separate_medium"))
     result = run("--all", designs, built)
