@@ -598,16 +598,16 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 
 ## CI step times
 
-The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit 371a453, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
+The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit 87c824e, with an empty HOME and the run held to 2 cores with taskset, while other jobs ran on the machine's remaining cores. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| Install and build (pip, cargo build, make) | 6 min | 76 s |
-| cargo test, pytest, the Python reference and the ring check | 3 min | 95 s |
-| Sign-off of both configurations: 35 built cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 92 s |
-| Total | 45 min | 263 s |
+| Install and build (pip, cargo build, make) | 6 min | 126 s |
+| cargo test, pytest, the Python reference, the ring check and the centroid check | 3 min | 195 s |
+| Sign-off of both configurations: 35 built cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 173 s |
+| Total | 45 min | 494 s |
 
-In the earlier run on commit 9b59b69, the kit's DRC runs of tests/python/test_ring_enclosure.py took about 40 s of the test step. This run did not time them apart.
+The pair bench, which now runs all eight pair cells in each of its 33 runs, takes most of the growth of the sign-off step against the 92 s of the earlier run on commit 371a453. In the run on commit 9b59b69, the kit's DRC runs of tests/python/test_ring_enclosure.py took about 40 s of the test step. This run did not time them apart.
 
 ## Python packages
 
