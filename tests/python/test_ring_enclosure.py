@@ -94,18 +94,31 @@ def compose(path, enclosures, shift_nm=0):
     return path
 
 
-def violations(path, report):
-    """Run the kit's DRC deck and count what its report database holds."""
+def start_drc(path):
+    """Start the kit's DRC deck on a GDS and return the running process and its folder."""
     folder = path.parent / f"drc_{path.stem}"
     environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
     command = ["python3", str(DRC), f"--path={path}", f"--run_dir={folder}", "--topcell=ring_enclosures",
                "--no_density", "--mp=1"]
-    report(" ".join(command[1:3]))
+    # Write the output to a file, so a full pipe cannot stall the run that is waited on second
+    with open(path.with_suffix(".out"), "w") as output:
+        process = subprocess.Popen(command, env=environment, stdout=output, stderr=subprocess.STDOUT)
+    return process, folder
+
+
+def violations(path, process, folder, report):
+    """Wait for a DRC run and count what its report database holds."""
+    report(f"{DRC.name} --path={path}")
+    try:
+        process.wait(timeout=600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail(f"the DRC run on {path.name} took longer than 600 s")
+    output = path.with_suffix(".out").read_text(errors="replace")
 
     # The deck exits 1 when it finds violations, so its report database decides
-    done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
-    if done.returncode not in (0, 1):
-        pytest.fail(f"the DRC run exited with {done.returncode}: {(done.stdout + done.stderr)[-600:]}")
+    if process.returncode not in (0, 1):
+        pytest.fail(f"the DRC run exited with {process.returncode}: {output[-600:]}")
     databases = list(folder.glob("*_full.lyrdb"))
     assert len(databases) == 1, f"the DRC run left {len(databases)} report databases in {folder}"
     items = ElementTree.parse(databases[0]).getroot().find("items")
@@ -116,17 +129,29 @@ def violations(path, report):
 
 
 @pytest.fixture(scope="module")
-def built(request):
+def drc_runs(tmp_path_factory):
+    """Start both DRC runs at once, the clean layout and the one pushed into its ring.
+
+    Each run spends about 30 s setting up the deck, so running them side by side halves the
+    test's time on two cores.
+    """
     if not all((BUILT / f"{name}.gds").exists() for pair in ENCLOSURES for name in pair[:2]):
         subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, timeout=900)
-    return True
+    folder = tmp_path_factory.mktemp("enclosures")
+
+    # Push the NMOS array 1 um into the lower left of its ring, so that run must find something
+    layouts = {"clean": compose(folder / "enclosures.gds", ENCLOSURES),
+               "pushed": compose(folder / "pushed.gds", ENCLOSURES[:1], shift_nm=1000)}
+    runs = {name: (path, *start_drc(path)) for name, path in layouts.items()}
+    yield runs
+    for _, process, _ in runs.values():
+        if process.poll() is None:
+            process.kill()
 
 
-def test_primitives_fit_their_rings_without_drc_errors(tmp_path, report, built):
-    assert violations(compose(tmp_path / "enclosures.gds", ENCLOSURES), report) == []
+def test_primitives_fit_their_rings_without_drc_errors(report, drc_runs):
+    assert violations(*drc_runs["clean"], report) == []
 
 
-def test_primitive_pushed_into_its_ring_breaks_a_rule(tmp_path, report, built):
-    # Push the NMOS array 1 um into the lower left of its ring, so the run must find something
-    pushed = compose(tmp_path / "pushed.gds", ENCLOSURES[:1], shift_nm=1000)
-    assert violations(pushed, report)
+def test_primitive_pushed_into_its_ring_breaks_a_rule(report, drc_runs):
+    assert violations(*drc_runs["pushed"], report)
