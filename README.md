@@ -428,15 +428,25 @@ The values at tt are those of the kit's models for the drawn devices alone, with
 
 ## Bench mos
 
-benches/mos.sp drives both devices of nmos_array_large in parallel at Vgs = Vds = 0.8 V and compares the drain current with a single sg13_lv_nmos of the same total size (w = 64 um, l = 0.5 um, ng = 32) placed directly in the deck. It prints mos.idsat_loss_pct, the current lost to the array's wiring, which the specification limits to 3 %. On the extracted array (parasitics "rc") the sign-off run of this commit printed:
+benches/mos.sp measures every MOS array of the library at |Vgs| = |Vds| = 0.8 V. Each array drives all its devices in parallel, and beside it a single sg13_lv_nmos or sg13_lv_pmos of the same total width, length and finger count sits directly on the deck's sources (w = 64 um, l = 0.5 um, ng = 32 for nmos_array_large). The NMOS arrays have their sources and bodies at 0 V and their gates and drains at 0.8 V. The PMOS arrays have their sources and bodies on a 1.2 V supply and their gates and drains at 0.4 V. Every drain has a sense source of its own, and the deck prints `<cell>_idsat_ref_ma` and `<cell>_idsat_array_ma`.
 
-| Corner | Reference (mA) | Array (mA) | Loss (%) |
+The post script benches/mos_post.py prints each cell's loss `<cell>_idsat_loss_pct`, 100 (I_ref - I_array) / I_ref, the current lost to the array's wiring. mos.idsat_loss_pct is the loss of largest magnitude over the nine cells, with its sign, which the specification limits to 3 %, and post.log names the cell. On the extracted arrays (parasitics "rc") a `signoff sim` run of the bench on commit 7f14283 printed, in %:
+
+| Cell | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tt | 5.370 | 5.300 | 1.30 |
-| ss_hot | 3.774 | 3.739 | 0.93 |
-| ff_cold | 7.862 | 7.717 | 1.85 |
+| nmos_array_small | 1.447 | 1.121 | 1.790 |
+| nmos_array_medium | 1.581 | 1.171 | 2.131 |
+| nmos_array_large | 1.301 | 0.934 | 1.854 |
+| nmos_array_minimum | 0.751 | 0.562 | 0.973 |
+| pmos_array_small | 0.775 | 0.602 | 1.041 |
+| pmos_array_medium | 0.433 | 0.350 | 0.568 |
+| pmos_array_large | 0.304 | 0.244 | 0.401 |
+| pmos_array_minimum | 0.275 | 0.208 | 0.379 |
+| pmos_array_long | 0.101 | 0.081 | 0.133 |
 
-The test tests/python/test_mos_extracted.py compares the tt loss with a hand calculation. It reduces the extracted wiring to an effective source resistance (0.556 ohm) and drain resistance (0.486 ohm), and the loss (gm + gmb + gds) R_s + gds R_d, with the reference device's operating point, comes to 1.31 % against the printed 1.30 %.
+The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. Its sources are separate, so each device has one source strap of its own where the joined arrays share two. The PMOS arrays lose less because the same wiring carries less current at the same bias.
+
+The test tests/python/test_mos_extracted.py compares the tt loss of nmos_array_large with a hand calculation. It reduces the extracted wiring to an effective source resistance (0.556 ohm) and drain resistance (0.486 ohm), and the loss (gm + gmb + gds) R_s + gds R_d, with the reference device's operating point, comes to 1.31 % against the printed 1.30 %. tests/python/test_mos_bench.py checks that the deck holds every MOS array of designs/primitives with a reference device of the design's total width, and that 3 ohm in the source of a PMOS stand-in reads as a loss.
 
 ## Bench mirror
 
