@@ -444,7 +444,7 @@ The post script benches/mos_post.py prints each cell's loss `<cell>_idsat_loss_p
 | pmos_array_minimum | 0.275 | 0.208 | 0.379 |
 | pmos_array_long | 0.101 | 0.081 | 0.133 |
 
-The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. Its sources are separate, so each device has one source strap of its own where the joined arrays share two. The PMOS arrays lose less because the same wiring carries less current at the same bias.
+The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. The PMOS arrays lose less, and they also carry less current at this bias (1.016 mA in pmos_array_large against 5.370 mA in nmos_array_large at tt).
 
 The test tests/python/test_mos_extracted.py compares the tt loss of nmos_array_large with a hand calculation. It reduces the extracted wiring to an effective source resistance (0.556 ohm) and drain resistance (0.486 ohm), and the loss (gm + gmb + gds) R_s + gds R_d, with the reference device's operating point, comes to 1.31 % against the printed 1.30 %. tests/python/test_mos_bench.py checks that the deck holds every MOS array of designs/primitives with a reference device of the design's total width, and that 3 ohm in the source of a PMOS stand-in reads as a loss.
 
