@@ -392,10 +392,10 @@ The review of the mirror, pair, rings and passive arrays ran the benches on copi
      - Every port of each resistor array sits at its own voltage (0.4, 0.2, 0.3 and 0.1 V, sub at 0 V), the current is sensed at both heads of each resistor, and the figure is the worst ratio error over the four pairs of heads.
      - The stand-ins leak_a1_sub (-20.000 %) and bridge_a1_a2 (-11.765 %) of tests/python/test_resistors_bench.py, each equal to its hand calculation.
    * - F3
-     - Each bench measured only the largest cell of its kind, so the PMOS mirrors, the joined and PMOS pairs, the series resistor arrays and capacitors_minimum were never measured, and the capacitor post could read only two capacitors.
+     - Each bench measured only the largest cell of its kind, so the PMOS arrays and mirrors, the joined and PMOS pairs, the series resistor arrays and capacitors_minimum were never measured, and the capacitor post could read only two capacitors.
      - serious
-     - Each of the mirror, pair, resistors and capacitors benches instantiates every signed-off cell of its kind and reports the worst magnitude, naming the cell. The signed figure of the mismatch rows stays on the largest cell.
-     - The rows mirror_ratio_error (worst mirror_minimum, 0.0367 % at ff_cold), pair_offset (worst pair_separate_medium, 0.0498 uV), resistor_ratio_error (worst resistors_large, 0.0108 %) and capacitor_ratio_error (worst capacitors_small, 0.178 %), and the worst-pick tests of each bench in both orders.
+     - Each of the mos, mirror, pair, resistors and capacitors benches instantiates every signed-off cell of its kind and reports the worst magnitude, naming the cell. The signed figure of the mismatch rows stays on the largest cell.
+     - The rows mos_idsat_loss (worst nmos_array_medium, 2.131 % at ff_cold), mirror_ratio_error (worst mirror_minimum, 0.0367 % at ff_cold), pair_offset (worst pair_separate_medium, 0.0498 uV), resistor_ratio_error (worst resistors_large, 0.0108 %) and capacitor_ratio_error (worst capacitors_small, 0.178 %), and the worst-pick tests of each bench in both orders.
    * - F4
      - Post cases were missing: the mirror's -0.99 %, resistance in its reference source, swapped ports, a broken design file; the pair's -499 uV, columns out of order, a flat current, a nan, a falling vid and an ngspice error in run.log; the capacitors' dropped unit, floating plate and swapped plates.
      - minor
