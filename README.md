@@ -612,7 +612,7 @@ The CI run must end within 60 minutes on a 2-core machine. The times below come 
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| Install and build (pip, cargo build, make) | 6 min | 126 s |
+| Install and build (pip, cargo build of the program and its tests, make) | 6 min | 126 s |
 | cargo test, pytest, the Python reference, the ring check and the centroid check | 3 min | 195 s |
 | Sign-off of both configurations: 35 built cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 173 s |
 | Total | 45 min | 494 s |
