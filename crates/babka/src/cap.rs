@@ -111,13 +111,7 @@ impl Grid {
             bus_width: tech.nm("TM1_a")?.max(topvia2 + 2 * topvia2_enclosure),
             bus_space: tech.nm("TM1_b")?.max(tech.nm("Mn_f")?),
             // Vmim at the kit PCell's spacing of twice TV1.b, as the deck has no Vmim rule
-            vmim: Cut {
-                layer: "Vmim.drawing",
-                size: topvia1,
-                space: 2 * tech.nm("TV1_b")?,
-                array_space: 2 * tech.nm("TV1_b")?,
-                array_limit: i64::MAX,
-            },
+            vmim: Cut::uniform("Vmim.drawing", topvia1, 2 * tech.nm("TV1_b")?),
             vmim_margin: tech.nm("Mim_d")?,
             via4: Cut {
                 layer: "Via4.drawing",
@@ -127,21 +121,9 @@ impl Grid {
                 array_limit: tech.rule("Vn_b1_nr")? as i64,
             },
             via4_endcap: tech.nm("Vn_c1")?,
-            topvia1: Cut {
-                layer: "TopVia1.drawing",
-                size: topvia1,
-                space: tech.nm("TV1_b")?,
-                array_space: tech.nm("TV1_b")?,
-                array_limit: i64::MAX,
-            },
+            topvia1: Cut::uniform("TopVia1.drawing", topvia1, tech.nm("TV1_b")?),
             topvia1_inset: tech.nm("TV1_d")? - overhang,
-            topvia2: Cut {
-                layer: "TopVia2.drawing",
-                size: topvia2,
-                space: tech.nm("TV2_b")?,
-                array_space: tech.nm("TV2_b")?,
-                array_limit: i64::MAX,
-            },
+            topvia2: Cut::uniform("TopVia2.drawing", topvia2, tech.nm("TV2_b")?),
             topvia2_enclosure,
             mfg: tech.mfg_grid,
         })

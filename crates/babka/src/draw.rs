@@ -248,6 +248,19 @@ pub struct Cut {
     pub array_limit: i64,
 }
 
+impl Cut {
+    /// Cuts whose kit spacing is the same in arrays of any size
+    pub fn uniform(layer: &'static str, size: i64, space: i64) -> Cut {
+        Cut {
+            layer,
+            size,
+            space,
+            array_space: space,
+            array_limit: i64::MAX,
+        }
+    }
+}
+
 /// Shapes and pins of a cell being drawn
 #[derive(Debug, Clone, Default)]
 pub struct Canvas {
