@@ -102,3 +102,11 @@ def run_deck(folder, deck, stand_in, figures, probes=()):
     text = run_ngspice(bench_folder, deck.name)
     names = figures + tuple(name for name, _ in probes)
     return bench_folder, parse_figures(text, names)
+
+
+def worst_cell(stderr):
+    """Return the one cell that a post's log names as the worst."""
+    found = re.findall(r"worst cell (\w+):", stderr)
+    if len(found) != 1:
+        raise BenchError(f"the post named {len(found)} worst cells")
+    return found[0]

@@ -48,4 +48,5 @@ def run_post(tmp_path):
                               cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
 
     run.folder = folder
+    run.bare_environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     return run

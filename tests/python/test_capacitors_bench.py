@@ -1,6 +1,5 @@
 # Capacitor bench tests
 
-import os
 import re
 import shutil
 import sys
@@ -8,7 +7,7 @@ import tomllib
 
 import pytest
 
-from bench_deck import ROOT, BenchError, parse_figures, run_deck
+from bench_deck import ROOT, BenchError, parse_figures, run_deck, worst_cell
 
 sys.path.insert(0, str(ROOT / "benches"))
 import capacitors_post  # noqa: E402
@@ -90,12 +89,6 @@ def post_figures(result):
     return parse_figures(result.stdout, POST_FIGURES)
 
 
-def worst_cell(result):
-    found = re.findall(r"worst cell (\w+):", result.stderr)
-    assert len(found) == 1, result.stderr
-    return found[0]
-
-
 def run_bench(tmp_path, stand_ins):
     """Run the deck with stand-ins for some cells and Babka's netlists for the rest."""
     return run_deck(tmp_path, DECK, {cell: CASES / case for cell, case in stand_ins.items()}, BENCH_FIGURES)
@@ -127,7 +120,7 @@ def test_stand_in_capacitances(tmp_path, run_post, report, stand_in, c1, expecte
     assert errors["capacitors_large_error_signed_pct"] == pytest.approx(expected, abs=1e-4)
     assert errors["ratio_error_signed_pct"] == pytest.approx(expected, abs=1e-4)
     assert errors["ratio_error_pct"] == pytest.approx(abs(expected), abs=1e-4)
-    assert worst_cell(result) == LARGEST
+    assert worst_cell(result.stderr) == LARGEST
 
 
 def test_unequal_units_meet_unit_ratio(tmp_path, run_post, report):
@@ -173,7 +166,7 @@ def test_dropped_unit_moves_figure(tmp_path, run_post, report):
 
     assert errors["capacitors_large_error_signed_pct"] == pytest.approx(100 * (7 / 8 - 1), abs=1e-6)
     assert errors["ratio_error_pct"] > LIMIT_PCT
-    assert worst_cell(result) == LARGEST
+    assert worst_cell(result.stderr) == LARGEST
 
 
 def test_floating_plate_fails(tmp_path, run_post, report):
@@ -218,7 +211,7 @@ def test_worst_pair_in_both_orders(run_post, report, c1, c3, pair, expected):
     assert figures["capacitors_minimum_error_signed_pct"] == pytest.approx(expected, abs=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(abs(expected), abs=1e-6)
     assert figures["ratio_error_signed_pct"] == 0
-    assert worst_cell(result) == "capacitors_minimum"
+    assert worst_cell(result.stderr) == "capacitors_minimum"
 
 
 @pytest.mark.parametrize("small, large, worst", [
@@ -229,7 +222,7 @@ def test_worst_pair_in_both_orders(run_post, report, c1, c3, pair, expected):
 def test_worst_cell_in_both_orders(run_post, report, small, large, worst):
     result = post(run_post, bench_log({"capacitors_small_c1_ff": small, "capacitors_large_c1_ff": large}))
     figures = post_figures(result)
-    report(f"small c1 {small} fF, large c1 {large} fF: worst cell {worst_cell(result)}, "
+    report(f"small c1 {small} fF, large c1 {large} fF: worst cell {worst_cell(result.stderr)}, "
            f"ratio_error_pct {figures['ratio_error_pct']}")
 
     small_error = 100 * (float(small) / 50 - 1)
@@ -238,7 +231,7 @@ def test_worst_cell_in_both_orders(run_post, report, small, large, worst):
     assert figures["capacitors_large_error_signed_pct"] == pytest.approx(large_error, abs=1e-6)
     assert figures["ratio_error_signed_pct"] == pytest.approx(large_error, abs=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(max(abs(small_error), abs(large_error)), abs=1e-6)
-    assert worst_cell(result) == worst
+    assert worst_cell(result.stderr) == worst
 
 
 # Limits
@@ -327,15 +320,13 @@ def test_broken_design_fails(tmp_path, run_post, report, case, message):
 # Run folder
 def test_folder_option_replaces_environment(run_post):
     (run_post.folder / "run.log").write_text(bench_log({"capacitors_large_c1_ff": "1005.01"}))
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(POST, arguments=("--folder", run_post.folder), environment=environment)
+    result = run_post(POST, arguments=("--folder", run_post.folder), environment=run_post.bare_environment)
 
     assert post_figures(result)["ratio_error_pct"] == pytest.approx(0.501, abs=1e-6)
 
 
 def test_unset_folder_fails(run_post):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(POST, log=bench_log(), environment=environment)
+    result = run_post(POST, log=bench_log(), environment=run_post.bare_environment)
 
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr

@@ -1,13 +1,12 @@
 # Mirror bench tests
 
-import os
 import re
 import sys
 import tomllib
 
 import pytest
 
-from bench_deck import ROOT, BenchError, deck_includes, parse_figures, run_deck
+from bench_deck import ROOT, BenchError, deck_includes, parse_figures, run_deck, worst_cell
 from test_mos_bench import degeneration_loss_pct
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -63,12 +62,6 @@ def post_figures(run_post, log):
     result = run_post(POST, log=log)
     assert result.returncode == 0, f"mirror_post exited with {result.returncode}: {result.stderr}"
     return parse_figures(result.stdout, POST_FIGURES), result.stderr
-
-
-def worst_cell(stderr):
-    found = re.findall(r"worst cell (\w+):", stderr)
-    assert len(found) == 1, f"the post named {len(found)} worst cells"
-    return found[0]
 
 
 def reference_width_um(cell):
@@ -297,8 +290,7 @@ def test_designs_folder_is_read(run_post):
 
 
 def test_unset_folder_fails(run_post):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(POST, environment=environment)
+    result = run_post(POST, environment=run_post.bare_environment)
 
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from bench_deck import ROOT, BenchError, parse_figures, run_deck, run_ngspice
+from bench_deck import ROOT, BenchError, parse_figures, run_deck, run_ngspice, worst_cell
 
 sys.path.insert(0, str(ROOT / "benches"))
 import mos_post  # noqa: E402
@@ -187,7 +187,7 @@ def test_worst_cell_is_picked(run_post, losses, worst):
     result = run_post("mos_post.py", log_text(currents))
     figures = post_figures(result)
     assert figures["idsat_loss_pct"] == pytest.approx(losses[worst], abs=1e-4)
-    assert f"worst cell {worst}" in result.stderr
+    assert worst_cell(result.stderr) == worst
 
 
 @pytest.mark.parametrize("log, message", [

@@ -1,13 +1,12 @@
 # Pair bench tests
 
-import os
 import re
 import shutil
 import sys
 
 import pytest
 
-from bench_deck import ROOT, BenchError, deck_includes, parse_figures, run_deck
+from bench_deck import ROOT, BenchError, deck_includes, parse_figures, run_deck, worst_cell
 
 sys.path.insert(0, str(ROOT / "benches"))
 import pair_post  # noqa: E402
@@ -45,12 +44,6 @@ def post_case(run_post, sweep, log="clean.log", arguments=()):
 def figures_of(result):
     assert result.returncode == 0, f"pair_post exited with {result.returncode}: {result.stderr}"
     return parse_figures(result.stdout, POST_FIGURES)
-
-
-def worst_named(result):
-    found = re.findall(r"worst cell (\w+):", result.stderr)
-    assert len(found) == 1, result.stderr
-    return found[0]
 
 
 def run_bench(folder, stand_in, probes=()):
@@ -133,7 +126,7 @@ def test_source_resistance_matches_hand_calculation(tmp_path, report, run_post, 
     assert point["ids"] == pytest.approx({"nmos": 0.6e-3, "pmos": 0.24e-3}[kind], rel=1e-3)
     assert printed == pytest.approx(expected, rel=0.1)
     assert offsets["offset_abs_uv"] == pytest.approx(abs(expected), rel=0.1)
-    assert worst_named(result) == cell
+    assert worst_cell(result.stderr) == cell
     if cell == LARGEST:
         assert offsets["offset_uv"] == printed
     else:
@@ -163,7 +156,7 @@ def test_figures_beside_limit(run_post, report, sweep, cell, expected):
     assert figures[f"{cell}_offset_uv"] == pytest.approx(expected, abs=0.01)
     assert figures["offset_abs_uv"] == pytest.approx(abs(expected), abs=0.01)
     assert (figures["offset_abs_uv"] > LIMIT_UV) == (abs(expected) > LIMIT_UV)
-    assert worst_named(result) == cell
+    assert worst_cell(result.stderr) == cell
     if cell == LARGEST:
         assert figures["offset_uv"] == pytest.approx(expected, abs=0.01)
     else:
@@ -190,9 +183,9 @@ def test_every_cell_is_printed(run_post):
 def test_worst_cell_is_picked(run_post, report, sweep, worst, magnitude):
     result = post_case(run_post, sweep)
     figures = figures_of(result)
-    report(f"{sweep}: worst {worst_named(result)}, offset_abs_uv {figures['offset_abs_uv']}")
+    report(f"{sweep}: worst {worst_cell(result.stderr)}, offset_abs_uv {figures['offset_abs_uv']}")
 
-    assert worst_named(result) == worst
+    assert worst_cell(result.stderr) == worst
     assert figures["offset_abs_uv"] == pytest.approx(magnitude, abs=0.01)
     assert figures["offset_uv"] == figures[f"{LARGEST}_offset_uv"]
     assert abs(figures["offset_uv"]) < 0.1
@@ -274,8 +267,7 @@ def test_broken_design_fails(tmp_path, run_post, report, change, message):
 
 
 def test_unset_folder_fails(run_post):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(POST, environment=environment)
+    result = run_post(POST, environment=run_post.bare_environment)
 
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr

@@ -312,15 +312,13 @@ def test_folder_option_replaces_environment(tmp_path, run_post):
     folder = tmp_path / "elsewhere"
     folder.mkdir()
     (folder / "run.log").write_text(log_text(resistor(LARGEST, 1, 1005.01)))
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(POST, arguments=("--folder", folder), environment=environment)
+    result = run_post(POST, arguments=("--folder", folder), environment=run_post.bare_environment)
 
     assert post_figures(result)["ratio_error_pct"] == pytest.approx(0.501, abs=1e-6)
 
 
 def test_unset_folder_fails(run_post):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_post(POST, log=log_text(), environment=environment)
+    result = run_post(POST, log=log_text(), environment=run_post.bare_environment)
 
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
