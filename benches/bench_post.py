@@ -41,12 +41,16 @@ def progress(tool, message):
 
 
 def read_printed(text, names):
-    """Return the values that the deck printed once each under the given names."""
+    """Return the values that the deck printed once each under the given names, from a clean log."""
     check_log(text)
+    return read_values(text, names)
 
+
+def read_values(text, names):
+    """Return the finite values printed once each under the given names, whatever else the text holds."""
     values = []
     for name in names:
-        found = re.findall(rf"(?m)^{name}[ \t]*=[ \t]*(.*?)\s*$", text)
+        found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(.*?)\s*$", text)
         if len(found) != 1:
             raise PostError(f"{name} printed {len(found)} times, once expected")
         if not NUMBER.fullmatch(found[0]):

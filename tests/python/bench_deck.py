@@ -1,17 +1,19 @@
 """Running bench decks on stand-in cells"""
 
-import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import bench_post  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 BUILT = ROOT / "build" / "primitives"
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class BenchError(Exception):
@@ -19,20 +21,17 @@ class BenchError(Exception):
 
 
 def parse_figures(text, names):
+    """Return the figures printed once each under the given names, with the posts' own reader.
+
+    Unlike a post, this takes a log whose operating point was not solved, so that a post can be
+    run on it.
+    """
     if re.search(r"(?im)^\s*error\b", text):
         raise BenchError("ngspice reported an error")
-
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(.*?)\s*$", text)
-        if len(found) != 1:
-            raise BenchError(f"{name} printed {len(found)} times, once expected")
-        if not NUMBER.fullmatch(found[0]):
-            raise BenchError(f"{name} = {found[0]!r} is no number")
-        values[name] = float(found[0])
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[0]} is not finite")
-    return values
+    try:
+        return dict(zip(names, bench_post.read_values(text, names)))
+    except bench_post.PostError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck_includes(deck_text):
