@@ -1,6 +1,5 @@
 # Centroid check tests
 
-import importlib.util
 import json
 import os
 import re
@@ -15,6 +14,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "python" / "centroid.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import centroid  # noqa: E402
+
 BABKA = ROOT / "target" / "release" / "babka"
 CASES = ROOT / "tests" / "cases" / "centroid"
 DESIGNS = ROOT / "designs" / "primitives"
@@ -24,16 +26,6 @@ RULES = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_
 
 FIGURE = re.compile(r"centroid: (\w+): ([\d.]+) nm between (\w+) and (\w+), ")
 DEVICE = re.compile(r"  (\w+): (\d+) (?:finger|unit)s?, area ([\d.]+) um2, centroid (-?[\d.]+) (-?[\d.]+) nm")
-
-
-def load_check():
-    spec = importlib.util.spec_from_file_location("centroid", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-centroid = load_check()
 
 
 def layer(layout, name):

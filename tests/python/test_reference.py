@@ -1,6 +1,5 @@
 # Netlist reference tests
 
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -11,6 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "python" / "reference.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import reference  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "reference"
 DESIGNS = ROOT / "designs" / "primitives"
 
@@ -40,16 +42,6 @@ PAIR = {
     "sources": "separate",
     "strap_width": 1.0,
 }
-
-
-def load_reference():
-    spec = importlib.util.spec_from_file_location("reference", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-reference = load_reference()
 
 
 def run(*args):
