@@ -291,25 +291,16 @@ impl Resistors {
                     self.stub(&rules, &mut canvas, &frame, x, side, (y0, y1));
                 }
             }
+            let (a, b) = (format!("a{}", number), format!("b{}", number));
             match self.connection {
                 // Feed from opposite ends, so every segment's path along the tracks is equal
                 Connection::Parallel => {
                     let (y0, y1) = track_y(resistor, Side::Top);
                     let top = Rect::new(span.0, y0, span.1, y1);
-                    canvas.add("Metal2.drawing", top);
-                    canvas.pin(
-                        &format!("a{}", number),
-                        "Metal2",
-                        end_piece(top, frame.track, true),
-                    );
+                    port_track(&mut canvas, &a, top, frame.track, true);
                     let (y0, y1) = track_y(resistor, Side::Bottom);
                     let bottom = Rect::new(span.0, y0, span.1, y1);
-                    canvas.add("Metal2.drawing", bottom);
-                    canvas.pin(
-                        &format!("b{}", number),
-                        "Metal2",
-                        end_piece(bottom, frame.track, false),
-                    );
+                    port_track(&mut canvas, &b, bottom, frame.track, false);
                 }
                 // Join neighbours in turn at the top and the bottom; the ends run out to the span's edges
                 Connection::Series => {
@@ -327,12 +318,7 @@ impl Resistors {
                     }
                     let (y0, y1) = track_y(resistor, Side::Bottom);
                     let start = Rect::new(span.0, y0, xs[0] + width, y1);
-                    canvas.add("Metal2.drawing", start);
-                    canvas.pin(
-                        &format!("a{}", number),
-                        "Metal2",
-                        end_piece(start, frame.track, true),
-                    );
+                    port_track(&mut canvas, &a, start, frame.track, true);
                     let side = if xs.len() % 2 == 0 {
                         Side::Bottom
                     } else {
@@ -340,12 +326,7 @@ impl Resistors {
                     };
                     let (y0, y1) = track_y(resistor, side);
                     let end = Rect::new(xs[xs.len() - 1], y0, span.1, y1);
-                    canvas.add("Metal2.drawing", end);
-                    canvas.pin(
-                        &format!("b{}", number),
-                        "Metal2",
-                        end_piece(end, frame.track, false),
-                    );
+                    port_track(&mut canvas, &b, end, frame.track, false);
                 }
             }
         }
@@ -469,6 +450,12 @@ fn chain_net(number: usize, joint: usize, segments: usize) -> String {
 }
 
 /// A square at the left or right end of a track, where its pin goes
+/// Metal2 track that ends at a port, with the port's pin on its left or right end
+fn port_track(canvas: &mut Canvas, name: &str, track: Rect, size: i64, left: bool) {
+    canvas.add("Metal2.drawing", track);
+    canvas.pin(name, "Metal2", end_piece(track, size, left));
+}
+
 fn end_piece(track: Rect, size: i64, left: bool) -> Rect {
     let size = size.min(track.width());
     if left {
