@@ -19,6 +19,8 @@ CELLS = (
 )
 LARGEST = "pair_separate_large"
 COLUMNS = tuple(f"{cell}_{current}" for cell in CELLS for current in ("ia", "ib"))
+
+
 def progress(message):
     bench_post.progress(TOOL, message)
 
