@@ -2,10 +2,12 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_grid, check_keys, count, length_nm, text};
 use crate::draw::{netlist_header, nm_to_um_text, Canvas, Cut, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
+use crate::input::{
+    bounded, check_grid, check_keys, check_span, check_total, count, length_nm, text, MOST_UNITS,
+};
 use crate::tech::{floor_to, Tech};
 
 const SECTION: &str = "capacitors";
@@ -163,7 +165,48 @@ impl Capacitors {
             file: file.to_path_buf(),
         };
         capacitors.check_rows()?;
+        capacitors.check_size()?;
         Ok(capacitors)
+    }
+
+    /// Refuse an array of too many units, or one whose MIMs alone span more than the bound
+    fn check_size(&self) -> Result<()> {
+        let file = &self.file;
+        let columns = self.pattern.len() + 2 * self.dummies;
+        let rows = self.rows() + 2 * self.dummies;
+        let keys = [
+            "capacitors.units",
+            "capacitors.pattern",
+            "capacitors.dummies",
+        ];
+        check_total(
+            columns * rows,
+            MOST_UNITS,
+            "units in the array",
+            &keys,
+            file,
+        )?;
+        check_span(
+            columns as i64 * self.unit_width,
+            "a row of MIMs",
+            &[
+                "capacitors.pattern",
+                "capacitors.dummies",
+                "capacitors.unit_width",
+            ],
+            file,
+        )?;
+        check_span(
+            rows as i64 * self.unit_height,
+            "a column of MIMs",
+            &[
+                "capacitors.units",
+                "capacitors.pattern",
+                "capacitors.dummies",
+                "capacitors.unit_height",
+            ],
+            file,
+        )
     }
 
     /// Columns that capacitor k owns
@@ -264,7 +307,13 @@ impl Capacitors {
                 ));
             }
         }
-        let area = (self.unit_width * self.unit_height) as f64 / 1e6;
+        // Name the shorter side for too little area and the longer for too much
+        let (shorter, longer) = if self.unit_height < self.unit_width {
+            ("unit_height", "unit_width")
+        } else {
+            ("unit_width", "unit_height")
+        };
+        let area = self.unit_width as f64 * self.unit_height as f64 / 1e6;
         let size = format!(
             "{} x {} um",
             nm_to_um_text(self.unit_width),
@@ -272,7 +321,7 @@ impl Capacitors {
         );
         if area < tech.rule("Mim_f")? {
             return Err(rule(
-                "unit_width",
+                shorter,
                 "MIM.f",
                 format!(
                     "a unit of {} holds {:.4} um2, below {} um2",
@@ -284,7 +333,7 @@ impl Capacitors {
         }
         if area > tech.rule("Mim_g")? {
             return Err(rule(
-                "unit_width",
+                longer,
                 "MIM.g",
                 format!(
                     "a unit of {} holds {:.4} um2, above {} um2",
@@ -556,7 +605,7 @@ fn units(table: &toml::Table, file: &Path) -> Result<Vec<usize>> {
     values
         .iter()
         .map(|value| match value {
-            toml::Value::Integer(units) if *units >= 1 => Ok(*units as usize),
+            toml::Value::Integer(units) => bounded(*units, 1, &key, file),
             _ => Err(refuse()),
         })
         .collect()

@@ -1,17 +1,18 @@
 //! Design files
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::cap::Capacitors;
 use crate::error::{Error, Result};
 use crate::geom::Cell;
+use crate::input::check_outline;
 use crate::mirror::Mirror;
 use crate::mos::MosArray;
 use crate::pair::Pair;
 use crate::res::Resistors;
 use crate::ring::Ring;
-use crate::tech::{um_to_nm, Tech, KIT_IHP};
+use crate::tech::{Tech, KIT_IHP};
 
 /// Primitive kinds a design file may name
 pub const PRIMITIVES: [&str; 6] = [
@@ -40,6 +41,7 @@ pub struct Design {
     pub cell: String,
     pub kit: String,
     pub primitive: Primitive,
+    pub file: PathBuf,
 }
 
 impl Design {
@@ -125,18 +127,75 @@ impl Design {
             cell,
             kit,
             primitive,
+            file: file.to_path_buf(),
         })
     }
 
-    /// Draw the primitive on the kit
+    /// Draw the primitive on the kit and refuse an outline past the bound
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
+        let cell = match &self.primitive {
+            Primitive::MosArray(array) => array.layout(tech)?,
+            Primitive::Mirror(mirror) => mirror.layout(tech)?,
+            Primitive::Pair(pair) => pair.layout(tech)?,
+            Primitive::Resistors(array) => array.layout(tech)?,
+            Primitive::Ring(ring) => ring.layout(tech)?,
+            Primitive::Capacitors(capacitors) => capacitors.layout(tech)?,
+        };
+        let (width_keys, height_keys) = self.outline_keys();
+        check_outline(cell.outline, width_keys, height_keys, &self.file)?;
+        Ok(cell)
+    }
+
+    /// Keys that set the width and the height of the drawn outline
+    fn outline_keys(&self) -> (&'static [&'static str], &'static [&'static str]) {
         match &self.primitive {
-            Primitive::MosArray(array) => array.layout(tech),
-            Primitive::Mirror(mirror) => mirror.layout(tech),
-            Primitive::Pair(pair) => pair.layout(tech),
-            Primitive::Resistors(array) => array.layout(tech),
-            Primitive::Ring(ring) => ring.layout(tech),
-            Primitive::Capacitors(capacitors) => capacitors.layout(tech),
+            Primitive::MosArray(_) => (
+                &["mos_array.pattern", "mos_array.dummies", "mos_array.length"],
+                &["mos_array.finger_width", "mos_array.strap_width"],
+            ),
+            Primitive::Mirror(_) => (
+                &[
+                    "mirror.ref_units",
+                    "mirror.ratio",
+                    "mirror.dummies",
+                    "mirror.length",
+                ],
+                &["mirror.finger_width", "mirror.strap_width"],
+            ),
+            Primitive::Pair(_) => (
+                &[
+                    "pair.unit_fingers",
+                    "pair.groups",
+                    "pair.dummies",
+                    "pair.length",
+                ],
+                &["pair.finger_width", "pair.strap_width"],
+            ),
+            Primitive::Resistors(_) => (
+                &[
+                    "resistors.segments",
+                    "resistors.dummies",
+                    "resistors.segment_width",
+                ],
+                &["resistors.segment_length", "resistors.segments"],
+            ),
+            Primitive::Ring(_) => (
+                &["ring.inner_width", "ring.width"],
+                &["ring.inner_height", "ring.width"],
+            ),
+            Primitive::Capacitors(_) => (
+                &[
+                    "capacitors.pattern",
+                    "capacitors.dummies",
+                    "capacitors.unit_width",
+                ],
+                &[
+                    "capacitors.units",
+                    "capacitors.pattern",
+                    "capacitors.dummies",
+                    "capacitors.unit_height",
+                ],
+            ),
         }
     }
 }
@@ -145,96 +204,4 @@ fn valid_name(name: &str) -> bool {
     !name.is_empty()
         && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
         && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
-}
-
-/// Refuse a key of a primitive's table that is not among its keys
-pub fn check_keys(table: &toml::Table, section: &str, keys: &[&str], file: &Path) -> Result<()> {
-    for key in table.keys() {
-        if !keys.contains(&key.as_str()) {
-            return Err(Error::design(
-                file,
-                &format!("{}.{}", section, key),
-                "unknown key",
-            ));
-        }
-    }
-    Ok(())
-}
-
-/// A text value of a primitive's table
-pub fn text(table: &toml::Table, section: &str, key: &str, file: &Path) -> Result<String> {
-    match table.get(key) {
-        Some(toml::Value::String(text)) => Ok(text.clone()),
-        Some(_) => Err(Error::design(
-            file,
-            &format!("{}.{}", section, key),
-            "must be text",
-        )),
-        None => Err(Error::design(
-            file,
-            &format!("{}.{}", section, key),
-            "missing",
-        )),
-    }
-}
-
-/// A positive length in micrometres, returned in nanometres
-pub fn length_nm(table: &toml::Table, section: &str, key: &str, file: &Path) -> Result<i64> {
-    let name = format!("{}.{}", section, key);
-    let value = match table.get(key) {
-        Some(toml::Value::Float(value)) => *value,
-        Some(toml::Value::Integer(value)) => *value as f64,
-        Some(_) => {
-            return Err(Error::design(
-                file,
-                &name,
-                "must be a number in micrometres",
-            ))
-        }
-        None => return Err(Error::design(file, &name, "missing")),
-    };
-    if !(value.is_finite() && value > 0.0) {
-        return Err(Error::design(
-            file,
-            &name,
-            "must be a positive length in micrometres",
-        ));
-    }
-    Ok(um_to_nm(value))
-}
-
-/// A whole number of at least min
-pub fn count(
-    table: &toml::Table,
-    section: &str,
-    key: &str,
-    min: i64,
-    file: &Path,
-) -> Result<usize> {
-    let name = format!("{}.{}", section, key);
-    match table.get(key) {
-        Some(toml::Value::Integer(value)) if *value >= min => Ok(*value as usize),
-        Some(_) => Err(Error::design(
-            file,
-            &name,
-            format!("must be a whole number of {} or more", min),
-        )),
-        None => Err(Error::design(file, &name, "missing")),
-    }
-}
-
-/// Refuse a length off the kit's manufacturing grid
-pub fn check_grid(tech: &Tech, file: &Path, key: &str, value: i64) -> Result<()> {
-    if value % tech.mfg_grid == 0 {
-        return Ok(());
-    }
-    Err(Error::Rule {
-        file: file.to_path_buf(),
-        key: key.to_string(),
-        rule: "grid".into(),
-        message: format!(
-            "{} nm is off the {} nm manufacturing grid",
-            value, tech.mfg_grid
-        ),
-    })
 }

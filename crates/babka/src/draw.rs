@@ -3,9 +3,9 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::design::{check_grid, length_nm, text};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Pin, Rect, Shape};
+use crate::input::{check_grid, length_nm, text};
 use crate::tech::{ceil_to, floor_to, Tech};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -100,9 +100,7 @@ impl Fingers {
                 ),
             ));
         }
-        let min_strap = tech
-            .nm("Mn_a")?
-            .max(tech.nm("V1_a")? + 2 * tech.nm("Mn_c")?);
+        let min_strap = least_strap(tech)?;
         if self.strap_width < min_strap {
             return Err(rule(
                 "strap_width",
@@ -110,36 +108,78 @@ impl Fingers {
                 format!("{} nm is below {} nm", self.strap_width, min_strap),
             ));
         }
-        Ok(())
-    }
 
-    /// Every device diffusion must lie within the latch-up distance of the body tie
-    pub fn check_tie_reach(
-        &self,
-        tech: &Tech,
-        row: &Row,
-        section: &str,
-        file: &Path,
-    ) -> Result<()> {
-        let (rule, name) = match self.device {
-            Device::Nmos => ("LU_b", "LU.b"),
-            Device::Pmos => ("LU_a", "LU.a"),
-        };
-        let limit = tech.nm(rule)?;
-        let reach = self.finger_width - row.tie_top();
-        if reach > limit {
-            return Err(Error::Rule {
-                file: file.to_path_buf(),
-                key: format!("{}.finger_width", section),
-                rule: name.into(),
-                message: format!(
-                    "the top of the fingers lies {} nm from the body tie, beyond {} nm",
-                    reach, limit
-                ),
-            });
+        // A finger or a strap as long as the latch-up distance cannot be
+        // drawn within it, so refuse it before drawing
+        let (lu_rule, lu_name) = self.latch_up_rule();
+        let limit = tech.nm(lu_rule)?;
+        for (key, value) in [
+            ("finger_width", self.finger_width),
+            ("strap_width", self.strap_width),
+        ] {
+            if value >= limit {
+                return Err(rule(
+                    key,
+                    lu_name,
+                    format!(
+                        "{} nm alone spans the {} nm latch-up distance from the body tie",
+                        value, limit
+                    ),
+                ));
+            }
         }
         Ok(())
     }
+
+    fn latch_up_rule(&self) -> (&'static str, &'static str) {
+        match self.device {
+            Device::Nmos => ("LU_b", "LU.b"),
+            Device::Pmos => ("LU_a", "LU.a"),
+        }
+    }
+
+    /// Draw a row whose fingers all lie within the latch-up distance of the
+    /// body tie. Where they do not, the larger part of the distance names
+    /// the key: the fingers above the diffusion's foot, or the straps and
+    /// tie below it.
+    pub fn row_within_reach(
+        &self,
+        tech: &Tech,
+        spec: &RowSpec,
+        rules: &Rules,
+        section: &str,
+        file: &Path,
+    ) -> Result<Row> {
+        let (rule, name) = self.latch_up_rule();
+        let limit = tech.nm(rule)?;
+        let row = Row::draw(spec, rules);
+        let below = -row.tie_top();
+        let distance = self.finger_width + below;
+        if distance <= limit {
+            return Ok(row);
+        }
+        let key = if below > self.finger_width {
+            "strap_width"
+        } else {
+            "finger_width"
+        };
+        Err(Error::Rule {
+            file: file.to_path_buf(),
+            key: format!("{}.{}", section, key),
+            rule: name.into(),
+            message: format!(
+                "the top of the fingers lies {} nm from the body tie ({} nm of fingers and {} nm of straps and spacing below them), beyond {} nm",
+                distance, self.finger_width, below, limit
+            ),
+        })
+    }
+}
+
+/// Narrowest Metal2 strap that holds a Via1
+fn least_strap(tech: &Tech) -> Result<i64> {
+    Ok(tech
+        .nm("Mn_a")?
+        .max(tech.nm("V1_a")? + 2 * tech.nm("Mn_c")?))
 }
 
 /// Kit rules the transistor primitives are drawn from, in nanometres

@@ -6,6 +6,7 @@ pub mod draw;
 pub mod error;
 pub mod gds_read;
 pub mod geom;
+pub mod input;
 pub mod mirror;
 pub mod mos;
 pub mod pair;

@@ -11,6 +11,10 @@ fn main() -> ExitCode {
     match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("check-rings") => check_rings(&args[1..]),
+        Some("--version") | Some("version") => {
+            println!("babka {}", env!("CARGO_PKG_VERSION"));
+            ExitCode::SUCCESS
+        }
         Some("help") | Some("--help") | Some("-h") => {
             println!("{}", USAGE);
             ExitCode::SUCCESS

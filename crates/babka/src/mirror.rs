@@ -3,12 +3,12 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_keys, count};
 use crate::draw::{
-    column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals,
+    column, device_line, netlist_header, Fingers, RowSpec, Rules, Sources, Terminals,
 };
 use crate::error::Result;
 use crate::geom::{Cell, Rect};
+use crate::input::{check_keys, check_span, check_total, count, MOST_FINGERS};
 use crate::tech::Tech;
 
 const SECTION: &str = "mirror";
@@ -47,14 +47,29 @@ impl Mirror {
             ],
             file,
         )?;
-        Ok(Mirror {
+        let mirror = Mirror {
             cell: cell.to_string(),
             fingers: Fingers::from_table(table, SECTION, file)?,
             ratio: count(table, SECTION, "ratio", 1, file)?,
             ref_units: count(table, SECTION, "ref_units", 1, file)?,
             dummies: count(table, SECTION, "dummies", 0, file)?,
             file: file.to_path_buf(),
-        })
+        };
+        let total = 2 * mirror.ref_units * (1 + mirror.ratio) + 2 * mirror.dummies;
+        let keys = ["mirror.ref_units", "mirror.ratio", "mirror.dummies"];
+        check_total(total, MOST_FINGERS, "fingers in the row", &keys, file)?;
+        check_span(
+            total as i64 * mirror.fingers.length,
+            "a row of gates",
+            &[
+                "mirror.ref_units",
+                "mirror.ratio",
+                "mirror.dummies",
+                "mirror.length",
+            ],
+            file,
+        )?;
+        Ok(mirror)
     }
 
     pub fn ports(&self) -> Vec<String> {
@@ -117,9 +132,13 @@ impl Mirror {
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         self.fingers.check_rules(tech, SECTION, &self.file)?;
         let rules = Rules::read(tech)?;
-        let row = Row::draw(&self.row_spec(&rules), &rules);
-        self.fingers
-            .check_tie_reach(tech, &row, SECTION, &self.file)?;
+        let row = self.fingers.row_within_reach(
+            tech,
+            &self.row_spec(&rules),
+            &rules,
+            SECTION,
+            &self.file,
+        )?;
         let mut canvas = row.canvas();
 
         // Diode strap beyond the active end

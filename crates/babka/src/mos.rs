@@ -3,10 +3,10 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_keys, count, text};
-use crate::draw::{device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals};
+use crate::draw::{device_line, netlist_header, Fingers, RowSpec, Rules, Sources, Terminals};
 use crate::error::{Error, Result};
 use crate::geom::Cell;
+use crate::input::{check_keys, check_span, check_total, count, text, MOST_FINGERS};
 use crate::tech::Tech;
 
 pub use crate::draw::Device;
@@ -48,11 +48,21 @@ impl MosArray {
         let sources = sources(table, SECTION, file)?;
         let pattern: Vec<char> = text(table, SECTION, "pattern", file)?.chars().collect();
         check_pattern(&pattern, file)?;
+        let dummies = count(table, SECTION, "dummies", 0, file)?;
+        let total = pattern.len() + 2 * dummies;
+        let keys = ["mos_array.pattern", "mos_array.dummies"];
+        check_total(total, MOST_FINGERS, "fingers in the row", &keys, file)?;
+        check_span(
+            total as i64 * fingers.length,
+            "a row of gates",
+            &["mos_array.pattern", "mos_array.dummies", "mos_array.length"],
+            file,
+        )?;
         Ok(MosArray {
             cell: cell.to_string(),
             fingers,
             pattern,
-            dummies: count(table, SECTION, "dummies", 0, file)?,
+            dummies,
             sources,
             file: file.to_path_buf(),
         })
@@ -142,9 +152,13 @@ impl MosArray {
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         self.fingers.check_rules(tech, SECTION, &self.file)?;
         let rules = Rules::read(tech)?;
-        let row = Row::draw(&self.row_spec(&rules), &rules);
-        self.fingers
-            .check_tie_reach(tech, &row, SECTION, &self.file)?;
+        let row = self.fingers.row_within_reach(
+            tech,
+            &self.row_spec(&rules),
+            &rules,
+            SECTION,
+            &self.file,
+        )?;
         let mut canvas = row.canvas();
         for (net, rect) in &row.tracks {
             canvas.pin(net, "Metal2", *rect);

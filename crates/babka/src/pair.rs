@@ -3,12 +3,12 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_keys, count};
 use crate::draw::{
     column, device_line, netlist_header, Fingers, Row, RowSpec, Rules, Sources, Terminals,
 };
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
+use crate::input::{check_keys, check_span, check_total, count, MOST_FINGERS};
 use crate::mos::sources;
 use crate::tech::Tech;
 
@@ -54,7 +54,7 @@ impl Pair {
                 "must be even, because neighbouring fingers share a drain",
             ));
         }
-        Ok(Pair {
+        let pair = Pair {
             cell: cell.to_string(),
             fingers: Fingers::from_table(table, SECTION, file)?,
             unit_fingers,
@@ -62,7 +62,22 @@ impl Pair {
             dummies: count(table, SECTION, "dummies", 0, file)?,
             sources: sources(table, SECTION, file)?,
             file: file.to_path_buf(),
-        })
+        };
+        let total = 4 * pair.groups * pair.unit_fingers + 2 * pair.dummies;
+        let keys = ["pair.unit_fingers", "pair.groups", "pair.dummies"];
+        check_total(total, MOST_FINGERS, "fingers in each row", &keys, file)?;
+        check_span(
+            total as i64 * pair.fingers.length,
+            "a row of gates",
+            &[
+                "pair.unit_fingers",
+                "pair.groups",
+                "pair.dummies",
+                "pair.length",
+            ],
+            file,
+        )?;
+        Ok(pair)
     }
 
     pub fn ports(&self) -> Vec<String> {
@@ -172,9 +187,13 @@ impl Pair {
     pub fn layout(&self, tech: &Tech) -> Result<Cell> {
         self.fingers.check_rules(tech, SECTION, &self.file)?;
         let rules = Rules::read(tech)?;
-        let upper = Row::draw(&self.row_spec(&rules, true), &rules);
-        self.fingers
-            .check_tie_reach(tech, &upper, SECTION, &self.file)?;
+        let upper = self.fingers.row_within_reach(
+            tech,
+            &self.row_spec(&rules, true),
+            &rules,
+            SECTION,
+            &self.file,
+        )?;
         let mut lower = Row::draw(&self.row_spec(&rules, false), &rules);
         lower.mirror_y();
         lower.translate(0, upper.tie_activ.y0 + upper.tie_activ.y1);

@@ -2,10 +2,12 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_grid, check_keys, count, length_nm, text};
 use crate::draw::{netlist_header, nm_to_um_text, Canvas, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
+use crate::input::{
+    bounded, check_grid, check_keys, check_span, check_total, count, length_nm, text, MOST_SEGMENTS,
+};
 use crate::ring::{draw_ring, RingKind, Well};
 use crate::tech::{ceil_to, floor_to, Tech};
 
@@ -89,7 +91,7 @@ impl Resistors {
                 ))
             }
         };
-        Ok(Resistors {
+        let array = Resistors {
             cell: cell.to_string(),
             segment_width: length_nm(table, SECTION, "segment_width", file)?,
             segment_length: length_nm(table, SECTION, "segment_length", file)?,
@@ -98,7 +100,21 @@ impl Resistors {
             connection,
             dummies: count(table, SECTION, "dummies", 0, file)?,
             file: file.to_path_buf(),
-        })
+        };
+        let total = array.pattern.len() + 2 * array.dummies;
+        let keys = ["resistors.segments", "resistors.dummies"];
+        check_total(total, MOST_SEGMENTS, "segments in the row", &keys, file)?;
+        check_span(
+            total as i64 * array.segment_width,
+            "a row of segments",
+            &[
+                "resistors.segments",
+                "resistors.dummies",
+                "resistors.segment_width",
+            ],
+            file,
+        )?;
+        Ok(array)
     }
 
     pub fn ports(&self) -> Vec<String> {
@@ -485,7 +501,7 @@ fn segment_counts(table: &toml::Table, file: &Path) -> Result<Vec<usize>> {
     values
         .iter()
         .map(|value| match value {
-            toml::Value::Integer(number) if *number >= 1 => Ok(*number as usize),
+            toml::Value::Integer(number) => bounded(*number, 1, key, file),
             _ => Err(Error::design(
                 file,
                 key,

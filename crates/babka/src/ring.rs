@@ -2,10 +2,12 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::design::{check_grid, check_keys, length_nm, text};
 use crate::draw::{netlist_header, Canvas, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
+use crate::input::{
+    bounded_length_nm, check_grid, check_keys, check_span, length_nm, text, MOST_BAND,
+};
 use crate::tech::{floor_to, Tech};
 
 const SECTION: &str = "ring";
@@ -160,15 +162,27 @@ impl Ring {
                 ))
             }
         };
-        Ok(Ring {
+        let ring = Ring {
             cell: cell.to_string(),
             kind,
             well,
             inner_width: length_nm(table, SECTION, "inner_width", file)?,
             inner_height: length_nm(table, SECTION, "inner_height", file)?,
-            width: length_nm(table, SECTION, "width", file)?,
+            width: bounded_length_nm(table, SECTION, "width", MOST_BAND, file)?,
             file: file.to_path_buf(),
-        })
+        };
+        for (inner, side) in [
+            ("inner_width", ring.inner_width),
+            ("inner_height", ring.inner_height),
+        ] {
+            check_span(
+                side + 2 * ring.width,
+                "an interior with its bands",
+                &[&format!("ring.{}", inner), "ring.width"],
+                file,
+            )?;
+        }
+        Ok(ring)
     }
 
     pub fn ports(&self) -> Vec<String> {
@@ -189,15 +203,26 @@ impl Ring {
             ("inner_width", self.inner_width),
             ("inner_height", self.inner_height),
         ] {
+            let key = format!("{}.{}", SECTION, key);
+            if value < grid {
+                return Err(Error::design(
+                    &self.file,
+                    &key,
+                    format!(
+                        "{} nm is less than one step of the {} nm placement grid, the smallest interior",
+                        value, grid
+                    ),
+                ));
+            }
             if value % grid != 0 {
                 return Err(Error::design(
                     &self.file,
-                    &format!("{}.{}", SECTION, key),
+                    &key,
                     format!(
                         "{} nm is not a multiple of the {} nm placement grid (nearest {} or {} nm)",
                         value,
                         grid,
-                        floor_to(value, grid).max(grid),
+                        floor_to(value, grid),
                         floor_to(value, grid) + grid
                     ),
                 ));

@@ -22,20 +22,20 @@ pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
         let layer = tech.layer(shape.layer)?;
         structure
             .elems
-            .push(boundary(shape.rect, layer.layer, layer.datatype));
+            .push(boundary(shape.rect, layer.layer, layer.datatype)?);
     }
     for pin in &cell.pins {
         let drawn = tech.layer(&format!("{}.pin", pin.metal))?;
         structure
             .elems
-            .push(boundary(pin.rect, drawn.layer, drawn.datatype));
+            .push(boundary(pin.rect, drawn.layer, drawn.datatype)?);
         let text = tech.layer(&format!("{}.text", pin.metal))?;
         let (x, y) = pin.rect.centre();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: pin.name.clone(),
             layer: text.layer,
             texttype: text.datatype,
-            xy: GdsPoint::new(x as i32, y as i32),
+            xy: GdsPoint::new(coordinate(x)?, coordinate(y)?),
             ..Default::default()
         }));
     }
@@ -43,19 +43,31 @@ pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
     Ok(lib)
 }
 
-fn boundary(rect: Rect, layer: i16, datatype: i16) -> GdsElement {
+/// A coordinate in the 32-bit range of a GDS record, refused rather than wrapped
+pub fn coordinate(nm: i64) -> Result<i32> {
+    i32::try_from(nm).map_err(|_| {
+        Error::Layout(format!(
+            "coordinate {} nm lies outside the GDS range of {} to {} nm",
+            nm,
+            i32::MIN,
+            i32::MAX
+        ))
+    })
+}
+
+fn boundary(rect: Rect, layer: i16, datatype: i16) -> Result<GdsElement> {
     let (x0, y0, x1, y1) = (
-        rect.x0 as i32,
-        rect.y0 as i32,
-        rect.x1 as i32,
-        rect.y1 as i32,
+        coordinate(rect.x0)?,
+        coordinate(rect.y0)?,
+        coordinate(rect.x1)?,
+        coordinate(rect.y1)?,
     );
-    GdsElement::GdsBoundary(GdsBoundary {
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
         layer,
         datatype,
         xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
         ..Default::default()
-    })
+    }))
 }
 
 fn um(nm: i64) -> LefDecimal {
@@ -150,8 +162,9 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
         + "\n")
 }
 
-/// Write CELL.gds, CELL.spice and CELL.lef into a folder.
-/// Views go to temporary names first, so a failure leaves no half-written view.
+/// Write CELL.gds, CELL.spice and CELL.lef into a folder, every view or none.
+/// Views go to temporary names first and are renamed once all are written.
+/// A rename that fails removes the views already renamed.
 pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>> {
     let lib = gds_library(cell, tech)?;
     let lef = lef_text(cell)?;
@@ -170,6 +183,17 @@ pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>>
             ))
         })
         .collect();
+    // Refuse a view whose place holds anything but a file before writing any
+    for path in &finals {
+        if let Ok(meta) = fs::symlink_metadata(path) {
+            if !meta.is_file() {
+                return Err(Error::Io(format!(
+                    "cannot write {}: something other than a file is in its place",
+                    path.display()
+                )));
+            }
+        }
+    }
     let written = (|| -> Result<()> {
         let mut bytes = Vec::new();
         lib.write(&mut bytes)
@@ -182,9 +206,17 @@ pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>>
             fs::write(path, data)
                 .map_err(|err| Error::Io(format!("cannot write {}: {}", path.display(), err)))?;
         }
-        for (temp, path) in temps.iter().zip(&finals) {
-            fs::rename(temp, path)
-                .map_err(|err| Error::Io(format!("cannot write {}: {}", path.display(), err)))?;
+        for (index, (temp, path)) in temps.iter().zip(&finals).enumerate() {
+            if let Err(err) = fs::rename(temp, path) {
+                for renamed in &finals[..index] {
+                    let _ = fs::remove_file(renamed);
+                }
+                return Err(Error::Io(format!(
+                    "cannot write {}: {}",
+                    path.display(),
+                    err
+                )));
+            }
         }
         Ok(())
     })();
@@ -195,4 +227,21 @@ pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>>
         return Err(err);
     }
     Ok(finals)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn coordinates_at_the_edge_of_the_gds_range() {
+        assert_eq!(coordinate(2_147_483_647).unwrap(), i32::MAX);
+        assert_eq!(coordinate(-2_147_483_648).unwrap(), i32::MIN);
+        for outside in [2_147_483_648, -2_147_483_649, 2_200_002_000_000] {
+            let err = coordinate(outside).unwrap_err().to_string();
+            assert!(err.contains("outside the GDS range"), "{}", err);
+        }
+        let rect = Rect::new(0, 0, 2_147_483_648, 10);
+        assert!(boundary(rect, 8, 0).is_err());
+    }
 }

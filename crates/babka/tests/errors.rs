@@ -6,8 +6,10 @@ use common::{pdk_root, repo_root};
 
 use std::ffi::OsStr;
 use std::fs;
+use std::io::Read;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::{Command, Output, Stdio};
+use std::time::{Duration, Instant};
 
 const KIT: &str = "ihp-sg13g2";
 const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech/sg13g2.lyp";
@@ -21,15 +23,51 @@ fn good_design() -> PathBuf {
     repo_root().join("designs/primitives/nmos_array_small.toml")
 }
 
+/// Longest wait for one babka run. A run still going is killed and fails,
+/// so an input that hangs the build fails its test instead of stalling it.
+const RUN_GUARD: Duration = Duration::from_secs(60);
+
 /// Run babka in a scratch folder; without a PDK root the variable is removed
 fn babka<S: AsRef<OsStr>>(args: &[S], pdk: Option<&Path>, scratch: &Path) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_babka"));
-    command.args(args).current_dir(scratch);
+    command
+        .args(args)
+        .current_dir(scratch)
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped());
     match pdk {
         Some(root) => command.env("PDK_ROOT", root),
         None => command.env_remove("PDK_ROOT"),
     };
-    command.output().expect("babka runs")
+    let start = Instant::now();
+    let mut child = command.spawn().expect("babka runs");
+    let stdout = child.stdout.take().unwrap();
+    let stderr = child.stderr.take().unwrap();
+    let drain = |mut pipe: Box<dyn Read + Send>| {
+        std::thread::spawn(move || {
+            let mut bytes = Vec::new();
+            pipe.read_to_end(&mut bytes).unwrap();
+            bytes
+        })
+    };
+    let (stdout, stderr) = (drain(Box::new(stdout)), drain(Box::new(stderr)));
+    let status = loop {
+        if let Some(status) = child.try_wait().unwrap() {
+            break status;
+        }
+        if start.elapsed() > RUN_GUARD {
+            child.kill().unwrap();
+            child.wait().unwrap();
+            panic!("babka gave no answer within {:?}", RUN_GUARD);
+        }
+        std::thread::sleep(Duration::from_millis(5));
+    };
+    eprintln!("  babka answered in {:.3} s", start.elapsed().as_secs_f64());
+    Output {
+        status,
+        stdout: stdout.join().unwrap(),
+        stderr: stderr.join().unwrap(),
+    }
 }
 
 /// Build a design into a scratch folder and check that it is refused cleanly
@@ -508,5 +546,263 @@ fn capacitor_garbled_value_is_refused() {
         "cap_garbled_value.toml",
         "capacitors.unit_height",
         Some("number"),
+    );
+}
+
+/// Build a design under tests/cases/babka into a scratch folder, expecting views
+fn build_case(file: &str) -> (tempfile::TempDir, PathBuf) {
+    eprintln!("design within its bounds: {}", file);
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let design = case(file);
+    let output = babka(
+        &[
+            OsStr::new("build"),
+            design.as_os_str(),
+            OsStr::new("--out"),
+            out.as_os_str(),
+        ],
+        Some(&pdk_root()),
+        scratch.path(),
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+    (scratch, out)
+}
+
+#[test]
+fn lengths_past_their_bound_are_refused() {
+    for (file, key, detail) in [
+        (
+            "mirror_huge_finger.toml",
+            "mirror.finger_width",
+            "1e9 um is beyond the bound of 1000 um",
+        ),
+        (
+            "pair_huge_finger.toml",
+            "pair.finger_width",
+            "1e9 um is beyond the bound of 1000 um",
+        ),
+        (
+            "resistors_huge_length.toml",
+            "resistors.segment_length",
+            "1e9 um is beyond",
+        ),
+        (
+            "resistors_long_length.toml",
+            "resistors.segment_length",
+            "3e6 um is beyond",
+        ),
+        (
+            "ring_huge_interior.toml",
+            "ring.inner_width",
+            "1e9 um is beyond",
+        ),
+        (
+            "ring_huge_band.toml",
+            "ring.width",
+            "1e9 um is beyond the bound of 10 um",
+        ),
+        (
+            "ring_band_past_bound.toml",
+            "ring.width",
+            "10.005 um is beyond the bound of 10 um",
+        ),
+        (
+            "cap_very_tall_unit.toml",
+            "capacitors.unit_height",
+            "1500 um is beyond",
+        ),
+    ] {
+        refuse_design(file, key, Some(detail));
+    }
+}
+
+#[test]
+fn counts_past_their_bound_are_refused() {
+    for (file, key, value) in [
+        ("cap_huge_units.toml", "capacitors.units", "100000000"),
+        ("mos_huge_dummies.toml", "mos_array.dummies", "100000000"),
+        ("mirror_huge_dummies.toml", "mirror.dummies", "100000000"),
+        ("pair_huge_dummies.toml", "pair.dummies", "100000000"),
+        (
+            "resistors_huge_dummies.toml",
+            "resistors.dummies",
+            "100000000",
+        ),
+        ("cap_huge_dummies.toml", "capacitors.dummies", "100000000"),
+        (
+            "mirror_huge_ref_units.toml",
+            "mirror.ref_units",
+            "100000000",
+        ),
+        ("mirror_huge_ratio.toml", "mirror.ratio", "100000000"),
+        ("pair_huge_groups.toml", "pair.groups", "100000000"),
+        (
+            "mirror_largest_ratio.toml",
+            "mirror.ratio",
+            "9223372036854775807",
+        ),
+        (
+            "mirror_largest_ref_units.toml",
+            "mirror.ref_units",
+            "9223372036854775807",
+        ),
+        (
+            "mirror_near_largest_dummies.toml",
+            "mirror.dummies",
+            "9223372036854775806",
+        ),
+        (
+            "pair_near_largest_unit_fingers.toml",
+            "pair.unit_fingers",
+            "9223372036854775806",
+        ),
+    ] {
+        let detail = format!("{} is beyond the bound of 1000", value);
+        refuse_design(file, key, Some(&detail));
+    }
+}
+
+#[test]
+fn rows_at_and_past_the_finger_bound() {
+    refuse_design(
+        "mirror_past_finger_bound.toml",
+        "mirror.ref_units, mirror.ratio, mirror.dummies",
+        Some("1002 fingers in the row, beyond the bound of 1000"),
+    );
+    let (_scratch, out) = build_case("mirror_at_finger_bound.toml");
+    let netlist = fs::read_to_string(out.join("mirror_at_finger_bound.spice")).unwrap();
+    assert!(netlist.contains(" ng=20\n"), "{}", netlist);
+    assert!(netlist.contains(" ng=980\n"), "{}", netlist);
+}
+
+#[test]
+fn lengths_off_the_nanometre_are_refused_on_every_kind() {
+    for (file, key, value) in [
+        ("mos_length_off_nm.toml", "mos_array.length", "0.5001"),
+        ("mirror_finger_off_nm.toml", "mirror.finger_width", "1.0001"),
+        ("pair_length_off_nm.toml", "pair.length", "0.5001"),
+        (
+            "resistors_width_off_nm.toml",
+            "resistors.segment_width",
+            "0.5001",
+        ),
+        ("cap_width_off_nm.toml", "capacitors.unit_width", "4.0001"),
+        ("ring_interior_off_nm.toml", "ring.inner_width", "5.5001"),
+        ("ring_tiny_interior.toml", "ring.inner_width", "0.0001"),
+    ] {
+        let detail = format!("{} um is not a whole number of nanometres", value);
+        let stderr = refuse_design(file, key, Some(&detail));
+        assert!(stderr.contains("kit rule grid"), "{}", stderr);
+    }
+}
+
+#[test]
+fn ring_interior_below_one_placement_step_is_refused() {
+    refuse_design(
+        "ring_interior_below_step.toml",
+        "ring.inner_width",
+        Some("250 nm is less than one step of the 500 nm placement grid"),
+    );
+}
+
+/// Largest coordinate of any boundary or text in a GDS file, in database units
+fn largest_coordinate(gds: &Path) -> i64 {
+    let library = gds21::GdsLibrary::load(gds).unwrap();
+    let mut largest = 0i64;
+    for structure in &library.structs {
+        for element in &structure.elems {
+            let points = match element {
+                gds21::GdsElement::GdsBoundary(boundary) => boundary.xy.clone(),
+                gds21::GdsElement::GdsTextElem(text) => vec![text.xy.clone()],
+                _ => Vec::new(),
+            };
+            for point in points {
+                largest = largest
+                    .max((point.x as i64).abs())
+                    .max((point.y as i64).abs());
+            }
+        }
+    }
+    largest
+}
+
+#[test]
+fn outline_at_the_bound_builds_and_past_it_is_refused() {
+    refuse_design(
+        "ring_wrapping_interior.toml",
+        "ring.inner_width",
+        Some("2.2e6 um is beyond the bound of 1000 um"),
+    );
+    refuse_design(
+        "ring_past_outline_bound.toml",
+        "ring.inner_width, ring.width",
+        Some("1000.5 um wide, beyond the bound of 1000 um"),
+    );
+    let (_scratch, out) = build_case("ring_at_outline_bound.toml");
+    let lef = fs::read_to_string(out.join("ring_at_outline_bound.lef")).unwrap();
+    assert!(lef.contains("SIZE 1000.000 BY 1000.000"), "{}", lef);
+    let largest = largest_coordinate(&out.join("ring_at_outline_bound.gds"));
+    eprintln!("  largest GDS coordinate {} nm", largest);
+    assert_eq!(largest, 1_000_000);
+    build_case("ring_band_at_bound.toml");
+}
+
+#[test]
+fn the_key_that_breaks_a_rule_is_named() {
+    let stderr = refuse_design("mirror_wide_strap.toml", "mirror.strap_width", Some("LU.b"));
+    assert!(!names(&stderr, "mirror.finger_width"), "{}", stderr);
+    refuse_rule("cap_tall_unit.toml", "capacitors.unit_height", "MIM.g");
+    refuse_rule("cap_wide_unit.toml", "capacitors.unit_width", "MIM.g");
+    let stderr = refuse_design(
+        "cap_huge_square.toml",
+        "capacitors.unit_width",
+        Some("1e9 um is beyond the bound"),
+    );
+    assert!(!stderr.contains("um2"), "{}", stderr);
+    let stderr = refuse_design(
+        "ring_absurd_interior.toml",
+        "ring.inner_width",
+        Some("1e300 um is beyond the bound of 1000 um"),
+    );
+    assert!(!stderr.contains("-9223372036854775"), "{}", stderr);
+}
+
+#[test]
+fn a_folder_in_the_place_of_a_view_leaves_no_view() {
+    eprintln!("write error: a folder named ring_sub_small.lef in the output folder");
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    fs::create_dir_all(out.join("ring_sub_small.lef")).unwrap();
+    let design = repo_root().join("designs/primitives/ring_sub_small.toml");
+    let output = babka(
+        &[
+            OsStr::new("build"),
+            design.as_os_str(),
+            OsStr::new("--out"),
+            out.as_os_str(),
+        ],
+        Some(&pdk_root()),
+        scratch.path(),
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprintln!("  stderr: {}", stderr.trim_end());
+    assert_eq!(output.status.code(), Some(1), "stderr: {}", stderr);
+    assert!(stderr.contains("ring_sub_small.lef"), "{}", stderr);
+    assert_no_views(scratch.path());
+    assert!(out.join("ring_sub_small.lef").is_dir());
+}
+
+#[test]
+fn version_is_printed() {
+    let scratch = tempfile::tempdir().unwrap();
+    let output = babka(&["--version"], Some(&pdk_root()), scratch.path());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    eprintln!("  stdout: {}", stdout.trim_end());
+    assert_eq!(output.status.code(), Some(0));
+    assert_eq!(
+        stdout.trim_end(),
+        format!("babka {}", env!("CARGO_PKG_VERSION"))
     );
 }

@@ -1,0 +1,9 @@
+# ring_sub_small with a band 5 nm past its bound of 10 um
+cell = "ring_band_past_bound"
+primitive = "ring"
+
+[ring]
+kind = "substrate"
+inner_width = 5.5
+inner_height = 7.5
+width = 10.005
