@@ -45,7 +45,25 @@ Each configuration includes its locked limits file (signoff/*.limits.toml, equal
 babka build DESIGN.toml --out DIR
 ```
 
-This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design's cell name. The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2. A malformed design file gives an error that names the file and the key, exits with status 2 and leaves no half-written view in DIR. A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers so wide that their far end lies beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f or too small to hold a TopVia2 (TV2.c). A missing PDK_ROOT, a missing kit file or an unknown kit name also gives exit status 2.
+This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design's cell name. The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2. A malformed design file gives an error that names the file and the key, exits with status 2 and writes no view. A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g. A missing PDK_ROOT, a missing kit file or an unknown kit name also gives exit status 2.
+
+The views are written under temporary names and renamed once all three are complete, so a build that fails writes none of them. When anything other than a file stands in the place of a view (a folder named CELL.lef, for example), the build writes nothing and exits with status 1, the status of every write error. `babka --version` prints the version.
+
+### Bounds
+
+Every length must be a whole number of nanometres, and a value such as 0.5001 um is refused under the kit rule grid rather than rounded. Every length and count is checked against the bounds below before anything is drawn, and the error names the key and the bound. The bounds keep the drawing small and every coordinate far inside the 32-bit range of a GDS file. The GDS writer refuses a coordinate outside that range rather than wrapping it.
+
+| Bound | Value | Keys |
+|---|---|---|
+| Any length | 1000 um | every length key |
+| Guard-ring band | 10 um | `ring.width` |
+| Any count | 1000 | `dummies`, `ratio`, `ref_units`, `unit_fingers`, `groups`, each entry of `segments` and `units` |
+| Fingers in a transistor row, dummies included | 1000 | the counts and pattern of `mos_array`, `mirror` and `pair` |
+| Segments in a resistor row, dummies included | 1000 | `segments`, `dummies` |
+| MIM units in a capacitor array, dummies included | 1000 | `units`, `pattern`, `dummies` |
+| Drawn outline, each way | 1000 um | checked on the drawn cell before any view is written |
+
+A bound that several keys reach together names them all, for example `key 'mirror.ref_units, mirror.ratio, mirror.dummies': give 1002 fingers in the row, beyond the bound of 1000`. Before the outline is drawn, the gates, segments or MIMs alone (their count times their length or width) must fit within 1000 um, and so must a ring's interior with both bands. The drawn outline is then held to the same bound, which the case ring_at_outline_bound meets exactly (998 um interior, 1000 um outline) and ring_past_outline_bound misses by 0.5 um. A ring's interior must also be at least one step of the 0.5 um placement grid.
 
 ## Ring-closure check
 
