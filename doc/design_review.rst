@@ -412,3 +412,43 @@ The review of the mirror, pair, rings and passive arrays ran the benches on copi
      - None needed. Both rows stay missed stretch rows, and the README gives the new figures.
      - The rows mirror_ratio_spread and pair_offset_spread in every sign-off run.
 
+
+Findings of the review of the design inputs and the ring check
+--------------------------------------------------------------
+
+The review fed malformed design files to every primitive kind and damaged copies of the rings to the ring check. The old behaviour of each case below was taken from a run of the old binary (1c0776b) under a 4 GB address-space limit and a 25 s time-out. The new behaviour is from cargo test on the commit that fixed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Nothing bounded a length or a count. A finger width of 1e9 um, a segment length of 3e6 um, a ring band of 1e9 um, units of 100000000 or 100000000 dummies ran out of memory after up to 6 s, a ratio of 9223372036854775807 panicked at an index out of bounds, and counts near the largest integer panicked with a capacity overflow.
+     - serious
+     - Every length is bounded at 1000 um (a ring band at 10 um) and every count at 1000 as it is read. The fingers of a row, the segments of a resistor row and the units of a capacitor array are bounded at 1000, and the gates, segments or MIMs alone must fit within 1000 um, all before anything is drawn. The drawn outline is held to 1000 um each way before any view is written.
+     - The cases of crates/babka/tests/errors.rs lengths_past_their_bound_are_refused, counts_past_their_bound_are_refused and rows_at_and_past_the_finger_bound (1000 fingers build, 1002 are refused), and the unit tests of crates/babka/src/input.rs.
+   * - G2
+     - A length less than half a nanometre off the grid was rounded and built on every kind (0.5001, 1.0001, 4.0001 and 5.5001 um), and a ring interior of 0.0001 um was rounded to nothing and built without an interior.
+     - serious
+     - A length that is not a whole number of nanometres is refused under the kit rule grid, before the 5 nm check, and a ring interior below one placement step (0.5 um) is refused.
+     - lengths_off_the_nanometre_are_refused_on_every_kind and ring_interior_below_one_placement_step_is_refused.
+   * - G3
+     - A ring interior of 2.2e6 um gave a GDS whose coordinates wrapped round the 32-bit range while its LEF gave the true size.
+     - serious
+     - The bounds of G1 keep every coordinate below 1 mm. The GDS writer refuses a coordinate outside the 32-bit range instead of wrapping it.
+     - outline_at_the_bound_builds_and_past_it_is_refused (a 998 um interior builds a 1000 um outline whose largest GDS coordinate is 1000000 nm, and 998.5 um is refused) and the unit test coordinates_at_the_edge_of_the_gds_range.
+   * - G4
+     - Errors named the wrong key or printed false numbers. Straps of 6 um on mirror_small were refused under finger_width (LU.b), a unit height of 1500 um under unit_width (MIM.g), units of 1e9 um reported an area of 2003764205206.9 um2 from an overflowing product, and an interior of 1e300 um offered -9223372036854775616 nm as the nearest grid value.
+     - minor
+     - The latch-up error names whichever of the fingers and the straps below them makes the larger part of the distance, and gives both parts. MIM.f names the shorter side and MIM.g the longer. Lengths are bounded before they are converted, and a large value is printed as written (1e300 um).
+     - the_key_that_breaks_a_rule_is_named, with the MIM.g case in both orders of width and height.
+   * - G5
+     - With a folder in the place of out/ring_sub_small.lef, babka build exited 1 but left a new .gds and .spice in out/.
+     - minor
+     - The places of all three views are checked before any is written, and a rename that fails removes the views already renamed. The second path was not run by any test, because a failing rename after the check passes needs a change to the folder between the two.
+     - a_folder_in_the_place_of_a_view_leaves_no_view.
