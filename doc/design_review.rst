@@ -443,7 +443,7 @@ The review fed malformed design files to every primitive kind and damaged copies
      - The bounds of G1 keep every coordinate below 1 mm. The GDS writer refuses a coordinate outside the 32-bit range instead of wrapping it.
      - outline_at_the_bound_builds_and_past_it_is_refused (a 998 um interior builds a 1000 um outline whose largest GDS coordinate is 1000000 nm, and 998.5 um is refused) and the unit test coordinates_at_the_edge_of_the_gds_range.
    * - G4
-     - Errors named the wrong key or printed false numbers. Straps of 6 um on mirror_small were refused under finger_width (LU.b), a unit height of 1500 um under unit_width (MIM.g), units of 1e9 um reported an area of 2003764205206.9 um2 from an overflowing product, and an interior of 1e300 um offered -9223372036854775616 nm as the nearest grid value.
+     - Errors named the wrong key or printed false numbers. Straps of 6 um on mirror_small were refused under finger_width (LU.b), a unit height of 1500 um under unit_width (MIM.g), a unit of 1e9 by 1e9 um reported an area of 2003764205206.9 um2 from an overflowing product, and an interior of 1e300 um offered -9223372036854775616 nm as the nearest grid value.
      - minor
      - The latch-up error names whichever of the fingers and the straps below them makes the larger part of the distance, and gives both parts. MIM.f names the shorter side and MIM.g the longer. Lengths are bounded before they are converted, and a large value is printed as written (1e300 um).
      - the_key_that_breaks_a_rule_is_named, with the MIM.g case in both orders of width and height.
