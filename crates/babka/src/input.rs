@@ -175,6 +175,26 @@ pub fn check_total(
     ))
 }
 
+/// Refuse a transistor row past the finger bound, or one whose gates alone
+/// span past the length bound; counts are the keys that set the fingers
+pub fn check_row(
+    fingers: usize,
+    length: i64,
+    section: &str,
+    counts: &[&str],
+    file: &Path,
+) -> Result<()> {
+    let mut keys: Vec<String> = counts
+        .iter()
+        .map(|key| format!("{}.{}", section, key))
+        .collect();
+    let names: Vec<&str> = keys.iter().map(String::as_str).collect();
+    check_total(fingers, MOST_FINGERS, "fingers in a row", &names, file)?;
+    keys.push(format!("{}.length", section));
+    let names: Vec<&str> = keys.iter().map(String::as_str).collect();
+    check_span(fingers as i64 * length, "a row of gates", &names, file)
+}
+
 /// Refuse a span that several keys make together, in nanometres
 pub fn check_span(span: i64, what: &str, keys: &[&str], file: &Path) -> Result<()> {
     if span <= MOST_LENGTH {

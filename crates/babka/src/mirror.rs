@@ -8,7 +8,7 @@ use crate::draw::{
 };
 use crate::error::Result;
 use crate::geom::{Cell, Rect};
-use crate::input::{check_keys, check_span, check_total, count, MOST_FINGERS};
+use crate::input::{check_keys, check_row, count};
 use crate::tech::Tech;
 
 const SECTION: &str = "mirror";
@@ -55,18 +55,11 @@ impl Mirror {
             dummies: count(table, SECTION, "dummies", 0, file)?,
             file: file.to_path_buf(),
         };
-        let total = 2 * mirror.ref_units * (1 + mirror.ratio) + 2 * mirror.dummies;
-        let keys = ["mirror.ref_units", "mirror.ratio", "mirror.dummies"];
-        check_total(total, MOST_FINGERS, "fingers in the row", &keys, file)?;
-        check_span(
-            total as i64 * mirror.fingers.length,
-            "a row of gates",
-            &[
-                "mirror.ref_units",
-                "mirror.ratio",
-                "mirror.dummies",
-                "mirror.length",
-            ],
+        check_row(
+            2 * mirror.ref_units * (1 + mirror.ratio) + 2 * mirror.dummies,
+            mirror.fingers.length,
+            SECTION,
+            &["ref_units", "ratio", "dummies"],
             file,
         )?;
         Ok(mirror)

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use crate::draw::{device_line, netlist_header, Fingers, RowSpec, Rules, Sources, Terminals};
 use crate::error::{Error, Result};
 use crate::geom::Cell;
-use crate::input::{check_keys, check_span, check_total, count, text, MOST_FINGERS};
+use crate::input::{check_keys, check_row, count, text};
 use crate::tech::Tech;
 
 pub use crate::draw::Device;
@@ -49,13 +49,11 @@ impl MosArray {
         let pattern: Vec<char> = text(table, SECTION, "pattern", file)?.chars().collect();
         check_pattern(&pattern, file)?;
         let dummies = count(table, SECTION, "dummies", 0, file)?;
-        let total = pattern.len() + 2 * dummies;
-        let keys = ["mos_array.pattern", "mos_array.dummies"];
-        check_total(total, MOST_FINGERS, "fingers in the row", &keys, file)?;
-        check_span(
-            total as i64 * fingers.length,
-            "a row of gates",
-            &["mos_array.pattern", "mos_array.dummies", "mos_array.length"],
+        check_row(
+            pattern.len() + 2 * dummies,
+            fingers.length,
+            SECTION,
+            &["pattern", "dummies"],
             file,
         )?;
         Ok(MosArray {

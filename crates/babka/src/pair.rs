@@ -8,7 +8,7 @@ use crate::draw::{
 };
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
-use crate::input::{check_keys, check_span, check_total, count, MOST_FINGERS};
+use crate::input::{check_keys, check_row, count};
 use crate::mos::sources;
 use crate::tech::Tech;
 
@@ -63,18 +63,11 @@ impl Pair {
             sources: sources(table, SECTION, file)?,
             file: file.to_path_buf(),
         };
-        let total = 4 * pair.groups * pair.unit_fingers + 2 * pair.dummies;
-        let keys = ["pair.unit_fingers", "pair.groups", "pair.dummies"];
-        check_total(total, MOST_FINGERS, "fingers in each row", &keys, file)?;
-        check_span(
-            total as i64 * pair.fingers.length,
-            "a row of gates",
-            &[
-                "pair.unit_fingers",
-                "pair.groups",
-                "pair.dummies",
-                "pair.length",
-            ],
+        check_row(
+            4 * pair.groups * pair.unit_fingers + 2 * pair.dummies,
+            pair.fingers.length,
+            SECTION,
+            &["unit_fingers", "groups", "dummies"],
             file,
         )?;
         Ok(pair)

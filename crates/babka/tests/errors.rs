@@ -70,11 +70,9 @@ fn babka<S: AsRef<OsStr>>(args: &[S], pdk: Option<&Path>, scratch: &Path) -> Out
     }
 }
 
-/// Build a design into a scratch folder and check that it is refused cleanly
-fn refuse(design: &Path, pdk: Option<&Path>) -> String {
-    let scratch = tempfile::tempdir().unwrap();
-    let out = scratch.path().join("out");
-    let output = babka(
+/// Run babka build on a design with its views going to the folder out
+fn build(design: &Path, out: &Path, pdk: Option<&Path>, scratch: &Path) -> Output {
+    babka(
         &[
             OsStr::new("build"),
             design.as_os_str(),
@@ -82,8 +80,15 @@ fn refuse(design: &Path, pdk: Option<&Path>) -> String {
             out.as_os_str(),
         ],
         pdk,
-        scratch.path(),
-    );
+        scratch,
+    )
+}
+
+/// Build a design into a scratch folder and check that it is refused cleanly
+fn refuse(design: &Path, pdk: Option<&Path>) -> String {
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let output = build(design, &out, pdk, scratch.path());
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
     eprintln!("  stderr: {}", stderr.trim_end());
     assert_eq!(
@@ -162,6 +167,18 @@ fn refuse_rule(file: &str, key: &str, rule: &str) {
     );
 }
 
+/// Build a design under tests/cases/babka into a scratch folder, expecting views
+fn build_case(file: &str) -> (tempfile::TempDir, PathBuf) {
+    eprintln!("design that must build: {}", file);
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let design = case(file);
+    let output = build(&design, &out, Some(&pdk_root()), scratch.path());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+    (scratch, out)
+}
+
 /// Kit tree in a scratch folder holding only the given files, copied from the real kit
 fn partial_kit(files: &[&str]) -> tempfile::TempDir {
     let root = tempfile::tempdir().unwrap();
@@ -227,22 +244,7 @@ fn finger_below_contact_enclosure_is_refused() {
 
 #[test]
 fn design_at_every_rule_limit_builds() {
-    eprintln!("design at its rule limits: at_limits.toml");
-    let scratch = tempfile::tempdir().unwrap();
-    let out = scratch.path().join("out");
-    let design = case("at_limits.toml");
-    let output = babka(
-        &[
-            OsStr::new("build"),
-            design.as_os_str(),
-            OsStr::new("--out"),
-            out.as_os_str(),
-        ],
-        Some(&pdk_root()),
-        scratch.path(),
-    );
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+    let (_scratch, out) = build_case("at_limits.toml");
     for ext in ["gds", "spice", "lef"] {
         assert!(
             out.join(format!("nmos_at_limits.{}", ext)).is_file(),
@@ -549,27 +551,6 @@ fn capacitor_garbled_value_is_refused() {
     );
 }
 
-/// Build a design under tests/cases/babka into a scratch folder, expecting views
-fn build_case(file: &str) -> (tempfile::TempDir, PathBuf) {
-    eprintln!("design within its bounds: {}", file);
-    let scratch = tempfile::tempdir().unwrap();
-    let out = scratch.path().join("out");
-    let design = case(file);
-    let output = babka(
-        &[
-            OsStr::new("build"),
-            design.as_os_str(),
-            OsStr::new("--out"),
-            out.as_os_str(),
-        ],
-        Some(&pdk_root()),
-        scratch.path(),
-    );
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
-    (scratch, out)
-}
-
 #[test]
 fn lengths_past_their_bound_are_refused() {
     for (file, key, detail) in [
@@ -669,7 +650,7 @@ fn rows_at_and_past_the_finger_bound() {
     refuse_design(
         "mirror_past_finger_bound.toml",
         "mirror.ref_units, mirror.ratio, mirror.dummies",
-        Some("1002 fingers in the row, beyond the bound of 1000"),
+        Some("1002 fingers in a row, beyond the bound of 1000"),
     );
     let (_scratch, out) = build_case("mirror_at_finger_bound.toml");
     let netlist = fs::read_to_string(out.join("mirror_at_finger_bound.spice")).unwrap();
@@ -776,16 +757,7 @@ fn a_folder_in_the_place_of_a_view_leaves_no_view() {
     let out = scratch.path().join("out");
     fs::create_dir_all(out.join("ring_sub_small.lef")).unwrap();
     let design = repo_root().join("designs/primitives/ring_sub_small.toml");
-    let output = babka(
-        &[
-            OsStr::new("build"),
-            design.as_os_str(),
-            OsStr::new("--out"),
-            out.as_os_str(),
-        ],
-        Some(&pdk_root()),
-        scratch.path(),
-    );
+    let output = build(&design, &out, Some(&pdk_root()), scratch.path());
     let stderr = String::from_utf8_lossy(&output.stderr);
     eprintln!("  stderr: {}", stderr.trim_end());
     assert_eq!(output.status.code(), Some(1), "stderr: {}", stderr);

@@ -63,7 +63,7 @@ Every length must be a whole number of nanometres, and a value such as 0.5001 um
 | MIM units in a capacitor array, dummies included | 1000 | `units`, `pattern`, `dummies` |
 | Drawn outline, each way | 1000 um | checked on the drawn cell before any view is written |
 
-A bound that several keys reach together names them all, for example `key 'mirror.ref_units, mirror.ratio, mirror.dummies': give 1002 fingers in the row, beyond the bound of 1000`. Before the outline is drawn, the gates, segments or MIMs alone (their count times their length or width) must fit within 1000 um, and so must a ring's interior with both bands. The drawn outline is then held to the same bound, which the case ring_at_outline_bound meets exactly (998 um interior, 1000 um outline) and ring_past_outline_bound misses by 0.5 um. A ring's interior must also be at least one step of the 0.5 um placement grid.
+A bound that several keys reach together names them all, for example `key 'mirror.ref_units, mirror.ratio, mirror.dummies': give 1002 fingers in a row, beyond the bound of 1000`. Before the outline is drawn, the gates, segments or MIMs alone (their count times their length or width) must fit within 1000 um, and so must a ring's interior with both bands. The drawn outline is then held to the same bound, which the case ring_at_outline_bound meets exactly (998 um interior, 1000 um outline) and ring_past_outline_bound misses by 0.5 um. A ring's interior must also be at least one step of the 0.5 um placement grid.
 
 ## Ring-closure check
 
