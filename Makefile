@@ -9,7 +9,6 @@ DESIGNS := $(wildcard designs/primitives/*.toml)
 CELLS := $(patsubst designs/primitives/%.toml,%,$(DESIGNS))
 VIEWS := $(foreach cell,$(CELLS),build/primitives/$(cell).gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
-RINGS := $(filter ring_%,$(CELLS))
 CONFIGS := signoff/primitives.toml signoff/vga.toml
 
 .PHONY: all views check test cargo-test pytest reference check-rings centroid signoff clean
@@ -38,9 +37,16 @@ pytest: views
 reference: views
 	$(PYTHON) python/reference.py --all designs/primitives build/primitives
 
+# Primitives that draw a guard ring, the cells built from their design files,
+# and the port of each ring kind where a primitive names it otherwise
+RING_PRIMITIVES := ring resistors
+ring_cells = $(sort $(patsubst designs/primitives/%.toml,%,$(shell grep -lE '^primitive *= *"$(1)"' $(DESIGNS))))
+RING_PORTS_resistors := --port substrate=sub
+
 # Every guard ring must be closed, since extraction cannot see a gap
 check-rings: views
-	for cell in $(RINGS); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell || exit 1; done
+	$(foreach primitive,$(RING_PRIMITIVES),$(if $(call ring_cells,$(primitive)),,$(error no design of primitive $(primitive) holds a ring)))
+	set -e; $(foreach primitive,$(RING_PRIMITIVES),for cell in $(call ring_cells,$(primitive)); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell $(RING_PORTS_$(primitive)); done;)
 
 # Matched devices drawn as common centroid must share it within 10 nm
 centroid: views

@@ -27,6 +27,8 @@ pub struct Label {
     pub text: String,
     pub x: i64,
     pub y: i64,
+    /// Placed in the flattened cell itself rather than in a structure it places
+    pub top: bool,
 }
 
 /// Flattened shapes of a cell on the layers the check reads, in nanometres
@@ -270,6 +272,7 @@ impl<'a> Reader<'a> {
                             text: text.string.clone(),
                             x,
                             y,
+                            top: stack.len() == 1,
                         });
                     }
                 }

@@ -3,8 +3,10 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str =
-    "usage: babka build DESIGN.toml --out DIR\n       babka check-rings GDS --cell NAME";
+use babka::ring_check::Ports;
+
+const USAGE: &str = "usage: babka build DESIGN.toml --out DIR
+       babka check-rings GDS --cell NAME [--port KIND=NAME]...";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -59,10 +61,18 @@ fn build(args: &[String]) -> ExitCode {
 fn check_rings(args: &[String]) -> ExitCode {
     let mut gds = None;
     let mut cell = None;
+    let mut values = Vec::new();
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--cell" => cell = rest.next().cloned(),
+            "--port" => match rest.next() {
+                Some(value) => values.push(value.as_str()),
+                None => {
+                    eprintln!("babka check-rings: --port needs KIND=NAME\n{}", USAGE);
+                    return ExitCode::from(2);
+                }
+            },
             other if gds.is_none() && !other.starts_with('-') => gds = Some(PathBuf::from(other)),
             other => {
                 eprintln!(
@@ -77,7 +87,14 @@ fn check_rings(args: &[String]) -> ExitCode {
         eprintln!("{}", USAGE);
         return ExitCode::from(2);
     };
-    match babka::ring_check::check_rings(&gds, &cell) {
+    let ports = match Ports::from_values(values) {
+        Ok(ports) => ports,
+        Err(err) => {
+            eprintln!("babka check-rings: {}\n{}", err, USAGE);
+            return ExitCode::from(2);
+        }
+    };
+    match babka::ring_check::check_rings(&gds, &cell, &ports) {
         Ok((lines, closed)) => {
             for line in lines {
                 println!("{}", line);

@@ -13,6 +13,66 @@ use crate::tech::{Tech, KIT_IHP};
 /// are searched for the ring's labels.
 const MARGIN: i64 = 1000;
 
+/// Port each kind of ring must carry
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Ports {
+    pub substrate: String,
+    pub nwell: String,
+}
+
+impl Default for Ports {
+    fn default() -> Ports {
+        Ports {
+            substrate: RingKind::Substrate.port().to_string(),
+            nwell: RingKind::Nwell.port().to_string(),
+        }
+    }
+}
+
+impl Ports {
+    pub fn of(&self, kind: RingKind) -> &str {
+        match kind {
+            RingKind::Substrate => &self.substrate,
+            RingKind::Nwell => &self.nwell,
+        }
+    }
+
+    /// Ports from KIND=NAME values of --port, each kind named at most once
+    pub fn from_values<'a>(
+        values: impl IntoIterator<Item = &'a str>,
+    ) -> std::result::Result<Ports, String> {
+        let mut ports = Ports::default();
+        let mut named = Vec::new();
+        for value in values {
+            let Some((kind, name)) = value.split_once('=') else {
+                return Err(format!("--port '{}' is not KIND=NAME", value));
+            };
+            let kind = match kind {
+                "substrate" => RingKind::Substrate,
+                "nwell" => RingKind::Nwell,
+                other => {
+                    return Err(format!(
+                        "--port: ring kind '{}' is neither substrate nor nwell",
+                        other
+                    ))
+                }
+            };
+            if name.is_empty() || name.contains(char::is_whitespace) || name.contains('=') {
+                return Err(format!("--port: '{}' is not a port name", name));
+            }
+            if named.contains(&kind) {
+                return Err(format!("--port: {} is named twice", kind.name()));
+            }
+            named.push(kind);
+            match kind {
+                RingKind::Substrate => ports.substrate = name.to_string(),
+                RingKind::Nwell => ports.nwell = name.to_string(),
+            }
+        }
+        Ok(ports)
+    }
+}
+
 /// Contact spacing along a ring, or why it was not judged
 #[derive(Debug, Clone, PartialEq)]
 pub enum Spacing {
@@ -28,19 +88,24 @@ pub enum Spacing {
 #[derive(Debug, Clone, PartialEq)]
 pub struct RingReport {
     pub kind: RingKind,
+    /// Port the ring must carry
+    pub port: String,
     /// Bounding box of the ring's diffusion
     pub diffusion: Rect,
     pub diffusion_closed: bool,
+    /// What keeps diffusion joined to the ring from being its tap, such as
+    /// "pSD missing from part of the band"
+    pub untapped: Vec<&'static str>,
     pub metal_closed: bool,
     pub contacts: usize,
     pub spacing: Spacing,
-    /// Distinct Metal1 labels on the ring's Metal1
+    /// Distinct Metal1 labels of the checked cell on the ring's Metal1
     pub labels: Vec<String>,
 }
 
 impl RingReport {
     pub fn label_ok(&self) -> bool {
-        self.labels.len() == 1 && self.labels[0] == self.kind.port()
+        self.labels.len() == 1 && self.labels[0] == self.port
     }
 
     pub fn spacing_ok(&self) -> bool {
@@ -48,7 +113,11 @@ impl RingReport {
     }
 
     pub fn closed(&self) -> bool {
-        self.diffusion_closed && self.metal_closed && self.spacing_ok() && self.label_ok()
+        self.diffusion_closed
+            && self.untapped.is_empty()
+            && self.metal_closed
+            && self.spacing_ok()
+            && self.label_ok()
     }
 
     /// Report line of the ring with its number
@@ -68,20 +137,26 @@ impl RingReport {
             }
             Spacing::NotJudged(reason) => format!("contacts not judged: {}", reason),
         };
-        let port = self.kind.port();
+        let port = self.port.as_str();
         let label = match self.labels.as_slice() {
             [] => format!("no label (expected {})", port),
             [only] if only == port => format!("label {}", only),
             [only] => format!("label {} (expected {})", only, port),
             many => format!("labels {} (expected {})", many.join(" "), port),
         };
+        let untapped: String = self
+            .untapped
+            .iter()
+            .map(|reason| format!(", {}", reason))
+            .collect();
         format!(
-            "ring {} {} {} at {} um: diffusion {}, Metal1 {}, {} contact{}, {}, {}: {}",
+            "ring {} {} {} at {} um: diffusion {}{}, Metal1 {}, {} contact{}, {}, {}: {}",
             number,
             self.kind.name(),
             port,
             box_um,
             state(self.diffusion_closed),
+            untapped,
             state(self.metal_closed),
             self.contacts,
             if self.contacts == 1 { "" } else { "s" },
@@ -119,10 +194,10 @@ pub fn summary(cell: &str, reports: &[RingReport]) -> String {
 
 /// Check every ring of one cell of a GDS file on the default kit. Returns the
 /// report lines and whether every ring is closed.
-pub fn check_rings(gds: &Path, cell: &str) -> Result<(Vec<String>, bool)> {
+pub fn check_rings(gds: &Path, cell: &str, ports: &Ports) -> Result<(Vec<String>, bool)> {
     let tech = Tech::load(KIT_IHP)?;
     let layout = read_gds(gds, cell, &tech)?;
-    let reports = check_layout(&layout, cell, &tech)?;
+    let reports = check_layout(&layout, cell, &tech, ports)?;
     let mut lines: Vec<String> = reports
         .iter()
         .enumerate()
@@ -133,7 +208,12 @@ pub fn check_rings(gds: &Path, cell: &str) -> Result<(Vec<String>, bool)> {
 }
 
 /// Find and judge every guard ring of a flattened cell
-pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<RingReport>> {
+pub fn check_layout(
+    layout: &Layout,
+    cell: &str,
+    tech: &Tech,
+    ports: &Ports,
+) -> Result<Vec<RingReport>> {
     let mut reports = Vec::new();
     for group in groups(&layout.activ) {
         let bounds = group
@@ -174,6 +254,10 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
         let (psd, nwell, gatpoly) = (grid.paint(&psd), grid.paint(&nwell), grid.paint(&gatpoly));
         let metal_rects = near(&layout.metal1);
         let view = View {
+            activ,
+            psd,
+            nwell,
+            gatpoly,
             metal: grid.paint(&metal),
             metal_sets: joined_sets(&metal_rects),
             metal_rects,
@@ -185,19 +269,13 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
         // Split the tap diffusion of each kind into pieces
         for kind in [RingKind::Substrate, RingKind::Nwell] {
             let tap: Vec<bool> = (0..view.grid.len())
-                .map(|cell| {
-                    let implant = match kind {
-                        RingKind::Substrate => psd[cell] && !nwell[cell],
-                        RingKind::Nwell => nwell[cell] && !psd[cell],
-                    };
-                    activ[cell] && implant && !gatpoly[cell]
-                })
+                .map(|cell| view.tap(kind, cell))
                 .collect();
             for piece in pieces(&view.grid, &tap) {
                 let area = view.grid.area(&piece);
                 let bounds = view.grid.bounds(&piece).expect("a piece holds a cell");
                 if area != bounds.width() * bounds.height() {
-                    reports.push(judge(&view, &piece, kind, tech)?);
+                    reports.push(judge(&view, &piece, kind, ports.of(kind), tech)?);
                 }
             }
         }
@@ -212,6 +290,11 @@ pub fn check_layout(layout: &Layout, cell: &str, tech: &Tech) -> Result<Vec<Ring
 /// The raster round one group of diffusion, with what the rings in it are judged by
 struct View<'a> {
     grid: Grid,
+    activ: Vec<bool>,
+    /// Implant, well and poly on the diffusion
+    psd: Vec<bool>,
+    nwell: Vec<bool>,
+    gatpoly: Vec<bool>,
     /// Metal1 on the diffusion
     metal: Vec<bool>,
     /// Metal1 shapes reaching into the window and the set each is joined to
@@ -221,12 +304,63 @@ struct View<'a> {
     labels: &'a [Label],
 }
 
-fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<RingReport> {
+impl View<'_> {
+    /// Tap diffusion of a kind of ring
+    fn tap(&self, kind: RingKind, cell: usize) -> bool {
+        let implant = match kind {
+            RingKind::Substrate => self.psd[cell] && !self.nwell[cell],
+            RingKind::Nwell => self.nwell[cell] && !self.psd[cell],
+        };
+        self.activ[cell] && implant && !self.gatpoly[cell]
+    }
+
+    /// Why diffusion cells are not tap of a kind, in a fixed order
+    fn untapped(&self, kind: RingKind, cells: &[usize]) -> Vec<&'static str> {
+        let any = |layer: &[bool], wanted: bool| cells.iter().any(|cell| layer[*cell] == wanted);
+        let found = match kind {
+            RingKind::Substrate => [
+                (any(&self.psd, false), "pSD missing from part of the band"),
+                (any(&self.nwell, true), "NWell over part of the band"),
+                (any(&self.gatpoly, true), "GatPoly over part of the band"),
+            ],
+            RingKind::Nwell => [
+                (
+                    any(&self.nwell, false),
+                    "NWell missing from part of the band",
+                ),
+                (any(&self.psd, true), "pSD over part of the band"),
+                (any(&self.gatpoly, true), "GatPoly over part of the band"),
+            ],
+        };
+        found
+            .into_iter()
+            .filter(|(present, _)| *present)
+            .map(|(_, reason)| reason)
+            .collect()
+    }
+}
+
+fn judge(
+    view: &View,
+    piece: &[usize],
+    kind: RingKind,
+    port: &str,
+    tech: &Tech,
+) -> Result<RingReport> {
     let grid = &view.grid;
     let mut diffusion = vec![false; grid.len()];
     for cell in piece {
         diffusion[*cell] = true;
     }
+
+    // Find diffusion joined to the tap that is not tap
+    let mut reached = vec![false; grid.len()];
+    let whole = flood(grid, piece, |cell| view.activ[cell], false, &mut reached);
+    let untapped: Vec<usize> = whole
+        .iter()
+        .filter(|cell| !diffusion[**cell])
+        .copied()
+        .collect();
 
     // Close the diffusion and the Metal1 on it
     let hole = enclosed(grid, &diffusion);
@@ -249,10 +383,21 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
         .filter(|(x, y)| grid.cell_at(*x, *y).is_some_and(|cell| metal[cell]))
         .collect();
 
-    // Measure the widest gap round a rectangular band
+    // Measure the widest gap round a rectangular band, which may be that of
+    // the whole diffusion when part of it is not tap
+    let whole_band = || {
+        if untapped.is_empty() {
+            return None;
+        }
+        let mut mask = vec![false; grid.len()];
+        for cell in &whole {
+            mask[*cell] = true;
+        }
+        band(grid, &whole, &enclosed(grid, &mask))
+    };
     let spacing = if !diffusion_closed {
         Spacing::NotJudged("diffusion open")
-    } else if let Some((outer, inner)) = band(grid, piece, &hole) {
+    } else if let Some((outer, inner)) = band(grid, piece, &hole).or_else(whole_band) {
         if centres.is_empty() {
             Spacing::NotJudged("no contact")
         } else {
@@ -269,7 +414,9 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
         Spacing::NotJudged("ring not rectangular")
     };
 
-    // Collect the labels on Metal1 joined to the ring's Metal1
+    // Collect the checked cell's labels on Metal1 joined to the ring's Metal1.
+    // Labels of placed structures name their own nets (the body tie's b of a
+    // MOS array strapped to the ring), not the port of this cell.
     let shapes = || view.metal_rects.iter().zip(&view.metal_sets);
     let ring_sets: BTreeSet<usize> = shapes()
         .filter(|(rect, _)| {
@@ -282,6 +429,7 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
     let labels: BTreeSet<String> = view
         .labels
         .iter()
+        .filter(|label| label.top)
         .filter(|label| {
             shapes().any(|(rect, set)| {
                 ring_sets.contains(set)
@@ -294,8 +442,10 @@ fn judge(view: &View, piece: &[usize], kind: RingKind, tech: &Tech) -> Result<Ri
 
     Ok(RingReport {
         kind,
+        port: port.to_string(),
         diffusion: grid.bounds(piece).expect("a piece holds a cell"),
         diffusion_closed,
+        untapped: view.untapped(kind, &untapped),
         metal_closed,
         contacts: centres.len(),
         spacing,
@@ -662,6 +812,32 @@ mod tests {
         assert_eq!(arc_position(line, (98, 20)), 120);
         assert_eq!(arc_position(line, (60, 52)), 190);
         assert_eq!(arc_position(line, (1, 10)), 290);
+    }
+
+    #[test]
+    fn ports_take_one_name_per_kind() {
+        let ports = Ports::from_values([]).unwrap();
+        assert_eq!(
+            (ports.substrate.as_str(), ports.nwell.as_str()),
+            ("vss", "vdd")
+        );
+        let ports = Ports::from_values(["nwell=avdd", "substrate=sub"]).unwrap();
+        assert_eq!(ports.of(RingKind::Substrate), "sub");
+        assert_eq!(ports.of(RingKind::Nwell), "avdd");
+        let refused: [(&[&str], &str); 5] = [
+            (&["sub"], "is not KIND=NAME"),
+            (&["pwell=sub"], "neither substrate nor nwell"),
+            (&["substrate="], "is not a port name"),
+            (&["nwell=a=b"], "is not a port name"),
+            (
+                &["substrate=sub", "substrate=vss"],
+                "substrate is named twice",
+            ),
+        ];
+        for (values, message) in refused {
+            let err = Ports::from_values(values.iter().copied()).unwrap_err();
+            assert!(err.contains(message), "{:?}: {}", values, err);
+        }
     }
 
     #[test]

@@ -9,10 +9,10 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use babka::design::{Design, Primitive};
-use babka::gds_read::flatten;
+use babka::gds_read::{flatten, Layout};
 use babka::geom::{Cell, Rect, Shape};
-use babka::ring::clearance;
-use babka::ring_check::check_layout;
+use babka::ring::{clearance, RingKind};
+use babka::ring_check::{check_layout, Ports};
 use babka::tech::{Tech, KIT_IHP};
 use babka::views::gds_library;
 use gds21::{
@@ -23,14 +23,19 @@ use serde::Deserialize;
 
 // A case under tests/cases/rings is a TOML file with one source of layout, lengths in um:
 //   design = "designs/..."   a design built through the library, edited by [[cut]] (a strip
-//                            across one side's band on some layers), [[remove]] and [[shift]]
-//                            (contacts centred in a box) and label (a new name for every pin)
+//                            across one side's band on some layers, from beyond the cell to its
+//                            middle or to the coordinate `to`), [[remove]] and [[shift]]
+//                            (contacts centred in a box), label (a new name for every pin) and
+//                            unlabelled (every pin left out)
 //   [[place]]                designs placed by SREF, or by AREF with array and pitch, in a
-//                            top cell named after the case
+//                            top cell named after the case, which also holds the case's
+//                            [[rect]] shapes and [[text]] labels
 //   kind = "substrate"       a hand-drawn cell of [[band]], [[rect]], [[polygon]], [[path]],
-//                            [[contacts]] rows and [[text]] labels, under pSD or NWell
+//                            [[contacts]] rows (several across with rows and across) and
+//                            [[text]] labels, under pSD or NWell
 //   gds = "tests/..."        a file as it stands, or one that is missing
 //   bytes = "..."            text written to CASE.gds as it stands
+// port lists KIND=NAME values passed to --port.
 // expect is closed, open or error (exit status 0, 1 or 2), rings counts the ring lines and
 // says lists text that stdout, or stderr for an error, must hold. A case with miss = "why"
 // is one the check gets wrong. It is printed as a miss and does not fail.
@@ -81,6 +86,64 @@ cases! {
     contacts_off_metal,
     label_on_far_strap,
     ring_with_stub,
+    corner_cut_5nm,
+    corner_removed,
+    gatpoly_across_band,
+    label_in_subcell_only,
+    label_removed,
+    multirow_gap_over,
+    multirow_gap_under,
+    nwell_arrayed_rings,
+    nwell_contact_gap_at_limit,
+    nwell_contact_gap_past_limit,
+    nwell_contacts_moved_off,
+    nwell_contacts_off_metal,
+    nwell_contacts_removed,
+    nwell_corner_cut_5nm,
+    nwell_corner_removed,
+    nwell_corner_touch,
+    nwell_diffusion_gap_5nm,
+    nwell_diffusion_gap_metal_whole,
+    nwell_half_nm_unit,
+    nwell_implant_gap_5nm,
+    nwell_l_shaped_ring,
+    nwell_label_on_far_strap,
+    nwell_label_on_strap,
+    nwell_label_removed,
+    nwell_labelled_vss,
+    nwell_magnified_ring,
+    nwell_metal_gap_5nm,
+    nwell_multirow_gap_over,
+    nwell_multirow_gap_under,
+    nwell_no_contact,
+    nwell_no_ring,
+    nwell_no_such_cell,
+    nwell_one_of_two_open,
+    nwell_over_substrate_band,
+    nwell_path_on_activ,
+    nwell_port_given,
+    nwell_ring_with_stub,
+    nwell_shorted_to_vss,
+    nwell_slanted_activ,
+    nwell_strap_beside_other_net,
+    nwell_turned_and_mirrored,
+    nwell_gatpoly_across_band,
+    nwell_label_in_subcell_only,
+    nwell_port_of_other_kind,
+    nwell_well_removed_across,
+    nwell_well_removed_outer_half,
+    nwell_widest_gap_first,
+    nwell_widest_gap_last,
+    port_of_other_kind,
+    psd_over_nwell_band,
+    psd_removed_across,
+    psd_removed_outer_half,
+    resistors_default_port,
+    resistors_port_sub,
+    ring_round_pair,
+    ring_round_pmos_array,
+    ring_strapped_to_body_tie,
+    strap_beside_other_net,
 }
 
 #[derive(Debug, Deserialize)]
@@ -94,6 +157,10 @@ struct Case {
     cell: Option<String>,
     design: Option<String>,
     label: Option<String>,
+    #[serde(default)]
+    unlabelled: bool,
+    #[serde(default)]
+    port: Vec<String>,
     #[serde(default)]
     cut: Vec<Cut>,
     #[serde(default)]
@@ -154,6 +221,7 @@ struct Cut {
     side: Side,
     at: f64,
     width: f64,
+    to: Option<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -207,6 +275,8 @@ struct Row {
     from: [f64; 2],
     step: [f64; 2],
     count: usize,
+    rows: Option<usize>,
+    across: Option<[f64; 2]>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -276,10 +346,16 @@ fn subtract(rect: Rect, hole: Rect) -> Vec<Rect> {
     .collect()
 }
 
-/// Strip across one side's band, from beyond the cell to its middle
+/// Strip across one side's band, from beyond the cell to its middle or to `to`
 fn cut_strip(outline: Rect, cut: &Cut) -> Rect {
     let (at, end) = (nm(cut.at), nm(cut.at + cut.width));
-    let (x, y) = outline.centre();
+    let (mut x, mut y) = outline.centre();
+    if let Some(to) = cut.to {
+        match cut.side {
+            Side::Bottom | Side::Top => y = nm(to),
+            Side::Left | Side::Right => x = nm(to),
+        }
+    }
     let far = 1000;
     match cut.side {
         Side::Bottom => Rect::new(at, outline.y0 - far, end, y),
@@ -333,6 +409,9 @@ fn edit(cell: &mut Cell, case: &Case) {
         for pin in &mut cell.pins {
             pin.name = label.clone();
         }
+    }
+    if case.unlabelled {
+        cell.pins.clear();
     }
 }
 
@@ -405,6 +484,12 @@ fn placed(name: &str, case: &Case, tech: &Tech) -> GdsLibrary {
         };
         top.elems.push(element);
     }
+    for drawn in &case.rect {
+        for layer in &drawn.layers {
+            top.elems.push(rectangle(tech, layer, rect_nm(drawn.area)));
+        }
+    }
+    top.elems.extend(labels(case, tech));
     library.structs.push(top);
     library
 }
@@ -419,6 +504,33 @@ fn boundary(tech: &Tech, layer: &str, points: &[(i64, i64)]) -> GdsElement {
         xy,
         ..Default::default()
     })
+}
+
+fn rectangle(tech: &Tech, layer: &str, rect: Rect) -> GdsElement {
+    let corners = [
+        (rect.x0, rect.y0),
+        (rect.x1, rect.y0),
+        (rect.x1, rect.y1),
+        (rect.x0, rect.y1),
+    ];
+    boundary(tech, layer, &corners)
+}
+
+/// The case's labels on Metal1
+fn labels(case: &Case, tech: &Tech) -> Vec<GdsElement> {
+    let label = tech.layer("Metal1.text").unwrap();
+    case.text
+        .iter()
+        .map(|text| {
+            GdsElement::GdsTextElem(GdsTextElem {
+                string: text.text.clone(),
+                layer: label.layer,
+                texttype: label.datatype,
+                xy: point(nm(text.at[0]), nm(text.at[1])),
+                ..Default::default()
+            })
+        })
+        .collect()
 }
 
 /// A hand-drawn cell of bands, rectangles, contact rows and labels under one implant
@@ -444,11 +556,15 @@ fn hand(name: &str, case: &Case, kind: &str, tech: &Tech) -> GdsLibrary {
     }
     let size = tech.nm("Cnt_a").unwrap();
     for row in &case.contacts {
-        for index in 0..row.count {
-            let step = index as f64;
-            let x = nm(row.from[0] + step * row.step[0]);
-            let y = nm(row.from[1] + step * row.step[1]);
-            shapes.push(("Cont.drawing".into(), Rect::centred(x, y, size, size)));
+        let across = row.across.unwrap_or([0.0, 0.0]);
+        for line in 0..row.rows.unwrap_or(1) {
+            let line = line as f64;
+            for index in 0..row.count {
+                let step = index as f64;
+                let x = nm(row.from[0] + step * row.step[0] + line * across[0]);
+                let y = nm(row.from[1] + step * row.step[1] + line * across[1]);
+                shapes.push(("Cont.drawing".into(), Rect::centred(x, y, size, size)));
+            }
         }
     }
 
@@ -468,13 +584,7 @@ fn hand(name: &str, case: &Case, kind: &str, tech: &Tech) -> GdsLibrary {
 
     let mut structure = GdsStruct::new(name);
     for (layer, rect) in &shapes {
-        let corners = [
-            (rect.x0, rect.y0),
-            (rect.x1, rect.y0),
-            (rect.x1, rect.y1),
-            (rect.x0, rect.y1),
-        ];
-        structure.elems.push(boundary(tech, layer, &corners));
+        structure.elems.push(rectangle(tech, layer, *rect));
     }
     for polygon in &case.polygon {
         let points: Vec<(i64, i64)> = polygon
@@ -500,16 +610,7 @@ fn hand(name: &str, case: &Case, kind: &str, tech: &Tech) -> GdsLibrary {
             ..Default::default()
         }));
     }
-    let label = tech.layer("Metal1.text").unwrap();
-    for text in &case.text {
-        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: text.text.clone(),
-            layer: label.layer,
-            texttype: label.datatype,
-            xy: point(nm(text.at[0]), nm(text.at[1])),
-            ..Default::default()
-        }));
-    }
+    structure.elems.extend(labels(case, tech));
     let mut library = GdsLibrary::new(format!("{}_lib", name));
     library.units = units(case);
     library.structs.push(structure);
@@ -636,6 +737,7 @@ fn run(name: &str) {
         .arg(&gds)
         .arg("--cell")
         .arg(&cell)
+        .args(case.port.iter().flat_map(|port| ["--port", port.as_str()]))
         .env("PDK_ROOT", pdk_root())
         .output()
         .expect("babka runs");
@@ -675,41 +777,123 @@ fn every_case_file_has_a_test() {
     assert_eq!(files, listed, "case files against the tests");
 }
 
-#[test]
-fn every_ring_design_is_closed() {
-    let tech = tech();
+/// Flattened layout of a design as built
+fn built_layout(design: &Design, tech: &Tech) -> (Cell, Layout) {
+    let cell = design.layout(tech).unwrap();
+    let library = gds_library(&cell, tech).unwrap();
+    let layout = flatten(&library, &cell.name, tech).unwrap();
+    (cell, layout)
+}
+
+fn designs() -> Vec<Design> {
     let mut paths: Vec<PathBuf> = fs::read_dir(repo_root().join("designs/primitives"))
         .unwrap()
         .map(|entry| entry.unwrap().path())
-        .filter(|path| {
-            path.file_name()
-                .unwrap()
-                .to_string_lossy()
-                .starts_with("ring_")
-        })
+        .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
         .collect();
     paths.sort();
-    assert!(!paths.is_empty(), "no ring designs");
-    for path in paths {
-        let design = Design::load(&path).unwrap();
-        let Primitive::Ring(ring) = &design.primitive else {
-            panic!("{} is not a ring", path.display());
+    paths
+        .iter()
+        .map(|path| Design::load(path).unwrap())
+        .collect()
+}
+
+#[test]
+fn every_design_with_a_ring_is_closed() {
+    let tech = tech();
+    let (mut rings, mut resistors) = (0, 0);
+    for design in designs() {
+        // Take the ring's kind and port from the primitive
+        let (kind, ports) = match &design.primitive {
+            Primitive::Ring(ring) => (ring.kind, Ports::default()),
+            Primitive::Resistors(_) => (
+                RingKind::Substrate,
+                Ports::from_values(["substrate=sub"]).unwrap(),
+            ),
+            _ => continue,
         };
-        let cell = design.layout(&tech).unwrap();
-        let library = gds_library(&cell, &tech).unwrap();
-        let layout = flatten(&library, &cell.name, &tech).unwrap();
-        let reports = check_layout(&layout, &cell.name, &tech).unwrap();
+        let (cell, layout) = built_layout(&design, &tech);
+        let reports = check_layout(&layout, &cell.name, &tech, &ports).unwrap();
         eprintln!("  {}: {}", cell.name, reports[0].line(1));
         assert_eq!(reports.len(), 1, "{}: rings", cell.name);
         let report = &reports[0];
-        assert_eq!(report.kind, ring.kind, "{}: kind", cell.name);
+        assert_eq!(report.kind, kind, "{}: kind", cell.name);
         assert!(report.closed(), "{}: {}", cell.name, report.line(1));
 
         // Check the diffusion box against the design
-        let reach = 2 * (clearance(&tech, ring.kind, ring.well).unwrap() + ring.width);
-        assert_eq!(report.diffusion.width(), ring.inner_width + reach);
-        assert_eq!(report.diffusion.height(), ring.inner_height + reach);
+        if let Primitive::Ring(ring) = &design.primitive {
+            let reach = 2 * (clearance(&tech, ring.kind, ring.well).unwrap() + ring.width);
+            assert_eq!(report.diffusion.width(), ring.inner_width + reach);
+            assert_eq!(report.diffusion.height(), ring.inner_height + reach);
+            rings += 1;
+        } else {
+            assert_eq!(report.port, "sub");
+            resistors += 1;
+        }
     }
+    eprintln!("{} ring cells, {} resistor arrays", rings, resistors);
+    assert!(rings >= 6 && resistors >= 4, "ring and resistor designs");
+}
+
+#[test]
+fn designs_without_a_ring_hold_none() {
+    let tech = tech();
+    let mut count = 0;
+    for design in designs() {
+        if matches!(
+            design.primitive,
+            Primitive::Ring(_) | Primitive::Resistors(_)
+        ) {
+            continue;
+        }
+        let (cell, layout) = built_layout(&design, &tech);
+        let err = check_layout(&layout, &cell.name, &tech, &Ports::default())
+            .expect_err("no ring")
+            .to_string();
+        eprintln!("  {}: {}", cell.name, err);
+        assert!(
+            err.contains("no guard ring found"),
+            "{}: {}",
+            cell.name,
+            err
+        );
+        count += 1;
+    }
+    assert!(count > 0, "no design without a ring");
+}
+
+#[test]
+fn only_labels_of_the_top_cell_are_marked_top() {
+    eprintln!("labels of a top cell and of a structure it places");
+    let tech = tech();
+    let layer = tech.layer("Metal1.text").unwrap();
+    let text = |string: &str, x: i64| {
+        GdsElement::GdsTextElem(GdsTextElem {
+            string: string.into(),
+            layer: layer.layer,
+            texttype: layer.datatype,
+            xy: point(x, 0),
+            ..Default::default()
+        })
+    };
+    let mut library = GdsLibrary::new("labels_lib");
+    let mut child = GdsStruct::new("child");
+    child.elems.push(text("b", 0));
+    let mut top = GdsStruct::new("top");
+    top.elems.push(text("vss", 0));
+    top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+        name: "child".into(),
+        xy: point(1000, 0),
+        ..Default::default()
+    }));
+    library.structs.extend([child, top]);
+    let layout = flatten(&library, "top", &tech).unwrap();
+    let found: Vec<(&str, i64, bool)> = layout
+        .labels
+        .iter()
+        .map(|label| (label.text.as_str(), label.x, label.top))
+        .collect();
+    assert_eq!(found, [("vss", 0, true), ("b", 1000, false)]);
 }
 
 #[test]
@@ -737,6 +921,42 @@ fn check_rings_usage_errors_exit_with_status_2() {
         vec!["check-rings", "--cell", "ring"],
         vec!["check-rings", "ring.gds", "--cell"],
         vec!["check-rings", "ring.gds", "--cell", "ring", "--fast"],
+        vec!["check-rings", "ring.gds", "--cell", "ring", "--port"],
+        vec!["check-rings", "ring.gds", "--cell", "ring", "--port", "sub"],
+        vec![
+            "check-rings",
+            "ring.gds",
+            "--cell",
+            "ring",
+            "--port",
+            "pwell=sub",
+        ],
+        vec![
+            "check-rings",
+            "ring.gds",
+            "--cell",
+            "ring",
+            "--port",
+            "substrate=",
+        ],
+        vec![
+            "check-rings",
+            "ring.gds",
+            "--cell",
+            "ring",
+            "--port",
+            "substrate=a b",
+        ],
+        vec![
+            "check-rings",
+            "ring.gds",
+            "--cell",
+            "ring",
+            "--port",
+            "substrate=sub",
+            "--port",
+            "substrate=vss",
+        ],
     ] {
         eprintln!("usage error: babka {}", args.join(" "));
         let output = Command::new(env!("CARGO_BIN_EXE_babka"))

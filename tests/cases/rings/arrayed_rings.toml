@@ -1,4 +1,4 @@
-# Two small substrate rings side by side in one array reference
+# Two small substrate rings side by side in one array reference, each labelled in the top cell
 expect = "closed"
 rings = 2
 says = [
@@ -11,3 +11,11 @@ says = [
 design = "designs/primitives/ring_sub_small.toml"
 array = [2, 1]
 pitch = [10.0, 10.0]
+
+[[text]]
+text = "vss"
+at = [3.0, 0.36]
+
+[[text]]
+text = "vss"
+at = [13.0, 0.36]

@@ -2,7 +2,7 @@
 design = "designs/primitives/ring_sub_small.toml"
 expect = "open"
 rings = 1
-says = ["diffusion open"]
+says = ["diffusion open, pSD missing from part of the band, Metal1 open"]
 
 [[cut]]
 layers = ["pSD.drawing"]

@@ -1,0 +1,39 @@
+# N-well hand ring of width 0.3 um with one contact left out of the bottom row, a gap of twice the pitch
+kind = "nwell"
+expect = "closed"
+rings = 1
+says = ["49 contacts, widest gap 0.680 um of 0.680 um, label vdd: closed"]
+
+[[band]]
+outer = [0.0, 0.0, 5.4, 3.7]
+width = 0.3
+
+[[text]]
+text = "vdd"
+at = [2.7, 0.15]
+
+[[contacts]]
+from = [0.15, 0.15]
+step = [0.34, 0.0]
+count = 7
+
+[[contacts]]
+from = [2.87, 0.15]
+step = [0.34, 0.0]
+count = 7
+
+[[contacts]]
+from = [5.25, 0.15]
+step = [0.0, 0.34]
+count = 10
+
+[[contacts]]
+from = [5.25, 3.55]
+step = [-0.34, 0.0]
+count = 15
+
+[[contacts]]
+from = [0.15, 3.55]
+step = [0.0, -0.34]
+count = 10
+

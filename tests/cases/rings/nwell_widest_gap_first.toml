@@ -1,0 +1,39 @@
+# On an n-well hand ring the widest gap, 0.60 um, follows the first contact; a gap of 0.42 um comes later
+kind = "nwell"
+expect = "closed"
+rings = 1
+says = ["widest gap 0.600 um of 0.680 um"]
+
+[[band]]
+outer = [0.0, 0.0, 5.4, 3.7]
+width = 0.3
+
+[[text]]
+text = "vdd"
+at = [2.7, 0.15]
+
+[[contacts]]
+from = [0.15, 0.15]
+step = [0.34, 0.0]
+count = 1
+
+[[contacts]]
+from = [0.75, 0.15]
+step = [0.34, 0.0]
+count = 13
+
+[[contacts]]
+from = [5.25, 0.15]
+step = [0.0, 0.34]
+count = 10
+
+[[contacts]]
+from = [5.25, 3.55]
+step = [-0.34, 0.0]
+count = 15
+
+[[contacts]]
+from = [0.15, 3.55]
+step = [0.0, -0.34]
+count = 10
+
