@@ -411,4 +411,23 @@ The review of the mirror, pair, rings and passive arrays ran the benches on copi
      - minor
      - None needed. Both rows stay missed stretch rows, and the README gives the new figures.
      - The rows mirror_ratio_spread and pair_offset_spread in every sign-off run.
-
+   * - F7
+     - The ring check read the labels of every structure it flattened. A substrate ring strapped to the body tie of a MOS array read "labels b vss" and was called open, so every tiled block that ties its arrays' bodies to its ring would fail the same way.
+     - serious
+     - Only the labels placed in the checked cell count, since a placed structure's label names its own net. A ring whose only label lies in a placed structure reads "no label", so the block must label its ring itself.
+     - The ring-check cases ring_strapped_to_body_tie, ring_round_pair and ring_round_pmos_array (each read "labels b vss" or "labels b vdd" and exit status 1 before the fix, and are closed now), label_in_subcell_only and nwell_label_in_subcell_only (closed before, open now), and the test only_labels_of_the_top_cell_are_marked_top.
+   * - F8
+     - The substrate ring of each resistor array carries the port sub by design and was called open ("label sub (expected vss)"). CI never saw it, because ``make check-rings`` ran only over the cells named ring_*.
+     - serious
+     - ``babka check-rings`` takes ``--port KIND=NAME`` for a kind of ring whose port a cell names otherwise. ``make check-rings`` finds the cells of the ring and resistor primitives in their design files and passes ``--port substrate=sub`` to the resistor arrays.
+     - ``make check-rings`` on six ring cells and four resistor arrays, the cargo tests every_design_with_a_ring_is_closed and designs_without_a_ring_hold_none, and the cases resistors_port_sub (exit status 2 before the fix, as --port was unknown), resistors_default_port, nwell_port_given, port_of_other_kind and nwell_port_of_other_kind.
+   * - F9
+     - pSD removed from the outer half of a substrate ring's band, or NWell from that of an n-well ring, left the inner half closed, and the ring was reported open only because its contacts could not be judged ("ring not rectangular"). The report did not name the implant.
+     - minor
+     - Activ joined to a ring that is not tap of its kind is reported after the diffusion's state ("pSD missing from part of the band", "NWell over part of the band", "GatPoly over part of the band", and the n-well forms), and it opens the ring. Contacts are judged on the whole band of diffusion when the tap alone is not a rectangular band.
+     - The cases psd_removed_outer_half, psd_removed_across, implant_gap_5nm, nwell_well_removed_outer_half, nwell_well_removed_across, nwell_implant_gap_5nm, nwell_over_substrate_band, psd_over_nwell_band, gatpoly_across_band and nwell_gatpoly_across_band, each of which lacked its reason before the fix.
+   * - F10
+     - The ring check had no case of a fault on an n-well ring, of a cut at the corner of a generated ring, of a contact gap on a band of several contact rows, of a removed label, of another net's Metal1 5 nm from an unlabelled strap, or of a ring round a PMOS array or a pair.
+     - minor
+     - Every substrate fault case has its n-well counterpart, and the other cases were added. They passed on the check as it stood, apart from those named under F7, F8 and F9. The counterparts of the three listed misses are listed misses too.
+     - The ring-check cases nwell_*, corner_cut_5nm, corner_removed, multirow_gap_under (0.675 um, closed), multirow_gap_over (0.685 um, open), label_removed and strap_beside_other_net, with their n-well forms.

@@ -50,21 +50,24 @@ This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design
 ## Ring-closure check
 
 ```sh
-babka check-rings GDS --cell NAME
+babka check-rings GDS --cell NAME [--port KIND=NAME]...
 ```
 
 Extraction cannot see a gap in a guard ring, because a ring with a gap is still one net, so this command reads the GDS back and checks the geometry of every guard ring in the named cell. The cell is flattened through its SREF and AREF placements, and the check reads Activ, pSD, NWell, GatPoly, Metal1, Cont and the Metal1 labels, with layer numbers taken from the kit as for `build`. Substrate tap is Activ under pSD and outside NWell, and n-well tap is Activ inside NWell and outside pSD. Neither may lie under GatPoly. Every connected piece of tap that is not a single rectangle is taken as a ring, so the body tie of a MOS array is never mistaken for one, while a ring that has been cut open is still found and judged.
 
-A ring is closed when all four of its parts are:
+A ring is closed when all five of its parts are:
 
 | Part | Closed when |
 |---|---|
 | Diffusion | the piece encloses an interior. A gap of one 5 nm grid step opens it, and so do two parts that touch only at a corner. |
+| Tap | every part of the Activ joined to the piece is tap of the ring's kind |
 | Metal1 | the Metal1 on the ring's diffusion forms a loop round that interior |
 | Contacts | the contacts centred on the ring's Metal1 over its diffusion are counted, and no two neighbouring contacts, measured between centres along the middle of the band and including the gap that closes the loop, are further apart than twice the contact pitch the ring generator uses for the narrowest side of the band (0.680 um for a 0.3 um band) |
-| Label | the Metal1 of the ring, together with the Metal1 joined to it, carries the port of its kind (vss for substrate, vdd for n-well) and no other label |
+| Label | the Metal1 of the ring, together with the Metal1 joined to it, carries the port of its kind and no other label of the checked cell |
 
-Contacts can be judged only on a ring that is a rectangle with one rectangular hole, so any other closed ring is reported open with the reason, as is a ring without contacts. The label stands in for LVS, which sign-off cannot run on a cell without devices. A substrate ring labelled vdd would short vdd to the substrate.
+The port of a substrate ring is vss and that of an n-well ring is vdd, unless `--port` names another for the kind (`--port substrate=sub` for the resistor arrays, whose ring ties their dummies to sub). Only the labels placed in the checked cell itself count. A cell that places a MOS array and straps the array's body tie to its ring carries the array's label b on that Metal1 as well, but b names a net of the array, not a port of the cell. A ring whose only label lies in a placed structure therefore reads `no label`, and the cell that places it must label the ring itself.
+
+Contacts can be judged only on a ring that is a rectangle with one rectangular hole, or on a ring whose diffusion has that shape while part of it is not tap. Any other closed ring is reported open with the reason, as is a ring without contacts. The label stands in for LVS, which sign-off cannot run on a cell without devices. A substrate ring labelled vdd would short vdd to the substrate.
 
 Each ring gives one line, in order of the lower left corner of its diffusion, and a summary follows:
 
@@ -73,17 +76,23 @@ ring 1 substrate vss at 0.210 0.210 7.290 9.290 um: diffusion closed, Metal1 clo
 check-rings: ring_sub_small: 1 ring, all closed
 ```
 
-The four numbers are the box of the ring's diffusion in um. Where the contacts cannot be judged, their place gives the reason (`contacts not judged: diffusion open`, `no contact` or `ring not rectangular`), and a wrong or missing label is shown beside the expected one (`label vdd (expected vss)`). When any ring is open, the summary reads `check-rings: CELL: 1 of 2 rings open`.
+The four numbers are the box of the ring's diffusion in um. Where Activ joined to the ring is not tap, the reason follows the diffusion's state: `pSD missing from part of the band`, `NWell over part of the band` or `GatPoly over part of the band` on a substrate ring, and `NWell missing from part of the band`, `pSD over part of the band` or `GatPoly over part of the band` on an n-well ring. Where the contacts cannot be judged, their place gives the reason (`contacts not judged: diffusion open`, `no contact` or `ring not rectangular`), and a wrong or missing label is shown beside the expected one (`label vdd (expected vss)`). When any ring is open, the summary reads `check-rings: CELL: 1 of 2 rings open`.
+
+```
+ring 1 substrate vss at 0.210 0.210 7.290 9.290 um: diffusion closed, pSD missing from part of the band, Metal1 closed, 88 contacts, widest gap 0.360 um of 0.680 um, label vss: open
+```
 
 | Exit status | Meaning |
 |---|---|
 | 0 | every ring is closed |
 | 1 | at least one ring is open, and only then does stdout hold the words "rings open" |
-| 2 | an input error, reported on stderr as `babka: ...` (a missing, unreadable or garbled GDS, a cell the GDS does not hold, a cell without a guard ring, an element the check cannot read, or a kit that cannot be loaded) |
+| 2 | an input error, reported on stderr as `babka: ...` (a missing, unreadable or garbled GDS, a cell the GDS does not hold, a cell without a guard ring, an element the check cannot read, or a kit that cannot be loaded), or a usage error such as a `--port` value that is not KIND=NAME or names a kind twice |
 
 Anything on the layers the check reads that it cannot read exactly is refused rather than skipped: a path, a box, a polygon that is not Manhattan, a placement turned by other than a multiple of 90 degrees or at a magnification other than 1, and a database unit that is not a whole number of nanometres.
 
-The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Three of them are listed misses, which the test prints without failing. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Metal1 is judged only over the ring's diffusion, so a gap in the diffusion alone is reported as open Metal1 as well (diffusion_gap_metal_whole). The check does not look across the band: on a band with several rows of contacts a missing inner row goes unseen, because every row falls on the same positions along the loop.
+`make check-rings` runs the check on every cell whose design file is a ring or a resistor array, the two primitives that draw a guard ring, and passes `--port substrate=sub` to the resistor arrays. It stops when either primitive has no design file.
+
+The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Each fault is drawn on a substrate ring and on an n-well ring, and the n-well cases are named with the prefix nwell_. Six cases are listed misses, which the test prints without failing, three faults on each kind of ring. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Metal1 is judged only over the ring's diffusion, so a gap in the diffusion alone is reported as open Metal1 as well (diffusion_gap_metal_whole). The check does not look across the band: on a band with several rows of contacts a missing inner row goes unseen, because every row falls on the same positions along the loop. Because only the checked cell's labels count, a strap from the ring to a net that a placed structure labels, and the checked cell does not, is not seen as a short.
 
 ## Centroid check
 
@@ -408,7 +417,7 @@ The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the p
 | ring_nwell_medium | nwell, filled | 11.5 x 9.5 | 0.7 | 2 | 14.5 x 12.5 |
 | ring_nwell_large | nwell, band | 34 x 11 | 1.0 | 3 | 41 x 18 |
 
-Each interior fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run on every ring cell by `make check`, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
+Each interior fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run by `make check` on every ring cell and on the resistor arrays, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
 
 | Resistor array | Segment (um) | Segments | Pattern | Connection | Dummies per end | Each resistor at tt (ohm) | Outline (um) |
 |---|---|---|---|---|---|---|---|
