@@ -425,7 +425,7 @@ The review of the mirror, pair, rings and passive arrays ran the benches on copi
      - pSD removed from the outer half of a substrate ring's band, or NWell from that of an n-well ring, left the inner half closed, and the ring was reported open only because its contacts could not be judged ("ring not rectangular"). The report did not name the implant.
      - minor
      - Activ joined to a ring that is not tap of its kind is reported after the diffusion's state ("pSD missing from part of the band", "NWell over part of the band", "GatPoly over part of the band", and the n-well forms), and it opens the ring. Contacts are judged on the whole band of diffusion when the tap alone is not a rectangular band.
-     - The cases psd_removed_outer_half, psd_removed_across, implant_gap_5nm, nwell_well_removed_outer_half, nwell_well_removed_across, nwell_implant_gap_5nm, nwell_over_substrate_band, psd_over_nwell_band, gatpoly_across_band and nwell_gatpoly_across_band, each of which lacked its reason before the fix.
+     - The cases psd_removed_outer_half, psd_removed_across, implant_gap_5nm, nwell_well_removed_outer_half, nwell_well_removed_across, nwell_implant_gap_5nm, nwell_over_substrate_band, psd_over_nwell_band, nwell_over_inner_half, psd_over_inner_half, gatpoly_across_band and nwell_gatpoly_across_band, each of which lacked its reason before the fix.
    * - F10
      - The ring check had no case of a fault on an n-well ring, of a cut at the corner of a generated ring, of a contact gap on a band of several contact rows, of a removed label, of another net's Metal1 5 nm from an unlabelled strap, or of a ring round a PMOS array or a pair.
      - minor

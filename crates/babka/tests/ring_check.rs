@@ -130,6 +130,8 @@ cases! {
     nwell_gatpoly_across_band,
     nwell_label_in_subcell_only,
     nwell_port_of_other_kind,
+    nwell_over_inner_half,
+    psd_over_inner_half,
     nwell_well_removed_across,
     nwell_well_removed_outer_half,
     nwell_widest_gap_first,

@@ -1,0 +1,39 @@
+# An n-well hand ring with pSD over the inner half of 1 um of its bottom band, from just
+# above the contacts' centres. The tap leaves a notch in the interior, so the contacts are
+# judged on the band of the whole diffusion.
+kind = "nwell"
+expect = "open"
+rings = 1
+says = ["diffusion closed, pSD over part of the band, Metal1 closed, 50 contacts, widest gap 0.340 um of 0.680 um, label vdd: open"]
+
+[[band]]
+outer = [0.0, 0.0, 5.4, 3.7]
+width = 0.3
+
+[[contacts]]
+from = [0.15, 0.15]
+step = [0.34, 0.0]
+count = 15
+
+[[contacts]]
+from = [5.25, 0.15]
+step = [0.0, 0.34]
+count = 10
+
+[[contacts]]
+from = [5.25, 3.55]
+step = [-0.34, 0.0]
+count = 15
+
+[[contacts]]
+from = [0.15, 3.55]
+step = [0.0, -0.34]
+count = 10
+
+[[rect]]
+layers = ["pSD.drawing"]
+box = [2.0, 0.155, 3.0, 1.0]
+
+[[text]]
+text = "vdd"
+at = [4.0, 0.15]
