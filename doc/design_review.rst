@@ -446,7 +446,7 @@ The review fed malformed design files to every primitive kind and damaged copies
      - Errors named the wrong key or printed false numbers. Straps of 6 um on mirror_small were refused under finger_width (LU.b), a unit height of 1500 um under unit_width (MIM.g), a unit of 1e9 by 1e9 um reported an area of 2003764205206.9 um2 from an overflowing product, and an interior of 1e300 um offered -9223372036854775616 nm as the nearest grid value.
      - minor
      - The latch-up error names whichever of the fingers and the straps below them makes the larger part of the distance, and gives both parts. MIM.f names the shorter side and MIM.g the longer. Lengths are bounded before they are converted, and a large value is printed as written (1e300 um).
-     - the_key_that_breaks_a_rule_is_named, with the MIM.g case in both orders of width and height.
+     - the_key_that_breaks_a_rule_is_named, with the MIM.g case in both orders of width and height. The 19715 nm that mirror_wide_strap reports below its fingers equals a hand calculation from the kit's rules: three 6 um tracks at a pitch of 6.5 um from -3.5 um, Via1 arrays of 15 rows whose Metal1 ends at -19.515 um, the wide Metal1 space of 0.22 um, and the tie's Metal1 inset of 0.02 um.
    * - G5
      - With a folder in the place of out/ring_sub_small.lef, babka build exited 1 but left a new .gds and .spice in out/.
      - minor
