@@ -28,8 +28,12 @@ check: test signoff
 
 test: cargo-test pytest reference check-rings centroid
 
+# Cargo hides what a passing test prints, so the ring check's listed misses
+# are shown by a second run of that test alone
 cargo-test:
 	$(CARGO) test --release --locked
+	@echo "ring check, listed misses:"
+	@$(CARGO) test --release --locked --test ring_check -- --nocapture 2>&1 | grep -F '  MISS ' || echo "  none"
 
 pytest: views
 	$(PYTHON) -m pytest -q tests/python

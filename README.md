@@ -110,7 +110,7 @@ Anything on the layers the check reads that it cannot read exactly is refused ra
 
 `make check-rings` runs the check on every cell whose design file is a ring or a resistor array, the two primitives that draw a guard ring, and passes `--port substrate=sub` to the resistor arrays. It stops when either primitive has no design file.
 
-The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Each fault is drawn on a substrate ring and on an n-well ring, and the n-well cases are named with the prefix nwell_. Six cases are listed misses, which the test prints without failing, three faults on each kind of ring. Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Metal1 is judged only over the ring's diffusion, so a gap in the diffusion alone is reported as open Metal1 as well (diffusion_gap_metal_whole). The check does not look across the band: on a band with several rows of contacts a missing inner row goes unseen, because every row falls on the same positions along the loop. Because only the checked cell's labels count, a strap from the ring to a net that a placed structure labels, and the checked cell does not, is not seen as a short.
+The cases of crates/babka/tests/ring_check.rs are in tests/cases/rings. Each fault is drawn on a substrate ring and on an n-well ring, and the n-well cases are named with the prefix nwell_. Six cases are listed misses, three faults on each kind of ring. They do not fail, and `make cargo-test` lists them after the tests (cargo hides what a passing test prints). Labels are searched for only on Metal1 shapes that reach within 1 um of the ring's diffusion, so a label on the far end of a two-shape strap is not found (label_on_far_strap). A closed and well contacted ring with a stub of diffusion is not a rectangle, so it is reported open (ring_with_stub). Metal1 is judged only over the ring's diffusion, so a gap in the diffusion alone is reported as open Metal1 as well (diffusion_gap_metal_whole). The check does not look across the band: on a band with several rows of contacts a missing inner row goes unseen, because every row falls on the same positions along the loop. Because only the checked cell's labels count, a strap from the ring to a net that a placed structure labels, and the checked cell does not, is not seen as a short.
 
 ## Centroid check
 
