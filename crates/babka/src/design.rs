@@ -108,24 +108,40 @@ impl Design {
                 ))
             }
         };
-        let primitive = match kind.as_str() {
-            "mos_array" => Primitive::MosArray(MosArray::from_table(&cell, params, file)?),
-            "mirror" => Primitive::Mirror(Mirror::from_table(&cell, params, file)?),
-            "pair" => Primitive::Pair(Pair::from_table(&cell, params, file)?),
-            "resistors" => Primitive::Resistors(Resistors::from_table(&cell, params, file)?),
-            "ring" => Primitive::Ring(Ring::from_table(&cell, params, file)?),
-            "capacitors" => Primitive::Capacitors(Capacitors::from_table(&cell, params, file)?),
+        Design::from_parts(&cell, &kit, &kind, params, file)
+    }
+
+    /// A design of a primitive kind from its table, as a design file or a
+    /// block's instance gives it
+    pub fn from_parts(
+        cell: &str,
+        kit: &str,
+        kind: &str,
+        params: &toml::Table,
+        file: &Path,
+    ) -> Result<Design> {
+        let primitive = match kind {
+            "mos_array" => Primitive::MosArray(MosArray::from_table(cell, params, file)?),
+            "mirror" => Primitive::Mirror(Mirror::from_table(cell, params, file)?),
+            "pair" => Primitive::Pair(Pair::from_table(cell, params, file)?),
+            "resistors" => Primitive::Resistors(Resistors::from_table(cell, params, file)?),
+            "ring" => Primitive::Ring(Ring::from_table(cell, params, file)?),
+            "capacitors" => Primitive::Capacitors(Capacitors::from_table(cell, params, file)?),
             other => {
                 return Err(Error::design(
                     file,
                     "primitive",
-                    format!("unknown primitive '{}'", other),
+                    format!(
+                        "unknown primitive '{}' (known: {})",
+                        other,
+                        PRIMITIVES.join(", ")
+                    ),
                 ))
             }
         };
         Ok(Design {
-            cell,
-            kit,
+            cell: cell.to_string(),
+            kit: kit.to_string(),
             primitive,
             file: file.to_path_buf(),
         })
@@ -200,7 +216,7 @@ impl Design {
     }
 }
 
-fn valid_name(name: &str) -> bool {
+pub fn valid_name(name: &str) -> bool {
     !name.is_empty()
         && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
         && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic())

@@ -442,6 +442,7 @@ impl Canvas {
             outline,
             ports,
             netlist,
+            placed: Vec::new(),
         };
         cell.translate(-outline.x0, -outline.y0);
         cell
@@ -1016,6 +1017,158 @@ impl<'a> RowDrawing<'a> {
                 self.add("NWell.drawing", well);
             }
         }
+    }
+}
+
+/// Metals from bottom to top, as the kit names them
+pub const METALS: [&str; 7] = [
+    "Metal1",
+    "Metal2",
+    "Metal3",
+    "Metal4",
+    "Metal5",
+    "TopMetal1",
+    "TopMetal2",
+];
+
+/// Drawing layer of a metal
+pub fn metal_layer(metal: usize) -> &'static str {
+    [
+        "Metal1.drawing",
+        "Metal2.drawing",
+        "Metal3.drawing",
+        "Metal4.drawing",
+        "Metal5.drawing",
+        "TopMetal1.drawing",
+        "TopMetal2.drawing",
+    ][metal]
+}
+
+/// Width, spacing, wide-metal spacing with its width, and area rules of a metal
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct MetalRules {
+    pub width: i64,
+    pub space: i64,
+    pub wide_space: i64,
+    pub wide_width: i64,
+    /// Side of the smallest square of the least area
+    pub area_side: i64,
+}
+
+impl MetalRules {
+    pub fn read(tech: &Tech, metal: usize) -> Result<MetalRules> {
+        let square = |area: f64| ceil_to((area.sqrt() * 1000.0).ceil() as i64, tech.mfg_grid);
+        Ok(match metal {
+            0 => MetalRules {
+                width: tech.nm("M1_a")?,
+                space: tech.nm("M1_b")?,
+                wide_space: tech.nm("M1_e")?,
+                wide_width: tech.nm("M1_e_w")?,
+                area_side: square(tech.rule("M1_d")?),
+            },
+            1..=4 => MetalRules {
+                width: tech.nm("Mn_a")?,
+                space: tech.nm("Mn_b")?,
+                wide_space: tech.nm("Mn_e")?,
+                wide_width: tech.nm("Mn_e_w")?,
+                area_side: square(tech.rule("Mn_d")?),
+            },
+            5 => MetalRules {
+                width: tech.nm("TM1_a")?,
+                space: tech.nm("TM1_b")?,
+                wide_space: tech.nm("TM1_b")?,
+                wide_width: i64::MAX,
+                area_side: 0,
+            },
+            _ => MetalRules {
+                width: tech.nm("TM2_a")?,
+                space: tech.nm("TM2_b")?,
+                wide_space: tech.nm("TM2_b")?,
+                wide_width: i64::MAX,
+                area_side: 0,
+            },
+        })
+    }
+
+    /// Spacing between two shapes, the wide-metal value where either is wide
+    pub fn space_between(&self, first: Rect, second: Rect) -> i64 {
+        let narrow = |rect: Rect| rect.width().min(rect.height());
+        if narrow(first) > self.wide_width || narrow(second) > self.wide_width {
+            self.wide_space
+        } else {
+            self.space
+        }
+    }
+}
+
+/// The cut between a metal and the one above it, and how far both metals
+/// must enclose it
+pub fn via_above(tech: &Tech, metal: usize) -> Result<(Cut, i64)> {
+    Ok(match metal {
+        0 => (
+            Cut {
+                layer: "Via1.drawing",
+                size: tech.nm("V1_a")?,
+                space: tech.nm("V1_b")?,
+                array_space: tech.nm("V1_b1")?,
+                array_limit: tech.rule("V1_b1_nr")? as i64,
+            },
+            tech.nm("V1_c1")?.max(tech.nm("Vn_c1")?),
+        ),
+        1..=3 => (
+            Cut {
+                layer: ["Via2.drawing", "Via3.drawing", "Via4.drawing"][metal - 1],
+                size: tech.nm("Vn_a")?,
+                space: tech.nm("Vn_b")?,
+                array_space: tech.nm("Vn_b1")?,
+                array_limit: tech.rule("Vn_b1_nr")? as i64,
+            },
+            tech.nm("Vn_c1")?,
+        ),
+        4 => (
+            Cut::uniform("TopVia1.drawing", tech.nm("TV1_a")?, tech.nm("TV1_b")?),
+            tech.nm("TV1_c")?.max(tech.nm("TV1_d")?),
+        ),
+        5 => (
+            Cut::uniform("TopVia2.drawing", tech.nm("TV2_a")?, tech.nm("TV2_b")?),
+            tech.nm("TV2_c")?.max(tech.nm("TV2_d")?),
+        ),
+        _ => {
+            return Err(Error::Kit(format!(
+                "no via above {}",
+                METALS.get(metal).unwrap_or(&"that metal")
+            )))
+        }
+    })
+}
+
+/// Side of the smallest square pad that every metal of a stack from lower
+/// to upper can hold, with one cut of each via between them
+pub fn stack_pad(tech: &Tech, lower: usize, upper: usize) -> Result<i64> {
+    let mut side = 0;
+    for metal in lower..=upper {
+        let rules = MetalRules::read(tech, metal)?;
+        side = side.max(rules.width).max(rules.area_side);
+    }
+    for metal in lower..upper {
+        let (cut, enclosure) = via_above(tech, metal)?;
+        side = side.max(cut.size + 2 * enclosure);
+    }
+    Ok(ceil_to(side, tech.mfg_grid))
+}
+
+impl Canvas {
+    /// Via stack between two metals over an area: a pad on every metal from
+    /// lower to upper and an array of cuts in each via between them
+    pub fn via_stack(&mut self, tech: &Tech, lower: usize, upper: usize, area: Rect) -> Result<()> {
+        for metal in lower..=upper {
+            self.add(metal_layer(metal), area);
+        }
+        for metal in lower..upper {
+            let (cut, enclosure) = via_above(tech, metal)?;
+            self.cuts(&cut, area.grow(-enclosure), tech.mfg_grid);
+        }
+        Ok(())
     }
 }
 

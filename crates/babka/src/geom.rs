@@ -87,7 +87,62 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-/// One drawn primitive with its views' data
+/// Orientation of a placed cell, named as in DEF
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Orientation {
+    R0,
+    /// Mirrored about the x axis, so upside down
+    MX,
+    /// Mirrored about the y axis, so left to right
+    MY,
+    R180,
+}
+
+impl Orientation {
+    /// Rectangle of a cell whose outline is 0..width, 0..height, moved into
+    /// the same outline after the orientation
+    pub fn apply(&self, rect: Rect, width: i64, height: i64) -> Rect {
+        let flip_x = matches!(self, Orientation::MY | Orientation::R180);
+        let flip_y = matches!(self, Orientation::MX | Orientation::R180);
+        let (x0, x1) = if flip_x {
+            (width - rect.x1, width - rect.x0)
+        } else {
+            (rect.x0, rect.x1)
+        };
+        let (y0, y1) = if flip_y {
+            (height - rect.y1, height - rect.y0)
+        } else {
+            (rect.y0, rect.y1)
+        };
+        Rect::new(x0, y0, x1, y1)
+    }
+}
+
+/// A cell placed in another with its outline's lower left corner at x, y
+#[derive(Debug, Clone)]
+pub struct Placed {
+    pub cell: std::rc::Rc<Cell>,
+    pub x: i64,
+    pub y: i64,
+    pub orientation: Orientation,
+}
+
+impl Placed {
+    /// A rectangle of the placed cell in the coordinates of its parent
+    pub fn place(&self, rect: Rect) -> Rect {
+        let outline = self.cell.outline;
+        self.orientation
+            .apply(rect, outline.width(), outline.height())
+            .translate(self.x, self.y)
+    }
+
+    /// Outline in the coordinates of the parent
+    pub fn outline(&self) -> Rect {
+        self.place(self.cell.outline)
+    }
+}
+
+/// One drawn primitive or block with its views' data
 #[derive(Debug, Clone)]
 pub struct Cell {
     pub name: String,
@@ -98,6 +153,8 @@ pub struct Cell {
     pub ports: Vec<String>,
     /// ngspice subcircuit text
     pub netlist: String,
+    /// Cells placed in this one, drawn as their own GDS structures
+    pub placed: Vec<Placed>,
 }
 
 impl Cell {
@@ -118,6 +175,24 @@ impl Cell {
             pin.rect = pin.rect.translate(dx, dy);
         }
         self.outline = self.outline.translate(dx, dy);
+        for placed in &mut self.placed {
+            placed.x += dx;
+            placed.y += dy;
+        }
+    }
+
+    /// Every shape of the cell and of the cells placed in it, in its own coordinates
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut shapes = self.shapes.clone();
+        for placed in &self.placed {
+            for shape in placed.cell.flat_shapes() {
+                shapes.push(Shape {
+                    layer: shape.layer,
+                    rect: placed.place(shape.rect),
+                });
+            }
+        }
+        shapes
     }
 
     /// Shapes on one layer
@@ -140,6 +215,15 @@ mod tests {
         assert_eq!(rect, Rect::new(20, 20, 180, 180));
         assert_eq!(rect.grow(70), Rect::new(-50, -50, 250, 250));
         assert_eq!(rect.width(), 160);
+    }
+
+    #[test]
+    fn orientations_keep_the_outline() {
+        let rect = Rect::new(1, 2, 3, 5);
+        assert_eq!(Orientation::R0.apply(rect, 10, 20), rect);
+        assert_eq!(Orientation::MX.apply(rect, 10, 20), Rect::new(1, 15, 3, 18));
+        assert_eq!(Orientation::MY.apply(rect, 10, 20), Rect::new(7, 2, 9, 5));
+        assert_eq!(Orientation::R180.apply(rect, 10, 20), Rect::new(7, 15, 9, 18));
     }
 
     #[test]

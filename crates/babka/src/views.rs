@@ -3,26 +3,57 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
+};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPoint, LefPort, LefShape,
 };
 
 use crate::error::{Error, Result};
-use crate::geom::{Cell, Rect};
+use crate::geom::{Cell, Orientation, Placed, Rect, Shape};
 use crate::tech::Tech;
 
-/// Build a GDS library holding one cell
+/// Build a GDS library holding a cell and every cell placed in it, each
+/// structure once and before the structures that place it
 pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
     let mut lib = GdsLibrary::new(format!("{}_lib", cell.name));
     lib.units = GdsUnits::new(1e-3, 1e-9);
+    let mut written: Vec<(String, *const Cell)> = Vec::new();
+    add_structure(&mut lib, &mut written, cell, tech)?;
+    Ok(lib)
+}
+
+fn add_structure(
+    lib: &mut GdsLibrary,
+    written: &mut Vec<(String, *const Cell)>,
+    cell: &Cell,
+    tech: &Tech,
+) -> Result<()> {
+    if let Some((_, drawn)) = written.iter().find(|(name, _)| *name == cell.name) {
+        if std::ptr::eq(*drawn, cell) {
+            return Ok(());
+        }
+        return Err(Error::Layout(format!(
+            "two different cells are named {}",
+            cell.name
+        )));
+    }
+    written.push((cell.name.clone(), cell as *const Cell));
+    for placed in &cell.placed {
+        add_structure(lib, written, &placed.cell, tech)?;
+    }
     let mut structure = GdsStruct::new(cell.name.clone());
     for shape in &cell.shapes {
         let layer = tech.layer(shape.layer)?;
         structure
             .elems
             .push(boundary(shape.rect, layer.layer, layer.datatype)?);
+    }
+    for placed in &cell.placed {
+        structure.elems.push(reference(placed)?);
     }
     for pin in &cell.pins {
         let drawn = tech.layer(&format!("{}.pin", pin.metal))?;
@@ -40,7 +71,36 @@ pub fn gds_library(cell: &Cell, tech: &Tech) -> Result<GdsLibrary> {
         }));
     }
     lib.structs.push(structure);
-    Ok(lib)
+    Ok(())
+}
+
+/// Structure reference of a placed cell. GDS reflects about the x axis
+/// before it turns, so a mirror about the y axis is a reflection and a half turn.
+fn reference(placed: &Placed) -> Result<GdsElement> {
+    let outline = placed.cell.outline;
+    let (width, height) = (outline.width(), outline.height());
+    let (dx, dy, reflected, angle) = match placed.orientation {
+        Orientation::R0 => (0, 0, false, None),
+        Orientation::MX => (0, height, true, None),
+        Orientation::MY => (width, 0, true, Some(180.0)),
+        Orientation::R180 => (width, height, false, Some(180.0)),
+    };
+    let strans = (reflected || angle.is_some()).then_some(GdsStrans {
+        reflected,
+        abs_mag: false,
+        abs_angle: false,
+        mag: None,
+        angle,
+    });
+    Ok(GdsElement::GdsStructRef(GdsStructRef {
+        name: placed.cell.name.clone(),
+        xy: GdsPoint::new(
+            coordinate(placed.x + dx)?,
+            coordinate(placed.y + dy)?,
+        ),
+        strans,
+        ..Default::default()
+    }))
 }
 
 /// A coordinate in the 32-bit range of a GDS record, refused rather than wrapped
@@ -81,8 +141,10 @@ fn lef_rect(rect: Rect) -> LefGeometry {
     ))
 }
 
-/// LEF abstract: outline, pins on their metal and every other metal as obstruction
+/// LEF abstract: outline, pins on their metal and every other metal of the
+/// cell and the cells placed in it as obstruction
 pub fn lef_text(cell: &Cell) -> Result<String> {
+    let shapes: Vec<Shape> = cell.flat_shapes();
     let mut mac = LefMacro::new(cell.name.clone());
     mac.class = Some(LefMacroClass::Block { tp: None });
     mac.origin = Some(LefPoint::new(um(0), um(0)));
@@ -121,15 +183,17 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
         ("TopMetal1.drawing", "TopMetal1"),
         ("TopMetal2.drawing", "TopMetal2"),
     ] {
-        let geometries: Vec<LefGeometry> = cell
-            .on_layer(layer)
+        let geometries: Vec<LefGeometry> = shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
             .filter(|rect| {
                 !cell
                     .pins
                     .iter()
-                    .any(|pin| pin.metal == metal && pin.rect == **rect)
+                    .any(|pin| pin.metal == metal && pin.rect == *rect)
             })
-            .map(|rect| lef_rect(*rect))
+            .map(lef_rect)
             .collect();
         if !geometries.is_empty() {
             mac.obs.push(LefLayerGeometries {

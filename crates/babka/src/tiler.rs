@@ -1,0 +1,1002 @@
+//! Tiler
+
+use std::collections::BTreeMap;
+use std::rc::Rc;
+
+use crate::block::{Block, Gap, Instance, Net, Place, PinRef};
+use crate::design::Design;
+use crate::draw::{metal_layer, stack_pad, Canvas, MetalRules, METALS};
+use crate::error::{Error, Result};
+use crate::geom::{Cell, Orientation, Placed, Rect, Shape};
+use crate::input::check_outline;
+use crate::tech::{ceil_to, floor_to, Tech};
+
+/// Default trunk width on Metal1 to Metal5; the top metals take their least width
+const TRUNK_WIDTH: i64 = 500;
+
+/// A placed instance of the block
+struct Part<'a> {
+    instance: &'a Instance,
+    placed: Placed,
+    /// Shapes in block coordinates with the index of their connected piece
+    shapes: Vec<(Shape, usize)>,
+}
+
+impl Part<'_> {
+    /// Pin shapes in block coordinates
+    fn pin_shapes(&self, pin: &str) -> Vec<(usize, Rect)> {
+        self.placed
+            .cell
+            .pins
+            .iter()
+            .filter(|shape| shape.name == pin)
+            .map(|shape| {
+                (
+                    metal_index(shape.metal).expect("pins lie on metals"),
+                    self.placed.place(shape.rect),
+                )
+            })
+            .collect()
+    }
+}
+
+/// Distance from each side of the outline to the nearest shape of a layer
+#[derive(Debug, Clone, Copy)]
+struct Margins {
+    left: i64,
+    right: i64,
+    bottom: i64,
+    top: i64,
+}
+
+/// A track of a gap: its position across the gap and what runs on it
+#[derive(Debug, Clone, Default)]
+struct Track {
+    width: i64,
+    layers: Vec<&'static str>,
+    start: i64,
+}
+
+/// A drawn route shape and the net it carries
+struct Route {
+    net: usize,
+    shape: Shape,
+}
+
+fn metal_index(metal: &str) -> Option<usize> {
+    METALS.iter().position(|name| *name == metal)
+}
+
+/// Kit spacing between shapes of two layers that neighbouring instances may draw
+fn clearance_rules(tech: &Tech) -> Result<Vec<(&'static str, &'static str, i64)>> {
+    let mut rules = vec![
+        ("Activ.drawing", "Activ.drawing", tech.nm("Act_b")?),
+        ("GatPoly.drawing", "GatPoly.drawing", tech.nm("Gat_b")?),
+        ("GatPoly.drawing", "Activ.drawing", tech.nm("Gat_d")?),
+        ("pSD.drawing", "pSD.drawing", tech.nm("pSD_b")?),
+        ("pSD.drawing", "Activ.drawing", tech.nm("pSD_d")?),
+        ("NWell.drawing", "NWell.drawing", tech.nm("NW_b1")?),
+        ("NWell.drawing", "Activ.drawing", tech.nm("NW_d")?),
+        ("SalBlock.drawing", "SalBlock.drawing", tech.nm("Sal_b")?),
+        ("EXTBlock.drawing", "EXTBlock.drawing", tech.nm("EXTB_b")?),
+        ("Cont.drawing", "Cont.drawing", tech.nm("Cnt_b")?),
+        ("MIM.drawing", "MIM.drawing", tech.nm("Mim_b")?),
+    ];
+    for metal in 0..METALS.len() {
+        let metal_rules = MetalRules::read(tech, metal)?;
+        let layer = metal_layer(metal);
+        rules.push((layer, layer, metal_rules.wide_space));
+    }
+    Ok(rules)
+}
+
+fn layer_margins(cell: &Cell, orientation: Orientation) -> BTreeMap<&'static str, Margins> {
+    let outline = cell.outline;
+    let mut margins: BTreeMap<&'static str, Margins> = BTreeMap::new();
+    for shape in cell.flat_shapes() {
+        if shape.layer == "prBoundary.boundary" {
+            continue;
+        }
+        let rect = orientation.apply(shape.rect, outline.width(), outline.height());
+        let entry = margins.entry(shape.layer).or_insert(Margins {
+            left: i64::MAX,
+            right: i64::MAX,
+            bottom: i64::MAX,
+            top: i64::MAX,
+        });
+        entry.left = entry.left.min(rect.x0);
+        entry.right = entry.right.min(outline.width() - rect.x1);
+        entry.bottom = entry.bottom.min(rect.y0);
+        entry.top = entry.top.min(outline.height() - rect.y1);
+    }
+    margins
+}
+
+/// Gap two neighbours need, given the margins each keeps on its facing side
+fn clearance(
+    rules: &[(&'static str, &'static str, i64)],
+    first: &BTreeMap<&'static str, Margins>,
+    second: &BTreeMap<&'static str, Margins>,
+    facing: impl Fn(&Margins, &Margins) -> (i64, i64),
+) -> i64 {
+    let mut gap = 0;
+    for (one, other, rule) in rules {
+        for (a, b) in [(one, other), (other, one)] {
+            if let (Some(near), Some(far)) = (first.get(a), second.get(b)) {
+                let (near, far) = facing(near, far);
+                gap = gap.max(rule - near - far);
+            }
+        }
+    }
+    gap
+}
+
+/// Distance between two rectangles, zero where they touch or overlap
+fn distance(first: &Rect, second: &Rect) -> f64 {
+    let dx = (second.x0 - first.x1).max(first.x0 - second.x1).max(0) as f64;
+    let dy = (second.y0 - first.y1).max(first.y0 - second.y1).max(0) as f64;
+    (dx * dx + dy * dy).sqrt()
+}
+
+fn touch(first: &Rect, second: &Rect) -> bool {
+    first.x0 <= second.x1 && second.x0 <= first.x1 && first.y0 <= second.y1 && second.y0 <= first.y1
+}
+
+/// Number the connected pieces of each layer's shapes
+fn pieces(shapes: &[Shape]) -> Vec<usize> {
+    let mut parent: Vec<usize> = (0..shapes.len()).collect();
+    fn root(parent: &mut [usize], mut item: usize) -> usize {
+        while parent[item] != item {
+            parent[item] = parent[parent[item]];
+            item = parent[item];
+        }
+        item
+    }
+    let mut by_layer: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    for (index, shape) in shapes.iter().enumerate() {
+        by_layer.entry(shape.layer).or_default().push(index);
+    }
+    for indices in by_layer.values() {
+        let mut sorted = indices.clone();
+        sorted.sort_by_key(|index| shapes[*index].rect.x0);
+        for (position, first) in sorted.iter().enumerate() {
+            for second in &sorted[position + 1..] {
+                if shapes[*second].rect.x0 > shapes[*first].rect.x1 {
+                    break;
+                }
+                if touch(&shapes[*first].rect, &shapes[*second].rect) {
+                    let (a, b) = (root(&mut parent, *first), root(&mut parent, *second));
+                    parent[a] = b;
+                }
+            }
+        }
+    }
+    (0..shapes.len()).map(|item| root(&mut parent, item)).collect()
+}
+
+fn um_value(nm: i64) -> toml::Value {
+    toml::Value::Float(nm as f64 / 1000.0)
+}
+
+/// Errors of an inline primitive name the instance before the key
+fn in_instance(err: Error, instance: &Instance) -> Error {
+    if instance.cell.is_some() {
+        return err;
+    }
+    match err {
+        Error::Design { file, key, message } => Error::Design {
+            file,
+            key: format!("{}.{}", instance.name, key),
+            message,
+        },
+        Error::Rule {
+            file,
+            key,
+            rule,
+            message,
+        } => Error::Rule {
+            file,
+            key: format!("{}.{}", instance.name, key),
+            rule,
+            message,
+        },
+        other => other,
+    }
+}
+
+fn refuse(block: &Block, key: &str, message: impl Into<String>) -> Error {
+    Error::design(&block.file, key, message)
+}
+
+/// Draw every distinct primitive once; instances with the same values share a cell
+fn draw_cells(block: &Block, tech: &Tech) -> Result<Vec<Rc<Cell>>> {
+    let mut drawn: Vec<(&Instance, Rc<Cell>)> = Vec::new();
+    let mut cells = Vec::new();
+    for instance in &block.instances {
+        if instance.place == Place::Surround {
+            continue;
+        }
+        let name = instance
+            .cell
+            .clone()
+            .unwrap_or_else(|| format!("{}_{}", block.cell, instance.name));
+        let same = drawn.iter().find(|(other, _)| {
+            other.kind == instance.kind
+                && other.params == instance.params
+                && other.cell == instance.cell
+        });
+        if let Some((_, cell)) = same {
+            cells.push(cell.clone());
+            continue;
+        }
+        if name == block.cell || drawn.iter().any(|(_, cell)| cell.name == name) {
+            return Err(refuse(
+                block,
+                &format!("instance {}", instance.name),
+                format!("cell name {} is taken by another cell of the block", name),
+            ));
+        }
+        let design = Design::from_parts(
+            &name,
+            &block.kit,
+            &instance.kind,
+            &instance.params,
+            &instance.file,
+        )
+        .map_err(|err| in_instance(err, instance))?;
+        let cell = Rc::new(
+            design
+                .layout(tech)
+                .map_err(|err| in_instance(err, instance))?,
+        );
+        drawn.push((instance, cell.clone()));
+        cells.push(cell);
+    }
+    Ok(cells)
+}
+
+/// Assemble a block: place its instances, draw its routes, and return the
+/// block cell with its primitives placed in it
+pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
+    let grid = tech.place_grid;
+    let mfg = tech.mfg_grid;
+    let cells = draw_cells(block, tech)?;
+    let slots: Vec<&Instance> = block
+        .instances
+        .iter()
+        .filter(|instance| instance.place != Place::Surround)
+        .collect();
+    let surround = block
+        .instances
+        .iter()
+        .find(|instance| instance.place == Place::Surround);
+
+    // A surrounding ring, first drawn round a small interior to read its ports
+    let ring_design = |width: i64, height: i64| -> Result<Design> {
+        let instance = surround.expect("called for a surrounding ring");
+        let mut params = instance.params.clone();
+        params.insert("inner_width".into(), um_value(width));
+        params.insert("inner_height".into(), um_value(height));
+        Design::from_parts(
+            &format!("{}_{}", block.cell, instance.name),
+            &block.kit,
+            &instance.kind,
+            &params,
+            &instance.file,
+        )
+        .map_err(|err| in_instance(err, instance))
+    };
+    let ring_probe = match surround {
+        Some(instance) => Some(
+            ring_design(grid, grid)?
+                .layout(tech)
+                .map_err(|err| in_instance(err, instance))?,
+        ),
+        None => None,
+    };
+    let cell_of = |name: &str| -> Option<&Cell> {
+        if surround.is_some_and(|instance| instance.name == name) {
+            return ring_probe.as_ref();
+        }
+        slots
+            .iter()
+            .position(|instance| instance.name == name)
+            .map(|index| cells[index].as_ref())
+    };
+
+    // Pins of the nets against the instances' ports
+    let ports_of =
+        |name: &str| -> Vec<String> { cell_of(name).map(|cell| cell.ports.clone()).unwrap_or_default() };
+    for net in &block.nets {
+        for pin in net.pins.iter().chain(&net.label_pins) {
+            let ports = ports_of(&pin.instance);
+            if !ports.contains(&pin.pin) {
+                return Err(refuse(
+                    block,
+                    &format!("net {}", net.name),
+                    format!(
+                        "instance '{}' has no pin '{}' (its pins: {})",
+                        pin.instance,
+                        pin.pin,
+                        ports.join(", ")
+                    ),
+                ));
+            }
+        }
+    }
+    for instance in &block.instances {
+        for port in ports_of(&instance.name) {
+            let pin = PinRef {
+                instance: instance.name.clone(),
+                pin: port,
+            };
+            if !block.nets.iter().any(|net| net.pins.contains(&pin)) {
+                return Err(refuse(
+                    block,
+                    &format!("instance {}", instance.name),
+                    format!("pin {} is joined to no net", pin),
+                ));
+            }
+        }
+    }
+
+    // Two instances in one slot overlap
+    for (index, instance) in slots.iter().enumerate() {
+        for other in &slots[..index] {
+            if other.place == instance.place {
+                let Place::Slot { row, column } = instance.place else {
+                    unreachable!()
+                };
+                return Err(refuse(
+                    block,
+                    &format!("instance {}", instance.name),
+                    format!(
+                        "overlaps instance {}: both sit in row {}, column {}",
+                        other.name, row, column
+                    ),
+                ));
+            }
+        }
+    }
+    let slot = |instance: &Instance| match instance.place {
+        Place::Slot { row, column } => (row, column),
+        Place::Surround => unreachable!(),
+    };
+    let rows = slots.iter().map(|item| slot(item).0).max().unwrap_or(0) + 1;
+    let columns = slots.iter().map(|item| slot(item).1).max().unwrap_or(0) + 1;
+
+    // Trunks must lie in a gap of the grid
+    for net in &block.nets {
+        let (gap, count, what) = match net.trunk.gap {
+            Gap::Column(gap) => (gap, columns, "column"),
+            Gap::Row(gap) => (gap, rows, "row"),
+        };
+        if gap > count {
+            return Err(refuse(
+                block,
+                &format!("net {}", net.name),
+                format!(
+                    "trunk is off the grid: {}_gap {} lies beyond the {} gaps of {} {}s (0 to {})",
+                    what,
+                    gap,
+                    count + 1,
+                    count,
+                    what,
+                    count
+                ),
+            ));
+        }
+    }
+
+    // Column widths and row heights
+    let mut widths = vec![0; columns];
+    let mut heights = vec![0; rows];
+    for (instance, cell) in slots.iter().zip(&cells) {
+        let (row, column) = slot(instance);
+        widths[column] = widths[column].max(cell.outline.width());
+        heights[row] = heights[row].max(cell.outline.height());
+    }
+    let margins: Vec<BTreeMap<&'static str, Margins>> = slots
+        .iter()
+        .zip(&cells)
+        .map(|(instance, cell)| layer_margins(cell, instance.orientation))
+        .collect();
+    let inset = |index: usize| {
+        let (_, column) = slot(slots[index]);
+        floor_to((widths[column] - cells[index].outline.width()) / 2, grid)
+    };
+
+    // Layers each net draws on its track, and the width its track needs
+    let mut net_layers: Vec<Vec<&'static str>> = Vec::new();
+    let mut net_widths: Vec<i64> = Vec::new();
+    for net in &block.nets {
+        let trunk_metal = metal_index(net.trunk.metal).expect("trunk metals are known");
+        let trunk_rules = MetalRules::read(tech, trunk_metal)?;
+        let mut width = net
+            .width
+            .unwrap_or(TRUNK_WIDTH.max(trunk_rules.width))
+            .max(trunk_rules.width);
+        if let Some(given) = net.width {
+            if given < trunk_rules.width {
+                return Err(Error::Rule {
+                    file: block.file.clone(),
+                    key: format!("{}.width", net.name),
+                    rule: if trunk_metal == 0 { "M1.a" } else { "Mn.a" }.into(),
+                    message: format!(
+                        "{} nm is narrower than the {} nm that {} needs",
+                        given, trunk_rules.width, net.trunk.metal
+                    ),
+                });
+            }
+        }
+        let mut layers = vec![metal_layer(trunk_metal)];
+        for pin in &net.pins {
+            for port_metal in pin_metals(cell_of(&pin.instance).expect("pins were checked"), &pin.pin) {
+                let (lower, upper) = (port_metal.min(trunk_metal), port_metal.max(trunk_metal));
+                width = width.max(stack_pad(tech, lower, upper)?);
+                for metal in lower..=upper {
+                    if !layers.contains(&metal_layer(metal)) {
+                        layers.push(metal_layer(metal));
+                    }
+                }
+            }
+        }
+        net_layers.push(layers);
+        net_widths.push(ceil_to(width, mfg));
+    }
+
+    // Tracks of every gap, and the nets on each
+    let mut tracks: BTreeMap<Gap, Vec<Track>> = BTreeMap::new();
+    for (index, net) in block.nets.iter().enumerate() {
+        let list = tracks.entry(net.trunk.gap).or_default();
+        if list.len() <= net.trunk.track {
+            list.resize(net.trunk.track + 1, Track::default());
+        }
+        let track = &mut list[net.trunk.track];
+        track.width = track.width.max(net_widths[index]);
+        for layer in &net_layers[index] {
+            if !track.layers.contains(layer) {
+                track.layers.push(layer);
+            }
+        }
+    }
+    let space_of = |layer: &str| -> Result<i64> {
+        let metal = METALS
+            .iter()
+            .position(|metal| metal_layer(metal_index(metal).unwrap()) == layer)
+            .expect("route layers are metals");
+        Ok(MetalRules::read(tech, metal)?.wide_space)
+    };
+
+    // Lay out each gap's tracks from its low side; an empty track keeps its place
+    let mut gap_room: BTreeMap<Gap, (i64, i64, i64)> = BTreeMap::new();
+    for (gap, list) in tracks.iter_mut() {
+        let mut position = 0;
+        for index in 0..list.len() {
+            if index > 0 {
+                let mut space = 0;
+                for layer in list[index].layers.clone() {
+                    if list[index - 1].layers.contains(&layer) {
+                        space = space.max(space_of(layer)?);
+                    }
+                }
+                if list[index].width == 0 || list[index - 1].width == 0 {
+                    space = 0;
+                }
+                position += space;
+            }
+            list[index].start = position;
+            position += list[index].width;
+        }
+        let used = position;
+        let layers: Vec<&str> = list.iter().flat_map(|track| track.layers.clone()).collect();
+
+        // Keep the kit spacing to the instances on both sides, or half of it at the block's edge
+        let (low_side, high_side, count) = match gap {
+            Gap::Column(gap) => (gap.checked_sub(1), *gap, columns),
+            Gap::Row(gap) => (gap.checked_sub(1), *gap, rows),
+        };
+        let mut low_margin = 0;
+        let mut high_margin = 0;
+        for layer in &layers {
+            let space = space_of(layer)?;
+            for (index, instance) in slots.iter().enumerate() {
+                let (row, column) = slot(instance);
+                let (line, is_row) = match gap {
+                    Gap::Column(_) => (column, false),
+                    Gap::Row(_) => (row, true),
+                };
+                let Some(margin) = margins[index].get(layer) else {
+                    continue;
+                };
+                let (low_edge, high_edge) = if is_row {
+                    (
+                        margin.bottom,
+                        margin.top + heights[row] - cells[index].outline.height(),
+                    )
+                } else {
+                    let extra = widths[column] - cells[index].outline.width() - inset(index);
+                    (margin.left + inset(index), margin.right + extra)
+                };
+                if Some(line) == low_side {
+                    low_margin = low_margin.max(space - high_edge);
+                }
+                if line == high_side && high_side < count {
+                    high_margin = high_margin.max(space - low_edge);
+                }
+            }
+            if low_side.is_none() {
+                low_margin = low_margin.max(ceil_to(space / 2, mfg));
+            }
+            if high_side == count {
+                high_margin = high_margin.max(ceil_to(space / 2, mfg));
+            }
+        }
+        gap_room.insert(*gap, (low_margin, used, high_margin));
+    }
+
+    // Gap widths: the tracks or the spacing of the neighbours, whichever is more
+    let rules = clearance_rules(tech)?;
+    let mut column_gaps = vec![0; columns + 1];
+    let mut row_gaps = vec![0; rows + 1];
+    for (first, one) in slots.iter().enumerate() {
+        for (second, other) in slots.iter().enumerate() {
+            let ((row_a, column_a), (row_b, column_b)) = (slot(one), slot(other));
+            if column_b == column_a + 1 {
+                let extra_a = widths[column_a] - cells[first].outline.width() - inset(first);
+                let extra_b = inset(second);
+                let need = clearance(&rules, &margins[first], &margins[second], |a, b| {
+                    (a.right + extra_a, b.left + extra_b)
+                });
+                column_gaps[column_b] = column_gaps[column_b].max(need);
+            }
+            if row_b == row_a + 1 {
+                let extra_a = heights[row_a] - cells[first].outline.height();
+                let need = clearance(&rules, &margins[first], &margins[second], |a, b| {
+                    (a.top + extra_a, b.bottom)
+                });
+                row_gaps[row_b] = row_gaps[row_b].max(need);
+            }
+        }
+    }
+    for (gap, (low, used, high)) in &gap_room {
+        let room = low + used + high;
+        match gap {
+            Gap::Column(gap) => column_gaps[*gap] = column_gaps[*gap].max(room),
+            Gap::Row(gap) => row_gaps[*gap] = row_gaps[*gap].max(room),
+        }
+    }
+    for gap in column_gaps.iter_mut().chain(row_gaps.iter_mut()) {
+        *gap = ceil_to(*gap, grid);
+    }
+
+    // Positions of columns, rows and gaps from the lower left corner
+    let mut column_x = Vec::new();
+    let mut gap_x = Vec::new();
+    let mut x = 0;
+    for column in 0..columns {
+        gap_x.push(x);
+        x += column_gaps[column];
+        column_x.push(x);
+        x += widths[column];
+    }
+    gap_x.push(x);
+    let area_width = x + column_gaps[columns];
+    let mut row_y = Vec::new();
+    let mut gap_y = Vec::new();
+    let mut y = 0;
+    for row in 0..rows {
+        gap_y.push(y);
+        y += row_gaps[row];
+        row_y.push(y);
+        y += heights[row];
+    }
+    gap_y.push(y);
+    let area_height = y + row_gaps[rows];
+    let area = Rect::new(0, 0, area_width, area_height);
+
+    // Place the instances and number the connected pieces of their shapes
+    let mut parts: Vec<Part> = Vec::new();
+    for (index, instance) in slots.iter().enumerate() {
+        let (row, column) = slot(instance);
+        let placed = Placed {
+            cell: cells[index].clone(),
+            x: column_x[column] + inset(index),
+            y: row_y[row],
+            orientation: instance.orientation,
+        };
+        let shapes = placed_shapes(&placed);
+        parts.push(Part {
+            instance,
+            placed,
+            shapes,
+        });
+    }
+    if let Some(instance) = surround {
+        let design = ring_design(area_width, area_height)?;
+        let cell = Rc::new(design.layout(tech).map_err(|err| in_instance(err, instance))?);
+        let offset_x = (cell.outline.width() - area_width) / 2;
+        let offset_y = (cell.outline.height() - area_height) / 2;
+        let placed = Placed {
+            cell,
+            x: -offset_x,
+            y: -offset_y,
+            orientation: Orientation::R0,
+        };
+        let shapes = placed_shapes(&placed);
+        parts.push(Part {
+            instance,
+            placed,
+            shapes,
+        });
+    }
+    let part = |name: &str| {
+        parts
+            .iter()
+            .find(|part| part.instance.name == name)
+            .expect("pins were checked")
+    };
+
+    // Draw every net's trunk, branches and via stacks
+    let mut canvas = Canvas::default();
+    let mut routes: Vec<Route> = Vec::new();
+    let mut trunks: Vec<Rect> = Vec::new();
+    for (index, net) in block.nets.iter().enumerate() {
+        let trunk_metal = metal_index(net.trunk.metal).unwrap();
+        let trunk_rules = MetalRules::read(tech, trunk_metal)?;
+        let trunk_width = net
+            .width
+            .unwrap_or(TRUNK_WIDTH.max(trunk_rules.width))
+            .max(trunk_rules.width);
+        let track = &tracks[&net.trunk.gap][net.trunk.track];
+        let (low, _, _) = gap_room[&net.trunk.gap];
+        let band_start = match net.trunk.gap {
+            Gap::Column(gap) => gap_x[gap],
+            Gap::Row(gap) => gap_y[gap],
+        } + low
+            + track.start;
+        let centre = floor_to(band_start + track.width / 2, mfg);
+        let vertical = matches!(net.trunk.gap, Gap::Column(_));
+
+        // Work as if the trunk were vertical; a horizontal one is drawn transposed
+        let flip = |rect: Rect| {
+            if vertical {
+                rect
+            } else {
+                Rect::new(rect.y0, rect.x0, rect.y1, rect.x1)
+            }
+        };
+        let across = (centre - net_widths[index] / 2, centre - net_widths[index] / 2 + net_widths[index]);
+        let trunk_across = (
+            floor_to(centre - trunk_width / 2, mfg),
+            floor_to(centre - trunk_width / 2, mfg) + trunk_width,
+        );
+        let mut along: Option<(i64, i64)> = None;
+        let mut extend = |low: i64, high: i64| {
+            along = Some(match along {
+                None => (low, high),
+                Some((a, b)) => (a.min(low), b.max(high)),
+            });
+        };
+        if net.rail {
+            let span = flip(area);
+            extend(span.y0, span.y1);
+        }
+        let mut shapes: Vec<Shape> = Vec::new();
+        for pin in &net.pins {
+            let pins = part(&pin.instance).pin_shapes(&pin.pin);
+            let crossed: Vec<(usize, Rect)> = pins
+                .iter()
+                .map(|(metal, rect)| (*metal, flip(*rect)))
+                .filter(|(_, rect)| rect.x0 <= across.0 && rect.x1 >= across.1)
+                .collect();
+            let joins: Vec<(usize, Rect, Option<Rect>)> = if !crossed.is_empty() {
+                crossed
+                    .iter()
+                    .map(|(metal, rect)| {
+                        let pad = stack_pad(tech, (*metal).min(trunk_metal), (*metal).max(trunk_metal))?;
+                        let height = rect.height().max(pad);
+                        let middle = floor_to((rect.y0 + rect.y1) / 2 - height / 2, mfg);
+                        Ok((
+                            *metal,
+                            Rect::new(across.0, middle, across.1, middle + height),
+                            None,
+                        ))
+                    })
+                    .collect::<Result<Vec<_>>>()?
+            } else {
+                let (metal, rect) = pins
+                    .iter()
+                    .map(|(metal, rect)| (*metal, flip(*rect)))
+                    .min_by_key(|(_, rect)| {
+                        (rect.x0 - across.1).max(across.0 - rect.x1).max(0)
+                    })
+                    .expect("every pin has a shape");
+                let pin_rules = MetalRules::read(tech, metal)?;
+                let pad = stack_pad(tech, metal.min(trunk_metal), metal.max(trunk_metal))?;
+                let branch_width = if rect.height() <= trunk_width.max(pin_rules.width) {
+                    rect.height()
+                } else {
+                    trunk_width.max(pin_rules.width)
+                };
+                let middle = floor_to((rect.y0 + rect.y1) / 2 - branch_width / 2, mfg);
+                let height = branch_width.max(pad);
+                let pad_low = floor_to(middle + branch_width / 2 - height / 2, mfg);
+                let stack = Rect::new(across.0, pad_low, across.1, pad_low + height);
+                let branch = if rect.x1 <= across.0 {
+                    Rect::new(rect.x1, middle, across.1, middle + branch_width)
+                } else {
+                    Rect::new(across.0, middle, rect.x0, middle + branch_width)
+                };
+                vec![(metal, stack, Some(branch))]
+            };
+            for (metal, stack, branch) in joins {
+                extend(stack.y0, stack.y1);
+                if let Some(branch) = branch {
+                    shapes.push(Shape {
+                        layer: metal_layer(metal),
+                        rect: flip(branch),
+                    });
+                }
+                let (lower, upper) = (metal.min(trunk_metal), metal.max(trunk_metal));
+                let mut stack_canvas = Canvas::default();
+                stack_canvas.via_stack(tech, lower, upper, flip(stack))?;
+                shapes.extend(stack_canvas.shapes);
+            }
+        }
+        let (low, high) = along.expect("every net joins a pin");
+        let trunk = flip(Rect::new(trunk_across.0, low, trunk_across.1, high));
+        shapes.push(Shape {
+            layer: metal_layer(trunk_metal),
+            rect: trunk,
+        });
+        trunks.push(trunk);
+        for shape in shapes {
+            if METALS
+                .iter()
+                .enumerate()
+                .any(|(metal, _)| metal_layer(metal) == shape.layer)
+            {
+                routes.push(Route {
+                    net: index,
+                    shape: shape.clone(),
+                });
+            }
+            canvas.shapes.push(shape);
+        }
+    }
+
+    check_routes(block, tech, &routes)?;
+    check_instances(block, tech, &routes, &parts)?;
+
+    // Port pins on their trunks and on the instance pins they label
+    for port in &block.ports {
+        let (index, net) = block
+            .nets
+            .iter()
+            .enumerate()
+            .find(|(_, net)| &net.name == port)
+            .expect("ports were checked");
+        canvas.pin(port, net.trunk.metal, trunks[index]);
+        for pin in &net.label_pins {
+            for (metal, rect) in part(&pin.instance).pin_shapes(&pin.pin) {
+                canvas.add(metal_layer(metal), rect);
+                canvas.pin(port, METALS[metal], rect);
+            }
+        }
+    }
+
+    // Outline at the origin, round the ring where there is one
+    let outline = parts
+        .iter()
+        .map(|part| part.placed.outline())
+        .fold(area, |acc, rect| acc.union(&rect));
+    canvas.add("prBoundary.boundary", outline);
+    let mut cell = Cell {
+        name: block.cell.clone(),
+        shapes: canvas.shapes,
+        pins: canvas.pins,
+        outline,
+        ports: block.ports.clone(),
+        netlist: netlist(block, &parts),
+        placed: parts.iter().map(|part| part.placed.clone()).collect(),
+    };
+    cell.translate(-outline.x0, -outline.y0);
+    check_outline(cell.outline, &["instance"], &["instance"], &block.file)?;
+    Ok(cell)
+}
+
+/// Metals of the shapes of an instance pin
+fn pin_metals(cell: &Cell, pin: &str) -> Vec<usize> {
+    let mut metals = Vec::new();
+    for shape in cell.pins.iter().filter(|shape| shape.name == pin) {
+        let metal = metal_index(shape.metal).expect("pins lie on metals");
+        if !metals.contains(&metal) {
+            metals.push(metal);
+        }
+    }
+    metals
+}
+
+fn placed_shapes(placed: &Placed) -> Vec<(Shape, usize)> {
+    let shapes: Vec<Shape> = placed
+        .cell
+        .flat_shapes()
+        .into_iter()
+        .filter(|shape| shape.layer != "prBoundary.boundary")
+        .map(|shape| Shape {
+            layer: shape.layer,
+            rect: placed.place(shape.rect),
+        })
+        .collect();
+    let numbers = pieces(&shapes);
+    shapes.into_iter().zip(numbers).collect()
+}
+
+/// Refuse two nets whose routes on one metal cross or come closer than the kit allows
+fn check_routes(block: &Block, tech: &Tech, routes: &[Route]) -> Result<()> {
+    for (index, first) in routes.iter().enumerate() {
+        for second in &routes[index + 1..] {
+            if first.net == second.net || first.shape.layer != second.shape.layer {
+                continue;
+            }
+            let metal = (0..METALS.len())
+                .find(|metal| metal_layer(*metal) == first.shape.layer)
+                .unwrap();
+            let rules = MetalRules::read(tech, metal)?;
+            let space = rules.space_between(first.shape.rect, second.shape.rect);
+            let gap = distance(&first.shape.rect, &second.shape.rect);
+            if gap < space as f64 {
+                let (a, b) = (&block.nets[first.net], &block.nets[second.net]);
+                let (x, y) = first.shape.rect.centre();
+                let how = if gap == 0.0 {
+                    if a.trunk.gap == b.trunk.gap && a.trunk.track == b.trunk.track {
+                        format!(
+                            "share a segment of track {} of {}",
+                            a.trunk.track,
+                            gap_name(a.trunk.gap)
+                        )
+                    } else {
+                        "cross".to_string()
+                    }
+                } else {
+                    format!(
+                        "come within {:.0} nm, below the kit spacing of {} nm,",
+                        gap, space
+                    )
+                };
+                return Err(refuse(
+                    block,
+                    &format!("net {}", a.name),
+                    format!(
+                        "its route and that of net {} {} on {} near {:.3} {:.3} um",
+                        b.name,
+                        how,
+                        METALS[metal],
+                        x as f64 / 1000.0,
+                        y as f64 / 1000.0
+                    ),
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
+fn gap_name(gap: Gap) -> String {
+    match gap {
+        Gap::Column(gap) => format!("column gap {}", gap),
+        Gap::Row(gap) => format!("row gap {}", gap),
+    }
+}
+
+/// Refuse a route that runs into or too near an instance's metal of another net
+fn check_instances(block: &Block, tech: &Tech, routes: &[Route], parts: &[Part]) -> Result<()> {
+    for part in parts {
+        // Pieces of the instance that carry each of its pins
+        let mut carries: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for (net_index, net) in block.nets.iter().enumerate() {
+            for pin in net.pins.iter().filter(|pin| pin.instance == part.instance.name) {
+                for (metal, rect) in part.pin_shapes(&pin.pin) {
+                    for (shape, piece) in &part.shapes {
+                        if shape.layer == metal_layer(metal) && touch(&shape.rect, &rect) {
+                            carries.entry(*piece).or_default().push(net_index);
+                        }
+                    }
+                }
+            }
+        }
+        let bounds = part.placed.outline();
+        for route in routes {
+            let metal = (0..METALS.len())
+                .find(|metal| metal_layer(*metal) == route.shape.layer)
+                .unwrap();
+            let rules = MetalRules::read(tech, metal)?;
+            if distance(&route.shape.rect, &bounds) >= rules.wide_space as f64 {
+                continue;
+            }
+            for (shape, piece) in &part.shapes {
+                if shape.layer != route.shape.layer {
+                    continue;
+                }
+                let space = rules.space_between(route.shape.rect, shape.rect);
+                let gap = distance(&route.shape.rect, &shape.rect);
+                if gap >= space as f64 {
+                    continue;
+                }
+                let own = carries.get(piece).is_some_and(|nets| nets.contains(&route.net));
+                if own {
+                    continue;
+                }
+                let net = &block.nets[route.net];
+                let (x, y) = shape.rect.centre();
+                return Err(refuse(
+                    block,
+                    &format!("net {}", net.name),
+                    format!(
+                        "its route {} metal of instance {} on {} near {:.3} {:.3} um, which is not on the net",
+                        if gap == 0.0 {
+                            "runs into".to_string()
+                        } else {
+                            format!("comes within {:.0} nm (kit spacing {} nm) of", gap, space)
+                        },
+                        part.instance.name,
+                        METALS[metal],
+                        x as f64 / 1000.0,
+                        y as f64 / 1000.0
+                    ),
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The block's subcircuit with every primitive subcircuit it places
+fn netlist(block: &Block, parts: &[Part]) -> String {
+    let mut text = format!(
+        "* {}, written by babka from {}\n",
+        block.cell,
+        block.file.display()
+    );
+    let mut written: Vec<&str> = Vec::new();
+    for part in parts {
+        let cell = &part.placed.cell;
+        if !written.contains(&cell.name.as_str()) {
+            written.push(&cell.name);
+            text.push_str(&cell.netlist);
+        }
+    }
+    text.push_str(&format!(
+        ".subckt {} {}\n",
+        block.cell,
+        block.ports.join(" ")
+    ));
+    for part in parts {
+        let cell = &part.placed.cell;
+        let nets: Vec<&str> = cell
+            .ports
+            .iter()
+            .map(|port| {
+                block
+                    .nets
+                    .iter()
+                    .find(|net| {
+                        net.pins.iter().any(|pin| {
+                            pin.instance == part.instance.name && &pin.pin == port
+                        })
+                    })
+                    .map(|net: &Net| net.name.as_str())
+                    .expect("every pin is joined")
+            })
+            .collect();
+        text.push_str(&format!(
+            "X{} {} {}\n",
+            part.instance.name,
+            nets.join(" "),
+            cell.name
+        ));
+    }
+    text.push_str(&format!(".ends {}\n", block.cell));
+    text
+}
