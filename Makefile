@@ -7,7 +7,12 @@ BABKA := target/release/babka
 
 DESIGNS := $(wildcard designs/primitives/*.toml)
 CELLS := $(patsubst designs/primitives/%.toml,%,$(DESIGNS))
-VIEWS := $(foreach cell,$(CELLS),build/primitives/$(cell).gds)
+
+# Blocks: every description or size file, but a description that size files name
+BLOCK_FILES := $(wildcard designs/blocks/*.toml)
+BLOCK_BASES := $(addprefix designs/blocks/,$(shell sed -n 's/^block *= *"\(.*\)"/\1/p' $(BLOCK_FILES) /dev/null))
+BLOCKS := $(patsubst designs/blocks/%.toml,%,$(filter-out $(BLOCK_BASES),$(BLOCK_FILES)))
+VIEWS := $(foreach cell,$(CELLS) $(BLOCKS),build/primitives/$(cell).gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CONFIGS := signoff/primitives.toml signoff/vga.toml
 
@@ -20,6 +25,10 @@ $(BABKA): $(SOURCES)
 
 # Each design writes its GDS, subcircuit and LEF together
 build/primitives/%.gds: designs/primitives/%.toml $(BABKA)
+	$(BABKA) build $< --out build/primitives
+
+# A block's views depend on every description, since size files name others
+build/primitives/%.gds: designs/blocks/%.toml $(BLOCK_FILES) $(BABKA)
 	$(BABKA) build $< --out build/primitives
 
 views: $(VIEWS)
@@ -42,7 +51,8 @@ reference: views
 	$(PYTHON) python/reference.py --all designs/primitives build/primitives
 
 # Primitives that draw a guard ring, the cells built from their design files,
-# and the port of each ring kind where a primitive names it otherwise
+# and the port of each ring kind where a primitive names it otherwise.
+# Every block is surrounded by a substrate ring and labels each ring vss.
 RING_PRIMITIVES := ring resistors
 ring_cells = $(sort $(patsubst designs/primitives/%.toml,%,$(shell grep -lE '^primitive *= *"$(1)"' $(DESIGNS))))
 RING_PORTS_resistors := --port substrate=sub
@@ -51,6 +61,7 @@ RING_PORTS_resistors := --port substrate=sub
 check-rings: views
 	$(foreach primitive,$(RING_PRIMITIVES),$(if $(call ring_cells,$(primitive)),,$(error no design of primitive $(primitive) holds a ring)))
 	set -e; $(foreach primitive,$(RING_PRIMITIVES),for cell in $(call ring_cells,$(primitive)); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell $(RING_PORTS_$(primitive)); done;)
+	set -e; for cell in $(BLOCKS); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell; done
 
 # Matched devices drawn as common centroid must share it within 10 nm
 centroid: views

@@ -11,11 +11,13 @@ use crate::geom::Orientation;
 use crate::input::{bounded_length_nm, MOST_BAND, MOST_COUNT};
 use crate::tech::KIT_IHP;
 
-
 /// Where an instance sits
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Place {
-    Slot { row: usize, column: usize },
+    Slot {
+        row: usize,
+        column: usize,
+    },
     /// A guard ring round every other instance and route
     Surround,
 }
@@ -320,10 +322,7 @@ fn names(value: Option<&toml::Value>, key: &str, file: &Path) -> Result<Vec<Stri
             _ => Err(Error::design(
                 file,
                 key,
-                format!(
-                    "{} is not a name of letters, digits and underscores",
-                    item
-                ),
+                format!("{} is not a name of letters, digits and underscores", item),
             )),
         })
         .collect()
@@ -339,7 +338,11 @@ fn index(table: &toml::Table, key: &str, name: &str, file: &Path) -> Result<Opti
         Some(toml::Value::Integer(value)) => Err(Error::design(
             file,
             &format!("{}.{}", name, key),
-            format!("{} is not a whole number from 0 to {}", value, MOST_COUNT - 1),
+            format!(
+                "{} is not a whole number from 0 to {}",
+                value,
+                MOST_COUNT - 1
+            ),
         )),
         Some(_) => Err(Error::design(
             file,
@@ -381,14 +384,7 @@ fn instance(item: &toml::Value, position: usize, file: &Path) -> Result<Instance
         .filter(|key| PRIMITIVES.contains(&key.as_str()))
         .collect();
     for key in table.keys() {
-        let known = [
-            "name",
-            "design",
-            "row",
-            "column",
-            "orientation",
-            "surround",
-        ];
+        let known = ["name", "design", "row", "column", "orientation", "surround"];
         if !known.contains(&key.as_str()) && !kinds.contains(&key) {
             return Err(Error::design(
                 file,
@@ -440,7 +436,12 @@ fn instance(item: &toml::Value, position: usize, file: &Path) -> Result<Instance
                     ))
                 }
             };
-            (kind, params, Some(cell_name(&design, &design_file)?), design_file)
+            (
+                kind,
+                params,
+                Some(cell_name(&design, &design_file)?),
+                design_file,
+            )
         }
         (Some(_), []) => {
             return Err(Error::design(
@@ -697,7 +698,13 @@ fn sized(table: &toml::Table, file: &Path) -> Result<Block> {
     let cell = cell_name(table, file)?;
     let base_file = match table.get("block") {
         Some(toml::Value::String(path)) => file.parent().unwrap_or(Path::new(".")).join(path),
-        _ => return Err(Error::design(file, "block", "must be the path of a block description")),
+        _ => {
+            return Err(Error::design(
+                file,
+                "block",
+                "must be the path of a block description",
+            ))
+        }
     };
     if !base_file.is_file() {
         return Err(Error::design(

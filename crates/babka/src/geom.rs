@@ -223,7 +223,10 @@ mod tests {
         assert_eq!(Orientation::R0.apply(rect, 10, 20), rect);
         assert_eq!(Orientation::MX.apply(rect, 10, 20), Rect::new(1, 15, 3, 18));
         assert_eq!(Orientation::MY.apply(rect, 10, 20), Rect::new(7, 2, 9, 5));
-        assert_eq!(Orientation::R180.apply(rect, 10, 20), Rect::new(7, 15, 9, 18));
+        assert_eq!(
+            Orientation::R180.apply(rect, 10, 20),
+            Rect::new(7, 15, 9, 18)
+        );
     }
 
     #[test]

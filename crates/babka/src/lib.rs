@@ -30,9 +30,8 @@ pub fn build(design_file: &Path, out: &Path) -> Result<Vec<PathBuf>> {
 
 /// Read a primitive design file or a block description and draw it
 pub fn draw(design_file: &Path) -> Result<(geom::Cell, tech::Tech)> {
-    let text = std::fs::read_to_string(design_file).map_err(|err| {
-        error::Error::design(design_file, "-", format!("cannot read: {}", err))
-    })?;
+    let text = std::fs::read_to_string(design_file)
+        .map_err(|err| error::Error::design(design_file, "-", format!("cannot read: {}", err)))?;
     if let Ok(table) = text.parse::<toml::Table>() {
         if block::is_block(&table) {
             let block = block::Block::from_table(&table, design_file)?;

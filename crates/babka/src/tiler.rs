@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::rc::Rc;
 
-use crate::block::{Block, Gap, Instance, Net, Place, PinRef};
+use crate::block::{Block, Gap, Instance, Net, PinRef, Place};
 use crate::design::Design;
 use crate::draw::{metal_layer, stack_pad, Canvas, MetalRules, METALS};
 use crate::error::{Error, Result};
@@ -171,7 +171,9 @@ fn pieces(shapes: &[Shape]) -> Vec<usize> {
             }
         }
     }
-    (0..shapes.len()).map(|item| root(&mut parent, item)).collect()
+    (0..shapes.len())
+        .map(|item| root(&mut parent, item))
+        .collect()
 }
 
 fn um_value(nm: i64) -> toml::Value {
@@ -305,8 +307,11 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     };
 
     // Pins of the nets against the instances' ports
-    let ports_of =
-        |name: &str| -> Vec<String> { cell_of(name).map(|cell| cell.ports.clone()).unwrap_or_default() };
+    let ports_of = |name: &str| -> Vec<String> {
+        cell_of(name)
+            .map(|cell| cell.ports.clone())
+            .unwrap_or_default()
+    };
     for net in &block.nets {
         for pin in net.pins.iter().chain(&net.label_pins) {
             let ports = ports_of(&pin.instance);
@@ -431,7 +436,9 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
         }
         let mut layers = vec![metal_layer(trunk_metal)];
         for pin in &net.pins {
-            for port_metal in pin_metals(cell_of(&pin.instance).expect("pins were checked"), &pin.pin) {
+            for port_metal in
+                pin_metals(cell_of(&pin.instance).expect("pins were checked"), &pin.pin)
+            {
                 let (lower, upper) = (port_metal.min(trunk_metal), port_metal.max(trunk_metal));
                 width = width.max(stack_pad(tech, lower, upper)?);
                 for metal in lower..=upper {
@@ -614,7 +621,11 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     }
     if let Some(instance) = surround {
         let design = ring_design(area_width, area_height)?;
-        let cell = Rc::new(design.layout(tech).map_err(|err| in_instance(err, instance))?);
+        let cell = Rc::new(
+            design
+                .layout(tech)
+                .map_err(|err| in_instance(err, instance))?,
+        );
         let offset_x = (cell.outline.width() - area_width) / 2;
         let offset_y = (cell.outline.height() - area_height) / 2;
         let placed = Placed {
@@ -666,7 +677,10 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
                 Rect::new(rect.y0, rect.x0, rect.y1, rect.x1)
             }
         };
-        let across = (centre - net_widths[index] / 2, centre - net_widths[index] / 2 + net_widths[index]);
+        let across = (
+            centre - net_widths[index] / 2,
+            centre - net_widths[index] / 2 + net_widths[index],
+        );
         let trunk_across = (
             floor_to(centre - trunk_width / 2, mfg),
             floor_to(centre - trunk_width / 2, mfg) + trunk_width,
@@ -694,7 +708,8 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
                 crossed
                     .iter()
                     .map(|(metal, rect)| {
-                        let pad = stack_pad(tech, (*metal).min(trunk_metal), (*metal).max(trunk_metal))?;
+                        let pad =
+                            stack_pad(tech, (*metal).min(trunk_metal), (*metal).max(trunk_metal))?;
                         let height = rect.height().max(pad);
                         let middle = floor_to((rect.y0 + rect.y1) / 2 - height / 2, mfg);
                         Ok((
@@ -708,9 +723,7 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
                 let (metal, rect) = pins
                     .iter()
                     .map(|(metal, rect)| (*metal, flip(*rect)))
-                    .min_by_key(|(_, rect)| {
-                        (rect.x0 - across.1).max(across.0 - rect.x1).max(0)
-                    })
+                    .min_by_key(|(_, rect)| (rect.x0 - across.1).max(across.0 - rect.x1).max(0))
                     .expect("every pin has a shape");
                 let pin_rules = MetalRules::read(tech, metal)?;
                 let pad = stack_pad(tech, metal.min(trunk_metal), metal.max(trunk_metal))?;
@@ -896,7 +909,11 @@ fn check_instances(block: &Block, tech: &Tech, routes: &[Route], parts: &[Part])
         // Pieces of the instance that carry each of its pins
         let mut carries: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
         for (net_index, net) in block.nets.iter().enumerate() {
-            for pin in net.pins.iter().filter(|pin| pin.instance == part.instance.name) {
+            for pin in net
+                .pins
+                .iter()
+                .filter(|pin| pin.instance == part.instance.name)
+            {
                 for (metal, rect) in part.pin_shapes(&pin.pin) {
                     for (shape, piece) in &part.shapes {
                         if shape.layer == metal_layer(metal) && touch(&shape.rect, &rect) {
@@ -924,7 +941,9 @@ fn check_instances(block: &Block, tech: &Tech, routes: &[Route], parts: &[Part])
                 if gap >= space as f64 {
                     continue;
                 }
-                let own = carries.get(piece).is_some_and(|nets| nets.contains(&route.net));
+                let own = carries
+                    .get(piece)
+                    .is_some_and(|nets| nets.contains(&route.net));
                 if own {
                     continue;
                 }
@@ -982,9 +1001,9 @@ fn netlist(block: &Block, parts: &[Part]) -> String {
                     .nets
                     .iter()
                     .find(|net| {
-                        net.pins.iter().any(|pin| {
-                            pin.instance == part.instance.name && &pin.pin == port
-                        })
+                        net.pins
+                            .iter()
+                            .any(|pin| pin.instance == part.instance.name && &pin.pin == port)
                     })
                     .map(|net: &Net| net.name.as_str())
                     .expect("every pin is joined")

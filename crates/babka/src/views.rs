@@ -4,8 +4,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use gds21::{
-    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
-    GdsTextElem, GdsUnits,
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsUnits,
 };
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
@@ -94,10 +94,7 @@ fn reference(placed: &Placed) -> Result<GdsElement> {
     });
     Ok(GdsElement::GdsStructRef(GdsStructRef {
         name: placed.cell.name.clone(),
-        xy: GdsPoint::new(
-            coordinate(placed.x + dx)?,
-            coordinate(placed.y + dy)?,
-        ),
+        xy: GdsPoint::new(coordinate(placed.x + dx)?, coordinate(placed.y + dy)?),
         strans,
         ..Default::default()
     }))

@@ -1,0 +1,295 @@
+//! Blocks from the tiler
+
+mod common;
+
+use common::{pdk_root, repo_root, run_babka};
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use babka::geom::Rect;
+use babka::tech::{Tech, KIT_IHP};
+
+fn case(name: &str) -> PathBuf {
+    repo_root().join("tests/cases/blocks").join(name)
+}
+
+/// Build a block description into a scratch folder
+fn build(design: &Path) -> (tempfile::TempDir, std::process::Output) {
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let output = run_babka(
+        &[
+            "build".as_ref(),
+            design.as_os_str(),
+            "--out".as_ref(),
+            out.as_os_str(),
+        ],
+        scratch.path(),
+    );
+    (scratch, output)
+}
+
+/// Build a case that must be refused: status 2, no view, a message that
+/// names the file, the net or instance, and the reason
+fn refuse(file: &str, subject: &str, reason: &str) {
+    eprintln!("refused block: {}", file);
+    let (scratch, output) = build(&case(file));
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    eprintln!("  stderr: {}", stderr.trim_end());
+    assert_eq!(output.status.code(), Some(2), "stderr: {}", stderr);
+    assert!(!stderr.contains("panicked"), "{}", stderr);
+    for part in [file, subject, reason] {
+        assert!(
+            stderr.contains(part),
+            "message lacks '{}': {}",
+            part,
+            stderr
+        );
+    }
+    let out = scratch.path().join("out");
+    let left: Vec<_> = fs::read_dir(&out)
+        .map(|entries| entries.map(|entry| entry.unwrap().path()).collect())
+        .unwrap_or_default();
+    assert!(left.is_empty(), "views left behind: {:?}", left);
+}
+
+/// Build a case that must give its three views, and return the subcircuit
+fn build_case(file: &str, cell: &str) -> (tempfile::TempDir, String) {
+    eprintln!("block that must build: {}", file);
+    let (scratch, output) = build(&case(file));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+    let out = scratch.path().join("out");
+    for ext in ["gds", "spice", "lef"] {
+        assert!(
+            out.join(format!("{}.{}", cell, ext)).is_file(),
+            "no {}",
+            ext
+        );
+    }
+    let netlist = fs::read_to_string(out.join(format!("{}.spice", cell))).unwrap();
+    (scratch, netlist)
+}
+
+#[test]
+fn unknown_instance_is_refused() {
+    refuse(
+        "unknown_instance.toml",
+        "net g",
+        "there is no instance 'middle'",
+    );
+}
+
+#[test]
+fn unknown_pin_is_refused() {
+    refuse(
+        "unknown_pin.toml",
+        "net s",
+        "instance 'right' has no pin 'sx'",
+    );
+}
+
+#[test]
+fn net_with_one_pin_is_refused() {
+    refuse("net_one_pin.toml", "net d1", "joins only one pin (left.da)");
+}
+
+#[test]
+fn overlapping_instances_are_refused() {
+    refuse(
+        "overlapping_instances.toml",
+        "instance right",
+        "overlaps instance left: both sit in row 0, column 0",
+    );
+}
+
+#[test]
+fn pin_on_two_nets_is_refused() {
+    refuse(
+        "pin_on_two_nets.toml",
+        "net b",
+        "pin left.s is joined to net s as well",
+    );
+}
+
+#[test]
+fn crossing_routes_are_refused() {
+    refuse(
+        "crossing_routes.toml",
+        "net d1",
+        "that of net g cross on Metal2",
+    );
+}
+
+#[test]
+fn shared_track_segment_is_refused() {
+    refuse(
+        "shared_track.toml",
+        "net g",
+        "that of net s share a segment of track 0 of column gap 1 on Metal3",
+    );
+}
+
+#[test]
+fn trunk_off_the_grid_is_refused() {
+    refuse(
+        "trunk_off_grid.toml",
+        "net d2",
+        "trunk is off the grid: column_gap 3 lies beyond the 3 gaps of 2 columns",
+    );
+}
+
+#[test]
+fn port_without_net_is_refused() {
+    refuse("port_without_net.toml", "port out", "no net reaches it");
+}
+
+#[test]
+fn pin_on_no_net_is_refused() {
+    refuse(
+        "pin_on_no_net.toml",
+        "instance right",
+        "pin right.b is joined to no net",
+    );
+}
+
+#[test]
+fn route_into_an_instance_is_refused() {
+    refuse(
+        "route_into_instance.toml",
+        "net d1",
+        "runs into metal of instance left on Metal2",
+    );
+}
+
+#[test]
+fn trunk_below_the_metal_width_is_refused() {
+    refuse("trunk_too_narrow.toml", "s.width", "breaks kit rule Mn.a");
+}
+
+#[test]
+fn only_a_ring_surrounds() {
+    refuse(
+        "surround_not_ring.toml",
+        "right.surround",
+        "only a guard ring",
+    );
+}
+
+#[test]
+fn size_files_change_primitive_values_only() {
+    refuse(
+        "size_unknown_instance.toml",
+        "size.middle",
+        "no instance 'middle'",
+    );
+    refuse(
+        "size_unknown_key.toml",
+        "size.left.fingers",
+        "has no value 'fingers'",
+    );
+    refuse("size_routing_key.toml", "ports", "unknown key");
+}
+
+#[test]
+fn block_subcircuit_places_primitive_subcircuits() {
+    let (_scratch, netlist) = build_case("two_arrays.toml", "two_arrays");
+    eprintln!("{}", netlist);
+
+    // Equal instances share one primitive cell, written once before the block
+    assert_eq!(netlist.matches(".subckt two_arrays_left ").count(), 1);
+    let block = netlist.find(".subckt two_arrays d1 d2 g s b\n").unwrap();
+    assert!(netlist.find(".subckt two_arrays_left").unwrap() < block);
+    assert!(netlist.contains("Xleft d1 g s b two_arrays_left\n"));
+    assert!(netlist.contains("Xright d2 g s b two_arrays_left\n"));
+    assert!(netlist.trim_end().ends_with(".ends two_arrays"));
+}
+
+#[test]
+fn size_file_moves_the_layout_with_the_routing() {
+    let (_scratch, netlist) = build_case("size_wide_fingers.toml", "two_arrays_wide");
+    assert!(
+        netlist.contains("XMA da ga s b sg13_lv_nmos w=4u l=0.13u ng=2"),
+        "{}",
+        netlist
+    );
+    assert!(
+        netlist.contains("XMA da ga s b sg13_lv_nmos w=2u l=0.13u ng=2"),
+        "{}",
+        netlist
+    );
+    assert!(netlist.contains("Xleft d1 g s b two_arrays_wide_left\n"));
+    assert!(netlist.contains("Xright d2 g s b two_arrays_wide_right\n"));
+}
+
+#[test]
+fn design_file_instance_keeps_its_cell() {
+    let (_scratch, netlist) = build_case("design_file_instance.toml", "from_library");
+    assert!(netlist.contains(".subckt nmos_array_small da ga db gb s b\n"));
+    assert!(netlist.contains("Xarray d g d g s b nmos_array_small\n"));
+}
+
+/// Shapes on the layers the ring check reads, from the tiler and from its GDS
+fn both_flattenings(file: &str, cell: &str) -> Vec<(&'static str, Vec<Rect>, Vec<Rect>)> {
+    let (scratch, _) = build_case(file, cell);
+    let (drawn, tech) = babka::draw(&case(file)).unwrap();
+    let gds = scratch.path().join("out").join(format!("{}.gds", cell));
+    let read = babka::gds_read::read_gds(&gds, cell, &tech).unwrap();
+    let mut by_layer: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for shape in drawn.flat_shapes() {
+        by_layer.entry(shape.layer).or_default().push(shape.rect);
+    }
+    let sorted = |mut rects: Vec<Rect>| {
+        rects.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
+        rects
+    };
+    [
+        ("Activ.drawing", read.activ),
+        ("pSD.drawing", read.psd),
+        ("GatPoly.drawing", read.gatpoly),
+        ("Metal1.drawing", read.metal1),
+        ("Cont.drawing", read.cont),
+    ]
+    .into_iter()
+    .map(|(layer, rects)| {
+        (
+            layer,
+            sorted(by_layer.get(layer).cloned().unwrap_or_default()),
+            sorted(rects),
+        )
+    })
+    .collect()
+}
+
+#[test]
+fn orientations_read_back_from_the_gds() {
+    for (file, cell) in [
+        ("stacked.toml", "stacked"),
+        ("oriented.toml", "oriented"),
+        ("oriented_mx.toml", "oriented_mx"),
+    ] {
+        eprintln!("{}: the GDS read back against the tiler's placement", cell);
+        for (layer, drawn, read) in both_flattenings(file, cell) {
+            assert!(!drawn.is_empty(), "{} has no {}", cell, layer);
+            assert_eq!(drawn, read, "{} on {}", cell, layer);
+        }
+    }
+}
+
+#[test]
+fn stage_sizes_build_from_one_routing() {
+    let tech = Tech::load_from(&pdk_root(), KIT_IHP).unwrap();
+    let mut outlines = Vec::new();
+    for size in ["small", "medium", "large"] {
+        let file = repo_root().join(format!("designs/blocks/stage_{}.toml", size));
+        let (cell, _) = babka::draw(&file).unwrap();
+        eprintln!("stage_{}: outline {:?}", size, cell.outline);
+        assert_eq!(cell.name, format!("stage_{}", size));
+        assert_eq!(cell.outline.x0 % tech.place_grid, 0);
+        outlines.push(cell.outline);
+    }
+    assert!(outlines[0].width() <= outlines[1].width());
+    assert!(outlines[1].width() <= outlines[2].width());
+}

@@ -34,7 +34,7 @@ The `signoff` command is the project's sign-off. Only a run whose last line is S
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror, pair, resistors and capacitors, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap. The tiler's first block, which is not built yet, is listed under its future cell names, so that its checks stay open. |
+| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror, pair, resistors and capacitors, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap, and the tiler's first block, the stage, at three sizes with its bench stage |
 | signoff/vga.toml | the VGA, which has no schematic or layout yet, its specification, and four rows of the project's own on the control window: the gain at 1 GHz must be at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, at every corner and in every mismatch sample, so that the gain rises with vctl over the promised range. |
 
 Each configuration includes its locked limits file (signoff/*.limits.toml, equal copies of the locked ones). Every row, cell and fault of the Babka architecture that is not built or not met stands on signoff/pending with its reason, and .ci/run prints that list.
@@ -614,10 +614,10 @@ The bench cannot see swapped plates, and only LVS can. The test of the swap stay
 | Fault | How it is planted | What fails |
 |---|---|---|
 | open_mirror_strap | tests/faults/open_mirror_strap.py deletes the one Metal3 shape of the built mirror_large.gds, the diode strap | lvs of mirror_large (5 nets in the layout, 4 in the schematic) |
-| narrow_pair_spacing | tests/faults/narrow_pair_spacing.patch sets the pair's island spacing 10 nm below the kit rule Act.b | drc reports Act.b on all six pair cells, but signoff does not count it yet (see below) |
+| narrow_pair_spacing | tests/faults/narrow_pair_spacing.patch sets the pair's island spacing 10 nm below the kit rule Act.b | drc of pair_separate_small (Act.b, 8 places) |
 | ring_gap | tests/faults/cut_ring_gap.py cuts a gap of one grid step (5 nm) through the diffusion and Metal1 of the left side of the built ring_sub_large.gds | `babka check-rings` on that GDS exits 1 and prints "rings open" |
 
-signoff counts a DRC item that its clean run lacks only when that run has no errored item. The stage cells of the tiler, which are not built yet, error in the clean run, so the Act.b failures of the patched pair cells, which are new items, go uncounted. The fault therefore stands on signoff/pending with a reason that starts with 'tool:', and tests/python/test_fault_patches.py stands in. It applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b. Once the stage cells are built the clean run has no errored item, and the pending row must go.
+signoff counts a DRC item that its clean run lacks only when that run has no errored item. Until the tiler's stage cells were built, they errored in the clean run and narrow_pair_spacing stood on signoff/pending. With every listed cell built, the sign-off run of this issue caught it by drc:pair_separate_small/Act.b. tests/python/test_fault_patches.py still applies the patch to a copy, builds pair_separate_small and measures the smallest Activ space of the GDS against Act.b.
 
 ## Repository layout
 
