@@ -293,3 +293,21 @@ fn stage_sizes_build_from_one_routing() {
     assert!(outlines[0].width() <= outlines[1].width());
     assert!(outlines[1].width() <= outlines[2].width());
 }
+
+#[test]
+fn readme_example_builds() {
+    let (_scratch, netlist) = build_case("readme_example.toml", "pair_and_sink");
+    assert!(netlist.contains(".subckt pair_and_sink inp inn dp dn bias vss\n"));
+    assert!(netlist.contains("Xpair dp inp dn inn tail tail vss pair_separate_small\n"));
+    assert!(netlist.contains("Xsink tail bias vss vss pair_and_sink_sink\n"));
+
+    // The README shows the same description
+    let readme = fs::read_to_string(repo_root().join("README.md")).unwrap();
+    let case = fs::read_to_string(case("readme_example.toml")).unwrap();
+    let body = case
+        .split_once('\n')
+        .unwrap()
+        .1
+        .replace("../../../designs/primitives/", "../primitives/");
+    assert!(readme.contains(&body), "the README's example differs from the case");
+}

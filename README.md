@@ -453,6 +453,145 @@ Each interior fits a cell of the library: nmos_array_small, pair_joined_small, n
 
 The values at tt are those of the kit's models for the drawn devices alone, without wiring. resistors_minimum and capacitors_minimum are rule corners: the first holds every length at the rppd rules, the second has three capacitors of the smallest unit that holds a TopVia2 in two dummy rings. resistors_large is a matched pair near 260 ohm in parallel, where the wiring weighs most against the 0.5 % ratio limit (10 ohm of wiring difference on 1 kohm would break it). All eight cells pass drc, lvs, pex with parasitics "rc", and lef in signoff. Magic extracts the rppd and cap_cmim devices with their wire and via resistance (179 wiring resistors in resistors_large and 176 in capacitors_large in the sign-off run of this commit), and LVS drops the dummies, whose terminals all lie on sub or vss.
 
+## Block descriptions
+
+A block is assembled by the tiler from primitive instances and a routing description, and `babka build` writes its GDS, ngspice subcircuit and LEF as it does for a primitive. A block description is a TOML file under designs/blocks. It names the block's ports, places each instance in a row and a column of the shared placement grid, and routes each net on a trunk in a gap of that grid. Nothing in it is an absolute coordinate, so a change of a device size moves the layout and the routes follow.
+
+```toml
+cell = "pair_and_sink"
+ports = ["inp", "inn", "dp", "dn", "bias", "vss"]
+
+[[instance]]
+name = "pair"
+row = 1
+column = 0
+design = "../primitives/pair_separate_small.toml"
+
+[[instance]]
+name = "sink"
+row = 0
+column = 0
+[instance.mos_array]
+device = "nmos"
+finger_width = 2.0
+length = 0.5
+pattern = "AAAA"
+dummies = 1
+sources = "joined"
+strap_width = 0.5
+
+[[instance]]
+name = "ring"
+surround = true
+[instance.ring]
+kind = "substrate"
+width = 0.5
+
+[[net]]
+name = "vss"
+pins = ["ring.vss", "sink.s", "sink.b", "pair.b"]
+label_pins = ["ring.vss"]
+trunk = { metal = "Metal3", column_gap = 0, track = 0 }
+width = 1.0
+rail = true
+
+[[net]]
+name = "dp"
+pins = ["pair.da"]
+trunk = { metal = "Metal3", column_gap = 0, track = 1 }
+
+[[net]]
+name = "inp"
+pins = ["pair.ga"]
+trunk = { metal = "Metal3", column_gap = 0, track = 2 }
+
+[[net]]
+name = "tail"
+pins = ["pair.sa", "pair.sb", "sink.da"]
+trunk = { metal = "Metal3", column_gap = 1, track = 0 }
+
+[[net]]
+name = "dn"
+pins = ["pair.db"]
+trunk = { metal = "Metal3", column_gap = 1, track = 1 }
+
+[[net]]
+name = "inn"
+pins = ["pair.gb"]
+trunk = { metal = "Metal3", column_gap = 1, track = 2 }
+
+[[net]]
+name = "bias"
+pins = ["sink.ga"]
+trunk = { metal = "Metal3", column_gap = 1, track = 3 }
+```
+
+This is tests/cases/blocks/readme_example.toml with the design path as seen from designs/blocks. The test suite builds it, and it passes drc, lvs and lef in signoff. The pair's sources both join the net tail, and the sink's gate is the port bias.
+
+| Key | Meaning |
+|---|---|
+| cell | name of the block's cell and subcircuit |
+| ports | the block's ports in subcircuit order; each is the net of the same name |
+| instance.name | name of the instance, used in pin names such as pair.da |
+| instance.design | path of a primitive design file, relative to the description |
+| instance.KIND | an inline primitive table, where KIND is mos_array, mirror, pair, resistors, capacitors or ring, with the keys of that primitive's design file |
+| instance.row, instance.column | slot in the grid, counted from 0 at the lower left |
+| instance.orientation | R0 (the default), MX (mirrored about the x axis, so upside down), MY (mirrored about the y axis, so left to right) or R180 |
+| instance.surround | true for a guard ring drawn round every other instance and route; its interior comes from the block, so the ring table gives kind and width only |
+| net.name | name of the net in the subcircuit |
+| net.pins | instance pins the net joins, as instance.pin |
+| net.trunk | metal (Metal1 to TopMetal2), column_gap or row_gap, and track |
+| net.width | trunk width in um, where the default of 0.5 um (or the metal's least width) is too narrow for the net's current |
+| net.rail | true for a supply that runs the whole length of its gap rather than from its first pin to its last |
+| net.label_pins | instance pins that also carry the port's pin and label in the top cell |
+
+Column gap k lies left of column k, and the last column gap lies right of every column. Row gap k lies below row k. Tracks are counted from the left of a column gap and from the bottom of a row gap. Every pin of every instance must be joined to a net.
+
+A size file gives a description other device sizes without repeating its routing. It names the description with `block` and changes values of the instances' primitive tables in [size.INSTANCE] tables. It may change nothing else, and every key it changes must already be in that instance's table.
+
+```toml
+cell = "stage_small"
+block = "stage.toml"
+
+[size.pair]
+finger_width = 1.0
+```
+
+An error in a changed instance names the size file, and an error in an inline primitive names the instance before the key (`tail_a.mirror.ratio`).
+
+## Placement and routing of a block
+
+Each column is as wide as its widest instance and each row as tall as its tallest. An instance stands at the bottom of its slot, centred across the column on the placement grid. Between neighbouring columns and rows the tiler leaves the larger of two gaps: the one the kit's spacing rules need between the shapes of the instances on either side (from each layer's margin to the outline, for Activ, GatPoly, pSD, NWell, SalBlock, EXTBlock, Cont, MIM and every metal, and for NWell and pSD against Activ), and the one the gap's tracks need. Tracks are laid side by side from the low side of the gap, each as wide as its widest trunk or via pad, with the wide-metal spacing of the metals they share between them and the kit spacing to the instances on either side. A gap at the edge of the block keeps half of that spacing to the edge. Every gap is rounded up to the placement grid.
+
+A trunk is a straight wire along its track, vertical in a column gap and horizontal in a row gap. A pin joins its trunk in one of two ways. Where the trunk runs across the pin, as the vss rail runs across the bands of a surrounding ring, a via stack stands where they cross. Otherwise the pin's shape nearest the trunk is extended on its own metal straight to the trunk (the branch), as wide as the pin or as the trunk where the pin is wider, and a via stack joins the branch to the trunk. A via stack has a square pad on every metal between the two, as large as the largest of the metals' least width, least area and the enclosure of one cut of every via, and an array of cuts of each via in that pad. The trunk runs from its first stack to its last, or the whole length of its gap for a rail.
+
+The via stacks, branches and trunks are drawn with the same via and metal rules as the primitives (draw.rs). The GDS holds each primitive as its own cell, placed in the block's top cell, which holds the routes, the pin of every port on the whole trunk of its net, and a copy of each label pin's shapes as a pin with the port's label. Instances whose primitive tables are equal share one cell, named after the block and the first such instance, and an instance from a design file keeps that design's cell name. The subcircuit holds every primitive subcircuit the block uses and then the block's own, with one line per instance, so LVS sees the transistors of every primitive. The LEF has the block's outline (that of the surrounding ring, where there is one), the port pins, and every other metal of the block and its primitives as obstruction.
+
+A ring placed in a block reads its label from the block's top cell, so the block must label every ring it holds (see the ring-closure check). The stage labels its substrate ring and the substrate ring of its resistor array with vss through label_pins, and `make check-rings` runs the check on every block cell.
+
+### Refusals
+
+A description that cannot be drawn is refused with exit status 2 and no view written. The message names the file, the net, instance or key, and the reason. The cases are in tests/cases/blocks and the tests in crates/babka/tests/tiler.rs.
+
+| Refusal | Case | Message (after the file name) |
+|---|---|---|
+| unknown instance | unknown_instance | key 'net g': pin middle.ga: there is no instance 'middle' |
+| unknown pin | unknown_pin | key 'net s': instance 'right' has no pin 'sx' (its pins: da, ga, s, b) |
+| a net with one pin that is no port | net_one_pin | key 'net d1': joins only one pin (left.da) and is no port, so it connects nothing |
+| two instances that overlap | overlapping_instances | key 'instance right': overlaps instance left: both sit in row 0, column 0 |
+| a pin joined to two nets | pin_on_two_nets | key 'net b': pin left.s is joined to net s as well |
+| routes of two nets crossing on one metal | crossing_routes | key 'net d1': its route and that of net g cross on Metal2 near 4.750 2.750 um |
+| routes of two nets sharing a track segment | shared_track | key 'net g': its route and that of net s share a segment of track 0 of column gap 1 on Metal3 near 5.750 5.000 um |
+| a trunk off the grid | trunk_off_grid | key 'net d2': trunk is off the grid: column_gap 3 lies beyond the 3 gaps of 2 columns (0 to 2) |
+| a port no net reaches | port_without_net | key 'port out': no net reaches it (a port is the net of the same name) |
+| a pin no net joins | pin_on_no_net | key 'instance right': pin right.b is joined to no net |
+| a route into an instance's metal of another net | route_into_instance | key 'net d1': its route runs into metal of instance left on Metal2 near 2.180 5.000 um, which is not on the net |
+| a trunk below its metal's least width | trunk_too_narrow | key 's.width': breaks kit rule Mn.a: 100 nm is narrower than the 200 nm that Metal3 needs |
+| a surrounding instance that is not a ring | surround_not_ring | key 'right.surround': only a guard ring can surround the block |
+| a size file naming an unknown instance, an unknown key or a routing key | size_unknown_instance, size_unknown_key, size_routing_key | key 'size.middle', 'size.left.fingers' or 'ports' |
+
+Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive.
+
 ## Bench mos
 
 benches/mos.sp measures every MOS array of the library at |Vgs| = |Vds| = 0.8 V. Each array drives all its devices in parallel, and beside it a single sg13_lv_nmos or sg13_lv_pmos of the same total width, length and finger count sits directly on the deck's sources (w = 64 um, l = 0.5 um, ng = 32 for nmos_array_large). The NMOS arrays have their sources and bodies at 0 V and their gates and drains at 0.8 V. The PMOS arrays have their sources and bodies on a 1.2 V supply and their gates and drains at 0.4 V. Every drain has a sense source of its own, and the deck prints `<cell>_idsat_ref_ma` and `<cell>_idsat_array_ma`.
