@@ -259,8 +259,8 @@ These cases came up while the current mirror and the differential pair were buil
    * - C3
      - signoff counts a DRC item that its clean run lacks only when that run has no errored item. The cells not built yet error there, so the Act.b failures of the fault narrow_pair_spacing, which appear as new items, are not counted as a catch.
      - minor
-     - No fix in the project, because the rule is signoff's. The fault stays on signoff/pending with a 'tool:' reason, and tests/python/test_fault_patches.py stands in until every primitive is built.
-     - tests/python/test_fault_patches.py, and the faults check of signoff run, which prints the fault each run.
+     - No fix in the project, because the rule is signoff's. The fault stood on signoff/pending with a 'tool:' reason until the tiler's stage cells were built. Since then the clean run has no errored item, signoff catches the fault by drc:pair_separate_small/Act.b (8 places, in the sign-off run of the stage cells on commit c4c0177 with the pending rows of the stage removed), and the pending row is gone.
+     - The faults check of signoff run, and tests/python/test_fault_patches.py.
    * - C4
      - The symmetric pair prints an offset of 0.0256 uV, which signoff takes for a figure that lacks its unit prefix.
      - minor

@@ -114,36 +114,8 @@ impl Block {
         let cell = cell_name(table, file)?;
         let kit = kit_name(table, file)?;
         let ports = names(table.get("ports"), "ports", file)?;
-        let instances = match table.get("instance") {
-            Some(toml::Value::Array(items)) => items
-                .iter()
-                .enumerate()
-                .map(|(index, item)| instance(item, index, file))
-                .collect::<Result<Vec<_>>>()?,
-            Some(_) => {
-                return Err(Error::design(
-                    file,
-                    "instance",
-                    "must be an array of tables ([[instance]])",
-                ))
-            }
-            None => return Err(Error::design(file, "instance", "missing")),
-        };
-        let nets = match table.get("net") {
-            Some(toml::Value::Array(items)) => items
-                .iter()
-                .enumerate()
-                .map(|(index, item)| net(item, index, file))
-                .collect::<Result<Vec<_>>>()?,
-            Some(_) => {
-                return Err(Error::design(
-                    file,
-                    "net",
-                    "must be an array of tables ([[net]])",
-                ))
-            }
-            None => return Err(Error::design(file, "net", "missing")),
-        };
+        let instances = tables(table, "instance", file, instance)?;
+        let nets = tables(table, "net", file, net)?;
         let block = Block {
             cell,
             kit,
@@ -272,6 +244,28 @@ impl Block {
             }
         }
         Ok(())
+    }
+}
+
+/// Parse every table of an array of tables such as [[net]]
+fn tables<T>(
+    table: &toml::Table,
+    key: &str,
+    file: &Path,
+    parse: fn(&toml::Value, usize, &Path) -> Result<T>,
+) -> Result<Vec<T>> {
+    match table.get(key) {
+        Some(toml::Value::Array(items)) => items
+            .iter()
+            .enumerate()
+            .map(|(index, item)| parse(item, index, file))
+            .collect(),
+        Some(_) => Err(Error::design(
+            file,
+            key,
+            format!("must be an array of tables ([[{}]])", key),
+        )),
+        None => Err(Error::design(file, key, "missing")),
     }
 }
 

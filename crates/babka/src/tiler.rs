@@ -578,28 +578,8 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     }
 
     // Positions of columns, rows and gaps from the lower left corner
-    let mut column_x = Vec::new();
-    let mut gap_x = Vec::new();
-    let mut x = 0;
-    for column in 0..columns {
-        gap_x.push(x);
-        x += column_gaps[column];
-        column_x.push(x);
-        x += widths[column];
-    }
-    gap_x.push(x);
-    let area_width = x + column_gaps[columns];
-    let mut row_y = Vec::new();
-    let mut gap_y = Vec::new();
-    let mut y = 0;
-    for row in 0..rows {
-        gap_y.push(y);
-        y += row_gaps[row];
-        row_y.push(y);
-        y += heights[row];
-    }
-    gap_y.push(y);
-    let area_height = y + row_gaps[rows];
+    let (column_x, gap_x, area_width) = positions(&column_gaps, &widths);
+    let (row_y, gap_y, area_height) = positions(&row_gaps, &heights);
     let area = Rect::new(0, 0, area_width, area_height);
 
     // Place the instances and number the connected pieces of their shapes
@@ -817,6 +797,22 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     cell.translate(-outline.x0, -outline.y0);
     check_outline(cell.outline, &["instance"], &["instance"], &block.file)?;
     Ok(cell)
+}
+
+/// Starts of the slots and of the gaps around them, from gap widths and
+/// slot sizes along one axis, and the total length
+fn positions(gaps: &[i64], sizes: &[i64]) -> (Vec<i64>, Vec<i64>, i64) {
+    let mut slots = Vec::new();
+    let mut gap_starts = Vec::new();
+    let mut position = 0;
+    for (gap, size) in gaps.iter().zip(sizes) {
+        gap_starts.push(position);
+        position += gap;
+        slots.push(position);
+        position += size;
+    }
+    gap_starts.push(position);
+    (slots, gap_starts, position + gaps[sizes.len()])
 }
 
 /// Metals of the shapes of an instance pin

@@ -309,5 +309,8 @@ fn readme_example_builds() {
         .unwrap()
         .1
         .replace("../../../designs/primitives/", "../primitives/");
-    assert!(readme.contains(&body), "the README's example differs from the case");
+    assert!(
+        readme.contains(&body),
+        "the README's example differs from the case"
+    );
 }
