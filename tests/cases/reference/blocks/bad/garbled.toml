@@ -1,0 +1,3 @@
+# Reference case, broken TOML
+cell = "tiny_garbled"
+block = "../tiny.toml

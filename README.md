@@ -65,6 +65,53 @@ Every length must be a whole number of nanometres, and a value such as 0.5001 um
 
 A bound that several keys reach together names them all, for example `key 'mirror.ref_units, mirror.ratio, mirror.dummies': give 1002 fingers in a row, beyond the bound of 1000`. Before the outline is drawn, the gates, segments or MIMs alone (their count times their length or width) must fit within 1000 um, and so must a ring's interior with both bands. The drawn outline is then held to the same bound, which the case ring_at_outline_bound meets exactly (998 um interior, 1000 um outline) and ring_past_outline_bound misses by 0.5 um. A ring's interior must also be at least one step of the 0.5 um placement grid.
 
+## Python reference
+
+```sh
+python3 python/reference.py --all designs/primitives build/primitives
+python3 python/reference.py --all designs/blocks build/primitives
+python3 python/reference.py DESIGN.toml NETLIST.spice
+```
+
+The Python reference works out the devices of a cell from its design file, apart from the Rust netlister, and compares them with the subcircuit that `babka build` wrote. It is written from the design files and the primitive sections of this guide alone. `make check` runs the first form (the Makefile's `reference` target). Every device of a primitive must have the expected name, model and terminals, and its w, l and ng (for a transistor) must agree within a relative tolerance of 1e-6. The subcircuit must also have the expected name and ports. Dummies are never listed, and a device whose terminals all lie on the cell's tie (b, sub or vss) is reported as a dummy in the netlist.
+
+### Blocks
+
+You can give the reference a block description (designs/blocks/stage.toml) or a size file that names one with `block` and changes primitive values in its [size.INSTANCE] tables. Each instance gives the devices of its primitive, worked out from its inline table or its design file with the size file's values applied, exactly as for a design file. Every terminal is then renamed to the block net that joins the instance's pin. A net inside a primitive, such as r1_1 of a series resistor, is named after its instance (loads/r1_1), and so is each device (loads/XR1_1).
+
+The netlist is flattened the same way. The block's subcircuit is the one named after the cell, and each of its X lines must place a subcircuit that the file defines. The nets of an X line are given to the ports of that subcircuit in order, so two exchanged nets move the terminals of the devices inside. Both lists of devices are compared as multisets, so neither the order of the lines nor the names of equal devices matter. A device that differs is shown against the expected device of the same name, and any other is reported as missing or not expected.
+
+Each X line is also checked against its instance. The line must be named after the instance (Xtail_a for tail_a), the subcircuit it places must have the primitive's ports, and each pin must be on the net that the description joins it to. This is the only check that sees a ring's pin or the dummy tie of a capacitor array on the wrong net, because neither has a listed device. An X line for no instance, a parameter such as m on an X line and a subcircuit that nothing places are mismatches as well. The names of the primitive subcircuits are not compared.
+
+A block prints its X lines and then its devices:
+
+```
+reference: designs/blocks/stage_small.toml against build/primitives/stage_small.spice
+  subckt stage_small: ok
+  ports vdd vss inp inn outp outn vgr ibias: ok
+  Xtail_a stage_small_tail_a (ibias sp vss vss): ok
+  Xtail_b stage_small_tail_a (ibias sn vss vss): ok
+  ...
+  devices: 19
+  tail_a/XMREF sg13_lv_nmos (ibias ibias vss vss) w=2u l=0.5u ng=2: ok
+  ...
+  mr/XMA sg13_lv_nmos (sp vgr sn vss) w=7u l=0.13u ng=8: w 7u, expected 8u
+  ...
+reference: stage_small FAIL (1 mismatches)
+```
+
+With `--all`, every TOML file of the folder is read first, and each design file, description and size file is then checked against BUILD_DIR/CELL.spice. A description that a size file of the same folder names is checked under its own cell name when that cell has been built. Otherwise it is passed over with a line such as `reference: stage not built, checked through stage_large, stage_medium, stage_small`. A size file, and a description that no size file names, must have a netlist. The last line counts the cells that were checked, for example `reference: 3 of 3 designs pass`.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every cell checked matches its design file or description |
+| 1 | at least one cell differs, and its last line reads `reference: CELL FAIL (N mismatches)` |
+| 2 | an input error, reported on stderr: a missing or garbled netlist, an X line that places a subcircuit the netlist does not define or that places itself, an unreadable design file, description or size file, or a folder without TOML files |
+
+A description is unreadable when a pin is on no net or on two nets, when a net names an instance or pin that does not exist, when a port is not a net, or when a key is unknown. A size file is unreadable when it names an instance the description lacks or a key that the instance's primitive table does not hold. The placement and routing keys (row, column, orientation, trunk, width, rail and label_pins) are accepted but not read.
+
+tests/python/test_reference.py holds the primitive cases, and tests/python/test_reference_blocks.py the block cases, whose inputs are in tests/cases/reference/blocks. The block test builds stage and its three sizes with babka, and each passes. It then plants faults in copies of stage_small's netlist, such as a changed w, two exchanged nets on an X line, a missing or extra device, a ring on vdd, an X line that places an undefined subcircuit and a garbled file, and every one fails. The case tiny holds a series resistor, a design-file instance and a size file that resizes that instance, and its netlist was worked out from the description and agrees with the one babka builds.
+
 ## Ring-closure check
 
 ```sh
@@ -625,7 +672,7 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 |---|---|
 | crates/babka | the Rust library and the babka program |
 | designs/primitives | design files of the primitive cells |
-| python | the Python reference, which computes each cell's devices from its design file apart from the Rust netlister, and the centroid check |
+| python | the Python reference, which computes each cell's devices from its design file or block description apart from the Rust netlister, and the centroid check |
 | tests | pytest tests, their cases, and the patches and scripts of the faults (tests/faults) |
 | benches | ngspice testbenches (mos, mirror, pair, resistors, capacitors) and their post scripts |
 | signoff | sign-off configuration, the locked limits and the pending list |
