@@ -49,6 +49,7 @@ pytest: views
 
 reference: views
 	$(PYTHON) python/reference.py --all designs/primitives build/primitives
+	$(PYTHON) python/reference.py --all designs/blocks build/primitives
 
 # Primitives that draw a guard ring, the cells built from their design files,
 # and the port of each ring kind where a primitive names it otherwise.

@@ -73,7 +73,7 @@ python3 python/reference.py --all designs/blocks build/primitives
 python3 python/reference.py DESIGN.toml NETLIST.spice
 ```
 
-The Python reference works out the devices of a cell from its design file, apart from the Rust netlister, and compares them with the subcircuit that `babka build` wrote. It is written from the design files and the primitive sections of this guide alone. `make check` runs the first form (the Makefile's `reference` target). Every device of a primitive must have the expected name, model and terminals, and its w, l and ng (for a transistor) must agree within a relative tolerance of 1e-6. The subcircuit must also have the expected name and ports. Dummies are never listed, and a device whose terminals all lie on the cell's tie (b, sub or vss) is reported as a dummy in the netlist.
+The Python reference works out the devices of a cell from its design file, apart from the Rust netlister, and compares them with the subcircuit that `babka build` wrote. It is written from the design files and the primitive sections of this guide alone. `make check` runs the first two forms (the Makefile's `reference` target). Every device of a primitive must have the expected name, model and terminals, and its w, l and ng (for a transistor) must agree within a relative tolerance of 1e-6. The subcircuit must also have the expected name and ports. Dummies are never listed, and a device whose terminals all lie on the cell's tie (b, sub or vss) is reported as a dummy in the netlist.
 
 ### Blocks
 
