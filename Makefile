@@ -10,10 +10,17 @@ CELLS := $(patsubst designs/primitives/%.toml,%,$(DESIGNS))
 VIEWS := $(foreach cell,$(CELLS),build/primitives/$(cell).gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CONFIGS := signoff/primitives.toml signoff/vga.toml
+PACKAGES := build/requirements.stamp
 
 .PHONY: all views check test cargo-test pytest reference check-rings centroid signoff clean
 
-all: views
+all: $(PACKAGES) views
+
+# Install the Python packages once, and again when requirements.txt changes
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(@D)
+	touch $@
 
 $(BABKA): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -35,10 +42,10 @@ cargo-test:
 	@echo "ring check, listed misses:"
 	@$(CARGO) test --release --locked --test ring_check -- --nocapture 2>&1 | grep -F '  MISS ' || echo "  none"
 
-pytest: views
+pytest: views $(PACKAGES)
 	$(PYTHON) -m pytest -q tests/python
 
-reference: views
+reference: views $(PACKAGES)
 	$(PYTHON) python/reference.py --all designs/primitives build/primitives
 
 # Primitives that draw a guard ring, the cells built from their design files,
@@ -53,11 +60,12 @@ check-rings: views
 	set -e; $(foreach primitive,$(RING_PRIMITIVES),for cell in $(call ring_cells,$(primitive)); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell $(RING_PORTS_$(primitive)); done;)
 
 # Matched devices drawn as common centroid must share it within 10 nm
-centroid: views
+centroid: views $(PACKAGES)
 	$(PYTHON) python/centroid.py --all designs/primitives build/primitives
 
-# Every configuration runs whole; a FAIL or ERROR stops make
-signoff: views
+# Every configuration runs whole; a FAIL or ERROR stops make. The bench
+# posts that signoff runs need the Python packages too.
+signoff: views $(PACKAGES)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

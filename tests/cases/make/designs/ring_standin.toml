@@ -1,0 +1,3 @@
+# Stand-in ring design, read only by the Makefile's grep for its primitive
+cell = "ring_standin"
+primitive = "ring"

@@ -11,14 +11,14 @@ make          # builds every view from source into build/primitives/
 make check    # runs cargo test, pytest and the sign-off
 ```
 
-`make` writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives. `make check` runs cargo test, pytest, the Python reference over every built netlist and the ring-closure and centroid checks over the built GDS files, then `signoff run` on each configuration (signoff/primitives.toml and signoff/vga.toml), and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
+`make` first installs the Python packages listed in requirements.txt with `python3 -m pip install -q -r requirements.txt`, then writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives. It keeps a stamp (build/requirements.stamp) once the packages are installed and installs them again only when requirements.txt changes or the stamp is gone, for example after `make clean`. To use another Python, for example that of a virtual environment, set PYTHON (`make PYTHON=.venv/bin/python`), because pip must be allowed to install into it. `make check` installs the packages in the same way before anything runs Python, then runs cargo test, pytest, the Python reference over every built netlist and the ring-closure and centroid checks over the built GDS files, then `signoff run` on each configuration (signoff/primitives.toml and signoff/vga.toml), and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
 
 ## Tools
 
 | Tool | Use | Installed version |
 |---|---|---|
 | Rust with cargo | builds the babka program | 1.95 |
-| Python 3.11 with the packages in requirements.txt | Python reference, bench post-processing, pytest | 3.11.7 |
+| Python 3.11 with pip | Python reference, bench post-processing, pytest, with the packages in requirements.txt that `make` installs | 3.11.7 |
 | ngspice | benches | 45 |
 | KLayout | DRC and the kit's LVS deck, through signoff | 0.30.8 |
 | Magic | extraction, through signoff | 8.3.629 |
@@ -26,7 +26,7 @@ make check    # runs cargo test, pytest and the sign-off
 | IHP SG13G2 kit | layers, rules and device models, read from $PDK_ROOT/ihp-sg13g2 | |
 | signoff | the project's sign-off | |
 
-Install the Python packages with `python3 -m pip install -r requirements.txt`. The kit name is ihp-sg13g2 (set PDK=ihp-sg13g2 for ngspice).
+The kit name is ihp-sg13g2 (set PDK=ihp-sg13g2 for ngspice).
 
 The `signoff` command is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed on signoff/pending, each row with its reason. Any other verdict, or a non-zero exit status, fails `make check`.
 
