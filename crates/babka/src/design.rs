@@ -1,10 +1,10 @@
 //! Design files
 
-use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cap::Capacitors;
 use crate::error::{Error, Result};
+use crate::files::read_text;
 use crate::geom::Cell;
 use crate::input::check_outline;
 use crate::mirror::Mirror;
@@ -47,8 +47,7 @@ pub struct Design {
 impl Design {
     /// Read and check a design file; nothing is drawn yet
     pub fn load(file: &Path) -> Result<Design> {
-        let text = fs::read_to_string(file)
-            .map_err(|err| Error::design(file, "-", format!("cannot read: {}", err)))?;
+        let text = read_text(file)?;
         Design::parse(&text, file)
     }
 

@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 /// Everything that can stop a build. Input and kit errors exit with status 2.
 #[derive(Debug)]
 pub enum Error {
-    /// A design file that cannot be read or holds a bad value
+    /// A design file that is missing or cannot be read
+    File { file: PathBuf, message: String },
+    /// A design file that holds a bad value
     Design {
         file: PathBuf,
         key: String,
@@ -47,6 +49,7 @@ impl Error {
 impl fmt::Display for Error {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
+            Error::File { file, message } => write!(f, "{}: {}", file.display(), message),
             Error::Design { file, key, message } => {
                 write!(f, "{}: key '{}': {}", file.display(), key, message)
             }

@@ -4,6 +4,7 @@ pub mod cap;
 pub mod design;
 pub mod draw;
 pub mod error;
+pub mod files;
 pub mod gds_read;
 pub mod geom;
 pub mod input;

@@ -778,3 +778,32 @@ fn version_is_printed() {
         format!("babka {}", env!("CARGO_PKG_VERSION"))
     );
 }
+
+#[test]
+fn missing_design_file_is_named() {
+    eprintln!("input error: a design file that does not exist");
+    let stderr = refuse(Path::new("nosuch.toml"), Some(&pdk_root()));
+    assert_eq!(stderr.trim_end(), "babka: nosuch.toml: no such design file");
+}
+
+#[test]
+fn folder_in_the_place_of_a_design_file_is_named() {
+    eprintln!("input error: a folder named sub.toml given as a design file");
+    let stderr = refuse(&case("folder_entry/sub.toml"), Some(&pdk_root()));
+    assert!(
+        stderr.contains("folder_entry/sub.toml: is a folder, not a design file"),
+        "{}",
+        stderr
+    );
+}
+
+#[test]
+fn design_file_not_in_utf8_is_named() {
+    eprintln!("input error: a design file holding a Latin-1 byte");
+    let stderr = refuse(&case("not_utf8.toml"), Some(&pdk_root()));
+    assert!(
+        stderr.contains("not_utf8.toml: not UTF-8 text (byte 0xe9 on line 3)"),
+        "{}",
+        stderr
+    );
+}
