@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 /// Everything that can stop a build. Input and kit errors exit with status 2.
 #[derive(Debug)]
 pub enum Error {
-    /// A design file that is missing or cannot be read
+    /// A design file or folder that is missing or cannot be read, or a
+    /// kit or layout error of a design, named after its file
     File { file: PathBuf, message: String },
     /// A design file that holds a bad value
     Design {
@@ -35,6 +36,17 @@ impl Error {
             file: file.to_path_buf(),
             key: key.to_string(),
             message: message.into(),
+        }
+    }
+
+    /// Name the design file in an error that does not name it yet
+    pub fn in_file(self, file: &Path) -> Self {
+        match self {
+            Error::Kit(_) | Error::Layout(_) => Error::File {
+                file: file.to_path_buf(),
+                message: self.to_string(),
+            },
+            other => other,
         }
     }
 

@@ -1,8 +1,8 @@
-//! Design files
+//! Design files and folders
 
 use std::fs;
 use std::io::ErrorKind;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
 
@@ -11,6 +11,42 @@ fn refuse(path: &Path, message: impl Into<String>) -> Error {
         file: path.to_path_buf(),
         message: message.into(),
     }
+}
+
+/// True for a name that ends in .toml, which always names one design file
+fn design_name(path: &Path) -> bool {
+    path.extension().is_some_and(|ext| ext == "toml")
+}
+
+/// Design files that one path of the command line stands for. A folder gives
+/// every *.toml directly inside it in sorted order; anything else is one file.
+pub fn design_files(path: &Path) -> Result<Vec<PathBuf>> {
+    if design_name(path) || path.is_file() {
+        return Ok(vec![path.to_path_buf()]);
+    }
+    if !path.is_dir() {
+        return Err(refuse(path, "no such design file or folder"));
+    }
+    let entries = fs::read_dir(path)
+        .map_err(|err| refuse(path, format!("cannot read the folder: {}", err)))?;
+
+    // Pass over hidden names, as the shell's *.toml would, since an editor's
+    // lock file such as .#name.toml is a link to nothing
+    let mut files = Vec::new();
+    for entry in entries {
+        let entry =
+            entry.map_err(|err| refuse(path, format!("cannot read the folder: {}", err)))?;
+        let name = entry.file_name();
+        let name = name.to_string_lossy();
+        if name.ends_with(".toml") && !name.starts_with('.') {
+            files.push(entry.path());
+        }
+    }
+    if files.is_empty() {
+        return Err(refuse(path, "holds no design file (*.toml)"));
+    }
+    files.sort();
+    Ok(files)
 }
 
 /// Text of a design file, refused with a plain reason when it cannot be read

@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use babka::ring_check::Ports;
 
-const USAGE: &str = "usage: babka build DESIGN.toml --out DIR
+const USAGE: &str = "usage: babka build DESIGN.toml|FOLDER... --out DIR
        babka check-rings GDS --cell NAME [--port KIND=NAME]...
        babka --version";
 
@@ -30,26 +30,24 @@ fn main() -> ExitCode {
 }
 
 fn build(args: &[String]) -> ExitCode {
-    let mut design = None;
+    let mut designs = Vec::new();
     let mut out = None;
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--out" => out = rest.next().map(PathBuf::from),
-            other if design.is_none() && !other.starts_with('-') => {
-                design = Some(PathBuf::from(other))
-            }
+            other if !other.starts_with('-') => designs.push(PathBuf::from(other)),
             other => {
                 eprintln!("babka build: unexpected argument '{}'\n{}", other, USAGE);
                 return ExitCode::from(2);
             }
         }
     }
-    let (Some(design), Some(out)) = (design, out) else {
+    let Some(out) = out.filter(|_| !designs.is_empty()) else {
         eprintln!("{}", USAGE);
         return ExitCode::from(2);
     };
-    match babka::build(&design, &out) {
+    match babka::build(&designs, &out) {
         Ok(paths) => {
             for path in paths {
                 println!("babka: wrote {}", path.display());

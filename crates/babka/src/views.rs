@@ -162,18 +162,46 @@ pub fn lef_text(cell: &Cell) -> Result<String> {
         + "\n")
 }
 
-/// Write CELL.gds, CELL.spice and CELL.lef into a folder, every view or none.
-/// Views go to temporary names first and are renamed once all are written.
-/// A rename that fails removes the views already renamed.
-pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>> {
-    let lib = gds_library(cell, tech)?;
-    let lef = lef_text(cell)?;
+/// The GDS, subcircuit and LEF of one cell, ready to be written
+pub struct Views {
+    pub cell: String,
+    pub gds: Vec<u8>,
+    pub spice: String,
+    pub lef: String,
+}
+
+/// Render the three views of a cell without writing them
+pub fn render(cell: &Cell, tech: &Tech) -> Result<Views> {
+    let mut gds = Vec::new();
+    gds_library(cell, tech)?
+        .write(&mut gds)
+        .map_err(|err| Error::Io(format!("GDS of {}: {:?}", cell.name, err)))?;
+    Ok(Views {
+        cell: cell.name.clone(),
+        gds,
+        spice: cell.netlist.clone(),
+        lef: lef_text(cell)?,
+    })
+}
+
+/// Write CELL.gds, CELL.spice and CELL.lef of every cell into a folder, every
+/// view or none. Views go to temporary names first and are renamed once all
+/// are written. A rename that fails removes the views already renamed.
+pub fn write_views(views: &[Views], out: &Path) -> Result<Vec<PathBuf>> {
     fs::create_dir_all(out)
         .map_err(|err| Error::Io(format!("cannot make {}: {}", out.display(), err)))?;
-    let finals: Vec<PathBuf> = ["gds", "spice", "lef"]
-        .iter()
-        .map(|ext| out.join(format!("{}.{}", cell.name, ext)))
-        .collect();
+    let mut finals = Vec::new();
+    let mut contents: Vec<&[u8]> = Vec::new();
+    for view in views {
+        for (ext, data) in [
+            ("gds", view.gds.as_slice()),
+            ("spice", view.spice.as_bytes()),
+            ("lef", view.lef.as_bytes()),
+        ] {
+            finals.push(out.join(format!("{}.{}", view.cell, ext)));
+            contents.push(data);
+        }
+    }
     let temps: Vec<PathBuf> = finals
         .iter()
         .map(|path| {
@@ -195,14 +223,7 @@ pub fn write_views(cell: &Cell, tech: &Tech, out: &Path) -> Result<Vec<PathBuf>>
         }
     }
     let written = (|| -> Result<()> {
-        let mut bytes = Vec::new();
-        lib.write(&mut bytes)
-            .map_err(|err| Error::Io(format!("GDS of {}: {:?}", cell.name, err)))?;
-        for (path, data) in
-            temps
-                .iter()
-                .zip([bytes, cell.netlist.clone().into_bytes(), lef.into_bytes()])
-        {
+        for (path, data) in temps.iter().zip(&contents) {
             fs::write(path, data)
                 .map_err(|err| Error::Io(format!("cannot write {}: {}", path.display(), err)))?;
         }

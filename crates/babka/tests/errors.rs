@@ -70,25 +70,24 @@ fn babka<S: AsRef<OsStr>>(args: &[S], pdk: Option<&Path>, scratch: &Path) -> Out
     }
 }
 
-/// Run babka build on a design with its views going to the folder out
-fn build(design: &Path, out: &Path, pdk: Option<&Path>, scratch: &Path) -> Output {
-    babka(
-        &[
-            OsStr::new("build"),
-            design.as_os_str(),
-            OsStr::new("--out"),
-            out.as_os_str(),
-        ],
-        pdk,
-        scratch,
-    )
+/// Run babka build on design files and folders with the views going to the folder out
+fn build(designs: &[&Path], out: &Path, pdk: Option<&Path>, scratch: &Path) -> Output {
+    let mut args = vec![OsStr::new("build")];
+    args.extend(designs.iter().map(|design| design.as_os_str()));
+    args.extend([OsStr::new("--out"), out.as_os_str()]);
+    babka(&args, pdk, scratch)
 }
 
 /// Build a design into a scratch folder and check that it is refused cleanly
 fn refuse(design: &Path, pdk: Option<&Path>) -> String {
+    refuse_all(&[design], pdk)
+}
+
+/// Build several designs into a scratch folder and check that they are refused cleanly
+fn refuse_all(designs: &[&Path], pdk: Option<&Path>) -> String {
     let scratch = tempfile::tempdir().unwrap();
     let out = scratch.path().join("out");
-    let output = build(design, &out, pdk, scratch.path());
+    let output = build(designs, &out, pdk, scratch.path());
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
     eprintln!("  stderr: {}", stderr.trim_end());
     assert_eq!(
@@ -173,7 +172,7 @@ fn build_case(file: &str) -> (tempfile::TempDir, PathBuf) {
     let scratch = tempfile::tempdir().unwrap();
     let out = scratch.path().join("out");
     let design = case(file);
-    let output = build(&design, &out, Some(&pdk_root()), scratch.path());
+    let output = build(&[&design], &out, Some(&pdk_root()), scratch.path());
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
     (scratch, out)
@@ -757,7 +756,7 @@ fn a_folder_in_the_place_of_a_view_leaves_no_view() {
     let out = scratch.path().join("out");
     fs::create_dir_all(out.join("ring_sub_small.lef")).unwrap();
     let design = repo_root().join("designs/primitives/ring_sub_small.toml");
-    let output = build(&design, &out, Some(&pdk_root()), scratch.path());
+    let output = build(&[&design], &out, Some(&pdk_root()), scratch.path());
     let stderr = String::from_utf8_lossy(&output.stderr);
     eprintln!("  stderr: {}", stderr.trim_end());
     assert_eq!(output.status.code(), Some(1), "stderr: {}", stderr);
@@ -806,4 +805,181 @@ fn design_file_not_in_utf8_is_named() {
         "{}",
         stderr
     );
+}
+
+/// Cells in the order babka reports writing their GDS
+fn written_cells(stdout: &str) -> Vec<String> {
+    stdout
+        .lines()
+        .filter_map(|line| line.strip_prefix("babka: wrote "))
+        .filter_map(|path| path.strip_suffix(".gds"))
+        .map(|path| {
+            Path::new(path)
+                .file_name()
+                .unwrap()
+                .to_string_lossy()
+                .into_owned()
+        })
+        .collect()
+}
+
+/// Names of the files in a folder, sorted
+fn files_in(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = fs::read_dir(folder)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    names.sort();
+    names
+}
+
+#[test]
+fn files_and_a_folder_build_together() {
+    eprintln!("build of a folder and two design files in one run");
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let (folder, small, limits) = (case("two_designs"), good_design(), case("at_limits.toml"));
+    let output = build(
+        &[&folder, &small, &limits],
+        &out,
+        Some(&pdk_root()),
+        scratch.path(),
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprintln!("  stdout: {}", stdout.trim_end());
+    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+
+    // Check the order of the folder's files and the command line
+    let cells = [
+        "two_designs_pmos",
+        "two_designs_nmos",
+        "nmos_array_small",
+        "nmos_at_limits",
+    ];
+    assert_eq!(written_cells(&stdout), cells);
+
+    // Check that nothing below the folder or beside its designs was read
+    let mut expected: Vec<String> = cells
+        .iter()
+        .flat_map(|cell| ["gds", "lef", "spice"].map(|ext| format!("{}.{}", cell, ext)))
+        .collect();
+    expected.sort();
+    assert_eq!(files_in(&out), expected);
+}
+
+#[test]
+fn every_primitive_builds_from_its_folder() {
+    eprintln!("build of designs/primitives in one run");
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    let folder = repo_root().join("designs/primitives");
+    let output = build(&[&folder], &out, Some(&pdk_root()), scratch.path());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(0), "stderr: {}", stderr);
+    let mut cells: Vec<String> = files_in(&folder)
+        .iter()
+        .filter_map(|name| name.strip_suffix(".toml").map(str::to_string))
+        .collect();
+    cells.sort();
+    let mut expected: Vec<String> = cells
+        .iter()
+        .flat_map(|cell| ["gds", "lef", "spice"].map(|ext| format!("{}.{}", cell, ext)))
+        .collect();
+    expected.sort();
+    assert_eq!(files_in(&out), expected);
+    eprintln!("  {} cells, {} views", cells.len(), expected.len());
+}
+
+#[test]
+fn one_bad_design_among_several_writes_nothing() {
+    let (small, folder, bad) = (good_design(), case("two_designs"), case("split_drain.toml"));
+    for designs in [[&small, &folder, &bad], [&bad, &small, &folder]] {
+        eprintln!(
+            "design error among several, split_drain.toml at {:?}",
+            designs
+        );
+        let designs: Vec<&Path> = designs.iter().map(|path| path.as_path()).collect();
+        let stderr = refuse_all(&designs, Some(&pdk_root()));
+        assert!(stderr.contains("split_drain.toml"), "{}", stderr);
+        assert!(names(&stderr, "mos_array.pattern"), "{}", stderr);
+    }
+
+    eprintln!("missing design file after a good one");
+    let stderr = refuse_all(&[&small, Path::new("nosuch.toml")], Some(&pdk_root()));
+    assert_eq!(stderr.trim_end(), "babka: nosuch.toml: no such design file");
+
+    eprintln!("missing folder after a good design");
+    let stderr = refuse_all(&[&small, Path::new("nosuch")], Some(&pdk_root()));
+    assert_eq!(
+        stderr.trim_end(),
+        "babka: nosuch: no such design file or folder"
+    );
+
+    eprintln!("unknown kit in the second of two designs");
+    let stderr = refuse_all(&[&small, &case("wrong_kit.toml")], Some(&pdk_root()));
+    assert!(stderr.contains("wrong_kit.toml"), "{}", stderr);
+    assert!(stderr.contains("nokit"), "{}", stderr);
+}
+
+#[test]
+fn folder_without_designs_is_refused() {
+    let (small, empty) = (good_design(), case("no_designs"));
+    for designs in [
+        vec![empty.as_path()],
+        vec![small.as_path(), empty.as_path()],
+    ] {
+        eprintln!("folder without designs, in {:?}", designs);
+        let stderr = refuse_all(&designs, Some(&pdk_root()));
+        assert!(
+            stderr.contains("no_designs: holds no design file (*.toml)"),
+            "{}",
+            stderr
+        );
+    }
+}
+
+#[test]
+fn folder_among_the_designs_of_a_folder_is_refused() {
+    eprintln!("folder sub.toml among the designs of folder_entry");
+    let stderr = refuse(&case("folder_entry"), Some(&pdk_root()));
+    assert!(
+        stderr.contains("folder_entry/sub.toml: is a folder, not a design file"),
+        "{}",
+        stderr
+    );
+}
+
+#[test]
+fn two_designs_of_one_cell_are_refused() {
+    let (first, second) = (case("same_cell_a.toml"), case("same_cell_b.toml"));
+    for (one, other) in [(&first, &second), (&second, &first)] {
+        eprintln!("cell same_cell in two designs, {} first", one.display());
+        let stderr = refuse_all(&[one, other], Some(&pdk_root()));
+        assert!(
+            stderr.contains(&format!(
+                "{}: cell 'same_cell' is already drawn by {}",
+                other.display(),
+                one.display()
+            )),
+            "{}",
+            stderr
+        );
+    }
+}
+
+#[test]
+fn write_error_among_several_leaves_no_view() {
+    eprintln!("write error: a folder named two_designs_nmos.lef, the last design's LEF");
+    let scratch = tempfile::tempdir().unwrap();
+    let out = scratch.path().join("out");
+    fs::create_dir_all(out.join("two_designs_nmos.lef")).unwrap();
+    let (small, folder) = (good_design(), case("two_designs"));
+    let output = build(&[&small, &folder], &out, Some(&pdk_root()), scratch.path());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprintln!("  stderr: {}", stderr.trim_end());
+    assert_eq!(output.status.code(), Some(1), "stderr: {}", stderr);
+    assert!(stderr.contains("two_designs_nmos.lef"), "{}", stderr);
+    assert_no_views(scratch.path());
+    assert!(out.join("two_designs_nmos.lef").is_dir());
 }

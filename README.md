@@ -42,12 +42,37 @@ Each configuration includes its locked limits file (signoff/*.limits.toml, equal
 ## Command line
 
 ```sh
-babka build DESIGN.toml --out DIR
+babka build DESIGN.toml|FOLDER... --out DIR
 ```
 
-This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design's cell name. The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2. A malformed design file gives an error that names the file and the key, exits with status 2 and writes no view. A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g. A missing PDK_ROOT, a missing kit file or an unknown kit name also gives exit status 2.
+This writes CELL.gds, CELL.spice and CELL.lef into DIR for every design, where CELL is the design's cell name. You can name one design file, several, a folder of them or any mix, for example `babka build A.toml B.toml designs/primitives --out DIR`. Each argument is read as follows:
 
-The views are written under temporary names and renamed once all three are complete, so a build that fails writes none of them. When anything other than a file stands in the place of a view (a folder named CELL.lef, for example), the build writes nothing and exits with status 1, the status of every write error. `babka --version` prints the version.
+| Argument | Designs it stands for |
+|---|---|
+| a name ending in .toml | that one design file |
+| a folder | every *.toml file directly inside it, in sorted order, leaving out names that begin with a dot and everything in folders below it |
+| any other file | that one design file |
+
+The designs are read in the order of the command line. Every design is read and drawn before any view is written, so when one of them fails, no view of any design is written, and the error names the failing file. Two designs of the same cell are refused as well, because the second would overwrite the views of the first.
+
+The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2.
+
+Every refused input exits with status 2 and writes no view. The message begins with the file or folder it concerns:
+
+| Input | Message after the file's name |
+|---|---|
+| a design file that does not exist | no such design file |
+| a name without .toml that is neither a file nor a folder | no such design file or folder |
+| a folder given as a design file (a folder named X.toml, on the command line or inside a design folder) | is a folder, not a design file |
+| a design file that is not UTF-8 text | not UTF-8 text, with the first bad byte and its line, for example (byte 0xe9 on line 3) |
+| a folder with no *.toml file directly inside it | holds no design file (*.toml) |
+| a second design of a cell | cell 'NAME' is already drawn by FILE, where FILE is the first design of the cell |
+| an unset PDK_ROOT, a missing kit file or a kit Babka does not know | kit: and what is missing or unknown |
+| a malformed design file | key 'KEY': and what is wrong with the key's value |
+
+A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g.
+
+The views are written under temporary names and renamed once every view of every design is complete, so a build that fails writes none of them. When anything other than a file stands in the place of a view (a folder named CELL.lef, for example), the build writes nothing and exits with status 1, the status of every write error. `babka --version` prints the version.
 
 ### Bounds
 
