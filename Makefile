@@ -15,10 +15,17 @@ BLOCKS := $(patsubst designs/blocks/%.toml,%,$(filter-out $(BLOCK_BASES),$(BLOCK
 VIEWS := $(foreach cell,$(CELLS) $(BLOCKS),build/primitives/$(cell).gds)
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 CONFIGS := signoff/primitives.toml signoff/vga.toml
+PACKAGES := build/requirements.stamp
 
 .PHONY: all views check test cargo-test pytest reference check-rings centroid signoff clean
 
-all: views
+all: $(PACKAGES) views
+
+# Install the Python packages once, and again when requirements.txt changes
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(@D)
+	touch $@
 
 $(BABKA): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -44,10 +51,10 @@ cargo-test:
 	@echo "ring check, listed misses:"
 	@$(CARGO) test --release --locked --test ring_check -- --nocapture 2>&1 | grep -F '  MISS ' || echo "  none"
 
-pytest: views
+pytest: views $(PACKAGES)
 	$(PYTHON) -m pytest -q tests/python
 
-reference: views
+reference: views $(PACKAGES)
 	$(PYTHON) python/reference.py --all designs/primitives build/primitives
 	$(PYTHON) python/reference.py --all designs/blocks build/primitives
 
@@ -65,11 +72,12 @@ check-rings: views
 	set -e; for cell in $(BLOCKS); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell; done
 
 # Matched devices drawn as common centroid must share it within 10 nm
-centroid: views
+centroid: views $(PACKAGES)
 	$(PYTHON) python/centroid.py --all designs/primitives build/primitives
 
-# Every configuration runs whole; a FAIL or ERROR stops make
-signoff: views
+# Every configuration runs whole; a FAIL or ERROR stops make. The bench
+# posts that signoff runs need the Python packages too.
+signoff: views $(PACKAGES)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

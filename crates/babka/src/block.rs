@@ -1,12 +1,12 @@
 //! Block descriptions
 
 use std::collections::BTreeSet;
-use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::design::{valid_name, PRIMITIVES};
 use crate::draw::METALS;
 use crate::error::{Error, Result};
+use crate::files::read_text;
 use crate::geom::Orientation;
 use crate::input::{bounded_length_nm, MOST_BAND, MOST_COUNT};
 use crate::tech::KIT_IHP;
@@ -270,8 +270,7 @@ fn tables<T>(
 }
 
 fn read_table(file: &Path) -> Result<toml::Table> {
-    let text = fs::read_to_string(file)
-        .map_err(|err| Error::design(file, "-", format!("cannot read: {}", err)))?;
+    let text = read_text(file)?;
     text.parse().map_err(|err: toml::de::Error| {
         Error::design(
             file,

@@ -6,7 +6,10 @@ use std::path::{Path, PathBuf};
 /// Everything that can stop a build. Input and kit errors exit with status 2.
 #[derive(Debug)]
 pub enum Error {
-    /// A design file that cannot be read or holds a bad value
+    /// A design file or folder that is missing or cannot be read, or a
+    /// kit or layout error of a design, named after its file
+    File { file: PathBuf, message: String },
+    /// A design file that holds a bad value
     Design {
         file: PathBuf,
         key: String,
@@ -36,6 +39,17 @@ impl Error {
         }
     }
 
+    /// Name the design file in an error that does not name it yet
+    pub fn in_file(self, file: &Path) -> Self {
+        match self {
+            Error::Kit(_) | Error::Layout(_) => Error::File {
+                file: file.to_path_buf(),
+                message: self.to_string(),
+            },
+            other => other,
+        }
+    }
+
     pub fn exit_code(&self) -> i32 {
         match self {
             Error::Io(_) => 1,
@@ -47,6 +61,7 @@ impl Error {
 impl fmt::Display for Error {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
+            Error::File { file, message } => write!(f, "{}: {}", file.display(), message),
             Error::Design { file, key, message } => {
                 write!(f, "{}: key '{}': {}", file.display(), key, message)
             }

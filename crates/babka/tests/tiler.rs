@@ -26,6 +26,7 @@ fn build(design: &Path) -> (tempfile::TempDir, std::process::Output) {
             "--out".as_ref(),
             out.as_os_str(),
         ],
+        Some(&pdk_root()),
         scratch.path(),
     );
     (scratch, output)

@@ -22,20 +22,27 @@ pub fn pdk_root() -> PathBuf {
 #[allow(dead_code)]
 pub const RUN_GUARD: std::time::Duration = std::time::Duration::from_secs(60);
 
-/// Run babka in a scratch folder with the kit's PDK root
+/// Run babka in a scratch folder; without a PDK root the variable is removed
 #[allow(dead_code)]
-pub fn run_babka<S: AsRef<std::ffi::OsStr>>(args: &[S], scratch: &Path) -> std::process::Output {
+pub fn run_babka<S: AsRef<std::ffi::OsStr>>(
+    args: &[S],
+    pdk: Option<&Path>,
+    scratch: &Path,
+) -> std::process::Output {
     use std::io::Read;
     use std::process::{Command, Stdio};
     let start = std::time::Instant::now();
-    let mut child = Command::new(env!("CARGO_BIN_EXE_babka"))
+    let mut command = Command::new(env!("CARGO_BIN_EXE_babka"));
+    command
         .args(args)
         .current_dir(scratch)
-        .env("PDK_ROOT", pdk_root())
         .stdout(Stdio::piped())
-        .stderr(Stdio::piped())
-        .spawn()
-        .expect("babka runs");
+        .stderr(Stdio::piped());
+    match pdk {
+        Some(root) => command.env("PDK_ROOT", root),
+        None => command.env_remove("PDK_ROOT"),
+    };
+    let mut child = command.spawn().expect("babka runs");
     let drain = |mut pipe: Box<dyn Read + Send>| {
         std::thread::spawn(move || {
             let mut bytes = Vec::new();

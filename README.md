@@ -1,6 +1,6 @@
 # Babka
 
-Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Six primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror, the common-centroid differential pair, the substrate and n-well guard rings with Babka's own ring-closure check, the rppd resistor array and the cap_cmim capacitor array. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
+Babka is a layout compiler for analog primitives on IHP SG13G2, written in Rust. You describe a primitive or a block in a small TOML design file, and Babka draws it from the kit's own rules, netlists it and writes the views that sign-off and the next designer need. Its first customer is a broadband linear-in-dB variable-gain amplifier (VGA). Six primitives are built so far: the shared-diffusion MOS array (NMOS and PMOS), the interdigitated current mirror, the common-centroid differential pair, the substrate and n-well guard rings with Babka's own ring-closure check, the rppd resistor array and the cap_cmim capacitor array. The tiler assembles blocks from them, and its first block is a degenerated differential stage built at three sizes. Every other part of the Babka architecture is listed as not built yet on signoff/pending.
 
 ## Set-up
 
@@ -11,14 +11,14 @@ make          # builds every view from source into build/primitives/
 make check    # runs cargo test, pytest and the sign-off
 ```
 
-`make` writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives. `make check` runs cargo test, pytest, the Python reference over every built netlist and the ring-closure and centroid checks over the built GDS files, then `signoff run` on each configuration (signoff/primitives.toml and signoff/vga.toml), and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
+`make` first installs the Python packages listed in requirements.txt with `python3 -m pip install -q -r requirements.txt`, then writes a GDS, an ngspice subcircuit and a LEF for each cell in designs/primitives and each block in designs/blocks. It keeps a stamp (build/requirements.stamp) once the packages are installed and installs them again only when requirements.txt changes or the stamp is gone, for example after `make clean`. To use another Python, for example that of a virtual environment, set PYTHON (`make PYTHON=.venv/bin/python`), because pip must be allowed to install into it. `make check` installs the packages in the same way before anything runs Python, then runs cargo test, pytest, the Python reference over every built netlist and the ring-closure and centroid checks over the built GDS files, then `signoff run` on each configuration (signoff/primitives.toml and signoff/vga.toml), and it fails when any of them fails. The CI script .ci/run installs the Python packages, builds everything and runs `make check` on a clean clone.
 
 ## Tools
 
 | Tool | Use | Installed version |
 |---|---|---|
 | Rust with cargo | builds the babka program | 1.95 |
-| Python 3.11 with the packages in requirements.txt | Python reference, bench post-processing, pytest | 3.11.7 |
+| Python 3.11 with pip | Python reference, bench post-processing, pytest, with the packages in requirements.txt that `make` installs | 3.11.7 |
 | ngspice | benches | 45 |
 | KLayout | DRC and the kit's LVS deck, through signoff | 0.30.8 |
 | Magic | extraction, through signoff | 8.3.629 |
@@ -26,7 +26,7 @@ make check    # runs cargo test, pytest and the sign-off
 | IHP SG13G2 kit | layers, rules and device models, read from $PDK_ROOT/ihp-sg13g2 | |
 | signoff | the project's sign-off | |
 
-Install the Python packages with `python3 -m pip install -r requirements.txt`. The kit name is ihp-sg13g2 (set PDK=ihp-sg13g2 for ngspice).
+The kit name is ihp-sg13g2 (set PDK=ihp-sg13g2 for ngspice).
 
 The `signoff` command is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed on signoff/pending, each row with its reason. Any other verdict, or a non-zero exit status, fails `make check`.
 
@@ -42,12 +42,37 @@ Each configuration includes its locked limits file (signoff/*.limits.toml, equal
 ## Command line
 
 ```sh
-babka build DESIGN.toml --out DIR
+babka build DESIGN.toml|FOLDER... --out DIR
 ```
 
-This writes CELL.gds, CELL.spice and CELL.lef into DIR, where CELL is the design's cell name. The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2. A malformed design file gives an error that names the file and the key, exits with status 2 and writes no view. A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g. A missing PDK_ROOT, a missing kit file or an unknown kit name also gives exit status 2.
+This writes CELL.gds, CELL.spice and CELL.lef into DIR for every design, where CELL is the design's cell name. You can name one design file, several, a folder of them or any mix, for example `babka build A.toml B.toml designs/primitives --out DIR`. Each argument is read as follows:
 
-The views are written under temporary names and renamed once all three are complete, so a build that fails writes none of them. When anything other than a file stands in the place of a view (a folder named CELL.lef, for example), the build writes nothing and exits with status 1, the status of every write error. `babka --version` prints the version.
+| Argument | Designs it stands for |
+|---|---|
+| a name ending in .toml | that one design file |
+| a folder | every *.toml file directly inside it, in sorted order, leaving out names that begin with a dot and everything in folders below it |
+| any other file | that one design file |
+
+The designs are read in the order of the command line. Every design is read and drawn before any view is written, so when one of them fails, no view of any design is written, and the error names the failing file. Two designs of the same cell are refused as well, because the second would overwrite the views of the first.
+
+The kit is read at run time from $PDK_ROOT: layer numbers from the kit's KLayout layer properties (sg13g2.lyp, because the stream layer map sg13g2.map lists only the metal stack) and rule values from the JSON of the KLayout DRC deck. A design file may name its kit with a top-level `kit` key. The default, and the only kit Babka knows, is ihp-sg13g2.
+
+Every refused input exits with status 2 and writes no view. The message begins with the file or folder it concerns:
+
+| Input | Message after the file's name |
+|---|---|
+| a design file that does not exist | no such design file |
+| a name without .toml that is neither a file nor a folder | no such design file or folder |
+| a folder given as a design file (a folder named X.toml, on the command line or inside a design folder) | is a folder, not a design file |
+| a design file that is not UTF-8 text | not UTF-8 text, with the first bad byte and its line, for example (byte 0xe9 on line 3) |
+| a folder with no *.toml file directly inside it | holds no design file (*.toml) |
+| a second design of a cell | cell 'NAME' is already drawn by FILE, where FILE is the first design of the cell |
+| an unset PDK_ROOT, a missing kit file or a kit Babka does not know | kit: and what is missing or unknown |
+| a malformed design file | key 'KEY': and what is wrong with the key's value |
+
+A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g.
+
+The views are written under temporary names and renamed once every view of every design is complete, so a build that fails writes none of them. When anything other than a file stands in the place of a view (a folder named CELL.lef, for example), the build writes nothing and exits with status 1, the status of every write error. `babka --version` prints the version.
 
 ### Bounds
 
