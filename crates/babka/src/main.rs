@@ -10,7 +10,20 @@ const USAGE: &str = "usage: babka build DESIGN.toml|FOLDER... --out DIR
        babka --version";
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
+    let mut args: Vec<String> = Vec::new();
+    for (position, arg) in std::env::args_os().skip(1).enumerate() {
+        match arg.into_string() {
+            Ok(text) => args.push(text),
+            Err(raw) => {
+                eprintln!(
+                    "babka: argument {} is not UTF-8 text: {}",
+                    position + 1,
+                    raw.to_string_lossy()
+                );
+                return ExitCode::from(2);
+            }
+        }
+    }
     match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("check-rings") => check_rings(&args[1..]),

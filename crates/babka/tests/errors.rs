@@ -939,3 +939,29 @@ fn write_error_among_several_leaves_no_view() {
     assert_no_views(scratch.path());
     assert!(out.join("two_designs_nmos.lef").is_dir());
 }
+
+#[test]
+fn argument_that_is_not_utf8_is_refused() {
+    use std::os::unix::ffi::OsStrExt;
+    let scratch = tempfile::tempdir().unwrap();
+    let name = OsStr::from_bytes(b"caf\xe9.toml");
+    let output = babka(
+        &[
+            OsStr::new("build"),
+            name,
+            OsStr::new("--out"),
+            OsStr::new("out"),
+        ],
+        Some(&pdk_root()),
+        scratch.path(),
+    );
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprintln!("  stderr: {}", stderr.trim_end());
+    assert_eq!(output.status.code(), Some(2), "stderr: {}", stderr);
+    assert!(
+        stderr.contains("argument 2 is not UTF-8 text"),
+        "{}",
+        stderr
+    );
+    assert!(!stderr.contains("panicked"), "{}", stderr);
+}
