@@ -1,0 +1,39 @@
+* stage_large, written by hand in the form of Babka's block netlist, until the tiler writes it
+.subckt stage_large_tail ref out s b
+XMREF ref ref s b sg13_lv_nmos w=16u l=0.5u ng=4
+XMOUT out ref s b sg13_lv_nmos w=240u l=0.5u ng=60
+.ends stage_large_tail
+.subckt stage_large_pair da ga db gb sa sb b
+XMA da ga sa b sg13_lv_nmos w=64u l=0.13u ng=16
+XMB db gb sb b sg13_lv_nmos w=64u l=0.13u ng=16
+.ends stage_large_pair
+.subckt stage_large_mr da ga s b
+XMA da ga s b sg13_lv_nmos w=16u l=0.13u ng=4
+.ends stage_large_mr
+.subckt stage_large_loads a1 b1 a2 b2 sub
+XR1_1 a1 r1_1 sub rppd w=2u l=4u
+XR1_2 r1_1 b1 sub rppd w=2u l=4u
+XR2_1 a2 r2_1 sub rppd w=2u l=4u
+XR2_2 r2_1 b2 sub rppd w=2u l=4u
+.ends stage_large_loads
+.subckt stage_large_caps top1 bottom1 top2 bottom2 vss
+XC1_1 top1 bottom1 cap_cmim w=7u l=7u
+XC1_2 top1 bottom1 cap_cmim w=7u l=7u
+XC1_3 top1 bottom1 cap_cmim w=7u l=7u
+XC1_4 top1 bottom1 cap_cmim w=7u l=7u
+XC2_1 top2 bottom2 cap_cmim w=7u l=7u
+XC2_2 top2 bottom2 cap_cmim w=7u l=7u
+XC2_3 top2 bottom2 cap_cmim w=7u l=7u
+XC2_4 top2 bottom2 cap_cmim w=7u l=7u
+.ends stage_large_caps
+.subckt stage_large_ring vss
+.ends stage_large_ring
+.subckt stage_large vdd vss inp inn outp outn vgr ibias
+xtail_a ibias sp vss vss stage_large_tail
+xtail_b ibias sn vss vss stage_large_tail
+xpair dp inp dn inn sp sn vss stage_large_pair
+xmr sp vgr sn vss stage_large_mr
+xloads vdd dp vdd dn vss stage_large_loads
+xcaps outp dp outn dn vss stage_large_caps
+xring vss stage_large_ring
+.ends stage_large
