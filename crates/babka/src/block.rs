@@ -22,6 +22,14 @@ pub enum Place {
     Surround,
 }
 
+/// Where a narrower instance stands across its column
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Align {
+    Left,
+    Centre,
+    Right,
+}
+
 /// A primitive instance of a block, with its primitive's table
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {
@@ -32,6 +40,7 @@ pub struct Instance {
     pub cell: Option<String>,
     pub place: Place,
     pub orientation: Orientation,
+    pub align: Align,
     /// File that gave the primitive's table, for its errors
     pub file: PathBuf,
 }
@@ -69,7 +78,8 @@ impl std::fmt::Display for PinRef {
 pub struct Net {
     pub name: String,
     pub pins: Vec<PinRef>,
-    pub trunk: Trunk,
+    /// One trunk, or several that a pin or a crossing joins
+    pub trunks: Vec<Trunk>,
     /// Trunk width in nanometres, when given
     pub width: Option<i64>,
     /// A rail runs the whole length of its gap
@@ -537,6 +547,19 @@ fn instance(item: &toml::Value, position: usize, file: &Path) -> Result<Instance
             ))
         }
     };
+    let align = match table.get("align") {
+        None => Align::Centre,
+        Some(toml::Value::String(text)) if text == "left" => Align::Left,
+        Some(toml::Value::String(text)) if text == "centre" => Align::Centre,
+        Some(toml::Value::String(text)) if text == "right" => Align::Right,
+        Some(other) => {
+            return Err(Error::design(
+                file,
+                &format!("{}.align", name),
+                format!("{} is none of left, centre and right", other),
+            ))
+        }
+    };
     Ok(Instance {
         name,
         kind,
@@ -544,6 +567,7 @@ fn instance(item: &toml::Value, position: usize, file: &Path) -> Result<Instance
         cell,
         place,
         orientation,
+        align,
         file: source,
     })
 }
@@ -594,7 +618,13 @@ fn net(item: &toml::Value, position: usize, file: &Path) -> Result<Net> {
     }
     let pins = pin_list(table, "pins", &name, file)?;
     let label_pins = pin_list(table, "label_pins", &name, file)?;
-    let trunk = trunk(table.get("trunk"), &name, file)?;
+    let trunks = match table.get("trunk") {
+        Some(toml::Value::Array(items)) if !items.is_empty() => items
+            .iter()
+            .map(|item| trunk(Some(item), &name, file))
+            .collect::<Result<Vec<_>>>()?,
+        other => vec![trunk(other, &name, file)?],
+    };
     let width = match table.get("width") {
         None => None,
         Some(_) => Some(bounded_length_nm(table, &name, "width", MOST_BAND, file)?),
@@ -613,7 +643,7 @@ fn net(item: &toml::Value, position: usize, file: &Path) -> Result<Net> {
     Ok(Net {
         name,
         pins,
-        trunk,
+        trunks,
         width,
         rail,
         label_pins,
@@ -626,7 +656,7 @@ fn trunk(value: Option<&toml::Value>, name: &str, file: &Path) -> Result<Trunk> 
         return Err(Error::design(
             file,
             &key,
-            "missing or not a table such as { metal = \"Metal3\", column_gap = 0, track = 0 }",
+            "missing, or not a table such as { metal = \"Metal3\", column_gap = 0, track = 0 } or a list of such tables",
         ));
     };
     for item in table.keys() {

@@ -1053,6 +1053,8 @@ pub struct MetalRules {
     pub wide_width: i64,
     /// Side of the smallest square of the least area
     pub area_side: i64,
+    /// Least area in square nanometres
+    pub area: i64,
 }
 
 impl MetalRules {
@@ -1065,6 +1067,7 @@ impl MetalRules {
                 wide_space: tech.nm("M1_e")?,
                 wide_width: tech.nm("M1_e_w")?,
                 area_side: square(tech.rule("M1_d")?),
+                area: (tech.rule("M1_d")? * 1e6).round() as i64,
             },
             1..=4 => MetalRules {
                 width: tech.nm("Mn_a")?,
@@ -1072,6 +1075,7 @@ impl MetalRules {
                 wide_space: tech.nm("Mn_e")?,
                 wide_width: tech.nm("Mn_e_w")?,
                 area_side: square(tech.rule("Mn_d")?),
+                area: (tech.rule("Mn_d")? * 1e6).round() as i64,
             },
             5 => MetalRules {
                 width: tech.nm("TM1_a")?,
@@ -1079,6 +1083,7 @@ impl MetalRules {
                 wide_space: tech.nm("TM1_b")?,
                 wide_width: i64::MAX,
                 area_side: 0,
+                area: 0,
             },
             _ => MetalRules {
                 width: tech.nm("TM2_a")?,
@@ -1086,6 +1091,7 @@ impl MetalRules {
                 wide_space: tech.nm("TM2_b")?,
                 wide_width: i64::MAX,
                 area_side: 0,
+                area: 0,
             },
         })
     }
@@ -1155,6 +1161,23 @@ pub fn stack_pad(tech: &Tech, lower: usize, upper: usize) -> Result<i64> {
         side = side.max(cut.size + 2 * enclosure);
     }
     Ok(ceil_to(side, tech.mfg_grid))
+}
+
+/// Least length of a pad of a given width on every metal from lower to
+/// upper: each metal's width and area, and one cut of each via with its enclosure
+pub fn stack_length(tech: &Tech, lower: usize, upper: usize, width: i64) -> Result<i64> {
+    let mut length = 0;
+    for metal in lower..=upper {
+        let rules = MetalRules::read(tech, metal)?;
+        length = length
+            .max(rules.width)
+            .max((rules.area + width - 1) / width.max(1));
+    }
+    for metal in lower..upper {
+        let (cut, enclosure) = via_above(tech, metal)?;
+        length = length.max(cut.size + 2 * enclosure);
+    }
+    Ok(ceil_to(length, tech.mfg_grid))
 }
 
 impl Canvas {

@@ -3,9 +3,9 @@
 use std::collections::BTreeMap;
 use std::rc::Rc;
 
-use crate::block::{Block, Gap, Instance, Net, PinRef, Place};
+use crate::block::{Align, Block, Gap, Instance, Net, PinRef, Place};
 use crate::design::Design;
-use crate::draw::{metal_layer, stack_pad, Canvas, MetalRules, METALS};
+use crate::draw::{metal_layer, stack_length, stack_pad, Canvas, MetalRules, METALS};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Orientation, Placed, Rect, Shape};
 use crate::input::check_outline;
@@ -57,10 +57,145 @@ struct Track {
     start: i64,
 }
 
-/// A drawn route shape and the net it carries
+/// A drawn route shape and the net it carries; a trunk knows its track
 struct Route {
     net: usize,
+    track: Option<(Gap, usize)>,
     shape: Shape,
+}
+
+/// A trunk laid on its track. Its geometry is kept as if it ran
+/// vertically, and a horizontal one is drawn transposed.
+struct Run {
+    trunk: crate::block::Trunk,
+    metal: usize,
+    vertical: bool,
+    /// Band of the track that its via pads take
+    across: (i64, i64),
+    /// The wire itself
+    wire: (i64, i64),
+    along: Option<(i64, i64)>,
+}
+
+impl Run {
+    fn flip(&self, rect: Rect) -> Rect {
+        if self.vertical {
+            rect
+        } else {
+            Rect::new(rect.y0, rect.x0, rect.y1, rect.x1)
+        }
+    }
+
+    fn extend(&mut self, low: i64, high: i64) {
+        self.along = Some(match self.along {
+            None => (low, high),
+            Some((a, b)) => (a.min(low), b.max(high)),
+        });
+    }
+
+    /// The drawn wire, once something extends it
+    fn rect(&self) -> Option<Rect> {
+        self.along
+            .map(|(low, high)| self.flip(Rect::new(self.wire.0, low, self.wire.1, high)))
+    }
+}
+
+/// Groups of joined items
+struct Pieces(Vec<usize>);
+
+impl Pieces {
+    fn new(count: usize) -> Pieces {
+        Pieces((0..count).collect())
+    }
+
+    fn root(&mut self, mut item: usize) -> usize {
+        while self.0[item] != item {
+            item = self.0[item];
+        }
+        item
+    }
+
+    fn join(&mut self, first: usize, second: usize) {
+        let (a, b) = (self.root(first), self.root(second));
+        self.0[a] = b;
+    }
+
+    fn same(&mut self, first: usize, second: usize) -> bool {
+        self.root(first) == self.root(second)
+    }
+}
+
+fn trunk_width(net: &Net, rules: &MetalRules) -> i64 {
+    net.width
+        .unwrap_or(TRUNK_WIDTH.max(rules.width))
+        .max(rules.width)
+}
+
+/// How a pin joins the trunks of its net: a via stack wherever a trunk runs
+/// across one of its shapes, or else a branch from its shape nearest a trunk
+/// to that trunk. Each join gives the run, the pin's metal, the stack's area
+/// and the branch, in the run's own orientation.
+fn pin_joins(
+    tech: &Tech,
+    runs: &[Run],
+    pins: &[(usize, Rect)],
+    mfg: i64,
+) -> Result<Vec<(usize, usize, Rect, Option<Rect>)>> {
+    let mut joins = Vec::new();
+    for (index, run) in runs.iter().enumerate() {
+        for (metal, shape) in pins {
+            let rect = run.flip(*shape);
+            if rect.x0 <= run.across.0 && rect.x1 >= run.across.1 {
+                let (lower, upper) = ((*metal).min(run.metal), (*metal).max(run.metal));
+                let width = run.across.1 - run.across.0;
+                let height = rect.height().max(stack_length(tech, lower, upper, width)?);
+                let low = floor_to((rect.y0 + rect.y1) / 2 - height / 2, mfg);
+                joins.push((
+                    index,
+                    *metal,
+                    Rect::new(run.across.0, low, run.across.1, low + height),
+                    None,
+                ));
+            }
+        }
+    }
+    if !joins.is_empty() {
+        return Ok(joins);
+    }
+    let gap = |run: &Run, rect: &Rect| (rect.x0 - run.across.1).max(run.across.0 - rect.x1).max(0);
+    let (index, metal, rect) = runs
+        .iter()
+        .enumerate()
+        .flat_map(|(index, run)| {
+            pins.iter()
+                .map(move |(metal, shape)| (index, *metal, run.flip(*shape)))
+        })
+        .min_by_key(|(index, _, rect)| gap(&runs[*index], rect))
+        .expect("every pin has a shape");
+    let run = &runs[index];
+    let wire = run.wire.1 - run.wire.0;
+    let pin_rules = MetalRules::read(tech, metal)?;
+    let branch_width = if rect.height() <= wire.max(pin_rules.width) {
+        rect.height()
+    } else {
+        wire.max(pin_rules.width)
+    };
+    let middle = floor_to((rect.y0 + rect.y1) / 2 - branch_width / 2, mfg);
+    let (lower, upper) = (metal.min(run.metal), metal.max(run.metal));
+    let height = branch_width.max(stack_length(
+        tech,
+        lower,
+        upper,
+        run.across.1 - run.across.0,
+    )?);
+    let pad_low = floor_to(middle + branch_width / 2 - height / 2, mfg);
+    let stack = Rect::new(run.across.0, pad_low, run.across.1, pad_low + height);
+    let branch = if rect.x1 <= run.across.0 {
+        Rect::new(rect.x1, middle, run.across.1, middle + branch_width)
+    } else {
+        Rect::new(run.across.0, middle, rect.x0, middle + branch_width)
+    };
+    Ok(vec![(index, metal, stack, Some(branch))])
 }
 
 fn metal_index(metal: &str) -> Option<usize> {
@@ -371,8 +506,12 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     let columns = slots.iter().map(|item| slot(item).1).max().unwrap_or(0) + 1;
 
     // Trunks must lie in a gap of the grid
-    for net in &block.nets {
-        let (gap, count, what) = match net.trunk.gap {
+    for (net, trunk) in block
+        .nets
+        .iter()
+        .flat_map(|net| net.trunks.iter().map(move |trunk| (net, trunk)))
+    {
+        let (gap, count, what) = match trunk.gap {
             Gap::Column(gap) => (gap, columns, "column"),
             Gap::Row(gap) => (gap, rows, "row"),
         };
@@ -408,42 +547,49 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
         .collect();
     let inset = |index: usize| {
         let (_, column) = slot(slots[index]);
-        floor_to((widths[column] - cells[index].outline.width()) / 2, grid)
+        let room = widths[column] - cells[index].outline.width();
+        match slots[index].align {
+            Align::Left => 0,
+            Align::Centre => floor_to(room / 2, grid),
+            Align::Right => room,
+        }
     };
 
     // Layers each net draws on its track, and the width its track needs
     let mut net_layers: Vec<Vec<&'static str>> = Vec::new();
     let mut net_widths: Vec<i64> = Vec::new();
     for net in &block.nets {
-        let trunk_metal = metal_index(net.trunk.metal).expect("trunk metals are known");
-        let trunk_rules = MetalRules::read(tech, trunk_metal)?;
-        let mut width = net
-            .width
-            .unwrap_or(TRUNK_WIDTH.max(trunk_rules.width))
-            .max(trunk_rules.width);
-        if let Some(given) = net.width {
-            if given < trunk_rules.width {
-                return Err(Error::Rule {
-                    file: block.file.clone(),
-                    key: format!("{}.width", net.name),
-                    rule: if trunk_metal == 0 { "M1.a" } else { "Mn.a" }.into(),
-                    message: format!(
-                        "{} nm is narrower than the {} nm that {} needs",
-                        given, trunk_rules.width, net.trunk.metal
-                    ),
-                });
+        let mut width = 0;
+        let mut layers = Vec::new();
+        for trunk in &net.trunks {
+            let trunk_metal = metal_index(trunk.metal).expect("trunk metals are known");
+            let trunk_rules = MetalRules::read(tech, trunk_metal)?;
+            if let Some(given) = net.width {
+                if given < trunk_rules.width {
+                    return Err(Error::Rule {
+                        file: block.file.clone(),
+                        key: format!("{}.width", net.name),
+                        rule: if trunk_metal == 0 { "M1.a" } else { "Mn.a" }.into(),
+                        message: format!(
+                            "{} nm is narrower than the {} nm that {} needs",
+                            given, trunk_rules.width, trunk.metal
+                        ),
+                    });
+                }
             }
-        }
-        let mut layers = vec![metal_layer(trunk_metal)];
-        for pin in &net.pins {
-            for port_metal in
-                pin_metals(cell_of(&pin.instance).expect("pins were checked"), &pin.pin)
-            {
-                let (lower, upper) = (port_metal.min(trunk_metal), port_metal.max(trunk_metal));
-                width = width.max(stack_pad(tech, lower, upper)?);
-                for metal in lower..=upper {
-                    if !layers.contains(&metal_layer(metal)) {
-                        layers.push(metal_layer(metal));
+            width = width.max(trunk_width(net, &trunk_rules));
+            if !layers.contains(&metal_layer(trunk_metal)) {
+                layers.push(metal_layer(trunk_metal));
+            }
+            for pin in &net.pins {
+                let cell = cell_of(&pin.instance).expect("pins were checked");
+                for port_metal in pin_metals(cell, &pin.pin) {
+                    let (lower, upper) = (port_metal.min(trunk_metal), port_metal.max(trunk_metal));
+                    width = width.max(stack_pad(tech, lower, upper)?);
+                    for metal in lower..=upper {
+                        if !layers.contains(&metal_layer(metal)) {
+                            layers.push(metal_layer(metal));
+                        }
                     }
                 }
             }
@@ -454,12 +600,17 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
 
     // Tracks of every gap, and the nets on each
     let mut tracks: BTreeMap<Gap, Vec<Track>> = BTreeMap::new();
-    for (index, net) in block.nets.iter().enumerate() {
-        let list = tracks.entry(net.trunk.gap).or_default();
-        if list.len() <= net.trunk.track {
-            list.resize(net.trunk.track + 1, Track::default());
+    for (index, trunk) in block
+        .nets
+        .iter()
+        .enumerate()
+        .flat_map(|(index, net)| net.trunks.iter().map(move |trunk| (index, trunk)))
+    {
+        let list = tracks.entry(trunk.gap).or_default();
+        if list.len() <= trunk.track {
+            list.resize(trunk.track + 1, Track::default());
         }
-        let track = &mut list[net.trunk.track];
+        let track = &mut list[trunk.track];
         track.width = track.width.max(net_widths[index]);
         for layer in &net_layers[index] {
             if !track.layers.contains(layer) {
@@ -628,130 +779,139 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
             .expect("pins were checked")
     };
 
-    // Draw every net's trunk, branches and via stacks
+    // Draw every net's trunks, branches and via stacks
     let mut canvas = Canvas::default();
     let mut routes: Vec<Route> = Vec::new();
-    let mut trunks: Vec<Rect> = Vec::new();
+    let mut first_trunks: Vec<(usize, Rect)> = Vec::new();
     for (index, net) in block.nets.iter().enumerate() {
-        let trunk_metal = metal_index(net.trunk.metal).unwrap();
-        let trunk_rules = MetalRules::read(tech, trunk_metal)?;
-        let trunk_width = net
-            .width
-            .unwrap_or(TRUNK_WIDTH.max(trunk_rules.width))
-            .max(trunk_rules.width);
-        let track = &tracks[&net.trunk.gap][net.trunk.track];
-        let (low, _, _) = gap_room[&net.trunk.gap];
-        let band_start = match net.trunk.gap {
-            Gap::Column(gap) => gap_x[gap],
-            Gap::Row(gap) => gap_y[gap],
-        } + low
-            + track.start;
-        let centre = floor_to(band_start + track.width / 2, mfg);
-        let vertical = matches!(net.trunk.gap, Gap::Column(_));
-
-        // Work as if the trunk were vertical; a horizontal one is drawn transposed
-        let flip = |rect: Rect| {
-            if vertical {
-                rect
-            } else {
-                Rect::new(rect.y0, rect.x0, rect.y1, rect.x1)
+        let mut runs = Vec::new();
+        for trunk in &net.trunks {
+            let metal = metal_index(trunk.metal).unwrap();
+            let wire = trunk_width(net, &MetalRules::read(tech, metal)?);
+            let track = &tracks[&trunk.gap][trunk.track];
+            let (low, _, _) = gap_room[&trunk.gap];
+            let band_start = match trunk.gap {
+                Gap::Column(gap) => gap_x[gap],
+                Gap::Row(gap) => gap_y[gap],
+            } + low
+                + track.start;
+            let centre = floor_to(band_start + track.width / 2, mfg);
+            let band = floor_to(centre - net_widths[index] / 2, mfg);
+            let wire_low = floor_to(centre - wire / 2, mfg);
+            let mut run = Run {
+                trunk: trunk.clone(),
+                metal,
+                vertical: matches!(trunk.gap, Gap::Column(_)),
+                across: (band, band + net_widths[index]),
+                wire: (wire_low, wire_low + wire),
+                along: None,
+            };
+            if net.rail {
+                let span = run.flip(area);
+                run.extend(span.y0, span.y1);
             }
-        };
-        let across = (
-            centre - net_widths[index] / 2,
-            centre - net_widths[index] / 2 + net_widths[index],
-        );
-        let trunk_across = (
-            floor_to(centre - trunk_width / 2, mfg),
-            floor_to(centre - trunk_width / 2, mfg) + trunk_width,
-        );
-        let mut along: Option<(i64, i64)> = None;
-        let mut extend = |low: i64, high: i64| {
-            along = Some(match along {
-                None => (low, high),
-                Some((a, b)) => (a.min(low), b.max(high)),
-            });
-        };
-        if net.rail {
-            let span = flip(area);
-            extend(span.y0, span.y1);
+            runs.push(run);
         }
         let mut shapes: Vec<Shape> = Vec::new();
+        let mut joined = Pieces::new(runs.len());
         for pin in &net.pins {
             let pins = part(&pin.instance).pin_shapes(&pin.pin);
-            let crossed: Vec<(usize, Rect)> = pins
-                .iter()
-                .map(|(metal, rect)| (*metal, flip(*rect)))
-                .filter(|(_, rect)| rect.x0 <= across.0 && rect.x1 >= across.1)
-                .collect();
-            let joins: Vec<(usize, Rect, Option<Rect>)> = if !crossed.is_empty() {
-                crossed
-                    .iter()
-                    .map(|(metal, rect)| {
-                        let pad =
-                            stack_pad(tech, (*metal).min(trunk_metal), (*metal).max(trunk_metal))?;
-                        let height = rect.height().max(pad);
-                        let middle = floor_to((rect.y0 + rect.y1) / 2 - height / 2, mfg);
-                        Ok((
-                            *metal,
-                            Rect::new(across.0, middle, across.1, middle + height),
-                            None,
-                        ))
-                    })
-                    .collect::<Result<Vec<_>>>()?
-            } else {
-                let (metal, rect) = pins
-                    .iter()
-                    .map(|(metal, rect)| (*metal, flip(*rect)))
-                    .min_by_key(|(_, rect)| (rect.x0 - across.1).max(across.0 - rect.x1).max(0))
-                    .expect("every pin has a shape");
-                let pin_rules = MetalRules::read(tech, metal)?;
-                let pad = stack_pad(tech, metal.min(trunk_metal), metal.max(trunk_metal))?;
-                let branch_width = if rect.height() <= trunk_width.max(pin_rules.width) {
-                    rect.height()
-                } else {
-                    trunk_width.max(pin_rules.width)
-                };
-                let middle = floor_to((rect.y0 + rect.y1) / 2 - branch_width / 2, mfg);
-                let height = branch_width.max(pad);
-                let pad_low = floor_to(middle + branch_width / 2 - height / 2, mfg);
-                let stack = Rect::new(across.0, pad_low, across.1, pad_low + height);
-                let branch = if rect.x1 <= across.0 {
-                    Rect::new(rect.x1, middle, across.1, middle + branch_width)
-                } else {
-                    Rect::new(across.0, middle, rect.x0, middle + branch_width)
-                };
-                vec![(metal, stack, Some(branch))]
-            };
-            for (metal, stack, branch) in joins {
-                extend(stack.y0, stack.y1);
+            let joins = pin_joins(tech, &runs, &pins, mfg)?;
+            for (run, metal, stack, branch) in &joins {
+                runs[*run].extend(stack.y0, stack.y1);
                 if let Some(branch) = branch {
                     shapes.push(Shape {
-                        layer: metal_layer(metal),
-                        rect: flip(branch),
+                        layer: metal_layer(*metal),
+                        rect: runs[*run].flip(*branch),
                     });
                 }
-                let (lower, upper) = (metal.min(trunk_metal), metal.max(trunk_metal));
+                let (lower, upper) = (
+                    (*metal).min(runs[*run].metal),
+                    (*metal).max(runs[*run].metal),
+                );
                 let mut stack_canvas = Canvas::default();
-                stack_canvas.via_stack(tech, lower, upper, flip(stack))?;
+                stack_canvas.via_stack(tech, lower, upper, runs[*run].flip(*stack))?;
                 shapes.extend(stack_canvas.shapes);
+                joined.join(joins[0].0, *run);
             }
         }
-        let (low, high) = along.expect("every net joins a pin");
-        let trunk = flip(Rect::new(trunk_across.0, low, trunk_across.1, high));
-        shapes.push(Shape {
-            layer: metal_layer(trunk_metal),
-            rect: trunk,
-        });
-        trunks.push(trunk);
+
+        // Trunks of one net that cross are joined where they cross
+        for first in 0..runs.len() {
+            for second in first + 1..runs.len() {
+                let (Some(one), Some(other)) = (runs[first].rect(), runs[second].rect()) else {
+                    continue;
+                };
+                if runs[first].vertical == runs[second].vertical {
+                    continue;
+                }
+                if let Some(crossing) = one.intersection(&other) {
+                    let (lower, upper) = (
+                        runs[first].metal.min(runs[second].metal),
+                        runs[first].metal.max(runs[second].metal),
+                    );
+                    let side = stack_pad(tech, lower, upper)?;
+                    let (x, y) = crossing.centre();
+                    let pad = Rect::centred(
+                        x,
+                        y,
+                        crossing.width().max(side),
+                        crossing.height().max(side),
+                    );
+                    let pad = Rect::new(
+                        floor_to(pad.x0, mfg),
+                        floor_to(pad.y0, mfg),
+                        floor_to(pad.x0, mfg) + pad.width(),
+                        floor_to(pad.y0, mfg) + pad.height(),
+                    );
+                    let mut stack_canvas = Canvas::default();
+                    stack_canvas.via_stack(tech, lower, upper, pad)?;
+                    shapes.extend(stack_canvas.shapes);
+                    joined.join(first, second);
+                }
+            }
+        }
+        if let Some(apart) = (1..runs.len()).find(|run| !joined.same(0, *run)) {
+            return Err(refuse(
+                block,
+                &format!("net {}", net.name),
+                format!(
+                    "its trunk on track {} of {} is joined to its first trunk by no pin and no crossing",
+                    runs[apart].trunk.track,
+                    gap_name(runs[apart].trunk.gap)
+                ),
+            ));
+        }
+        for (position, run) in runs.iter().enumerate() {
+            let Some(rect) = run.rect() else {
+                return Err(refuse(
+                    block,
+                    &format!("net {}", net.name),
+                    format!(
+                        "its trunk on track {} of {} joins no pin",
+                        run.trunk.track,
+                        gap_name(run.trunk.gap)
+                    ),
+                ));
+            };
+            if position == 0 {
+                first_trunks.push((run.metal, rect));
+            }
+            routes.push(Route {
+                net: index,
+                track: Some((run.trunk.gap, run.trunk.track)),
+                shape: Shape {
+                    layer: metal_layer(run.metal),
+                    rect,
+                },
+            });
+            canvas.add(metal_layer(run.metal), rect);
+        }
         for shape in shapes {
-            if METALS
-                .iter()
-                .enumerate()
-                .any(|(metal, _)| metal_layer(metal) == shape.layer)
-            {
+            if (0..METALS.len()).any(|metal| metal_layer(metal) == shape.layer) {
                 routes.push(Route {
                     net: index,
+                    track: None,
                     shape: shape.clone(),
                 });
             }
@@ -770,7 +930,8 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
             .enumerate()
             .find(|(_, net)| &net.name == port)
             .expect("ports were checked");
-        canvas.pin(port, net.trunk.metal, trunks[index]);
+        let (metal, rect) = first_trunks[index];
+        canvas.pin(port, METALS[metal], rect);
         for pin in &net.label_pins {
             for (metal, rect) in part(&pin.instance).pin_shapes(&pin.pin) {
                 canvas.add(metal_layer(metal), rect);
@@ -859,14 +1020,11 @@ fn check_routes(block: &Block, tech: &Tech, routes: &[Route]) -> Result<()> {
                 let (a, b) = (&block.nets[first.net], &block.nets[second.net]);
                 let (x, y) = first.shape.rect.centre();
                 let how = if gap == 0.0 {
-                    if a.trunk.gap == b.trunk.gap && a.trunk.track == b.trunk.track {
-                        format!(
-                            "share a segment of track {} of {}",
-                            a.trunk.track,
-                            gap_name(a.trunk.gap)
-                        )
-                    } else {
-                        "cross".to_string()
+                    match (first.track, second.track) {
+                        (Some(one), Some(other)) if one == other => {
+                            format!("share a segment of track {} of {}", one.1, gap_name(one.0))
+                        }
+                        _ => "cross".to_string(),
                     }
                 } else {
                     format!(
