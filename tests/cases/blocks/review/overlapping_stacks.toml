@@ -1,0 +1,62 @@
+# Net b on a TopMetal1 trunk joins the ring band and both body ties: their via stacks overlap, and the two cut arrays come closer than V1.b to V4.b
+cell = "overlapping_stacks"
+ports = ["d1", "d2", "g", "s", "b"]
+
+[[instance]]
+name = "left"
+row = 0
+column = 0
+[instance.mos_array]
+device = "nmos"
+finger_width = 1.0
+length = 0.13
+pattern = "AA"
+dummies = 1
+sources = "joined"
+strap_width = 0.5
+
+[[instance]]
+name = "right"
+row = 0
+column = 1
+[instance.mos_array]
+device = "nmos"
+finger_width = 1.0
+length = 0.13
+pattern = "AA"
+dummies = 1
+sources = "joined"
+strap_width = 0.5
+
+[[net]]
+name = "d1"
+pins = ["left.da"]
+trunk = { metal = "TopMetal1", column_gap = 0, track = 0 }
+
+[[net]]
+name = "d2"
+pins = ["right.da"]
+trunk = { metal = "TopMetal1", column_gap = 2, track = 0 }
+
+[[net]]
+name = "g"
+pins = ["left.ga", "right.ga"]
+trunk = { metal = "TopMetal1", column_gap = 1, track = 0 }
+
+[[net]]
+name = "s"
+pins = ["left.s", "right.s"]
+trunk = { metal = "TopMetal1", column_gap = 1, track = 1 }
+
+[[net]]
+name = "b"
+pins = ["left.b", "right.b", "ring.vss"]
+label_pins = ["ring.vss"]
+trunk = { metal = "TopMetal1", column_gap = 1, track = 2 }
+
+[[instance]]
+name = "ring"
+surround = true
+[instance.ring]
+kind = "substrate"
+width = 0.5
