@@ -138,16 +138,17 @@ impl Block {
         Ok(block)
     }
 
-    /// Refuse a name given twice, an unknown instance in a net and a port no net reaches
+    /// Refuse a name given twice, an unknown instance in a net and a port no net reaches.
+    /// SPICE reads names without their case, so names that differ only in case clash.
     fn check_names(&self) -> Result<()> {
         let file = &self.file;
         let mut seen = BTreeSet::new();
         for instance in &self.instances {
-            if !seen.insert(instance.name.as_str()) {
+            if !seen.insert(instance.name.to_lowercase()) {
                 return Err(Error::design(
                     file,
                     &format!("instance {}", instance.name),
-                    "two instances have this name",
+                    "two instances have this name, when case is not counted",
                 ));
             }
         }
@@ -172,11 +173,11 @@ impl Block {
         }
         let mut seen = BTreeSet::new();
         for net in &self.nets {
-            if !seen.insert(net.name.as_str()) {
+            if !seen.insert(net.name.to_lowercase()) {
                 return Err(Error::design(
                     file,
                     &format!("net {}", net.name),
-                    "two nets have this name",
+                    "two nets have this name, when case is not counted",
                 ));
             }
             for pin in net.pins.iter().chain(&net.label_pins) {
@@ -221,11 +222,11 @@ impl Block {
         }
         let mut seen = BTreeSet::new();
         for port in &self.ports {
-            if !seen.insert(port.as_str()) {
+            if !seen.insert(port.to_lowercase()) {
                 return Err(Error::design(
                     file,
                     &format!("port {}", port),
-                    "given twice",
+                    "given twice, when case is not counted",
                 ));
             }
             if !self.nets.iter().any(|net| &net.name == port) {
@@ -233,6 +234,26 @@ impl Block {
                     file,
                     &format!("port {}", port),
                     "no net reaches it (a port is the net of the same name)",
+                ));
+            }
+        }
+        // The ring check reads a ring's label from the block's own cell
+        if let Some(ring) = self
+            .instances
+            .iter()
+            .find(|instance| instance.place == Place::Surround)
+        {
+            let labelled = self
+                .nets
+                .iter()
+                .any(|net| net.label_pins.iter().any(|pin| pin.instance == ring.name));
+            if !labelled {
+                return Err(Error::design(
+                    file,
+                    &format!("instance {}", ring.name),
+                    format!(
+                        "the ring's pin must be among the label_pins of its net, since the ring check reads the label from the block's own cell"
+                    ),
                 ));
             }
         }
@@ -333,19 +354,21 @@ fn names(value: Option<&toml::Value>, key: &str, file: &Path) -> Result<Vec<Stri
 
 /// A whole number of a table, from 0 to MOST_COUNT
 fn index(table: &toml::Table, key: &str, name: &str, file: &Path) -> Result<Option<usize>> {
+    // A gap lies beside a row or column, so the last gap is one past the last line
+    let most = if key.ends_with("_gap") {
+        MOST_COUNT
+    } else {
+        MOST_COUNT - 1
+    };
     match table.get(key) {
         None => Ok(None),
-        Some(toml::Value::Integer(value)) if (0..MOST_COUNT).contains(value) => {
+        Some(toml::Value::Integer(value)) if (0..=most).contains(value) => {
             Ok(Some(*value as usize))
         }
         Some(toml::Value::Integer(value)) => Err(Error::design(
             file,
             &format!("{}.{}", name, key),
-            format!(
-                "{} is not a whole number from 0 to {}",
-                value,
-                MOST_COUNT - 1
-            ),
+            format!("{} is not a whole number from 0 to {}", value, most),
         )),
         Some(_) => Err(Error::design(
             file,
@@ -495,6 +518,13 @@ fn instance(item: &toml::Value, position: usize, file: &Path) -> Result<Instance
                     file,
                     &format!("{}.surround", name),
                     "only a guard ring can surround the block",
+                ));
+            }
+            if params.get("well").and_then(toml::Value::as_str) == Some("filled") {
+                return Err(Error::design(
+                    file,
+                    &format!("{}.ring.well", name),
+                    "a surrounding ring keeps a band well, because a filled well would put every instance inside it in the ring's NWell",
                 ));
             }
             for key in ["inner_width", "inner_height"] {

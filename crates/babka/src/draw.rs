@@ -1182,17 +1182,50 @@ pub fn stack_length(tech: &Tech, lower: usize, upper: usize, width: i64) -> Resu
 
 impl Canvas {
     /// Via stack between two metals over an area: a pad on every metal from
-    /// lower to upper and an array of cuts in each via between them
-    pub fn via_stack(&mut self, tech: &Tech, lower: usize, upper: usize, area: Rect) -> Result<()> {
+    /// lower to upper and an array of cuts in each via between them. Where
+    /// the area of earlier cuts of a via of the same net overlaps this one,
+    /// the pads overlap and those cuts join them, so no second array is drawn.
+    pub fn via_stack(
+        &mut self,
+        tech: &Tech,
+        (lower, upper): (usize, usize),
+        area: Rect,
+        earlier: &mut Vec<(&'static str, Rect)>,
+    ) -> Result<()> {
         for metal in lower..=upper {
             self.add(metal_layer(metal), area);
         }
         for metal in lower..upper {
             let (cut, enclosure) = via_above(tech, metal)?;
-            self.cuts(&cut, area.grow(-enclosure), tech.mfg_grid);
+            let room = area.grow(-enclosure);
+            let gaps: Vec<i64> = earlier
+                .iter()
+                .filter(|(layer, _)| *layer == cut.layer)
+                .map(|(_, cuts)| rect_gap(cuts, &room))
+                .collect();
+            if let Some(gap) = gaps
+                .iter()
+                .find(|gap| **gap > 0 && **gap < cut.array_space.max(cut.space))
+            {
+                return Err(Error::Layout(format!(
+                    "two via stacks come {} nm apart on {}, too close for both cut arrays and too far to share one",
+                    gap, cut.layer
+                )));
+            }
+            if !gaps.contains(&0) {
+                self.cuts(&cut, room, tech.mfg_grid);
+                earlier.push((cut.layer, room));
+            }
         }
         Ok(())
     }
+}
+
+/// Larger of the x and y gaps between two rectangles, zero where they overlap
+fn rect_gap(first: &Rect, second: &Rect) -> i64 {
+    let dx = (second.x0 - first.x1).max(first.x0 - second.x1).max(0);
+    let dy = (second.y0 - first.y1).max(first.y0 - second.y1).max(0);
+    dx.max(dy)
 }
 
 /// x extent of a strap of a given width centred near x, on the manufacturing grid

@@ -8,7 +8,7 @@ use crate::design::Design;
 use crate::draw::{metal_layer, stack_length, stack_pad, Canvas, MetalRules, METALS};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Orientation, Placed, Rect, Shape};
-use crate::input::check_outline;
+use crate::input::{check_grid, check_outline};
 use crate::tech::{ceil_to, floor_to, Tech};
 
 /// Default trunk width on Metal1 to Metal5; the top metals take their least width
@@ -341,6 +341,14 @@ fn in_instance(err: Error, instance: &Instance) -> Error {
     }
 }
 
+/// A drawing error of a net's routes, named with the block and the net
+fn in_net(block: &Block, net: &Net, err: Error) -> Error {
+    match err {
+        Error::Layout(message) => refuse(block, &format!("net {}", net.name), message),
+        other => other,
+    }
+}
+
 fn refuse(block: &Block, key: &str, message: impl Into<String>) -> Error {
     Error::design(&block.file, key, message)
 }
@@ -423,6 +431,16 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
         )
         .map_err(|err| in_instance(err, instance))
     };
+    if let Some(instance) = surround {
+        let name = format!("{}_{}", block.cell, instance.name);
+        if cells.iter().any(|cell| cell.name == name) {
+            return Err(refuse(
+                block,
+                &format!("instance {}", instance.name),
+                format!("cell name {} is taken by another cell of the block", name),
+            ));
+        }
+    }
     let ring_probe = match surround {
         Some(instance) => Some(
             ring_design(grid, grid)?
@@ -565,11 +583,14 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
             let trunk_metal = metal_index(trunk.metal).expect("trunk metals are known");
             let trunk_rules = MetalRules::read(tech, trunk_metal)?;
             if let Some(given) = net.width {
+                check_grid(tech, &block.file, &format!("{}.width", net.name), given)?;
                 if given < trunk_rules.width {
                     return Err(Error::Rule {
                         file: block.file.clone(),
                         key: format!("{}.width", net.name),
-                        rule: if trunk_metal == 0 { "M1.a" } else { "Mn.a" }.into(),
+                        rule: ["M1.a", "Mn.a", "Mn.a", "Mn.a", "Mn.a", "TM1.a", "TM2.a"]
+                            [trunk_metal]
+                            .into(),
                         message: format!(
                             "{} nm is narrower than the {} nm that {} needs",
                             given, trunk_rules.width, trunk.metal
@@ -630,21 +651,24 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     let mut gap_room: BTreeMap<Gap, (i64, i64, i64)> = BTreeMap::new();
     for (gap, list) in tracks.iter_mut() {
         let mut position = 0;
+        let mut previous: Option<usize> = None;
         for index in 0..list.len() {
-            if index > 0 {
+            if list[index].width == 0 {
+                list[index].start = position;
+                continue;
+            }
+            if let Some(before) = previous {
                 let mut space = 0;
                 for layer in list[index].layers.clone() {
-                    if list[index - 1].layers.contains(&layer) {
+                    if list[before].layers.contains(&layer) {
                         space = space.max(space_of(layer)?);
                     }
-                }
-                if list[index].width == 0 || list[index - 1].width == 0 {
-                    space = 0;
                 }
                 position += space;
             }
             list[index].start = position;
             position += list[index].width;
+            previous = Some(index);
         }
         let used = position;
         let layers: Vec<&str> = list.iter().flat_map(|track| track.layers.clone()).collect();
@@ -697,31 +721,37 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     let rules = clearance_rules(tech)?;
     let mut column_gaps = vec![0; columns + 1];
     let mut row_gaps = vec![0; rows + 1];
-    for (first, one) in slots.iter().enumerate() {
-        for (second, other) in slots.iter().enumerate() {
-            let ((row_a, column_a), (row_b, column_b)) = (slot(one), slot(other));
-            if column_b == column_a + 1 {
-                let extra_a = widths[column_a] - cells[first].outline.width() - inset(first);
-                let extra_b = inset(second);
-                let need = clearance(&rules, &margins[first], &margins[second], |a, b| {
-                    (a.right + extra_a, b.left + extra_b)
-                });
-                column_gaps[column_b] = column_gaps[column_b].max(need);
-            }
-            if row_b == row_a + 1 {
-                let extra_a = heights[row_a] - cells[first].outline.height();
-                let need = clearance(&rules, &margins[first], &margins[second], |a, b| {
-                    (a.top + extra_a, b.bottom)
-                });
-                row_gaps[row_b] = row_gaps[row_b].max(need);
-            }
-        }
-    }
     for (gap, (low, used, high)) in &gap_room {
         let room = low + used + high;
         match gap {
             Gap::Column(gap) => column_gaps[*gap] = column_gaps[*gap].max(room),
             Gap::Row(gap) => row_gaps[*gap] = row_gaps[*gap].max(room),
+        }
+    }
+
+    // Neighbours across empty rows or columns keep the kit spacing too, so
+    // the shortfall goes into the gap next to the farther one
+    let next = |used: &[i64], from: usize| (from + 1..used.len()).find(|line| used[*line] > 0);
+    for (first, one) in slots.iter().enumerate() {
+        for (second, other) in slots.iter().enumerate() {
+            let ((row_a, column_a), (row_b, column_b)) = (slot(one), slot(other));
+            if next(&widths, column_a) == Some(column_b) {
+                let extra_a = widths[column_a] - cells[first].outline.width() - inset(first);
+                let extra_b = inset(second);
+                let need = clearance(&rules, &margins[first], &margins[second], |a, b| {
+                    (a.right + extra_a, b.left + extra_b)
+                });
+                let have: i64 = column_gaps[column_a + 1..=column_b].iter().sum();
+                column_gaps[column_b] += (need - have).max(0);
+            }
+            if next(&heights, row_a) == Some(row_b) {
+                let extra_a = heights[row_a] - cells[first].outline.height();
+                let need = clearance(&rules, &margins[first], &margins[second], |a, b| {
+                    (a.top + extra_a, b.bottom)
+                });
+                let have: i64 = row_gaps[row_a + 1..=row_b].iter().sum();
+                row_gaps[row_b] += (need - have).max(0);
+            }
         }
     }
     for gap in column_gaps.iter_mut().chain(row_gaps.iter_mut()) {
@@ -813,6 +843,7 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
             runs.push(run);
         }
         let mut shapes: Vec<Shape> = Vec::new();
+        let mut cut_areas: Vec<(&'static str, Rect)> = Vec::new();
         let mut joined = Pieces::new(runs.len());
         for pin in &net.pins {
             let pins = part(&pin.instance).pin_shapes(&pin.pin);
@@ -830,7 +861,10 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
                     (*metal).max(runs[*run].metal),
                 );
                 let mut stack_canvas = Canvas::default();
-                stack_canvas.via_stack(tech, lower, upper, runs[*run].flip(*stack))?;
+                let area = runs[*run].flip(*stack);
+                stack_canvas
+                    .via_stack(tech, (lower, upper), area, &mut cut_areas)
+                    .map_err(|err| in_net(block, net, err))?;
                 shapes.extend(stack_canvas.shapes);
                 joined.join(joins[0].0, *run);
             }
@@ -865,7 +899,9 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
                         floor_to(pad.y0, mfg) + pad.height(),
                     );
                     let mut stack_canvas = Canvas::default();
-                    stack_canvas.via_stack(tech, lower, upper, pad)?;
+                    stack_canvas
+                        .via_stack(tech, (lower, upper), pad, &mut cut_areas)
+                        .map_err(|err| in_net(block, net, err))?;
                     shapes.extend(stack_canvas.shapes);
                     joined.join(first, second);
                 }
@@ -941,10 +977,18 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     }
 
     // Outline at the origin, round the ring where there is one
-    let outline = parts
+    let bounds = parts
         .iter()
         .map(|part| part.placed.outline())
+        .chain(canvas.shapes.iter().map(|shape| shape.rect))
+        .chain(canvas.pins.iter().map(|pin| pin.rect))
         .fold(area, |acc, rect| acc.union(&rect));
+    let outline = Rect::new(
+        floor_to(bounds.x0, grid),
+        floor_to(bounds.y0, grid),
+        ceil_to(bounds.x1, grid),
+        ceil_to(bounds.y1, grid),
+    );
     canvas.add("prBoundary.boundary", outline);
     let mut cell = Cell {
         name: block.cell.clone(),
@@ -1007,7 +1051,7 @@ fn placed_shapes(placed: &Placed) -> Vec<(Shape, usize)> {
 fn check_routes(block: &Block, tech: &Tech, routes: &[Route]) -> Result<()> {
     for (index, first) in routes.iter().enumerate() {
         for second in &routes[index + 1..] {
-            if first.net == second.net || first.shape.layer != second.shape.layer {
+            if first.shape.layer != second.shape.layer {
                 continue;
             }
             let metal = (0..METALS.len())
@@ -1016,6 +1060,20 @@ fn check_routes(block: &Block, tech: &Tech, routes: &[Route]) -> Result<()> {
             let rules = MetalRules::read(tech, metal)?;
             let space = rules.space_between(first.shape.rect, second.shape.rect);
             let gap = distance(&first.shape.rect, &second.shape.rect);
+            if first.net == second.net {
+                let bridged = routes.iter().any(|route| {
+                    route.net == first.net
+                        && route.shape.layer == first.shape.layer
+                        && covers(
+                            &route.shape.rect,
+                            &between(&first.shape.rect, &second.shape.rect),
+                        )
+                });
+                if gap > 0.0 && gap < space as f64 && !bridged {
+                    return Err(notch(block, first, &second.shape, gap, space, metal));
+                }
+                continue;
+            }
             if gap < space as f64 {
                 let (a, b) = (&block.nets[first.net], &block.nets[second.net]);
                 let (x, y) = first.shape.rect.centre();
@@ -1048,6 +1106,45 @@ fn check_routes(block: &Block, tech: &Tech, routes: &[Route]) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// The space between two rectangles that do not touch: across the gap, and
+/// along the part where they face each other (a corner box where they do not)
+fn between(first: &Rect, second: &Rect) -> Rect {
+    let span = |a0: i64, a1: i64, b0: i64, b1: i64| {
+        if a1 <= b0 {
+            (a1, b0)
+        } else if b1 <= a0 {
+            (b1, a0)
+        } else {
+            (a0.max(b0), a1.min(b1))
+        }
+    };
+    let (x0, x1) = span(first.x0, first.x1, second.x0, second.x1);
+    let (y0, y1) = span(first.y0, first.y1, second.y0, second.y1);
+    Rect::new(x0, y0, x1, y1)
+}
+
+fn covers(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
+}
+
+/// Two shapes of one net that neither touch nor keep the kit spacing, with
+/// no shape of the net filling the space between them, leave a notch
+fn notch(block: &Block, route: &Route, other: &Shape, gap: f64, space: i64, metal: usize) -> Error {
+    let (x, y) = other.rect.centre();
+    refuse(
+        block,
+        &format!("net {}", block.nets[route.net].name),
+        format!(
+            "two of its own shapes on {} come within {:.0} nm near {:.3} {:.3} um without touching, a notch below the kit spacing of {} nm",
+            METALS[metal],
+            gap,
+            x as f64 / 1000.0,
+            y as f64 / 1000.0,
+            space
+        ),
+    )
 }
 
 fn gap_name(gap: Gap) -> String {
@@ -1098,6 +1195,25 @@ fn check_instances(block: &Block, tech: &Tech, routes: &[Route], parts: &[Part])
                 let own = carries
                     .get(piece)
                     .is_some_and(|nets| nets.contains(&route.net));
+                if own && gap > 0.0 {
+                    let space_between = between(&route.shape.rect, &shape.rect);
+                    let bridged = part
+                        .shapes
+                        .iter()
+                        .map(|(other, _)| other)
+                        .chain(
+                            routes
+                                .iter()
+                                .filter(|other| other.net == route.net)
+                                .map(|other| &other.shape),
+                        )
+                        .any(|other| {
+                            other.layer == shape.layer && covers(&other.rect, &space_between)
+                        });
+                    if !bridged {
+                        return Err(notch(block, route, shape, gap, space, metal));
+                    }
+                }
                 if own {
                     continue;
                 }

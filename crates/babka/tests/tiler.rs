@@ -315,3 +315,181 @@ fn readme_example_builds() {
         "the README's example differs from the case"
     );
 }
+
+// Cases of the review of the tiler (tests/cases/blocks/review)
+
+#[test]
+fn review_names_differing_in_case_are_refused() {
+    refuse(
+        "review/case_only_names.toml",
+        "net D1",
+        "two nets have this name, when case is not counted",
+    );
+}
+
+#[test]
+fn review_ring_cell_name_clash_names_the_instance() {
+    refuse(
+        "review/cell_name_clash.toml",
+        "instance ring",
+        "cell name clash_ring is taken by another cell of the block",
+    );
+}
+
+#[test]
+fn review_filled_surrounding_ring_is_refused() {
+    for file in ["review/ring_filled_nmos.toml", "review/ring_filled_pmos.toml"] {
+        refuse(file, "ring.ring.well", "a surrounding ring keeps a band well");
+    }
+}
+
+#[test]
+fn review_unlabelled_ring_is_refused() {
+    refuse(
+        "review/ring_unlabelled.toml",
+        "instance ring",
+        "the ring's pin must be among the label_pins of its net",
+    );
+}
+
+#[test]
+fn review_crowded_via_stacks_of_one_net_are_refused() {
+    refuse(
+        "review/same_net_notch.toml",
+        "net d",
+        "two via stacks come 200 nm apart on Via2.drawing",
+    );
+}
+
+#[test]
+fn review_top_metal_width_names_its_rule() {
+    refuse("review/top_metal_rule_name.toml", "g.width", "breaks kit rule TM1.a");
+}
+
+#[test]
+fn review_trunk_width_off_the_grid_is_refused() {
+    refuse(
+        "review/trunk_width_off_grid.toml",
+        "g.width",
+        "breaks kit rule grid: 503 nm is off the 5 nm manufacturing grid",
+    );
+}
+
+/// Least distance between the rectangles of two lists
+fn least_distance(first: &[Rect], second: &[Rect]) -> i64 {
+    let mut least = i64::MAX;
+    for a in first {
+        for b in second {
+            let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+            let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+            least = least.min(((dx * dx + dy * dy) as f64).sqrt() as i64);
+        }
+    }
+    least
+}
+
+#[test]
+fn review_neighbours_across_an_empty_line_keep_the_well_spacing() {
+    let tech = Tech::load_from(&pdk_root(), KIT_IHP).unwrap();
+    let spacing = tech.nm("NW_b1").unwrap();
+    for file in ["review/empty_column.toml", "review/empty_row.toml"] {
+        let (cell, _) = babka::draw(&case(file)).unwrap();
+        let wells: Vec<Vec<Rect>> = cell
+            .placed
+            .iter()
+            .map(|placed| {
+                placed
+                    .cell
+                    .flat_shapes()
+                    .into_iter()
+                    .filter(|shape| shape.layer == "NWell.drawing")
+                    .map(|shape| placed.place(shape.rect))
+                    .collect()
+            })
+            .collect();
+        let apart = least_distance(&wells[0], &wells[1]);
+        eprintln!("{}: NWell of the two arrays {} nm apart", file, apart);
+        assert!(apart >= spacing, "{} nm below NW.b1 of {} nm", apart, spacing);
+    }
+}
+
+#[test]
+fn review_outline_holds_every_route_shape() {
+    for (file, cell_name) in [
+        ("review/pads_outside.toml", "pads_outside"),
+        ("review/last_gap_bound.toml", "last_gap_bound"),
+        ("review/skipped_track.toml", "skipped_track"),
+    ] {
+        let (cell, _) = babka::draw(&case(file)).unwrap();
+        assert_eq!(cell.name, cell_name);
+        let outline = cell.outline;
+        eprintln!("{}: outline {:?}", cell_name, outline);
+        assert_eq!((outline.x0, outline.y0), (0, 0));
+        for shape in cell.flat_shapes() {
+            let rect = shape.rect;
+            assert!(
+                rect.x0 >= 0 && rect.y0 >= 0 && rect.x1 <= outline.x1 && rect.y1 <= outline.y1,
+                "{} {:?} outside {:?}",
+                shape.layer,
+                rect,
+                outline
+            );
+        }
+        for pin in &cell.pins {
+            assert!(pin.rect.x1 <= outline.x1 && pin.rect.y1 <= outline.y1);
+        }
+    }
+}
+
+#[test]
+fn review_overlapping_stacks_share_one_cut_array() {
+    let tech = Tech::load_from(&pdk_root(), KIT_IHP).unwrap();
+    let (cell, _) = babka::draw(&case("review/overlapping_stacks.toml")).unwrap();
+    let shapes = cell.flat_shapes();
+    for (layer, rule) in [
+        ("Via1.drawing", "V1_b"),
+        ("Via2.drawing", "Vn_b"),
+        ("Via3.drawing", "Vn_b"),
+        ("Via4.drawing", "Vn_b"),
+    ] {
+        let mut cuts: Vec<Rect> = shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
+            .collect();
+        cuts.sort_by_key(|rect| (rect.x0, rect.y0));
+        cuts.dedup();
+        let space = tech.nm(rule).unwrap();
+        for (index, cut) in cuts.iter().enumerate() {
+            let others: Vec<Rect> = cuts
+                .iter()
+                .enumerate()
+                .filter(|(other, _)| *other != index)
+                .map(|(_, rect)| *rect)
+                .collect();
+            let apart = least_distance(&[*cut], &others);
+            assert!(apart >= space, "{} cuts {} nm apart at {:?}", layer, apart, cut);
+        }
+    }
+}
+
+#[test]
+fn review_ring_on_another_net_is_closed_under_its_port() {
+    let (scratch, _) = build_case("review/ring_net_not_vss.toml", "ring_net_not_vss");
+    let gds = scratch.path().join("out/ring_net_not_vss.gds");
+    let output = run_babka(
+        &[
+            "check-rings".as_ref(),
+            gds.as_os_str(),
+            "--cell".as_ref(),
+            "ring_net_not_vss".as_ref(),
+            "--port".as_ref(),
+            "substrate=b".as_ref(),
+        ],
+        Some(&pdk_root()),
+        scratch.path(),
+    );
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    eprintln!("{}", stdout.trim_end());
+    assert_eq!(output.status.code(), Some(0), "{}", stdout);
+}

@@ -1,4 +1,4 @@
-# Nets d1 and D1 differ only in case: the tiler keeps them apart, but the subcircuit names one port twice for SPICE
+# Nets d1 and D1 differ only in case, which SPICE does not tell apart
 cell = "case_only_names"
 ports = ["d1", "D1", "g", "s", "b"]
 

@@ -1,4 +1,4 @@
-# A design file whose cell name equals the surrounding ring's cell (block_ring): refused by the GDS writer with no file, key or instance
+# A design file whose cell name equals the cell name the surrounding ring takes (block_ring)
 cell = "clash"
 ports = ["d", "g", "s", "vss"]
 

@@ -1,4 +1,4 @@
-# PMOS arrays on two well nets in columns 0 and 2, column 1 empty and no trunk between them: the columns abut
+# PMOS arrays on two well nets in columns 0 and 2, with column 1 empty and no trunk between them
 cell = "empty_column"
 ports = ["b1", "ga1", "da1", "s1", "b2", "ga2", "da2", "s2"]
 

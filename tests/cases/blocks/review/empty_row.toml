@@ -1,4 +1,4 @@
-# PMOS arrays on two well nets in rows 0 and 2, row 1 empty: the rows abut and NW.b1 fails
+# PMOS arrays on two well nets in rows 0 and 2, with row 1 empty
 cell = "empty_row"
 ports = ["d1", "d2", "g", "s", "b", "b2"]
 

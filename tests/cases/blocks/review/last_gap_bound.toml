@@ -1,4 +1,4 @@
-# An instance in column 999: the last column gap is 1000, which the trunk index bound refuses
+# An instance in column 999, whose trunk lies in the last column gap, 1000
 cell = "last_gap_bound"
 ports = ["d1", "d2", "g", "s", "b"]
 

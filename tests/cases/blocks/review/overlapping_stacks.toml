@@ -1,4 +1,4 @@
-# Net b on a TopMetal1 trunk joins the ring band and both body ties: their via stacks overlap, and the two cut arrays come closer than V1.b to V4.b
+# Net b on a TopMetal1 trunk joins the ring band and both body ties, whose via stacks overlap
 cell = "overlapping_stacks"
 ports = ["d1", "d2", "g", "s", "b"]
 

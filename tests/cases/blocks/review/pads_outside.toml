@@ -1,4 +1,4 @@
-# Trunks on TopMetal1: the via stack pads of the pins near the bottom edge stick out below the outline and the LEF size
+# Trunks on TopMetal1, whose via stack pads near the bottom edge reach beyond the grid area
 cell = "pads_outside"
 ports = ["d1", "d2", "g", "s", "b"]
 

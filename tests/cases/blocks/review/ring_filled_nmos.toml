@@ -1,4 +1,4 @@
-# A filled n-well ring round two NMOS arrays: accepted, and its NWell covers the NMOS devices, which LVS finds shorted
+# A filled n-well ring round two NMOS arrays
 cell = "ring_filled_nmos"
 ports = ["d1", "d2", "g", "s", "b", "vdd"]
 

@@ -1,4 +1,4 @@
-# A filled n-well ring round two PMOS arrays whose wells are on net b, not vdd: accepted, and the shared NWell shorts b to vdd
+# A filled n-well ring round two PMOS arrays whose wells are on net b, not vdd
 cell = "ring_filled_pmos"
 ports = ["d1", "d2", "g", "s", "b", "vdd"]
 

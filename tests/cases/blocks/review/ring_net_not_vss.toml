@@ -1,4 +1,4 @@
-# A surrounding ring labelled through label_pins on its net b: check-rings expects the label vss and finds the ring open
+# A surrounding substrate ring labelled through label_pins on its net b rather than vss
 cell = "ring_net_not_vss"
 ports = ["d1", "d2", "g", "s", "b"]
 

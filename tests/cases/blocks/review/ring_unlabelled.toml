@@ -1,4 +1,4 @@
-# A surrounding ring on net b with no label pin: the tiler accepts it, and check-rings finds the ring open for want of a label
+# A surrounding ring on net b with no label pin
 cell = "ring_unlabelled"
 ports = ["d1", "d2", "g", "s", "b"]
 

@@ -1,4 +1,4 @@
-# A net joining a drain strap and the body tie: its Metal2 stack pad sits 55 nm from its own branch, a notch that M2.b refuses
+# A net joining a drain strap and the body tie, whose via stacks come closer than the cut spacing
 cell = "same_net_notch"
 ports = ["d", "g", "s"]
 

@@ -1,4 +1,4 @@
-# Track 2 of column gap 1 left unused: track 3 is laid against track 1 with no spacing, so the rail b is refused as crossing s
+# Track 2 of column gap 1 left unused between tracks 1 and 3
 cell = "skipped_track"
 ports = ["d1", "d2", "g", "s", "b"]
 

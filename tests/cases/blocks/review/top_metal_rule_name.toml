@@ -1,4 +1,4 @@
-# Net g on TopMetal1 with width 1.0: refused under Mn.a, though the TopMetal1 rule is TM1.a
+# Net g on a TopMetal1 trunk of width 1.0 um, below the least width of TopMetal1
 cell = "top_metal_rule_name"
 ports = ["d1", "d2", "g", "s", "b"]
 

@@ -1,4 +1,4 @@
-# Trunk g with width 0.503 um: accepted, and the trunk edge falls off the 5 nm grid (metal3_drw_Offgrid)
+# Trunk g with a width of 0.503 um, off the 5 nm grid
 cell = "trunk_width_off_grid"
 ports = ["d1", "d2", "g", "s", "b"]
 
