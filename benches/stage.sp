@@ -26,10 +26,10 @@ xmout_b sn ibias vss vss sg13_lv_nmos w=60u l=0.5u ng=60
 xma dp inp sp vss sg13_lv_nmos w=16u l=0.13u ng=16
 xmb dn inn sn vss sg13_lv_nmos w=16u l=0.13u ng=16
 xmr sp vgr sn vss sg13_lv_nmos w=4u l=0.13u ng=4
-xr1_1 vdd r1_1 vss rppd w=2u l=4u
-xr1_2 r1_1 dp vss rppd w=2u l=4u
-xr2_1 vdd r2_1 vss rppd w=2u l=4u
-xr2_2 r2_1 dn vss rppd w=2u l=4u
+xr1_1 vdd r1_1 vss rppd w=2u l=2u
+xr1_2 r1_1 dp vss rppd w=2u l=2u
+xr2_1 vdd r2_1 vss rppd w=2u l=2u
+xr2_2 r2_1 dn vss rppd w=2u l=2u
 xc1_1 outp dp cap_cmim w=7u l=7u
 xc1_2 outp dp cap_cmim w=7u l=7u
 xc1_3 outp dp cap_cmim w=7u l=7u
@@ -48,10 +48,10 @@ xmout_b sn ibias vss vss sg13_lv_nmos w=120u l=0.5u ng=60
 xma dp inp sp vss sg13_lv_nmos w=32u l=0.13u ng=16
 xmb dn inn sn vss sg13_lv_nmos w=32u l=0.13u ng=16
 xmr sp vgr sn vss sg13_lv_nmos w=8u l=0.13u ng=4
-xr1_1 vdd r1_1 vss rppd w=2u l=4u
-xr1_2 r1_1 dp vss rppd w=2u l=4u
-xr2_1 vdd r2_1 vss rppd w=2u l=4u
-xr2_2 r2_1 dn vss rppd w=2u l=4u
+xr1_1 vdd r1_1 vss rppd w=2u l=2u
+xr1_2 r1_1 dp vss rppd w=2u l=2u
+xr2_1 vdd r2_1 vss rppd w=2u l=2u
+xr2_2 r2_1 dn vss rppd w=2u l=2u
 xc1_1 outp dp cap_cmim w=7u l=7u
 xc1_2 outp dp cap_cmim w=7u l=7u
 xc1_3 outp dp cap_cmim w=7u l=7u
@@ -70,10 +70,10 @@ xmout_b sn ibias vss vss sg13_lv_nmos w=240u l=0.5u ng=60
 xma dp inp sp vss sg13_lv_nmos w=64u l=0.13u ng=16
 xmb dn inn sn vss sg13_lv_nmos w=64u l=0.13u ng=16
 xmr sp vgr sn vss sg13_lv_nmos w=16u l=0.13u ng=4
-xr1_1 vdd r1_1 vss rppd w=2u l=4u
-xr1_2 r1_1 dp vss rppd w=2u l=4u
-xr2_1 vdd r2_1 vss rppd w=2u l=4u
-xr2_2 r2_1 dn vss rppd w=2u l=4u
+xr1_1 vdd r1_1 vss rppd w=2u l=2u
+xr1_2 r1_1 dp vss rppd w=2u l=2u
+xr2_1 vdd r2_1 vss rppd w=2u l=2u
+xr2_2 r2_1 dn vss rppd w=2u l=2u
 xc1_1 outp dp cap_cmim w=7u l=7u
 xc1_2 outp dp cap_cmim w=7u l=7u
 xc1_3 outp dp cap_cmim w=7u l=7u

@@ -418,7 +418,7 @@ def load_design(path):
 
 # Block descriptions
 
-INSTANCE_KEYS = {"name", "row", "column", "orientation", "surround", "design"}
+INSTANCE_KEYS = {"name", "row", "column", "orientation", "align", "surround", "design"}
 NET_KEYS = {"name", "pins", "trunk", "width", "rail", "label_pins"}
 PIN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\.([A-Za-z_][A-Za-z0-9_]*)")
 

@@ -28,9 +28,10 @@ def stand_in(cell, gain=1.0, extra=()):
     gain is that of the plain stand-in plus 20 log10(gain) at every frequency.
     """
     text = (CASES / f"{cell}.spice").read_text()
-    block = f"xcaps outp dp outn dn vss {cell}_caps"
-    assert block in text
-    text = text.replace(block, f"xcaps outp_inner dp outn_inner dn vss {cell}_caps")
+    for side in ("p", "n"):
+        block = f"xcaps_{side} out{side} d{side} {cell}_caps_{side}"
+        assert block in text
+        text = text.replace(block, f"xcaps_{side} out{side}_inner d{side} {cell}_caps_{side}")
     lines = [
         "rload_p outp_inner vss 1meg", "rload_n outn_inner vss 1meg",
         "cload_p outp_inner vss 100f", "cload_n outn_inner vss 100f",
@@ -194,8 +195,9 @@ def test_dead_output_leaves_no_figure(tmp_path, report, cell):
                    "prints a loss of 0 dB; only LVS sees the swap")
 def test_swapped_outputs_move_figure(tmp_path, report):
     plain_text = (CASES / "stage_small.spice").read_text()
-    text = plain_text.replace("xcaps outp dp outn dn vss stage_small_caps",
-                              "xcaps outn dp outp dn vss stage_small_caps")
+    text = (plain_text.replace("xcaps_p outp dp", "xcaps_p outq dp")
+            .replace("xcaps_n outn dn", "xcaps_n outp dn")
+            .replace("xcaps_p outq dp", "xcaps_p outn dp"))
     assert text != plain_text
     figures = run_bench(tmp_path, {"stage_small": text})
     report(f"swapped outputs: gain_loss_db = {figures['gain_loss_db']:.3g}")

@@ -62,8 +62,8 @@ def test_gain_matches_hand_calculation(point, report):
     printed = 10 ** (point[f"stage_{SIZE}_kit_gain_100mhz_db"] / 20)
 
     # Work out g_m R_L / (1 + g_m R_MR / 2) and the output divider
-    # MR sits at Vds = 0, so its resistance is 1/gds there. The pole at the drain (about 1.5 GHz,
-    # 1.1 kohm against some 100 fF) costs 0.2 % at 100 MHz and is left out.
+    # MR sits at Vds = 0, so its resistance is 1/gds there. The pole at the drain (about 3 GHz,
+    # 590 ohm against some 90 fF) costs 0.1 % at 100 MHz and is left out.
     simple = gm * load / (1 + gm * control / 2) * divider
 
     # Add the body effect and the input device's output resistance
@@ -78,8 +78,8 @@ def test_gain_matches_hand_calculation(point, report):
            f"with gmb and ro {full:.4f} ({20 * math.log10(full):.3f} dB)")
 
     # Hold the simple form to 0.7 to 1.02 of it
-    # gmb raises the degeneration by about 10 % and ro is only 2.4 R_L, and both lower the gain,
-    # so the deck prints 0.78 of the simple form. A factor of 2 either way falls outside.
+    # gmb raises the degeneration by about 10 % and ro is only 5.5 R_L, and both lower the gain,
+    # so the deck prints 0.87 of the simple form. A factor of 2 either way falls outside.
     assert 0.7 < printed / simple < 1.02
 
     # Hold the full form to 5 %, which tells R_MR / 2 from R_MR (30 % less gain)

@@ -410,7 +410,15 @@ fn instance(item: &toml::Value, position: usize, file: &Path) -> Result<Instance
         .filter(|key| PRIMITIVES.contains(&key.as_str()))
         .collect();
     for key in table.keys() {
-        let known = ["name", "design", "row", "column", "orientation", "surround"];
+        let known = [
+            "name",
+            "design",
+            "row",
+            "column",
+            "orientation",
+            "align",
+            "surround",
+        ];
         if !known.contains(&key.as_str()) && !kinds.contains(&key) {
             return Err(Error::design(
                 file,

@@ -338,8 +338,15 @@ fn review_ring_cell_name_clash_names_the_instance() {
 
 #[test]
 fn review_filled_surrounding_ring_is_refused() {
-    for file in ["review/ring_filled_nmos.toml", "review/ring_filled_pmos.toml"] {
-        refuse(file, "ring.ring.well", "a surrounding ring keeps a band well");
+    for file in [
+        "review/ring_filled_nmos.toml",
+        "review/ring_filled_pmos.toml",
+    ] {
+        refuse(
+            file,
+            "ring.ring.well",
+            "a surrounding ring keeps a band well",
+        );
     }
 }
 
@@ -363,7 +370,11 @@ fn review_crowded_via_stacks_of_one_net_are_refused() {
 
 #[test]
 fn review_top_metal_width_names_its_rule() {
-    refuse("review/top_metal_rule_name.toml", "g.width", "breaks kit rule TM1.a");
+    refuse(
+        "review/top_metal_rule_name.toml",
+        "g.width",
+        "breaks kit rule TM1.a",
+    );
 }
 
 #[test]
@@ -409,7 +420,12 @@ fn review_neighbours_across_an_empty_line_keep_the_well_spacing() {
             .collect();
         let apart = least_distance(&wells[0], &wells[1]);
         eprintln!("{}: NWell of the two arrays {} nm apart", file, apart);
-        assert!(apart >= spacing, "{} nm below NW.b1 of {} nm", apart, spacing);
+        assert!(
+            apart >= spacing,
+            "{} nm below NW.b1 of {} nm",
+            apart,
+            spacing
+        );
     }
 }
 
@@ -468,7 +484,13 @@ fn review_overlapping_stacks_share_one_cut_array() {
                 .map(|(_, rect)| *rect)
                 .collect();
             let apart = least_distance(&[*cut], &others);
-            assert!(apart >= space, "{} cuts {} nm apart at {:?}", layer, apart, cut);
+            assert!(
+                apart >= space,
+                "{} cuts {} nm apart at {:?}",
+                layer,
+                apart,
+                cut
+            );
         }
     }
 }
