@@ -664,6 +664,101 @@ A description that cannot be drawn is refused with exit status 2 and no view wri
 
 Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive.
 
+## The stage
+
+The tiler's first block is a degenerated differential stage, the core of the VGA's candidate D cell, built from every primitive kind. An NMOS common-centroid pair with separate sources (pair) carries the input, a one-device MOS array between its sources (mr) sets the degeneration from the control vgr, two current mirrors (tail_a and tail_b) make the two tail sinks from the one reference current into ibias, two rppd load resistors in one array (loads) go to vdd, and two cap_cmim arrays of one capacitor each (caps_p and caps_n) couple the drains to the outputs. A substrate ring surrounds everything, and the stage has no PMOS or n-well part. The description is designs/blocks/stage.toml, and the size files stage_small.toml, stage_medium.toml and stage_large.toml change only the finger width of the transistors.
+
+| Port | Function |
+|---|---|
+| vdd, vss | 1.2 V supply and ground, the only net on the substrate ring |
+| inp, inn | differential input, gates of the pair |
+| outp, outn | differential output, top plates of the coupling capacitors |
+| vgr | gate of the degeneration device |
+| ibias | 50 uA reference current sunk into the block, 25 uA in each mirror's diode |
+
+| Instance | Primitive | Small | Medium | Large |
+|---|---|---|---|---|
+| tail_a, tail_b | mirror, ratio 15, 2 reference units, l = 0.5 um | 4u and 60u | 8u and 120u | 16u and 240u |
+| pair | pair, 16 fingers per device, l = 0.13 um, straps 1 um | 16u | 32u | 64u |
+| mr | mos_array AAAA, l = 0.13 um | 4u | 8u | 16u |
+| loads | resistors, 2 segments of 2 um x 2 um in series each, 587 ohm at tt | same | same | same |
+| caps_p, caps_n | capacitors, 4 units of 7 um x 7 um each, no dummies, 298.5 fF at typ | same | same | same |
+| Outline | | 120 x 61 um | 120 x 62 um | 120 x 67.5 um |
+
+The mirrors' ratio of 15 turns each diode's 25 uA into 375 uA per side, so the stage draws 0.72 mA (small), 0.77 mA (medium) and 0.84 mA (large) at tt. The sinks' drains follow the input devices' source voltage, which rises with their width, and at l = 0.5 um the copied current moves with it by 6 % to 8 % per 100 mV. The input common mode of 1.0 V covers the small stage's gate-source voltage and its sink's Vdsat at ss_hot with 120 mV to spare.
+
+The loads were first sized at 1.1 kohm, where the stage had 3.9 dB of gain at 100 MHz (medium, tt). The drain pole then lay near 1.8 GHz, below the 2.2 GHz per cell of the VGA plan, and every femtofarad of extracted wiring cost about 0.03 dB at 1 GHz. With one shared capacitor array and a single column of instances, the extracted stages lost up to 4.1 dB at 1 GHz in the bench below. These changes took the loss inside the limit:
+
+| Change | Worst loss at tt (dB) |
+|---|---|
+| first layout: one column, one capacitor array with a dummy ring, 1.1 kohm loads | 4.08 |
+| the pair's drains, loads and capacitors next to one gap, the tails in a column of their own, dp and dn apart, two capacitor arrays without dummies, outputs on TopMetal1, pair straps of 0.5 um | 1.61 |
+| loads of 590 ohm, which put the drain pole near 3.5 GHz, and pair straps of 1 um, which lower the resistance in series with MR | 0.73 |
+
+Each figure is the largest loss over the three sizes in `signoff sim` runs of the bench at tt during this issue. At the middle step the extracted netlists with every wiring resistance set to 1 milliohm still lost 1.18 dB at 1 GHz, and with every wiring capacitance removed 0.48 dB, so capacitance at the drains was the larger part. At 590 ohm the stage has -1.1 dB of gain at 100 MHz (medium, tt) with vgr = 1.1 V, near the middle of a VGA cell's range, and the drain pole lies above the plan's 2.2 GHz.
+
+The placement, from the lower left:
+
+| Row | Column 0 | Column 1 | Column 2 |
+|---|---|---|---|
+| 2 | | loads | caps_n |
+| 1 | tail_b | pair | caps_p |
+| 0 | tail_a | mr (left) | |
+
+| Gap | Tracks from the left |
+|---|---|
+| column gap 0 | vss rail, ibias |
+| column gap 1 | sp, sn (1 um wide), vdd rail |
+| column gap 2 | dp, inp, inn, dn, vgr, vss rail |
+| column gap 3 | outp, outn on TopMetal1 |
+
+vss runs as two rails, one each side of the core, which the surrounding ring joins, so every body tie reaches a rail on its own side. mr stands at the left of its column, next to the source trunks, which keeps the degeneration's wiring short. The inputs lie between the two drain trunks, so dp and dn do not run side by side.
+
+| Check | Result (sign-off run on commit 31af3f1) |
+|---|---|
+| drc | no violation on all three sizes |
+| lvs | 19 devices and 8 ports match on all three sizes |
+| pex | 295.0, 319.0 and 365.1 fF of wiring (small, medium, large) |
+| lef | pins and size pass |
+| stage_gain_loss | 0.796 dB at most, at ss_hot on stage_large |
+| ring check | `make check-rings`: 2 rings closed (the stage's ring and the loads' ring), each labelled vss |
+| Python reference | 19 devices of each size match their description |
+
+`babka build` takes 16 ms (small), 15 ms (medium) and 17 ms (large) for a stage, the mean of 20 runs each on this machine.
+
+## Bench stage
+
+benches/stage.sp instantiates stage_small, stage_medium and stage_large, and beside each the same circuit written from kit devices in the deck (stage_small_kit and so on). tests/python/test_stage_kit.py holds every kit circuit to its size file, device by device and terminal by terminal, through the Python reference. Every stage gets the same inputs and its own supply sense, reference and loads:
+
+| Node | Drive |
+|---|---|
+| inp, inn | 1.0 V, AC 0.5 and 0.5 at 180 degrees |
+| vgr | 1.1 V |
+| ibias | 50 uA from an ideal source |
+| outp, outn | 100 fF to ground and 1 Mohm to 1.0 V |
+
+The 1 Mohm bias resistors put the outputs' high-pass corner at 0.4 MHz, so at 100 MHz the coupling capacitor and the 100 fF form a plain divider of 0.749 (-2.51 dB). The deck prints, per size, `stage_<size>_gain_100mhz_db`, `stage_<size>_gain_1ghz_db`, the same with `_kit`, and `stage_<size>_loss_100mhz_db` and `stage_<size>_loss_1ghz_db` (kit gain minus block gain). It also prints each stage's supply current and the kit circuits' headroom (Vds - Vdsat of the sinks and of the input devices). The figure stage.gain_loss_db is the largest magnitude of the six losses, which the project's own row stage_gain_loss limits to 1 dB at tt, ss_hot and ff_cold. The magnitude is taken because signoff fails a figure that meets a lone max only by being negative, and an extracted stage with more gain than its kit circuit must count as well. The deck computes the figure itself, so the bench has no post script.
+
+The sign-off run on commit 31af3f1 printed, in dB:
+
+| Corner | Size | Gain 100 MHz, extracted / kit | Gain 1 GHz, extracted / kit | Loss 100 MHz / 1 GHz |
+|---|---|---|---|---|
+| tt | small | -3.809 / -3.768 | -4.630 / -4.126 | 0.042 / 0.504 |
+| tt | medium | -1.188 / -1.091 | -2.134 / -1.504 | 0.098 / 0.630 |
+| tt | large | 1.344 / 1.487 | 0.221 / 0.950 | 0.143 / 0.729 |
+| ss_hot | small | -3.586 / -3.548 | -4.555 / -3.986 | 0.037 / 0.569 |
+| ss_hot | medium | -0.978 / -0.890 | -2.089 / -1.390 | 0.089 / 0.699 |
+| ss_hot | large | 1.550 / 1.681 | 0.242 / 1.038 | 0.131 / 0.796 |
+| ff_cold | small | -4.033 / -3.983 | -4.719 / -4.273 | 0.050 / 0.445 |
+| ff_cold | medium | -1.257 / -1.141 | -2.060 / -1.481 | 0.115 / 0.578 |
+| ff_cold | large | 1.383 / 1.552 | 0.413 / 1.100 | 0.169 / 0.687 |
+
+The kit circuits' sinks keep 127 mV (small), 221 mV and 291 mV above Vdsat at ss_hot, and their input devices 343 mV or more. The supply current of each extracted stage lies within 0.8 % of its kit circuit's.
+
+tests/python/test_stage_hand.py compares the printed 100 MHz gain of stage_medium_kit at tt with a hand calculation from its operating point: g_m = 4.511 mS, R_L = 586.9 ohm (the load's drop over its current), R_MR = 427.7 ohm (1/gds of MR at Vds = 0) and the output divider of 0.749. g_m R_L/(1 + g_m R_MR/2) times the divider gives 1.009 (0.08 dB), and the deck prints 0.882 (-1.09 dB), 0.87 of it, because the body effect (g_mb = 0.434 mS) adds to the degeneration and the input device's output resistance is only 5.5 R_L. With both terms the hand calculation gives 0.860 (-1.32 dB), within 3 %. The test holds the simple form to 0.7 to 1.02 of the printed gain, which a factor of 2 either way breaks, and the full form to 5 %, which tells R_MR/2 from R_MR.
+
+tests/python/test_stage_bench.py runs the deck on hand-written stand-ins in tests/cases/stage_bench, which copy each stage's output times a chosen gain, and checks a loss just past and just inside 1 dB in both signs, the worst size and the worst frequency in both orders, and a missing cell, a cell without a port and a dead output, which leave no figure. Its listed miss is a stage with outp and outn exchanged, which prints a loss of 0 dB because the bench compares magnitudes. LVS is the check that sees such a swap.
+
 ## Bench mos
 
 benches/mos.sp measures every MOS array of the library at |Vgs| = |Vds| = 0.8 V. Each array drives all its devices in parallel, and beside it a single sg13_lv_nmos or sg13_lv_pmos of the same total width, length and finger count sits directly on the deck's sources (w = 64 um, l = 0.5 um, ng = 32 for nmos_array_large). The NMOS arrays have their sources and bodies at 0 V and their gates and drains at 0.8 V. The PMOS arrays have their sources and bodies on a 1.2 V supply and their gates and drains at 0.4 V. Every drain has a sense source of its own, and the deck prints `<cell>_idsat_ref_ma` and `<cell>_idsat_array_ma`.
@@ -836,9 +931,10 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 |---|---|
 | crates/babka | the Rust library and the babka program |
 | designs/primitives | design files of the primitive cells |
+| designs/blocks | block descriptions and size files of the tiler's blocks |
 | python | the Python reference, which computes each cell's devices from its design file or block description apart from the Rust netlister, and the centroid check |
 | tests | pytest tests, their cases, and the patches and scripts of the faults (tests/faults) |
-| benches | ngspice testbenches (mos, mirror, pair, resistors, capacitors) and their post scripts |
+| benches | ngspice testbenches (mos, mirror, pair, resistors, capacitors, stage) and their post scripts |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | the design review table |
 | .ci/run | the CI script |
