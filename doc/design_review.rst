@@ -472,3 +472,88 @@ The review fed malformed design files to every primitive kind and damaged copies
      - minor
      - Every substrate fault case has its n-well counterpart, and the other cases were added. They passed on the check as it stood, apart from those named under G6, G7 and G8. The counterparts of the three listed misses are listed misses too.
      - The ring-check cases nwell_*, corner_cut_5nm, corner_removed, multirow_gap_under (0.675 um, closed), multirow_gap_over (0.685 um, open), label_removed and strap_beside_other_net, with their n-well forms.
+
+Findings while building the tiler and its first block
+-----------------------------------------------------
+
+The tiler was reviewed by probing: block descriptions written to break it were built and, where they built, run through signoff's drc, lvs and lef and through the ring check. The review's cases are in tests/cases/blocks/review, each with a test in crates/babka/tests/tiler.rs. The old behaviour below is what the probe runs printed on the tiler before its repair; the stage's figures come from ``signoff sim`` and ``signoff run`` of the bench stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The first stage (one column of instances, one capacitor array with a dummy ring, 1.1 kohm loads) lost up to 4.08 dB at 1 GHz after extraction against its kit circuit, against a limit of 1 dB. The drains carried some 80 fF of extracted capacitance, about 20 fF of it as coupling between dp and dn, and the drain pole of 1.8 GHz made every femtofarad cost about 0.03 dB.
+     - serious
+     - The core was placed round one gap with short drain trunks apart from each other, the capacitors became two arrays without dummies, vss moved to rails on both sides, and the loads were resized to 590 ohm, which puts the drain pole near 3.5 GHz, above the plan's 2.2 GHz per cell. The worst loss is 0.796 dB (ss_hot, stage_large).
+     - The row stage_gain_loss of signoff/primitives.toml, and tests/python/test_stage_kit.py, which holds the bench's kit circuits to the size files.
+   * - T2
+     - Two PMOS arrays on different well nets with an empty row or column between them abutted, and drc failed NW.b1, NBL.c and NBL.d. Spacing was worked out only between neighbouring indices, and an empty line has no size.
+     - serious
+     - The spacing is worked out between each instance and the nearest occupied row or column, and any shortfall goes into the gap next to the farther one.
+     - review_neighbours_across_an_empty_line_keep_the_well_spacing (empty_row, empty_column: the wells now lie 1.8 um or more apart).
+   * - T3
+     - A trunk width of 0.503 um was built, and drc failed on metal off the 5 nm grid.
+     - serious
+     - A trunk width off the manufacturing grid is refused under the kit rule grid.
+     - review_trunk_width_off_the_grid_is_refused.
+   * - T4
+     - Via pads of TopMetal1 trunks near the bottom edge stuck out of the outline and the LEF size, which signoff's lef check did not see.
+     - serious
+     - The outline is the placement-grid box round the instances, the grid area and every route shape and pin.
+     - review_outline_holds_every_route_shape (pads_outside, last_gap_bound, skipped_track).
+   * - T5
+     - A net joining a drain strap and the body tie of one array drew a Metal2 pad 55 nm from its own branch, and drc failed M2.b. The tiler checked spacing only between different nets.
+     - serious
+     - Two route shapes of one net, or a route shape and the net's own metal in an instance, that neither touch nor keep the kit spacing, with no shape of the net filling the space between them, are refused as a notch. Via stacks of one net whose cut areas come closer than the cut spacing without overlapping are refused, as this case now is.
+     - review_crowded_via_stacks_of_one_net_are_refused (same_net_notch).
+   * - T6
+     - Via stacks of one net that overlap drew two cut arrays into one pad, and drc failed V1.b to V4.b and V1.b1 to V4.b1.
+     - serious
+     - Where an earlier stack of the net has cuts of a via whose area overlaps, the pads overlap too, and no second array of that via is drawn. The drawing is in draw.rs, shared with the primitives.
+     - review_overlapping_stacks_share_one_cut_array, and drc of overlapping_stacks in a signoff run of the review cases.
+   * - T7
+     - A filled n-well ring round the block put every instance in the ring's NWell, and lvs found the NMOS arrays' nets shorted to vdd, or a PMOS array's well net b shorted to vdd.
+     - serious
+     - A surrounding ring keeps a band well. The tiler cannot tell from a primitive's pins which net its well must be on, so it refuses the filled form.
+     - review_filled_surrounding_ring_is_refused.
+   * - T8
+     - Nets d1 and D1 were built, and lvs failed because SPICE names a port twice.
+     - serious
+     - Instance, net and port names that differ only in case are refused.
+     - review_names_differing_in_case_are_refused.
+   * - T9
+     - A surrounding ring with no label pin was built, and the ring check called it open for want of a label. A ring on a net other than vss is closed only under its own port.
+     - minor
+     - The pin of a surrounding ring must be among the label pins of its net. ``make check-rings`` runs every block with the default ports, so a block's substrate ring must be on vss.
+     - review_unlabelled_ring_is_refused, and review_ring_on_another_net_is_closed_under_its_port (ring_net_not_vss with ``--port substrate=b``).
+   * - T10
+     - An unused track between two used ones took no width and no spacing, so the tracks either side were laid against each other and refused as crossing.
+     - minor
+     - The spacing is kept between the tracks either side of an unused one.
+     - skipped_track now builds (review_outline_holds_every_route_shape), and its drc passes in a signoff run of the review cases.
+   * - T11
+     - A design file whose cell name equals the name the surrounding ring takes gave "layout: two different cells are named clash_ring", without the file or the instance. A TopMetal1 trunk below its least width was refused under Mn.a. An instance in column 999 could not reach the last column gap, 1000.
+     - minor
+     - The ring's cell name is checked with the others and the error names the instance. Each metal names its own width rule (M1.a, Mn.a, TM1.a, TM2.a). A gap index may reach 1000.
+     - review_ring_cell_name_clash_names_the_instance, review_top_metal_width_names_its_rule, and last_gap_bound, which now builds.
+   * - T12
+     - A pin whose shapes are horizontal straps can reach only a vertical trunk, and a horizontal trunk reaches only a pin it crosses or a vertical shape. Inside a primitive the tiler knows a net's metal only by the shapes that touch that net's pin shapes, so a route near metal that is connected to the pin only through another layer is refused.
+     - minor
+     - No fix. Both err towards a refusal rather than a wrong layout, and the stage's routing needs neither.
+     - The case route_into_instance, which a vertical branch through the array's own straps shows.
+   * - T13
+     - The bench stage compares the magnitudes of the gains, so a stage with outp and outn exchanged prints a loss of 0 dB.
+     - minor
+     - No fix in the bench. LVS sees the swap, and the block's subcircuit comes from the same description as its layout.
+     - The listed miss test_swapped_outputs_move_figure of tests/python/test_stage_bench.py.
+   * - T14
+     - The tiler reads each primitive's drawn shapes, not only its outline, pins and subcircuit: the margins of every layer to the outline set the spacing between instances, and the metal shapes are the obstructions that routes must keep clear of.
+     - minor
+     - Kept on purpose, as the well-aware spacing of the plan needs the layers at each edge. The tiler reads no parameter of a primitive apart from a surrounding ring's interior, which it sets.
+     - The tests of crates/babka/tests/tiler.rs.
