@@ -609,15 +609,16 @@ This is tests/cases/blocks/readme_example.toml with the design path as seen from
 | instance.KIND | an inline primitive table, where KIND is mos_array, mirror, pair, resistors, capacitors or ring, with the keys of that primitive's design file |
 | instance.row, instance.column | slot in the grid, counted from 0 at the lower left |
 | instance.orientation | R0 (the default), MX (mirrored about the x axis, so upside down), MY (mirrored about the y axis, so left to right) or R180 |
-| instance.surround | true for a guard ring drawn round every other instance and route; its interior comes from the block, so the ring table gives kind and width only |
+| instance.align | left, centre (the default) or right: where an instance narrower than its column stands across it |
+| instance.surround | true for a guard ring drawn round every other instance and route; its interior comes from the block, so the ring table gives kind and width only, and an n-well ring keeps its band well |
 | net.name | name of the net in the subcircuit |
 | net.pins | instance pins the net joins, as instance.pin |
-| net.trunk | metal (Metal1 to TopMetal2), column_gap or row_gap, and track |
+| net.trunk | metal (Metal1 to TopMetal2), column_gap or row_gap, and track; or a list of such tables for a net with several trunks |
 | net.width | trunk width in um, where the default of 0.5 um (or the metal's least width) is too narrow for the net's current |
 | net.rail | true for a supply that runs the whole length of its gap rather than from its first pin to its last |
-| net.label_pins | instance pins that also carry the port's pin and label in the top cell |
+| net.label_pins | instance pins that also carry the port's pin and label in the top cell; a surrounding ring's pin must be one of them |
 
-Column gap k lies left of column k, and the last column gap lies right of every column. Row gap k lies below row k. Tracks are counted from the left of a column gap and from the bottom of a row gap. Every pin of every instance must be joined to a net.
+Column gap k lies left of column k, and the last column gap lies right of every column. Row gap k lies below row k. Tracks are counted from the left of a column gap and from the bottom of a row gap. Every pin of every instance must be joined to a net. SPICE reads names without their case, so two instances, nets or ports whose names differ only in case are refused.
 
 A size file gives a description other device sizes without repeating its routing. It names the description with `block` and changes values of the instances' primitive tables in [size.INSTANCE] tables. It may change nothing else, and every key it changes must already be in that instance's table.
 
@@ -633,11 +634,11 @@ An error in a changed instance names the size file, and an error in an inline pr
 
 ## Placement and routing of a block
 
-Each column is as wide as its widest instance and each row as tall as its tallest. An instance stands at the bottom of its slot, centred across the column on the placement grid. Between neighbouring columns and rows the tiler leaves the larger of two gaps: the one the kit's spacing rules need between the shapes of the instances on either side (from each layer's margin to the outline, for Activ, GatPoly, pSD, NWell, SalBlock, EXTBlock, Cont, MIM and every metal, and for NWell and pSD against Activ), and the one the gap's tracks need. Tracks are laid side by side from the low side of the gap, each as wide as its widest trunk or via pad, with the wide-metal spacing of the metals they share between them and the kit spacing to the instances on either side. A gap at the edge of the block keeps half of that spacing to the edge. Every gap is rounded up to the placement grid.
+Each column is as wide as its widest instance and each row as tall as its tallest. An instance stands at the bottom of its slot, centred across the column on the placement grid unless it is aligned to one side. Between neighbouring columns and rows, and between instances with only empty rows or columns between them, the tiler leaves the larger of two gaps: the one the kit's spacing rules need between the shapes of the instances on either side (from each layer's margin to the outline, for Activ, GatPoly, pSD, NWell, SalBlock, EXTBlock, Cont, MIM and every metal, and for NWell and pSD against Activ), and the one the gap's tracks need. Tracks are laid side by side from the low side of the gap, each as wide as its widest trunk or via pad, with the wide-metal spacing of the metals they share between them (kept across an unused track) and the kit spacing to the instances on either side. A gap at the edge of the block keeps half of that spacing to the edge. Every gap is rounded up to the placement grid.
 
-A trunk is a straight wire along its track, vertical in a column gap and horizontal in a row gap. A pin joins its trunk in one of two ways. Where the trunk runs across the pin, as the vss rail runs across the bands of a surrounding ring, a via stack stands where they cross. Otherwise the pin's shape nearest the trunk is extended on its own metal straight to the trunk (the branch), as wide as the pin or as the trunk where the pin is wider, and a via stack joins the branch to the trunk. A via stack has a square pad on every metal between the two, as large as the largest of the metals' least width, least area and the enclosure of one cut of every via, and an array of cuts of each via in that pad. The trunk runs from its first stack to its last, or the whole length of its gap for a rail.
+A trunk is a straight wire along its track, vertical in a column gap and horizontal in a row gap. A pin joins its net's trunks in one of two ways. Where a trunk runs across the pin, as a vss rail runs across the bands of a surrounding ring, a via stack stands where they cross, on every trunk that does. Otherwise the pin's shape nearest any trunk of the net is extended on its own metal straight to that trunk (the branch), as wide as the pin or as the trunk where the pin is wider, and a via stack joins the branch to the trunk. A via stack has a pad on every metal between the two, as wide as the track and as long as the largest of the metals' least width and least area and the enclosure of one cut of every via, with an array of cuts of each via in that pad. Where two stacks of one net overlap, the cuts of the first serve both. The trunk runs from its first stack to its last, or the whole length of its gap for a rail. Trunks of one net are joined where a horizontal and a vertical one cross, and by any pin that several of them cross, and a net whose trunks are not all joined that way is refused. The stage's vss is such a net: two rails, one each side of its core, both crossing its ring. A branch runs straight out of its pin, so a pin drawn as a horizontal strap reaches only a vertical trunk, and a horizontal trunk reaches only a pin it crosses or one that faces it. Plan the columns so that every pin faces a gap that holds its net's trunk.
 
-The via stacks, branches and trunks are drawn with the same via and metal rules as the primitives (draw.rs). The GDS holds each primitive as its own cell, placed in the block's top cell, which holds the routes, the pin of every port on the whole trunk of its net, and a copy of each label pin's shapes as a pin with the port's label. Instances whose primitive tables are equal share one cell, named after the block and the first such instance, and an instance from a design file keeps that design's cell name. The subcircuit holds every primitive subcircuit the block uses and then the block's own, with one line per instance, so LVS sees the transistors of every primitive. The LEF has the block's outline (that of the surrounding ring, where there is one), the port pins, and every other metal of the block and its primitives as obstruction.
+The via stacks, branches and trunks are drawn with the same via and metal rules as the primitives (draw.rs). The GDS holds each primitive as its own cell, placed in the block's top cell, which holds the routes, the pin of every port on the whole trunk of its net, and a copy of each label pin's shapes as a pin with the port's label. Instances whose primitive tables are equal share one cell, named after the block and the first such instance, and an instance from a design file keeps that design's cell name. The subcircuit holds every primitive subcircuit the block uses and then the block's own, with one line per instance, so LVS sees the transistors of every primitive. The outline is the placement-grid box round the instances, the gaps and every route shape. The LEF has that outline (that of the surrounding ring, where there is one), the port pins, and every other metal of the block and its primitives as obstruction.
 
 A ring placed in a block reads its label from the block's top cell, so the block must label every ring it holds (see the ring-closure check). The stage labels its substrate ring and the substrate ring of its resistor array with vss through label_pins, and `make check-rings` runs the check on every block cell.
 
@@ -661,8 +662,14 @@ A description that cannot be drawn is refused with exit status 2 and no view wri
 | a trunk below its metal's least width | trunk_too_narrow | key 's.width': breaks kit rule Mn.a: 100 nm is narrower than the 200 nm that Metal3 needs |
 | a surrounding instance that is not a ring | surround_not_ring | key 'right.surround': only a guard ring can surround the block |
 | a size file naming an unknown instance, an unknown key or a routing key | size_unknown_instance, size_unknown_key, size_routing_key | key 'size.middle', 'size.left.fingers' or 'ports' |
+| names that differ only in case | review/case_only_names | key 'net D1': two nets have this name, when case is not counted |
+| a surrounding ring without its label pin | review/ring_unlabelled | key 'instance ring': the ring's pin must be among the label_pins of its net, ... |
+| a surrounding n-well ring with a filled well | review/ring_filled_nmos, review/ring_filled_pmos | key 'ring.ring.well': a surrounding ring keeps a band well, ... |
+| via stacks of one net too close to share or to hold both cut arrays | review/same_net_notch | key 'net d': two via stacks come 200 nm apart on Via2.drawing, ... |
+| a trunk width off the grid or below its metal's width | review/trunk_width_off_grid, review/top_metal_rule_name | key 'g.width': breaks kit rule grid (or TM1.a) |
+| a cell name that another cell of the block takes | review/cell_name_clash | key 'instance ring': cell name clash_ring is taken by another cell of the block |
 
-Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive.
+Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive. Two shapes of one net that neither touch nor keep the spacing, with no shape of the net filling the space between them, leave a notch and are refused too. The cases in tests/cases/blocks/review come from a review of the tiler, and doc/design_review.rst gives each finding (T2 to T11).
 
 ## The stage
 
