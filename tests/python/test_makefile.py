@@ -86,16 +86,17 @@ def test_default_target_installs_once(project, report):
 
 
 @pytest.mark.parametrize("target, arguments", [
-    ("pytest", "-m pytest -q tests/python"),
-    ("reference", "python/reference.py --all designs/primitives build/primitives"),
-    ("centroid", "python/centroid.py --all designs/primitives build/primitives"),
+    ("pytest", ["-m pytest -q tests/python"]),
+    ("reference", ["python/reference.py --all designs/primitives build/primitives",
+                   "python/reference.py --all designs/blocks build/primitives"]),
+    ("centroid", ["python/centroid.py --all designs/primitives build/primitives"]),
 ])
 def test_python_target_installs_first(project, report, target, arguments):
     report(f"make {target} in a fresh copy")
     project.make(target)
     calls = project.python_calls()
     report(f"python called with: {calls}")
-    assert calls == [INSTALL, arguments]
+    assert calls == [INSTALL, *arguments]
 
 
 def phony_targets():

@@ -100,17 +100,17 @@ def test_internal_nets_are_qualified():
 STAGE_FAULTS = [
     (
         "mr_width",
-        [("XMA da ga s b sg13_lv_nmos w=8u", "XMA da ga s b sg13_lv_nmos w=7u")],
+        [("XMA da ga s b sg13_lv_nmos w=4u", "XMA da ga s b sg13_lv_nmos w=3u")],
         1,
-        ["mr/XMA sg13_lv_nmos (sp vgr sn vss) w=7u l=0.13u ng=8: w 7u, expected 8u"],
+        ["mr/XMA sg13_lv_nmos (sp vgr sn vss) w=3u l=0.13u ng=4: w 3u, expected 4u"],
     ),
     (
         "shared_width",
-        [("XMOUT out ref s b sg13_lv_nmos w=30u", "XMOUT out ref s b sg13_lv_nmos w=28u")],
+        [("XMOUT out ref s b sg13_lv_nmos w=60u", "XMOUT out ref s b sg13_lv_nmos w=58u")],
         2,
         [
-            "tail_a/XMOUT sg13_lv_nmos (sp ibias vss vss) w=28u l=0.5u ng=30: w 28u, expected 30u",
-            "tail_b/XMOUT sg13_lv_nmos (sn ibias vss vss) w=28u l=0.5u ng=30: w 28u, expected 30u",
+            "tail_a/XMOUT sg13_lv_nmos (sp ibias vss vss) w=58u l=0.5u ng=60: w 58u, expected 60u",
+            "tail_b/XMOUT sg13_lv_nmos (sn ibias vss vss) w=58u l=0.5u ng=60: w 58u, expected 60u",
         ],
     ),
     (
@@ -126,23 +126,23 @@ STAGE_FAULTS = [
     ),
     (
         "missing_device",
-        [("XR2_2 a2 b2 sub rppd w=1u l=4u\n", "")],
+        [("XR2_2 r2_1 b2 sub rppd w=2u l=2u\n", "")],
         2,
-        ["devices: 18, expected 19", "loads/XR2_2 rppd (vdd dn vss) w=1u l=4u: missing"],
+        ["devices: 18, expected 19", "loads/XR2_2 rppd (loads/r2_1 dn vss) w=2u l=2u: missing"],
     ),
     (
         "extra_device",
-        [("XR2_2 a2 b2 sub rppd w=1u l=4u\n",
-          "XR2_2 a2 b2 sub rppd w=1u l=4u\nXR2_3 a2 b1 sub rppd w=1u l=4u\n")],
+        [("XR2_2 r2_1 b2 sub rppd w=2u l=2u\n",
+          "XR2_2 r2_1 b2 sub rppd w=2u l=2u\nXR2_3 a2 b1 sub rppd w=2u l=2u\n")],
         2,
-        ["devices: 20, expected 19", "loads/XR2_3 rppd (vdd dp vss) w=1u l=4u: not expected"],
+        ["devices: 20, expected 19", "loads/XR2_3 rppd (vdd dp vss) w=2u l=2u: not expected"],
     ),
     (
         "dummy_leak",
-        [("XC2_4 top2 bottom2 cap_cmim w=8u l=8u\n",
-          "XC2_4 top2 bottom2 cap_cmim w=8u l=8u\nXCD1 vss vss cap_cmim w=8u l=8u\n")],
+        [("XR2_2 r2_1 b2 sub rppd w=2u l=2u\n",
+          "XR2_2 r2_1 b2 sub rppd w=2u l=2u\nXRD1 sub sub sub rppd w=2u l=2u\n")],
         2,
-        ["caps/XCD1 cap_cmim (vss vss) w=8u l=8u: dummy in netlist"],
+        ["loads/XRD1 rppd (vss vss vss) w=2u l=2u: dummy in netlist"],
     ),
     (
         "wrong_model",
@@ -158,10 +158,10 @@ STAGE_FAULTS = [
         ["Xring stage_small_ring (vdd): pin vss on vdd, expected vss"],
     ),
     (
-        "dummy_tie_on_outn",
-        [("Xcaps outp dp outn dn vss", "Xcaps outp dp outn dn outn")],
-        1,
-        ["Xcaps stage_small_caps (outp dp outn dn outn): pin vss on outn, expected vss"],
+        "tie_on_outn",
+        [("Xloads vdd dp vdd dn vss", "Xloads vdd dp vdd dn outn")],
+        5,
+        ["Xloads stage_small_loads (vdd dp vdd dn outn): pin sub on outn, expected vss"],
     ),
     (
         "missing_x_line",
@@ -170,7 +170,7 @@ STAGE_FAULTS = [
         [
             "Xmr: no X line for instance mr",
             "subckt stage_small_mr: not used",
-            "mr/XMA sg13_lv_nmos (sp vgr sn vss) w=8u l=0.13u ng=8: missing",
+            "mr/XMA sg13_lv_nmos (sp vgr sn vss) w=4u l=0.13u ng=4: missing",
         ],
     ),
     (
@@ -180,7 +180,7 @@ STAGE_FAULTS = [
         3,
         [
             "Xspare stage_small_mr: not in the description",
-            "spare/XMA sg13_lv_nmos (sp vgr sn vss) w=8u l=0.13u ng=8: not expected",
+            "spare/XMA sg13_lv_nmos (sp vgr sn vss) w=4u l=0.13u ng=4: not expected",
         ],
     ),
     (
@@ -198,7 +198,7 @@ STAGE_FAULTS = [
     (
         "renamed_ports",
         [(".subckt stage_small_mr da ga s b", ".subckt stage_small_mr ga da s b"),
-         ("XMA da ga s b sg13_lv_nmos w=8u", "XMA ga da s b sg13_lv_nmos w=8u")],
+         ("XMA da ga s b sg13_lv_nmos w=4u", "XMA ga da s b sg13_lv_nmos w=4u")],
         1,
         ["Xmr stage_small_mr (sp vgr sn vss): stage_small_mr has ports ga da s b,"
          " expected da ga s b"],
@@ -255,7 +255,7 @@ UNREADABLE_NETLISTS = [
     ("line_outside",
      [(".ends stage_small\n", ".ends stage_small\nXloose vdd vss stage_small_ring\n")],
      "after .ends"),
-    ("bad_value", [("w=8u l=0.13u ng=8", "w=8q l=0.13u ng=8")], "cannot read value '8q'"),
+    ("bad_value", [("w=4u l=0.13u ng=4", "w=4q l=0.13u ng=4")], "cannot read value '4q'"),
     ("self_placed", [(".subckt stage_small_ring vss\n",
                       ".subckt stage_small_ring vss\nXback vss stage_small_ring\n")],
      "Xback places stage_small_ring inside itself"),
@@ -288,19 +288,21 @@ def test_garbled_block_netlist_is_an_error(tmp_path, content, report):
 
 # Device pairing
 
-PARALLEL = "XR1_1 a1 b1 sub rppd w=1u l=4u\nXR1_2 a1 b1 sub rppd w=1u l=4u\n"
+EQUAL = "XC1_1 top1 bottom1 cap_cmim w=7u l=7u\nXC1_2 top1 bottom1 cap_cmim w=7u l=7u\n"
 
 
-@pytest.mark.parametrize("wrong", ["XR1_1", "XR1_2"])
+@pytest.mark.parametrize("wrong", ["XC1_1", "XC1_2"])
 def test_one_of_equal_devices_is_named(built, tmp_path, wrong, report):
-    changed = PARALLEL.replace(f"{wrong} a1 b1 sub rppd w=1u", f"{wrong} a1 b1 sub rppd w=2u")
+    # Both coupling capacitors place one cell, so the change shows on each
+    changed = EQUAL.replace(f"{wrong} top1 bottom1 cap_cmim w=7u", f"{wrong} top1 bottom1 cap_cmim w=8u")
     netlist = plant(built / "stage_small.spice", tmp_path / "stage_small.spice",
-                    [(PARALLEL, changed)])
+                    [(EQUAL, changed)])
     result = run(BLOCKS / "stage_small.toml", netlist)
-    report(f"w=2u on {wrong}: {last_line(result)}")
+    report(f"w=8u on {wrong}: {last_line(result)}")
     assert result.returncode == 1
-    assert f"  loads/{wrong} rppd (vdd dp vss) w=2u l=4u: w 2u, expected 1u" in result.stdout
-    assert last_line(result) == "reference: stage_small FAIL (1 mismatches)"
+    assert f"  caps_p/{wrong} cap_cmim (outp dp) w=8u l=7u: w 8u, expected 7u" in result.stdout
+    assert f"  caps_n/{wrong} cap_cmim (outn dn) w=8u l=7u: w 8u, expected 7u" in result.stdout
+    assert last_line(result) == "reference: stage_small FAIL (2 mismatches)"
 
 
 @pytest.mark.parametrize("first, second", [("XR1_2", "XR2_1"), ("XR2_1", "XR1_2")])
@@ -417,9 +419,9 @@ def test_stage_devices_follow_the_description(report):
     assert block.ports == ["vdd", "vss", "inp", "inn", "outp", "outn", "vgr", "ibias"]
     assert len(block.devices) == 19
     assert devices["tail_b/XMOUT"].nets == ("sn", "ibias", "vss", "vss")
-    assert devices["tail_b/XMOUT"].params["w"] == pytest.approx(30e-6)
+    assert devices["tail_b/XMOUT"].params["w"] == pytest.approx(60e-6)
     assert devices["pair/XMB"].nets == ("dn", "inn", "sn", "vss")
-    assert devices["caps/XC2_4"].nets == ("outn", "dn")
+    assert devices["caps_n/XC1_4"].nets == ("outn", "dn")
     ring = next(instance for instance in block.instances if instance.name == "ring")
     assert ring.circuit.devices == []
     assert ring.nets == {"vss": "vss"}
@@ -431,7 +433,7 @@ def test_size_file_changes_only_its_keys():
     assert small.description == description.description
     for mine, theirs in zip(small.devices, description.devices):
         assert mine.nets == theirs.nets
-        if mine.name.split("/")[0] in ("loads", "caps"):
+        if mine.name.split("/")[0] in ("loads", "caps_p", "caps_n"):
             assert mine.params == theirs.params
         else:
             assert mine.params["w"] == pytest.approx(theirs.params["w"] / 2)
@@ -483,7 +485,7 @@ def test_all_fails_on_a_planted_fault(built, tmp_path, report):
     build = tmp_path / "build"
     shutil.copytree(built, build)
     plant(built / "stage_medium.spice", build / "stage_medium.spice",
-          [("XR1_2 a1 b1 sub rppd w=1u l=4u", "XR1_2 a1 b1 sub rppd w=1u l=5u")])
+          [("XR1_2 r1_1 b1 sub rppd w=2u l=2u", "XR1_2 r1_1 b1 sub rppd w=2u l=3u")])
     result = run("--all", BLOCKS, build)
     report(last_line(result))
     assert result.returncode == 1
