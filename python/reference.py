@@ -765,10 +765,9 @@ def compare_device(expected, found):
     return problems
 
 
-def compare(expected, found):
+def compare_header(expected, found):
+    """Print the subcircuit's name and ports against the expected ones; return the mismatches."""
     mismatches = 0
-
-    # Check the subcircuit name and ports
     if same(found.name, expected.name):
         print(f"  subckt {found.name}: ok")
     else:
@@ -781,6 +780,14 @@ def compare(expected, found):
     else:
         print(f"  ports {found_ports}: expected {expected_ports}")
         mismatches += 1
+    return mismatches
+
+
+def compare(expected, found):
+    mismatches = 0
+
+    # Check the subcircuit name and ports
+    mismatches += compare_header(expected, found)
 
     # Check the device count
     if len(found.devices) == len(expected.devices):
@@ -924,18 +931,7 @@ def compare_block(expected, circuits):
     mismatches = 0
 
     # Check the subcircuit name and ports
-    if same(top.name, expected.name):
-        print(f"  subckt {top.name}: ok")
-    else:
-        print(f"  subckt {top.name}: expected {expected.name}")
-        mismatches += 1
-    found_ports = " ".join(top.ports)
-    expected_ports = " ".join(expected.ports)
-    if same(found_ports, expected_ports):
-        print(f"  ports {found_ports}: ok")
-    else:
-        print(f"  ports {found_ports}: expected {expected_ports}")
-        mismatches += 1
+    mismatches += compare_header(expected, top)
 
     # Check each instance's X line
     for instance in expected.instances:

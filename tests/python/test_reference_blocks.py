@@ -2,7 +2,6 @@
 
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 
 from bench_deck import PDK_ROOT, ROOT
 from test_mos_extracted import run_tool
+from test_reference import last_line, run
 
 SCRIPT = ROOT / "python" / "reference.py"
 sys.path.insert(0, str(SCRIPT.parent))
@@ -20,21 +20,6 @@ BLOCKS = ROOT / "designs" / "blocks"
 CASES = ROOT / "tests" / "cases" / "reference" / "blocks"
 SIZES = ["stage_small", "stage_medium", "stage_large"]
 TINY = ["tiny", "tiny_sized"]
-
-
-def run(*args):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, args)],
-        capture_output=True,
-        text=True,
-        cwd=ROOT,
-    )
-    print(result.stdout, result.stderr, sep="")
-    return result
-
-
-def last_line(result):
-    return result.stdout.strip().splitlines()[-1]
 
 
 def plant(source, target, edits):

@@ -427,13 +427,7 @@ impl Canvas {
             .map(|shape| shape.rect)
             .reduce(|acc, rect| acc.union(&rect))
             .expect("a cell has shapes");
-        let grid = rules.grid;
-        let outline = Rect::new(
-            floor_to(bbox.x0, grid),
-            floor_to(bbox.y0, grid),
-            ceil_to(bbox.x1, grid),
-            ceil_to(bbox.y1, grid),
-        );
+        let outline = bbox.snapped_out(rules.grid);
         self.add("prBoundary.boundary", outline);
         let mut cell = Cell {
             name: name.to_string(),

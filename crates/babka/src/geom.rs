@@ -59,6 +59,13 @@ impl Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
 
+    /// Smallest rectangle on a grid that holds this one
+    pub fn snapped_out(&self, grid: i64) -> Rect {
+        let down = |value: i64| value.div_euclid(grid) * grid;
+        let up = |value: i64| -(-value).div_euclid(grid) * grid;
+        Rect::new(down(self.x0), down(self.y0), up(self.x1), up(self.y1))
+    }
+
     /// Common part of two rectangles, if it has an area
     pub fn intersection(&self, other: &Rect) -> Option<Rect> {
         let common = Rect {

@@ -983,12 +983,7 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
         .chain(canvas.shapes.iter().map(|shape| shape.rect))
         .chain(canvas.pins.iter().map(|pin| pin.rect))
         .fold(area, |acc, rect| acc.union(&rect));
-    let outline = Rect::new(
-        floor_to(bounds.x0, grid),
-        floor_to(bounds.y0, grid),
-        ceil_to(bounds.x1, grid),
-        ceil_to(bounds.y1, grid),
-    );
+    let outline = bounds.snapped_out(grid);
     canvas.add("prBoundary.boundary", outline);
     let mut cell = Cell {
         name: block.cell.clone(),
