@@ -510,6 +510,11 @@ fn capacitor_garbled_value_is_refused() {
 fn lengths_past_their_bound_are_refused() {
     for (file, key, detail) in [
         (
+            "mos_huge_finger.toml",
+            "mos_array.finger_width",
+            "1e9 um is beyond the bound of 1000 um",
+        ),
+        (
             "mirror_huge_finger.toml",
             "mirror.finger_width",
             "1e9 um is beyond the bound of 1000 um",
@@ -617,6 +622,7 @@ fn rows_at_and_past_the_finger_bound() {
 fn lengths_off_the_nanometre_are_refused_on_every_kind() {
     for (file, key, value) in [
         ("mos_length_off_nm.toml", "mos_array.length", "0.5001"),
+        ("mos_finger_off_nm.toml", "mos_array.finger_width", "1.0001"),
         ("mirror_finger_off_nm.toml", "mirror.finger_width", "1.0001"),
         ("pair_length_off_nm.toml", "pair.length", "0.5001"),
         (
@@ -689,6 +695,12 @@ fn outline_at_the_bound_builds_and_past_it_is_refused() {
 fn the_key_that_breaks_a_rule_is_named() {
     let stderr = refuse_design("mirror_wide_strap.toml", "mirror.strap_width", Some("LU.b"));
     assert!(!names(&stderr, "mirror.finger_width"), "{}", stderr);
+    let stderr = refuse_design(
+        "mos_huge_strap.toml",
+        "mos_array.strap_width",
+        Some("1e6 um is beyond the bound of 1000 um"),
+    );
+    assert!(!names(&stderr, "mos_array.finger_width"), "{}", stderr);
     refuse_rule("cap_tall_unit.toml", "capacitors.unit_height", "MIM.g");
     refuse_rule("cap_wide_unit.toml", "capacitors.unit_width", "MIM.g");
     let stderr = refuse_design(
