@@ -949,16 +949,16 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 
 ## CI step times
 
-The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit 14c8279, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
+The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit e212643, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| Install and build (pip, cargo build of the program and its tests, make) | 6 min | 76 s |
-| cargo test, pytest, the Python reference, the ring check and the centroid check | 3 min | 77 s |
-| Sign-off of both configurations: 35 built cells, 5 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 86 s |
-| Total | 45 min | 239 s |
+| Install and build (pip, cargo build of the program and its tests, make) | 6 min | 100 s |
+| cargo test, pytest, the Python reference, the ring check and the centroid check | 3 min | 103 s |
+| Sign-off of both configurations: 38 built cells (35 primitives and the three stages), 6 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 153 s |
+| Total | 45 min | 356 s |
 
-CI compiles the test binaries in its build step, so the test step only runs them. An earlier run on commit 1888eda, on a busier machine, took 514 s in all. tests/python/test_ring_enclosure.py starts its two runs of the kit's DRC deck side by side. The file took 42 s on 2 cores in a pytest run outside CI, against 69 s with the runs one after the other. This CI run did not time it apart.
+CI compiles the test binaries in its build step, so the test step only runs them. The stage cells added 67 s to the sign-off step against the run on commit 14c8279 (86 s), most of it in the bench stage, which simulates six stages at each corner, and in extracting the three stages for it. tests/python/test_ring_enclosure.py starts its two runs of the kit's DRC deck side by side. The file took 42 s on 2 cores in a pytest run outside CI, against 69 s with the runs one after the other. This CI run did not time it apart.
 
 ## Python packages
 
