@@ -731,7 +731,7 @@ vss runs as two rails, one each side of the core, which the surrounding ring joi
 | ring check | `make check-rings`: 2 rings closed (the stage's ring and the loads' ring), each labelled vss |
 | Python reference | 19 devices of each size match their description |
 
-`babka build` takes 16 ms (small), 15 ms (medium) and 17 ms (large) for a stage, the mean of 20 runs each on this machine.
+`babka build` takes 18 ms (small), 19 ms (medium) and 18 ms (large) for a stage, the mean of 20 runs each on one core of the development machine, on commit e212643.
 
 ## Bench stage
 
