@@ -69,6 +69,7 @@ RING_PORTS_resistors := --port substrate=sub
 check-rings: views
 	$(foreach primitive,$(RING_PRIMITIVES),$(if $(call ring_cells,$(primitive)),,$(error no design of primitive $(primitive) holds a ring)))
 	set -e; $(foreach primitive,$(RING_PRIMITIVES),for cell in $(call ring_cells,$(primitive)); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell $(RING_PORTS_$(primitive)); done;)
+	$(if $(BLOCKS),,$(error no block in designs/blocks holds a ring))
 	set -e; for cell in $(BLOCKS); do $(BABKA) check-rings build/primitives/$$cell.gds --cell $$cell; done
 
 # Matched devices drawn as common centroid must share it within 10 nm
