@@ -24,11 +24,14 @@ class Project:
 
         # Copy the Makefile and what its rules name
         (self.root / "designs" / "primitives").mkdir(parents=True)
+        (self.root / "designs" / "blocks").mkdir()
         (self.root / "crates").mkdir()
         for name in ["Makefile", "requirements.txt", "Cargo.toml", "Cargo.lock"]:
             shutil.copy(ROOT / name, self.root / name)
         for design in sorted((CASES / "designs").glob("*.toml")):
             shutil.copy(design, self.root / "designs" / "primitives" / design.name)
+        for design in sorted((CASES / "blocks").glob("*.toml")):
+            shutil.copy(design, self.root / "designs" / "blocks" / design.name)
 
         # Place the stand-ins, babka newer than its sources so that make does not rebuild it
         hour_ago = time.time() - 3600
