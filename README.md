@@ -45,7 +45,7 @@ Each configuration includes its locked limits file (signoff/*.limits.toml, equal
 babka build DESIGN.toml|FOLDER... --out DIR
 ```
 
-This writes CELL.gds, CELL.spice and CELL.lef into DIR for every design, where CELL is the design's cell name. You can name one design file, several, a folder of them or any mix, for example `babka build A.toml B.toml designs/primitives --out DIR`. Each argument is read as follows:
+This writes CELL.gds, CELL.spice and CELL.lef into DIR for every design, where CELL is the design's cell name. A design is a primitive's design file or a block description or size file (see Block descriptions). You can name one design file, several, a folder of them or any mix, for example `babka build A.toml B.toml designs/primitives --out DIR`. Each argument is read as follows:
 
 | Argument | Designs it stands for |
 |---|---|
@@ -69,6 +69,7 @@ Every refused input exits with status 2 and writes no view. The message begins w
 | a second design of a cell | cell 'NAME' is already drawn by FILE, where FILE is the first design of the cell |
 | an unset PDK_ROOT, a missing kit file or a kit Babka does not know | kit: and what is missing or unknown |
 | a malformed design file | key 'KEY': and what is wrong with the key's value |
+| a command-line argument that is not UTF-8 text | (no file) babka: argument N is not UTF-8 text |
 
 A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g.
 
