@@ -476,7 +476,7 @@ The review fed malformed design files to every primitive kind and damaged copies
 Findings while building the tiler and its first block
 -----------------------------------------------------
 
-The tiler was reviewed by probing: block descriptions written to break it were built and, where they built, run through signoff's drc, lvs and lef and through the ring check. The review's cases are in tests/cases/blocks/review, each with a test in crates/babka/tests/tiler.rs. The old behaviour below is what the probe runs printed on the tiler before its repair; the stage's figures come from ``signoff sim`` and ``signoff run`` of the bench stage.
+The tiler was probed with block descriptions written to break it. They were built and, where they built, run through signoff's drc, lvs and lef and through the ring check. Besides the cases below, it built and checked orientations in a grid of two by two, trunks on every metal, resistor and capacitor arrays side by side, PMOS beside PMOS and NMOS on different wells, rails inside substrate and n-well rings, row 999 with track 999, and a trunk width at the bound, all of which passed. It was not a reading of every line of the tiler. The probe cases are in tests/cases/blocks/review, each with a test in crates/babka/tests/tiler.rs. The old behaviour below is what the probe runs printed on the tiler before its repair; the stage's figures come from ``signoff sim`` and ``signoff run`` of the bench stage.
 
 .. list-table::
    :header-rows: 1

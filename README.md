@@ -670,7 +670,7 @@ A description that cannot be drawn is refused with exit status 2 and no view wri
 | a trunk width off the grid or below its metal's width | review/trunk_width_off_grid, review/top_metal_rule_name | key 'g.width': breaks kit rule grid (or TM1.a) |
 | a cell name that another cell of the block takes | review/cell_name_clash | key 'instance ring': cell name clash_ring is taken by another cell of the block |
 
-Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive. Two shapes of one net that neither touch nor keep the spacing, with no shape of the net filling the space between them, leave a notch and are refused too. The cases in tests/cases/blocks/review come from a review of the tiler, and doc/design_review.rst gives each finding (T2 to T11).
+Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive. Two shapes of one net that neither touch nor keep the spacing, with no shape of the net filling the space between them, leave a notch and are refused too. The cases in tests/cases/blocks/review come from probes of the tiler, and doc/design_review.rst gives each finding (T2 to T11).
 
 ## The stage
 
