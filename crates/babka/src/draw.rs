@@ -1038,6 +1038,11 @@ pub fn metal_layer(metal: usize) -> &'static str {
     ][metal]
 }
 
+/// Prefix of a metal's rules in the kit's rule values (Metal2 to Metal5 share Mn)
+pub fn metal_rule_prefix(metal: usize) -> &'static str {
+    ["M1", "Mn", "Mn", "Mn", "Mn", "TM1", "TM2"][metal]
+}
+
 /// Width, spacing, wide-metal spacing with its width, and area rules of a metal
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MetalRules {
@@ -1053,40 +1058,27 @@ pub struct MetalRules {
 
 impl MetalRules {
     pub fn read(tech: &Tech, metal: usize) -> Result<MetalRules> {
-        let square = |area: f64| ceil_to((area.sqrt() * 1000.0).ceil() as i64, tech.mfg_grid);
-        Ok(match metal {
-            0 => MetalRules {
-                width: tech.nm("M1_a")?,
-                space: tech.nm("M1_b")?,
-                wide_space: tech.nm("M1_e")?,
-                wide_width: tech.nm("M1_e_w")?,
-                area_side: square(tech.rule("M1_d")?),
-                area: (tech.rule("M1_d")? * 1e6).round() as i64,
-            },
-            1..=4 => MetalRules {
-                width: tech.nm("Mn_a")?,
-                space: tech.nm("Mn_b")?,
-                wide_space: tech.nm("Mn_e")?,
-                wide_width: tech.nm("Mn_e_w")?,
-                area_side: square(tech.rule("Mn_d")?),
-                area: (tech.rule("Mn_d")? * 1e6).round() as i64,
-            },
-            5 => MetalRules {
-                width: tech.nm("TM1_a")?,
-                space: tech.nm("TM1_b")?,
-                wide_space: tech.nm("TM1_b")?,
+        let prefix = metal_rule_prefix(metal);
+        let rule = |suffix: &str| tech.nm(&format!("{}_{}", prefix, suffix));
+        if metal >= 5 {
+            // The top metals have no wide-metal spacing and no least area
+            return Ok(MetalRules {
+                width: rule("a")?,
+                space: rule("b")?,
+                wide_space: rule("b")?,
                 wide_width: i64::MAX,
                 area_side: 0,
                 area: 0,
-            },
-            _ => MetalRules {
-                width: tech.nm("TM2_a")?,
-                space: tech.nm("TM2_b")?,
-                wide_space: tech.nm("TM2_b")?,
-                wide_width: i64::MAX,
-                area_side: 0,
-                area: 0,
-            },
+            });
+        }
+        let area = tech.rule(&format!("{}_d", prefix))?;
+        Ok(MetalRules {
+            width: rule("a")?,
+            space: rule("b")?,
+            wide_space: rule("e")?,
+            wide_width: rule("e_w")?,
+            area_side: ceil_to((area.sqrt() * 1000.0).ceil() as i64, tech.mfg_grid),
+            area: (area * 1e6).round() as i64,
         })
     }
 

@@ -5,7 +5,9 @@ use std::rc::Rc;
 
 use crate::block::{Align, Block, Gap, Instance, Net, PinRef, Place};
 use crate::design::Design;
-use crate::draw::{metal_layer, stack_length, stack_pad, Canvas, MetalRules, METALS};
+use crate::draw::{
+    metal_layer, metal_rule_prefix, stack_length, stack_pad, Canvas, MetalRules, METALS,
+};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Orientation, Placed, Rect, Shape};
 use crate::input::{check_grid, check_outline};
@@ -588,9 +590,7 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
                     return Err(Error::Rule {
                         file: block.file.clone(),
                         key: format!("{}.width", net.name),
-                        rule: ["M1.a", "Mn.a", "Mn.a", "Mn.a", "Mn.a", "TM1.a", "TM2.a"]
-                            [trunk_metal]
-                            .into(),
+                        rule: format!("{}.a", metal_rule_prefix(trunk_metal)),
                         message: format!(
                             "{} nm is narrower than the {} nm that {} needs",
                             given, trunk_rules.width, trunk.metal
