@@ -194,13 +194,12 @@ pub struct Rules {
     gate_endcap: i64,
     poly_activ: i64,
     pub activ_space: i64,
-    m1_space: i64,
+    metal1: MetalRules,
     m1_endcap: i64,
     via1: i64,
     via1_m1: i64,
     via1_m1_endcap: i64,
-    m2_space: i64,
-    m1_wide_space: i64,
+    metal2: MetalRules,
     via1_space: i64,
     via1_array_space: i64,
     via1_array: i64,
@@ -212,8 +211,6 @@ pub struct Rules {
     via2_m2: i64,
     via2_m3: i64,
     via2_endcap: i64,
-    m2_wide_width: i64,
-    m2_wide_space: i64,
     psd_activ: i64,
     psd_gate: i64,
     psd_tie: i64,
@@ -235,13 +232,12 @@ impl Rules {
             gate_endcap: tech.nm("Gat_c")?,
             poly_activ: tech.nm("Gat_d")?,
             activ_space: tech.nm("Act_b")?,
-            m1_space: tech.nm("M1_b")?,
+            metal1: MetalRules::read(tech, 0)?,
             m1_endcap: tech.nm("M1_c1")?,
             via1: tech.nm("V1_a")?,
             via1_m1: tech.nm("V1_c")?,
             via1_m1_endcap: tech.nm("V1_c1")?,
-            m2_space: tech.nm("Mn_b")?,
-            m1_wide_space: tech.nm("M1_e")?,
+            metal2: MetalRules::read(tech, 1)?,
             via1_space: tech.nm("V1_b")?,
             via1_array_space: tech.nm("V1_b1")?,
             via1_array: tech.rule("V1_b1_nr")? as i64,
@@ -253,8 +249,6 @@ impl Rules {
             via2_m2: tech.nm("Vn_c")?,
             via2_m3: tech.nm("Mn_c")?,
             via2_endcap: tech.nm("Vn_c1")?,
-            m2_wide_width: tech.nm("Mn_e_w")?,
-            m2_wide_space: tech.nm("Mn_e")?,
             psd_activ: tech.nm("pSD_c")?,
             psd_gate: tech.nm("pSD_i")?,
             psd_tie: tech.nm("pSD_c")?,
@@ -266,14 +260,9 @@ impl Rules {
     }
 
     /// Pitch of parallel straps of one width on Metal2 or Metal3,
-    /// with the wide-metal spacing where it applies
+    /// with the width-dependent spacing where it applies
     pub fn strap_pitch(&self, width: i64) -> i64 {
-        let space = if width > self.m2_wide_width {
-            self.m2_wide_space
-        } else {
-            self.m2_space
-        };
-        ceil_to(width + space, self.grid)
+        ceil_to(width + self.metal2.space_beside(width), self.grid)
     }
 }
 
@@ -582,16 +571,54 @@ struct RowDrawing<'a> {
     strap_bottom: i64,
     /// Bottom of the body tie's diffusion
     tie_y0: i64,
+    /// Metal1 spacing between neighbouring feet of the straps, and from
+    /// the lowest feet to the body tie
+    foot_space: i64,
+    /// Activ spacing between islands, wider than the spec's where wide
+    /// Metal1 stands at an island's end
+    island_space: i64,
 }
 
 impl<'a> RowDrawing<'a> {
     fn new(spec: &'a RowSpec, rules: &'a Rules) -> RowDrawing<'a> {
         // Gate contacts sit high enough that their Metal1 clears the drain straps' end caps
-        let offset = (rules.m1_space + 2 * rules.m1_endcap - rules.activ_cont)
+        let offset = (rules.metal1.space + 2 * rules.m1_endcap - rules.activ_cont)
             .max(rules.poly_cont_activ)
             .max(rules.poly_activ + rules.poly_cont);
         let gate_cont_y0 = spec.fingers.finger_width + ceil_to(offset, rules.mfg);
         let pad_top = gate_cont_y0 + rules.cont + rules.poly_cont;
+
+        // Feet under long gates on deep tracks, and the Metal1 of long or
+        // many dummies, can be wider than the M1.f width both ways. Space
+        // the whole row for M1.f then, judging each by its largest extent.
+        let fingers = &spec.fingers;
+        let pitch = fingers.length + 2 * rules.cont_gate + rules.cont;
+        let track_pitch = rules.strap_pitch(fingers.strap_width);
+        let lowest_track = -rules.gate_endcap
+            - rules.metal2.space
+            - fingers.strap_width
+            - spec.lower_tracks.len().saturating_sub(1) as i64 * track_pitch;
+        let foot = Rect::new(0, lowest_track, pitch - rules.metal1.wide_space, 0);
+        let dummy = Rect::new(
+            0,
+            lowest_track,
+            spec.dummies as i64 * pitch + rules.cont,
+            gate_cont_y0 + rules.cont + rules.m1_endcap,
+        );
+        let wide = |rect: Rect| rect.width().min(rect.height()) > rules.metal1.wider_width;
+        let feet_wide = !spec.lower_tracks.is_empty() && wide(foot);
+        let dummies_wide = spec.dummies > 0 && wide(dummy);
+        let foot_space = if feet_wide {
+            rules.metal1.wider_space
+        } else {
+            rules.metal1.wide_space
+        };
+        let island_space = if feet_wide || dummies_wide {
+            spec.island_space
+                .max(rules.metal1.wider_space - 2 * rules.activ_cont)
+        } else {
+            spec.island_space
+        };
         RowDrawing {
             spec,
             rules,
@@ -607,6 +634,8 @@ impl<'a> RowDrawing<'a> {
             pad_top,
             strap_bottom: 0,
             tie_y0: 0,
+            foot_space,
+            island_space,
         }
     }
 
@@ -694,7 +723,7 @@ impl<'a> RowDrawing<'a> {
         for fingers in groups {
             let width = self.island_width(fingers.len());
             self.islands.push(Island { x0: x, fingers });
-            x += width + self.spec.island_space;
+            x += width + self.island_space;
         }
     }
 
@@ -795,7 +824,7 @@ impl<'a> RowDrawing<'a> {
     fn gate_straps(&mut self) {
         let pitch = self.rules.strap_pitch(self.strap);
         let first = ceil_to(
-            self.pad_top + self.strap / 2 + self.rules.m2_space,
+            self.pad_top + self.strap / 2 + self.rules.metal2.space,
             self.rules.grid,
         );
         let span = self.active_span();
@@ -845,7 +874,7 @@ impl<'a> RowDrawing<'a> {
     fn source_drain_straps(&mut self) {
         let pitch = self.rules.strap_pitch(self.strap);
         let first = floor_to(
-            -self.rules.gate_endcap - self.strap / 2 - self.rules.m2_space,
+            -self.rules.gate_endcap - self.strap / 2 - self.rules.metal2.space,
             self.rules.grid,
         );
         let span = self.active_span();
@@ -882,8 +911,8 @@ impl<'a> RowDrawing<'a> {
     fn wide_strap(&self, island: &Island, column: usize) -> (i64, i64) {
         let x = self.column_x(island, column);
         let centre = x + self.rules.cont / 2;
-        let width = floor_to(self.pitch() - self.rules.m1_wide_space, 2 * self.rules.mfg)
-            .max(self.rules.cont);
+        let width =
+            floor_to(self.pitch() - self.foot_space, 2 * self.rules.mfg).max(self.rules.cont);
         let mut left = centre - width / 2;
         let mut right = centre + width / 2;
         if column == 0 {
@@ -927,7 +956,7 @@ impl<'a> RowDrawing<'a> {
         let m1_inset = self.rules.activ_cont - self.rules.m1_endcap;
         let tie_height = self.tie_height();
         // The wide straps above run parallel to the tie, so the wide-metal spacing applies
-        let m1_top = self.strap_bottom - self.rules.m1_space.max(self.rules.m1_wide_space);
+        let m1_top = self.strap_bottom - self.foot_space.max(self.rules.metal1.space);
         let y0 = floor_to(m1_top + m1_inset - tie_height, self.rules.mfg);
         self.tie_y0 = y0;
         let last = self.islands.last().expect("a row has at least one island");
@@ -1043,13 +1072,18 @@ pub fn metal_rule_prefix(metal: usize) -> &'static str {
     ["M1", "Mn", "Mn", "Mn", "Mn", "TM1", "TM2"][metal]
 }
 
-/// Width, spacing, wide-metal spacing with its width, and area rules of a metal
+/// Width, spacing, the two width-dependent spacings with their widths, and
+/// area rules of a metal
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct MetalRules {
     pub width: i64,
     pub space: i64,
+    /// Spacing beside a line wider than wide_width (M1.e, Mn.e)
     pub wide_space: i64,
     pub wide_width: i64,
+    /// Spacing beside a line wider than wider_width (M1.f, Mn.f)
+    pub wider_space: i64,
+    pub wider_width: i64,
     /// Side of the smallest square of the least area
     pub area_side: i64,
     /// Least area in square nanometres
@@ -1067,6 +1101,8 @@ impl MetalRules {
                 space: rule("b")?,
                 wide_space: rule("b")?,
                 wide_width: i64::MAX,
+                wider_space: rule("b")?,
+                wider_width: i64::MAX,
                 area_side: 0,
                 area: 0,
             });
@@ -1077,19 +1113,30 @@ impl MetalRules {
             space: rule("b")?,
             wide_space: rule("e")?,
             wide_width: rule("e_w")?,
+            wider_space: rule("f")?,
+            wider_width: rule("f_w")?,
             area_side: ceil_to((area.sqrt() * 1000.0).ceil() as i64, tech.mfg_grid),
             area: (area * 1e6).round() as i64,
         })
     }
 
-    /// Spacing between two shapes, the wide-metal value where either is wide
-    pub fn space_between(&self, first: Rect, second: Rect) -> i64 {
-        let narrow = |rect: Rect| rect.width().min(rect.height());
-        if narrow(first) > self.wide_width || narrow(second) > self.wide_width {
+    /// Spacing beside a line whose narrow side is this wide. The kit's rules
+    /// step with the width only where the parallel run is long, and this
+    /// takes the step at any run.
+    pub fn space_beside(&self, width: i64) -> i64 {
+        if width > self.wider_width {
+            self.wider_space
+        } else if width > self.wide_width {
             self.wide_space
         } else {
             self.space
         }
+    }
+
+    /// Spacing between two shapes, by the wider of their narrow sides
+    pub fn space_between(&self, first: Rect, second: Rect) -> i64 {
+        let narrow = |rect: Rect| rect.width().min(rect.height());
+        self.space_beside(narrow(first).max(narrow(second)))
     }
 }
 
@@ -1263,5 +1310,28 @@ mod tests {
         assert_eq!(nm_to_um_text(2000), "2");
         assert_eq!(nm_to_um_text(64000), "64");
         assert_eq!(nm_to_um_text(2005), "2.005");
+    }
+
+    #[test]
+    fn spacing_steps_just_past_each_width() {
+        let rules = MetalRules {
+            width: 160,
+            space: 180,
+            wide_space: 220,
+            wide_width: 300,
+            wider_space: 600,
+            wider_width: 10_000,
+            area_side: 0,
+            area: 0,
+        };
+        assert_eq!(rules.space_beside(300), 180);
+        assert_eq!(rules.space_beside(305), 220);
+        assert_eq!(rules.space_beside(10_000), 220);
+        assert_eq!(rules.space_beside(10_005), 600);
+        let narrow = Rect::new(0, 0, 160, 50_000);
+        let wide = Rect::new(0, 0, 10_005, 50_000);
+        assert_eq!(rules.space_between(narrow, wide), 600);
+        assert_eq!(rules.space_between(wide, narrow), 600);
+        assert_eq!(rules.space_between(narrow, narrow), 180);
     }
 }
