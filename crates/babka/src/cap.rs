@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::draw::{netlist_header, nm_to_um_text, Canvas, Cut, Rules};
+use crate::draw::{netlist_header, nm_to_um_text, Canvas, Cut, MetalRules, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
 use crate::input::{
@@ -70,6 +70,9 @@ struct Grid {
     vmim_margin: i64,
     via4: Cut,
     via4_endcap: i64,
+    /// Widest Metal4 that needs no slit (Slt.c), and Metal4's spacings
+    slit_width: i64,
+    metal4: MetalRules,
     topvia1: Cut,
     topvia1_inset: i64,
     topvia2: Cut,
@@ -123,6 +126,8 @@ impl Grid {
                 array_limit: tech.rule("Vn_b1_nr")? as i64,
             },
             via4_endcap: tech.nm("Vn_c1")?,
+            slit_width: tech.nm("Slt_c")?,
+            metal4: MetalRules::read(tech, 3)?,
             topvia1: Cut::uniform("TopVia1.drawing", topvia1, tech.nm("TV1_b")?),
             topvia1_inset: tech.nm("TV1_d")? - overhang,
             topvia2: Cut::uniform("TopVia2.drawing", topvia2, tech.nm("TV2_b")?),
@@ -142,6 +147,28 @@ impl Grid {
     fn strap(&self, mim: Rect) -> (i64, i64) {
         let x0 = mim.x0 + floor_to((self.width - self.strap_width) / 2, self.mfg);
         (x0, x0 + self.strap_width)
+    }
+
+    /// x extents of the Metal4 under a column's bottom plate. A plate wider
+    /// than Slt.c allows without a slit is split into equal bars at the
+    /// spacing their width asks, so that no Metal4 needs one.
+    fn bottom_bars(&self, mim: Rect) -> Vec<(i64, i64)> {
+        let (x0, x1) = (mim.x0 - self.plate_margin, mim.x1 + self.plate_margin);
+        let span = x1 - x0;
+        let mut bars = 1;
+        let mut width = span;
+        let mut space = 0;
+        while width > self.slit_width {
+            bars += 1;
+            space = self.metal4.space_beside(self.slit_width);
+            width = floor_to((span - (bars - 1) * space) / bars, self.mfg);
+        }
+        (0..bars)
+            .map(|bar| {
+                let left = x0 + bar * (width + space);
+                (left, left + width)
+            })
+            .collect()
     }
 }
 
@@ -424,11 +451,13 @@ impl Capacitors {
                     unit.y1 - reach,
                 );
                 canvas.cuts(&grid.topvia2, landing, grid.mfg);
-                for band in [
-                    Rect::new(bottom.x0, unit.y0 - margin, bottom.x1, unit.y0),
-                    Rect::new(bottom.x0, unit.y1, bottom.x1, unit.y1 + margin),
-                ] {
-                    canvas.cuts(&grid.via4, band.grow(-grid.via4_endcap), grid.mfg);
+                for (x0, x1) in grid.bottom_bars(mim) {
+                    for band in [
+                        Rect::new(x0, unit.y0 - margin, x1, unit.y0),
+                        Rect::new(x0, unit.y1, x1, unit.y1 + margin),
+                    ] {
+                        canvas.cuts(&grid.via4, band.grow(-grid.via4_endcap), grid.mfg);
+                    }
                 }
             }
         }
@@ -511,33 +540,28 @@ impl Capacitors {
             .filter(|(_, k)| **k == capacitor)
         {
             let mim = grid.mim(self.dummies + index, self.dummies);
-            let (x0, x1, end) = match plate {
-                Plate::Top => {
-                    let (x0, x1) = grid.strap(mim);
-                    (x0, x1, grid.overhang)
-                }
-                Plate::Bottom => (
-                    mim.x0 - grid.plate_margin,
-                    mim.x1 + grid.plate_margin,
-                    grid.plate_margin,
-                ),
+            let (spans, end) = match plate {
+                Plate::Top => (vec![grid.strap(mim)], grid.overhang),
+                Plate::Bottom => (grid.bottom_bars(mim), grid.plate_margin),
             };
-            let strap = match side(capacitor, plate) {
-                Side::Above => Rect::new(x0, core.y0 - end, x1, bus.y1),
-                Side::Below => Rect::new(x0, bus.y0, x1, core.y1 + end),
-            };
-            canvas.add(strap_layer, strap);
-            let crossing = Rect::new(x0, bus.y0, x1, bus.y1);
-            match plate {
-                Plate::Top => canvas.cuts(
-                    &grid.topvia2,
-                    crossing.grow(-grid.topvia2_enclosure),
-                    grid.mfg,
-                ),
-                Plate::Bottom => {
-                    canvas.cuts(&grid.via4, crossing.grow(-grid.via4_endcap), grid.mfg)
-                }
-            };
+            for (x0, x1) in spans {
+                let strap = match side(capacitor, plate) {
+                    Side::Above => Rect::new(x0, core.y0 - end, x1, bus.y1),
+                    Side::Below => Rect::new(x0, bus.y0, x1, core.y1 + end),
+                };
+                canvas.add(strap_layer, strap);
+                let crossing = Rect::new(x0, bus.y0, x1, bus.y1);
+                match plate {
+                    Plate::Top => canvas.cuts(
+                        &grid.topvia2,
+                        crossing.grow(-grid.topvia2_enclosure),
+                        grid.mfg,
+                    ),
+                    Plate::Bottom => {
+                        canvas.cuts(&grid.via4, crossing.grow(-grid.via4_endcap), grid.mfg)
+                    }
+                };
+            }
         }
     }
 

@@ -382,3 +382,28 @@ fn top_metal2_straps_keep_to_the_recommended_width() {
         }
     }
 }
+
+#[test]
+fn bottom_exits_split_just_past_the_slit_width() {
+    let tech = tech();
+    let slit = tech.nm("Slt_c").unwrap();
+    let space = tech.nm("Mn_f").unwrap();
+    for (path, bars) in [
+        ("tests/cases/babka/wide/capacitors_at_slit.toml", 1),
+        ("tests/cases/babka/wide/capacitors_past_slit.toml", 2),
+        ("tests/cases/babka/wide/capacitors_75um_unit.toml", 3),
+    ] {
+        let (array, cell) = build(path, &tech);
+        let mut exits: Vec<Rect> = cell.on_layer("Metal4.drawing").copied().collect();
+        exits.sort_by_key(|exit| exit.x0);
+        eprintln!("  {}: {} Metal4 exits", path, exits.len());
+        assert_eq!(exits.len(), bars * array.pattern.len(), "{}", path);
+        for exit in &exits {
+            assert!(exit.width() <= slit, "{}: {:?} needs a slit", path, exit);
+        }
+        for pair in exits.windows(2) {
+            let gap = pair[1].x0 - pair[0].x1;
+            assert!(gap >= space, "{}: exits {} nm apart", path, gap);
+        }
+    }
+}
