@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use crate::draw::{netlist_header, nm_to_um_text, Canvas, Rules};
+use crate::draw::{netlist_header, nm_to_um_text, Canvas, MetalRules, Rules};
 use crate::error::{Error, Result};
 use crate::geom::{Cell, Rect};
 use crate::input::{
@@ -172,28 +172,44 @@ impl Resistors {
             }
             check_grid(tech, &self.file, &format!("{}.{}", SECTION, key), value)?;
         }
+
+        // Each segment's stubs and tracks are as wide as the segment and
+        // longer than it is wide, so a wider segment would need slits in them
+        let slit = tech.nm("Slt_c")?;
+        if self.segment_width > slit {
+            return Err(Error::Rule {
+                file: self.file.clone(),
+                key: format!("{}.segment_width", SECTION),
+                rule: "Slt.c".into(),
+                message: format!(
+                    "{} nm would draw Metal1 stubs and Metal2 tracks that need slits; the widest segment that needs none is {} nm",
+                    self.segment_width, slit
+                ),
+            });
+        }
         Ok(())
     }
 
     fn frame(&self, tech: &Tech, rules: &Rules) -> Result<Frame> {
         // Neighbouring heads and stubs are wide Metal1, and series joins may end
-        // one space apart on a wide Metal2 track
+        // one space apart on a wide Metal2 track. Stubs and tracks of wide
+        // segments take the spacing of their width.
+        let landing = tech.nm("V1_a")? + 2 * tech.nm("V1_c1")?;
+        let track = self.segment_width.max(landing).max(tech.nm("Mn_a")?);
+        let metal1 = MetalRules::read(tech, 0)?;
+        let metal2 = MetalRules::read(tech, 1)?;
         let space = tech
             .nm("Gat_b")?
-            .max(tech.nm("M1_e")?)
-            .max(tech.nm("Mn_e")?);
+            .max(metal1.wide_space)
+            .max(metal2.wide_space)
+            .max(metal1.space_beside(self.segment_width))
+            .max(metal2.space_beside(track));
         let pitch = ceil_to(self.segment_width + space, 2 * tech.mfg_grid);
         let head = tech.nm("Rppd_c")? + tech.nm("Cnt_a")? + tech.nm("Cnt_d")?;
         let head_metal = head - tech.nm("Rppd_c")? + tech.nm("M1_c1")?;
 
         // Tracks as wide as a segment, so a parallel array's track carries its current
-        let landing = tech.nm("V1_a")? + 2 * tech.nm("V1_c1")?;
-        let track = self.segment_width.max(landing).max(tech.nm("Mn_a")?);
-        let track_space = if track > tech.nm("Mn_e_w")? {
-            tech.nm("Mn_e")?
-        } else {
-            tech.nm("Mn_b")?
-        };
+        let track_space = metal2.space_beside(track);
         Ok(Frame {
             pitch,
             head,
@@ -354,12 +370,17 @@ impl Resistors {
             .map(|shape| shape.rect)
             .reduce(|acc, rect| acc.union(&rect))
             .expect("an array has shapes");
+        // Stubs of segments wider than the M1.f width keep that rule's
+        // spacing from the ring's Metal1
+        let metal1 = MetalRules::read(tech, 0)?;
+        let extra = (metal1.space_beside(width) - metal1.wide_space).max(0);
         let interior = Rect::new(
             floor_to(drawn.x0, rules.mfg),
             floor_to(drawn.y0, rules.mfg),
             ceil_to(drawn.x1, rules.mfg),
             ceil_to(drawn.y1, rules.mfg),
-        );
+        )
+        .grow(extra);
         let band_width = tech.nm("Cnt_a")? + 2 * tech.nm("Cnt_c")?;
         let bottom = draw_ring(
             tech,

@@ -358,6 +358,20 @@ fn resistor_below_rppd_e_is_refused() {
 }
 
 #[test]
+fn resistor_past_the_slit_width_is_refused() {
+    let stderr = refuse_design(
+        "resistors_past_slit.toml",
+        "resistors.segment_width",
+        Some("Slt.c"),
+    );
+    assert!(
+        stderr.contains("the widest segment that needs none is 30000 nm"),
+        "message does not give the widest segment that passes: {}",
+        stderr
+    );
+}
+
+#[test]
 fn resistor_off_the_grid_is_refused() {
     refuse_rule("resistors_off_grid.toml", "resistors.segment_width", "grid");
 }
