@@ -33,7 +33,7 @@ pub(super) struct Grid {
 }
 
 impl Grid {
-    pub(super) fn measure(members: &Members, step: i64) -> Grid {
+    pub(super) fn measure(members: &Members, metals: &[MetalRules], step: i64) -> Grid {
         let slots: Vec<(usize, usize)> = members
             .slots
             .iter()
@@ -76,7 +76,7 @@ impl Grid {
                 let (row, column) = slots[index];
                 let right = widths[column] - cell.outline.width() - insets[index];
                 let top = heights[row] - cell.outline.height();
-                layer_margins(cell, instance.orientation)
+                layer_margins(cell, instance.orientation, metals)
                     .into_iter()
                     .map(|(layer, margin)| {
                         let margin = Margins {
@@ -109,7 +109,13 @@ impl Grid {
     }
 }
 
-fn layer_margins(cell: &Cell, orientation: Orientation) -> BTreeMap<&'static str, Margins> {
+/// A metal shape wider than the wide-metal width stands nearer by the extra
+/// spacing that its width asks, so that every clearance from it grows by that
+fn layer_margins(
+    cell: &Cell,
+    orientation: Orientation,
+    metals: &[MetalRules],
+) -> BTreeMap<&'static str, Margins> {
     let outline = cell.outline;
     let mut margins: BTreeMap<&'static str, Margins> = BTreeMap::new();
     for shape in cell.flat_shapes() {
@@ -117,16 +123,23 @@ fn layer_margins(cell: &Cell, orientation: Orientation) -> BTreeMap<&'static str
             continue;
         }
         let rect = orientation.apply(shape.rect, outline.width(), outline.height());
+        let extra = layer_metal(shape.layer)
+            .map(|metal| {
+                let rules = &metals[metal];
+                let narrow = rect.width().min(rect.height());
+                (rules.space_beside(narrow) - rules.wide_space).max(0)
+            })
+            .unwrap_or(0);
         let entry = margins.entry(shape.layer).or_insert(Margins {
             left: i64::MAX,
             right: i64::MAX,
             bottom: i64::MAX,
             top: i64::MAX,
         });
-        entry.left = entry.left.min(rect.x0);
-        entry.right = entry.right.min(outline.width() - rect.x1);
-        entry.bottom = entry.bottom.min(rect.y0);
-        entry.top = entry.top.min(outline.height() - rect.y1);
+        entry.left = entry.left.min(rect.x0 - extra);
+        entry.right = entry.right.min(outline.width() - rect.x1 - extra);
+        entry.bottom = entry.bottom.min(rect.y0 - extra);
+        entry.top = entry.top.min(outline.height() - rect.y1 - extra);
     }
     margins
 }
@@ -490,4 +503,49 @@ fn positions(gaps: &[i64], sizes: &[i64]) -> (Vec<i64>, Vec<i64>, i64) {
     }
     gap_starts.push(position);
     (slots, gap_starts, position + gaps[sizes.len()])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::Shape;
+
+    fn metal1() -> MetalRules {
+        MetalRules {
+            width: 160,
+            space: 180,
+            wide_space: 220,
+            wide_width: 300,
+            wider_space: 600,
+            wider_width: 10_000,
+            area_side: 0,
+            area: 0,
+        }
+    }
+
+    fn cell_with(rect: Rect) -> Cell {
+        Cell {
+            name: "cut".into(),
+            shapes: vec![Shape {
+                layer: "Metal1.drawing",
+                rect,
+            }],
+            pins: Vec::new(),
+            outline: Rect::new(0, 0, 20_000, 20_000),
+            ports: Vec::new(),
+            netlist: String::new(),
+            placed: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn wide_metal_stands_nearer_by_its_extra_spacing() {
+        let metals = [metal1()];
+        for (width, left) in [(10_000, 1000), (10_005, 620)] {
+            let cell = cell_with(Rect::new(1000, 1000, 1000 + width, 19_000));
+            let margins = layer_margins(&cell, Orientation::R0, &metals);
+            assert_eq!(margins["Metal1.drawing"].left, left, "width {}", width);
+            assert_eq!(margins["Metal1.drawing"].bottom, left, "width {}", width);
+        }
+    }
 }

@@ -31,7 +31,10 @@ pub fn tile(block: &Block, tech: &Tech) -> Result<Cell> {
     check_slots(block, &members.slots)?;
 
     // Size the columns, rows, tracks and gaps
-    let grid = Grid::measure(&members, tech.place_grid);
+    let metals = (0..METALS.len())
+        .map(|metal| MetalRules::read(tech, metal))
+        .collect::<Result<Vec<_>>>()?;
+    let grid = Grid::measure(&members, &metals, tech.place_grid);
     check_trunks(block, &grid)?;
     let bands = net_bands(block, tech, &members)?;
     let gaps = gap_tracks(block, tech, &grid, &bands)?;
