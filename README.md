@@ -71,7 +71,7 @@ Every refused input exits with status 2 and writes no view. The message begins w
 | a malformed design file | key 'KEY': and what is wrong with the key's value |
 | a command-line argument that is not UTF-8 text | (no file) babka: argument N is not UTF-8 text |
 
-A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a or shorter than Rppd.e, or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g.
+A parameter that breaks a kit rule is refused with the rule's name: a gate shorter than Gat.a1 or Gat.a2, a finger narrower than a contact with its Activ enclosure (Cnt.c), a strap narrower than M2.a, a length off the 5 nm grid, fingers or straps that put the top of the fingers beyond the latch-up distance from the body tie (LU.a, LU.b), an rppd segment narrower than Rppd.a, shorter than Rppd.e or wider than Slt.c allows its Metal1 and Metal2 without a slit (30 um), or a MIM unit below MIM.a or MIM.f, above MIM.g or too small to hold a TopVia2 (TV2.c). The key named is the one whose value breaks the rule. For the latch-up distance it is `finger_width` or `strap_width`, whichever makes the larger part of the distance, and for the MIM area it is the shorter side below MIM.f and the longer side above MIM.g.
 
 The views are written under temporary names and renamed once every view of every design is complete, so a build that fails writes none of them. When anything other than a file stands in the place of a view (a folder named CELL.lef, for example), the build writes nothing and exits with status 1, the status of every write error. `babka --version` prints the version.
 
@@ -295,6 +295,8 @@ The subcircuit holds one device per letter, with w, l and ng. Its ports come in 
 
 The fingers stand in one row. Neighbouring fingers of one device share their drain, and the source diffusion is shared between devices when the sources are joined. With separate sources the diffusion is broken wherever the device changes. Each gate has a contacted poly pad above the diffusion, and a Metal1 stub takes it to its device's Metal2 gate strap above the row. Source and drain columns drop to Metal2 straps below the row, widening under the diffusion and landing on the strap through a Via1 array. The body tie runs along the bottom (p+ in the substrate for NMOS, n+ in the NWell for PMOS), and the dummies at each end stand on their own diffusion with gate, source and drain strapped to it in Metal1. Every port is a pin on its strap, labelled at the strap's centre. The outline snaps to the placement grid of 0.5 um, which tech.rs derives from the Via1 landing with its end caps and the Metal2 spacing.
 
+The kit's spacing of metal steps with the width of a line where lines run side by side: 0.18 um on Metal1 (M1.b), 0.22 um beside a line wider than 0.3 um (M1.e) and 0.6 um beside one wider than 10 um both ways (M1.f), and 0.21, 0.24 and 0.6 um on Metal2 to Metal5 (Mn.b, Mn.e, Mn.f). The deck applies the two steps only where the parallel run is longer than 1 um and 10 um. Babka applies them at any run, so a layout may stand further apart than the deck asks but never nearer. Under long gates on deep straps the widened feet of the source and drain columns, and under long or many dummies their Metal1, can be wider than 10 um both ways. A row whose feet or dummies are that wide keeps 0.6 um between neighbouring feet, between its islands of diffusion (which come 0.07 um inside each island's Metal1, so the Activ gap grows to 0.46 um) and between its lowest feet and the body tie. Straps wider than 10 um would take the same spacing, but the latch-up distance keeps every strap of a row narrower than that.
+
 ## Design file of the current mirror
 
 ```toml
@@ -431,6 +433,8 @@ In parallel, pin a of every resistor sits at the left end of its upper track and
 
 The dummies have both heads on Metal1 bars that run out to a substrate ring round the whole array. The ring is drawn by the guard-ring generator with one row of contacts and carries the pin sub, so sub is the only net that taps the substrate and every segment's third terminal is on it.
 
+Segments wider than 10 um draw stubs and tracks wider than the M1.f and Mn.f width, so they stand 0.6 um apart, their tracks 0.6 um apart, and the ring 0.38 um further out. The stubs and tracks of a segment wider than 30 um would need slits (Slt.c), so such a segment is refused with the widest that passes, 30 um. For a lower resistance, put segments in parallel.
+
 ## Design file of the capacitor array
 
 ```toml
@@ -457,6 +461,8 @@ Every column holds the same number of units, units[k] divided by the number of c
 ## Layout of the capacitor array
 
 Every unit is a MIM over Metal5 with an array of Vmim cuts (0.42 um at 0.84 um, as the kit's own device) up to TopMetal1. The units of a column share one Metal5 bottom plate and one TopMetal1 top plate, and MIMs stand 1.8 um apart both ways, the largest of MIM.b, TM1.b, MIM.e and twice MIM.c plus the wide-metal spacing of Metal5. The column pitch is at least 4 um (TM2.a + TM2.b), so that a TopMetal2 strap fits over each column, at most 5 um wide because of the recommended rule TM2.bR. Top plates rise through TopVia2 arrays over each unit to their column's TopMetal2 strap, and bottom plates drop through Via4 rows beside each unit to a Metal4 strap under the column. The straps run out over and under the dummy rings, where no TopMetal1 may cross a MIM of another net, to one bus per plate beyond the rings (TopMetal1 for top plates, Metal5 for bottom plates), and every bus spans the whole core. Capacitor 1 leaves with its top plate upwards and its bottom plate downwards, capacitor 2 the other way round, and further pairs of capacitors follow the same rule.
+
+The kit asks for slits in any metal wider than 30 um both ways (Slt.c), except Metal5 and TopMetal1 over a MIM. A bottom plate's Metal4 strap is as wide as the plate, so a plate wider than 30 um (a unit wider than 28.8 um) leaves by equal Metal4 bars no wider than 30 um, 0.6 um apart (Mn.f), each with its own Via4 rows. The largest unit, 75 x 75 um at MIM.g, leaves by three bars of 25 um. No other metal of the array can be that wide: TopMetal2 straps stay at 5 um, and the buses are one TopVia2 with its enclosure wide.
 
 In capacitors_large the pattern 12212112 and the mirrored exits make the layout map onto itself under a turn of 180 degrees with the two capacitors exchanged, so both see exactly the same wiring. Each capacitor also has one pair of its own columns side by side, whose plates couple across the gap into its own capacitance. The pattern 1221 of the smaller arrays, where only capacitor 2 has neighbouring columns, reads -0.178 % on capacitors_small and -0.163 % on capacitors_medium at ff_cold in the capacitors bench (see its section), and gave 0.10 % on the 8 um units of capacitors_large in an earlier one-off run outside CI.
 
@@ -635,7 +641,7 @@ An error in a changed instance names the size file, and an error in an inline pr
 
 ## Placement and routing of a block
 
-Each column is as wide as its widest instance and each row as tall as its tallest. An instance stands at the bottom of its slot, centred across the column on the placement grid unless it is aligned to one side. Between neighbouring columns and rows, and between instances with only empty rows or columns between them, the tiler leaves the larger of two gaps: the one the kit's spacing rules need between the shapes of the instances on either side (from each layer's margin to the outline, for Activ, GatPoly, pSD, NWell, SalBlock, EXTBlock, Cont, MIM and every metal, and for NWell and pSD against Activ), and the one the gap's tracks need. Tracks are laid side by side from the low side of the gap, each as wide as its widest trunk or via pad, with the wide-metal spacing of the metals they share between them (kept across an unused track) and the kit spacing to the instances on either side. A gap at the edge of the block keeps half of that spacing to the edge. Every gap is rounded up to the placement grid.
+Each column is as wide as its widest instance and each row as tall as its tallest. An instance stands at the bottom of its slot, centred across the column on the placement grid unless it is aligned to one side. Between neighbouring columns and rows, and between instances with only empty rows or columns between them, the tiler leaves the larger of two gaps: the one the kit's spacing rules need between the shapes of the instances on either side (from each layer's margin to the outline, for Activ, GatPoly, pSD, NWell, SalBlock, EXTBlock, Cont, MIM and every metal, and for NWell and pSD against Activ), and the one the gap's tracks need. Tracks are laid side by side from the low side of the gap, each as wide as its widest trunk or via pad, with the wide-metal spacing of the metals they share between them (kept across an unused track) and the kit spacing to the instances on either side. A gap at the edge of the block keeps half of that spacing to the edge. Every gap is rounded up to the placement grid. An instance's metal shape wider than 10 um both ways counts as standing 0.38 um nearer its outline than it does, so every gap beside it keeps the 0.6 um of M1.f or Mn.f. Trunks and rails are at most 10 um wide, so none of them needs that spacing or a slit.
 
 A trunk is a straight wire along its track, vertical in a column gap and horizontal in a row gap. A pin joins its net's trunks in one of two ways. Where a trunk runs across the pin, as a vss rail runs across the bands of a surrounding ring, a via stack stands where they cross, on every trunk that does. Otherwise the pin's shape nearest any trunk of the net is extended on its own metal straight to that trunk (the branch), as wide as the pin or as the trunk where the pin is wider, and a via stack joins the branch to the trunk. A via stack has a pad on every metal between the two, as wide as the track and as long as the largest of the metals' least width and least area and the enclosure of one cut of every via, with an array of cuts of each via in that pad. Where two stacks of one net overlap, the cuts of the first serve both. The trunk runs from its first stack to its last, or the whole length of its gap for a rail. Trunks of one net are joined where a horizontal and a vertical one cross, and by any pin that several of them cross, and a net whose trunks are not all joined that way is refused. The stage's vss is such a net: two rails, one each side of its core, both crossing its ring. A branch runs straight out of its pin, so a pin drawn as a horizontal strap reaches only a vertical trunk, and a horizontal trunk reaches only a pin it crosses or one that faces it. Plan the columns so that every pin faces a gap that holds its net's trunk.
 
@@ -670,7 +676,7 @@ A description that cannot be drawn is refused with exit status 2 and no view wri
 | a trunk width off the grid or below its metal's width | review/trunk_width_off_grid, review/top_metal_rule_name | key 'g.width': breaks kit rule grid (or TM1.a) |
 | a cell name that another cell of the block takes | review/cell_name_clash | key 'instance ring': cell name clash_ring is taken by another cell of the block |
 
-Two routes of different nets on one metal that come closer than the kit's spacing (the wide-metal spacing where either shape is wider than the wide-metal width) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive. Two shapes of one net that neither touch nor keep the spacing, with no shape of the net filling the space between them, leave a notch and are refused too. The cases in tests/cases/blocks/review come from probes of the tiler, and doc/design_review.rst gives each finding (T2 to T11).
+Two routes of different nets on one metal that come closer than the kit's spacing (the spacing that the wider of the two shapes asks, by M1.e and M1.f or Mn.e and Mn.f) are refused in the same way. A route that comes too close to an instance's metal is refused unless that metal touches a pin of the route's own net, which is the only connectivity the tiler reads inside a primitive. Two shapes of one net that neither touch nor keep the spacing, with no shape of the net filling the space between them, leave a notch and are refused too. The cases in tests/cases/blocks/review come from probes of the tiler, and doc/design_review.rst gives each finding (T2 to T11).
 
 ## The stage
 
