@@ -41,19 +41,101 @@ fn contains(outer: &Rect, inner: &Rect) -> bool {
     outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && inner.x1 <= outer.x1 && inner.y1 <= outer.y1
 }
 
+/// Sides a rectangle can face another by
+#[derive(Clone, Copy)]
+enum Side {
+    Left,
+    Right,
+    Bottom,
+    Top,
+}
+
 /// Gap between two rectangles that face each other along x or y, and the
-/// length over which they run side by side; None where they only meet
-/// corner to corner
-fn facing(a: &Rect, b: &Rect) -> Option<(i64, i64)> {
+/// side of a that faces b; None where they only meet corner to corner
+fn facing(a: &Rect, b: &Rect) -> Option<(i64, Side)> {
     let dx = (b.x0 - a.x1).max(a.x0 - b.x1);
     let dy = (b.y0 - a.y1).max(a.y0 - b.y1);
     if dx > 0 && dy < 0 {
-        Some((dx, a.y1.min(b.y1) - a.y0.max(b.y0)))
+        Some((
+            dx,
+            if b.x0 >= a.x1 {
+                Side::Right
+            } else {
+                Side::Left
+            },
+        ))
     } else if dy > 0 && dx < 0 {
-        Some((dy, a.x1.min(b.x1) - a.x0.max(b.x0)))
+        Some((
+            dy,
+            if b.y0 >= a.y1 {
+                Side::Top
+            } else {
+                Side::Bottom
+            },
+        ))
     } else {
         None
     }
+}
+
+fn opposite(side: Side) -> Side {
+    match side {
+        Side::Left => Side::Right,
+        Side::Right => Side::Left,
+        Side::Bottom => Side::Top,
+        Side::Top => Side::Bottom,
+    }
+}
+
+/// Where a side of a rectangle lies, and the span it covers along it
+fn edge(rect: &Rect, side: Side) -> (i64, (i64, i64)) {
+    match side {
+        Side::Left => (rect.x0, (rect.y0, rect.y1)),
+        Side::Right => (rect.x1, (rect.y0, rect.y1)),
+        Side::Bottom => (rect.y0, (rect.x0, rect.x1)),
+        Side::Top => (rect.y1, (rect.x0, rect.x1)),
+    }
+}
+
+/// Span of a polygon's straight edge through one side of one of its
+/// rectangles: the sides of its rectangles in line with it that join up
+fn edge_span(polygon: &[Rect], rect: &Rect, side: Side) -> (i64, i64) {
+    let (at, mut span) = edge(rect, side);
+    loop {
+        let mut grown = span;
+        for other in polygon {
+            let (other_at, (low, high)) = edge(other, side);
+            if other_at == at && low <= grown.1 && high >= grown.0 {
+                grown = (grown.0.min(low), grown.1.max(high));
+            }
+        }
+        if grown == span {
+            return span;
+        }
+        span = grown;
+    }
+}
+
+fn root(group: &mut [usize], mut at: usize) -> usize {
+    while group[at] != at {
+        group[at] = group[group[at]];
+        at = group[at];
+    }
+    at
+}
+
+/// Polygon of each rectangle of one layer, by the rectangles it touches
+fn polygons(rects: &[Rect]) -> Vec<usize> {
+    let mut group: Vec<usize> = (0..rects.len()).collect();
+    for first in 0..rects.len() {
+        for second in first + 1..rects.len() {
+            if touch(&rects[first], &rects[second]) {
+                let (a, b) = (root(&mut group, first), root(&mut group, second));
+                group[a] = b;
+            }
+        }
+    }
+    (0..rects.len()).map(|at| root(&mut group, at)).collect()
 }
 
 /// Spacing, width and parallel run of a metal's M1.f or Mn.f, read from
@@ -77,16 +159,27 @@ fn too_close(shapes: &[Shape], tech: &Tech, metal: usize) -> Vec<(Rect, Rect, i6
         .filter(|shape| shape.layer == layer)
         .map(|shape| shape.rect)
         .collect();
+    let group = polygons(&rects);
+    let members = |of: usize| -> Vec<Rect> {
+        (0..rects.len())
+            .filter(|at| group[*at] == group[of])
+            .map(|at| rects[at])
+            .collect()
+    };
     let mut found = Vec::new();
-    for (index, a) in rects.iter().enumerate() {
-        for b in &rects[index + 1..] {
-            if touch(a, b) || narrow(a).max(narrow(b)) <= width {
+    for (first, a) in rects.iter().enumerate() {
+        for (second, b) in rects.iter().enumerate().skip(first + 1) {
+            if group[first] == group[second] || narrow(a).max(narrow(b)) <= width {
                 continue;
             }
-            if let Some((gap, length)) = facing(a, b) {
-                if length > run && gap < space {
-                    found.push((*a, *b, gap, length));
-                }
+            let Some((gap, side)) = facing(a, b) else {
+                continue;
+            };
+            let (low_a, high_a) = edge_span(&members(first), a, side);
+            let (low_b, high_b) = edge_span(&members(second), b, opposite(side));
+            let length = high_a.min(high_b) - low_a.max(low_b);
+            if length > run && gap < space {
+                found.push((*a, *b, gap, length));
             }
         }
     }
@@ -174,6 +267,22 @@ fn spacing_check_finds_a_wide_pair_in_either_order() {
         let shapes: Vec<Shape> = pair.into_iter().map(shape).collect();
         assert_eq!(too_close(&shapes, &tech, 0).len(), 1, "5 nm inside M1.f");
     }
+    // A strip whose own run is short but whose edge runs on through a
+    // rectangle of its polygon
+    let upper = Rect::new(10_005 + 350, 10_000, 10_005 + 510, 20_000);
+    let foot = Rect::new(10_005 + 350, 8_000, 10_005 + 5_000, 10_000);
+    for shapes in [[wide, upper, foot], [foot, upper, wide]] {
+        let shapes: Vec<Shape> = shapes.into_iter().map(shape).collect();
+        assert!(
+            !too_close(&shapes, &tech, 0).is_empty(),
+            "edge through a foot"
+        );
+    }
+    let alone: Vec<Shape> = [wide, upper].into_iter().map(shape).collect();
+    assert!(
+        too_close(&alone, &tech, 0).is_empty(),
+        "a run of exactly 10 um"
+    );
     for pair in [[wide, apart], [wide, short]] {
         let shapes: Vec<Shape> = pair.into_iter().map(shape).collect();
         assert!(
