@@ -557,3 +557,53 @@ The tiler was probed with block descriptions written to break it. They were buil
      - minor
      - Kept on purpose, as the well-aware spacing of the plan needs the layers at each edge. The tiler reads no parameter of a primitive apart from a surrounding ring's interior, which it sets.
      - The tests of crates/babka/tests/tiler.rs.
+
+Findings of the review of the largest sizes
+-------------------------------------------
+
+The review of the tiler and the input repairs built designs at the top of each accepted range and ran signoff's drc and lvs on them. Two of ten accepted designs failed the kit's deck. The tiler held: 28 malformed copies of the stage description were refused with exit 2 and no view, and five accepted variants passed drc and lvs. The rows below hold those two designs and the cases that came up while they were repaired. Each case was built with the generators before the repair (5b3d62e) and after it, and run through ``signoff run --only drc,lvs`` in a scratch configuration. The cases are in tests/cases/babka/wide, tests/cases/babka/resistors_past_slit.toml and tests/cases/blocks/wide_metal_rows.toml. The tests of crates/babka/tests/wide_metal.rs were run on the generators of 5b3d62e as well, where they fail on every case, and pass after the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Two MIM units of 75 x 75 um (MIM.g) were built with the Metal4 exit of each bottom plate 76.2 um wide, and drc failed Slt.c.M4 twice ("Max. Metal4 width without requiring a slit = 30.00"). Units of 29.4 um, whose exits are 30.6 um wide, failed it four times.
+     - serious
+     - A bottom plate wider than 30 um leaves by equal Metal4 bars of at most 30 um, 0.6 um apart (Mn.f), each with its own Via4 rows. The 75 um unit leaves by three bars of 25 um. Every other metal the generators draw was checked for width: TopMetal2 straps stay at 5 um, Metal5 and TopMetal1 plates are exempt over a MIM and leave only a 0.6 um band outside it, ring bands and trunks stop at 10 um, transistor straps and feet stay inside the 20 um latch-up distance, and resistor segments are refused past 30 um (W4).
+     - no_metal_needs_a_slit and bottom_exits_split_just_past_the_slit_width (one bar at a 30 um plate, two at 30.005 um, three at 75 um). drc of capacitors_maximum in signoff/primitives.toml, and of capacitors_75um_unit and capacitors_split_exit in a scratch run (pass, against 2 and 4 Slt.c.M4 errors before).
+   * - W2
+     - A PMOS array of 10 um fingers and 10 um gates with separate sources and one dummy per end was built, and drc failed M1.f twice at (11.285, 11.27) and (53.825, 10.52) um. Each dummy's Metal1 (10.54 x 16.75 um) is wider than 10 um both ways, and stood 0.35 um from the first source column, whose edge runs on through its foot for 11.24 um.
+     - serious
+     - The metal rules that the primitives draw by carry the M1.f and Mn.f step (0.6 um beside a line wider than 10 um), applied at any parallel run. A transistor row judges its feet and its dummies by their largest extent, and where either is wider than 10 um both ways it keeps 0.6 um between islands (an Activ gap of 0.46 um), between feet, and from its lowest feet to the body tie.
+     - wide_metal_keeps_the_spacing_of_its_width on pmos_long_gates (four pairs closer than 0.6 um before, none after); drc of the case in a scratch run (pass, against 2 M1.f errors before).
+   * - W3
+     - Found while W2 was repaired: an NMOS array of 12 um gates on four 2.5 um straps, and a PMOS mirror of 12 um gates on 3 um straps, have feet of about 12 x 12 um that stood 0.22 um (M1.e) from the body tie. drc failed M1.f once in each. Two such rows stacked in a block failed it four times.
+     - serious
+     - As W2: the tie keeps 0.6 um from wide feet.
+     - wide_metal_keeps_the_spacing_of_its_width on nmos_wide_feet, mirror_wide_feet and wide_metal_rows; drc of all three in a scratch run (pass, against 1, 1 and 4 M1.f errors before).
+   * - W4
+     - Found while W1 was repaired: resistor segments are as wide as their stubs and tracks, and were spaced by M1.e and Mn.e (0.24 um) whatever their width. Segments of 10.5 um failed M1.f four times (stubs against stubs and against the ring), and segments of 30 um twice. Segments wider than 30 um draw stubs and tracks that need slits.
+     - serious
+     - Stubs and tracks take the spacing of their width, and the ring stands 0.38 um further out where the stubs are wider than 10 um. A segment wider than 30 um is refused under Slt.c: "30005 nm would draw Metal1 stubs and Metal2 tracks that need slits; the widest segment that needs none is 30000 nm".
+     - wide_metal_keeps_the_spacing_of_its_width on resistors_wide_segments and resistors_at_slit, resistor_past_the_slit_width_is_refused, and drc of both cases in a scratch run (pass, against 4 and 2 M1.f errors before).
+   * - W5
+     - The tiler kept the M1.e or Mn.e spacing between instances and from its tracks, and its route checks knew only that step, so metal of an instance wider than 10 um could stand 0.24 um from a neighbour's metal or from a trunk.
+     - minor
+     - An instance's metal shape wider than 10 um both ways counts as standing 0.38 um nearer its outline, so every gap beside it grows by that, and the route checks use the M1.f and Mn.f step. No block was found that needs the first part: wide_metal_rows also passes drc when it is taken out, as its row gap is wider than the spacing.
+     - wide_metal_stands_nearer_by_its_extra_spacing in crates/babka/src/tiler/grid.rs, and spacing_steps_just_past_each_width in draw.rs.
+   * - W6
+     - The deck's message for M1.f says "at least one line is wider than 5.0 µm", while the rule opens the metal by 5 um on each side, so it fires beside lines wider than 10 um.
+     - minor
+     - No fix, as the text is the kit's. Babka and its documents use 10 um, the rule's value in the kit's rule values (M1_f_w).
+     - The W2 and W3 runs, where the flagged lines were 10.54 um and more wide.
+   * - W7
+     - ``tile`` in the tiler was one function of 594 lines, so that a change to one phase of placement or routing could not be read or tested alone.
+     - minor
+     - The tiler became a folder of four files (mod.rs, grid.rs, routes.rs, checks.rs), with each phase its own function or type: instance cells, column widths and row heights, gap widths and tracks, placement, branches and via stacks, route checks, outline and pins. ``tile`` is 26 lines, and the longest function of the folder is check_instances (72 lines). No view changed: every view of designs/primitives, designs/blocks and the accepted cases of tests/cases/blocks was built before and after, and 54 GDS files were equal under KLayout's LayoutDiff, 54 subcircuits and 54 LEF files byte for byte, and the exit status and messages of all 40 case files byte for byte.
+     - The comparison run of commit e519377 against 5b3d62e, and the 271 tests of cargo test, which passed on both.
