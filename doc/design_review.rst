@@ -605,5 +605,5 @@ The review of the tiler and the input repairs built designs at the top of each a
    * - W7
      - ``tile`` in the tiler was one function of 594 lines, so that a change to one phase of placement or routing could not be read or tested alone.
      - minor
-     - The tiler became a folder of four files (mod.rs, grid.rs, routes.rs, checks.rs), with each phase its own function or type: instance cells, column widths and row heights, gap widths and tracks, placement, branches and via stacks, route checks, outline and pins. ``tile`` is 26 lines, and the longest function of the folder is check_instances (72 lines). No view changed: every view of designs/primitives, designs/blocks and the accepted cases of tests/cases/blocks was built before and after, and 54 GDS files were equal under KLayout's LayoutDiff, 54 subcircuits and 54 LEF files byte for byte, and the exit status and messages of all 40 case files byte for byte.
+     - The tiler became a folder of four files (mod.rs, grid.rs, routes.rs, checks.rs), with each phase its own function or type: instance cells, column widths and row heights, gap widths and tracks, placement, branches and via stacks, route checks, outline and pins. ``tile`` is 29 lines (26 at the split, 3 more since for the metal rules of W5), and the longest function of the folder is check_instances (72 lines). No view changed: every view of designs/primitives, designs/blocks and the accepted cases of tests/cases/blocks was built before and after, and 54 GDS files were equal under KLayout's LayoutDiff, 54 subcircuits and 54 LEF files byte for byte, and the exit status and messages of all 40 case files byte for byte.
      - The comparison run of commit e519377 against 5b3d62e, and the 271 tests of cargo test, which passed on both.
