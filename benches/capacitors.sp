@@ -6,6 +6,7 @@ Capacitor array ratios
 .include build/primitives/capacitors_medium.spice
 .include build/primitives/capacitors_large.spice
 .include build/primitives/capacitors_minimum.spice
+.include build/primitives/capacitors_maximum.spice
 .options num_threads=1
 
 * Ground every port, the bottom plates through their sense sources
@@ -36,6 +37,13 @@ vminimum_sense2 minimum_bottom2 0 0
 vminimum_top3 minimum_top3 0 dc 0 ac 0
 vminimum_sense3 minimum_bottom3 0 0
 xcapacitors_minimum minimum_top1 minimum_bottom1 minimum_top2 minimum_bottom2 minimum_top3 minimum_bottom3 0 capacitors_minimum
+
+* capacitors_maximum has no dummies, so it has no vss port
+vmaximum_top1 maximum_top1 0 dc 0 ac 0
+vmaximum_sense1 maximum_bottom1 0 0
+vmaximum_top2 maximum_top2 0 dc 0 ac 0
+vmaximum_sense2 maximum_bottom2 0 0
+xcapacitors_maximum maximum_top1 maximum_bottom1 maximum_top2 maximum_bottom2 capacitors_maximum
 
 .control
 * Print twelve digits, since the default seven round the ratio at 1 ppm
@@ -95,6 +103,18 @@ ac lin 1 1meg 1meg
 let capacitors_minimum_c3_ff = 1e15 * imag(vminimum_sense3#branch) / (2 * pi * real(frequency))
 print capacitors_minimum_c3_ff
 alter @vminimum_top3[acmag] = 0
+
+alter @vmaximum_top1[acmag] = 1
+ac lin 1 1meg 1meg
+let capacitors_maximum_c1_ff = 1e15 * imag(vmaximum_sense1#branch) / (2 * pi * real(frequency))
+print capacitors_maximum_c1_ff
+alter @vmaximum_top1[acmag] = 0
+
+alter @vmaximum_top2[acmag] = 1
+ac lin 1 1meg 1meg
+let capacitors_maximum_c2_ff = 1e15 * imag(vmaximum_sense2#branch) / (2 * pi * real(frequency))
+print capacitors_maximum_c2_ff
+alter @vmaximum_top2[acmag] = 0
 .endc
 
 .end

@@ -8,7 +8,7 @@ from itertools import combinations
 from bench_post import PostError, cells_main, progress, ratio_error_pct, read_positive, read_table, whole, worst
 
 TOOL = "capacitors_post"
-CELLS = ("capacitors_small", "capacitors_medium", "capacitors_large", "capacitors_minimum")
+CELLS = ("capacitors_small", "capacitors_medium", "capacitors_large", "capacitors_minimum", "capacitors_maximum")
 LARGEST = "capacitors_large"
 
 def read_units(path):

@@ -6,7 +6,7 @@ import sys
 from bench_post import PostError, cells_main, progress, ratio_error_pct, read_printed, read_table, whole
 
 TOOL = "mirror_post"
-CELLS = ("mirror_small", "mirror_medium", "mirror_large", "mirror_minimum")
+CELLS = ("mirror_small", "mirror_medium", "mirror_large", "mirror_minimum", "mirror_maximum")
 LARGEST = "mirror_large"
 
 

@@ -10,8 +10,9 @@ from bench_post import PostError, figure, read_positive
 
 TOOL = "mos_post"
 CELLS = (
-    "nmos_array_small", "nmos_array_medium", "nmos_array_large", "nmos_array_minimum",
+    "nmos_array_small", "nmos_array_medium", "nmos_array_large", "nmos_array_minimum", "nmos_array_maximum",
     "pmos_array_small", "pmos_array_medium", "pmos_array_large", "pmos_array_minimum", "pmos_array_long",
+    "pmos_array_maximum",
 )
 
 

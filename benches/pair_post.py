@@ -15,7 +15,7 @@ SCALE = "v-sweep"
 CELLS = (
     "pair_joined_small", "pair_joined_medium", "pair_joined_large",
     "pair_separate_small", "pair_separate_medium", "pair_separate_large",
-    "pair_minimum", "pair_pmos",
+    "pair_minimum", "pair_pmos", "pair_maximum", "pair_joined_maximum",
 )
 LARGEST = "pair_separate_large"
 COLUMNS = tuple(f"{cell}_{current}" for cell in CELLS for current in ("ia", "ib"))

@@ -6,6 +6,7 @@ Resistor array ratio
 .include build/primitives/resistors_medium.spice
 .include build/primitives/resistors_large.spice
 .include build/primitives/resistors_minimum.spice
+.include build/primitives/resistors_maximum.spice
 .options num_threads=1
 
 * Bias every port of each cell at its own voltage
@@ -36,13 +37,19 @@ vminimum_a2 minimum_a2 0 0.3
 vminimum_b2 minimum_b2 0 0.1
 xresistors_minimum minimum_a1 minimum_b1 minimum_a2 minimum_b2 0 resistors_minimum
 
+vmaximum_a1 maximum_a1 0 0.4
+vmaximum_b1 maximum_b1 0 0.2
+vmaximum_a2 maximum_a2 0 0.3
+vmaximum_b2 maximum_b2 0 0.1
+xresistors_maximum maximum_a1 maximum_b1 maximum_a2 maximum_b2 0 resistors_maximum
+
 .control
 * Print twelve digits, since the default seven round the ratio at 1 ppm
 set numdgt=12
 op
 
 * Print each resistance from the current into a and from the current out of b
-foreach size small medium large minimum
+foreach size small medium large minimum maximum
   let resistors_{$size}_r1_a_ohm = (v({$size}_a1) - v({$size}_b1)) / -i(v{$size}_a1)
   let resistors_{$size}_r1_b_ohm = (v({$size}_a1) - v({$size}_b1)) / i(v{$size}_b1)
   let resistors_{$size}_r2_a_ohm = (v({$size}_a2) - v({$size}_b2)) / -i(v{$size}_a2)

@@ -6,7 +6,7 @@ import sys
 from bench_post import PostError, cells_main, progress, ratio_error_pct, read_positive, read_table, two_counts, worst
 
 TOOL = "resistors_post"
-CELLS = ("resistors_small", "resistors_medium", "resistors_large", "resistors_minimum")
+CELLS = ("resistors_small", "resistors_medium", "resistors_large", "resistors_minimum", "resistors_maximum")
 LARGEST = "resistors_large"
 HEADS = ("a", "b")
 CONNECTIONS = ("series", "parallel")

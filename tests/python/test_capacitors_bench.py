@@ -30,6 +30,7 @@ BALANCED = {
     "capacitors_medium": (150, 150),
     "capacitors_large": (1000, 1000),
     "capacitors_minimum": (15, 30, 15),
+    "capacitors_maximum": (8450, 8450),
 }
 
 
@@ -244,6 +245,8 @@ def test_worst_cell_in_both_orders(run_post, report, small, large, worst):
     ("capacitors_medium_c2_ff", "150.7553", 100 * (150 / 150.7553 - 1)),
     ("capacitors_minimum_c3_ff", "14.9254", 100 * (15 / 14.9254 - 1)),
     ("capacitors_minimum_c3_ff", "14.9253", 100 * (15 / 14.9253 - 1)),
+    ("capacitors_maximum_c1_ff", "8492.1655", 0.499),
+    ("capacitors_maximum_c1_ff", "8492.3345", 0.501),
 ])
 def test_figures_beside_limit(run_post, report, name, value, expected):
     cell = name.rsplit("_c", 1)[0]
@@ -278,6 +281,7 @@ def test_unsolved_operating_point_fails(run_post, report, line):
     ("", "capacitors_small_c1_ff printed 0 times"),
     (bench_log({"capacitors_large_c2_ff": None}), "capacitors_large_c2_ff printed 0 times"),
     (bench_log({"capacitors_minimum_c3_ff": None}), "capacitors_minimum_c3_ff printed 0 times"),
+    (bench_log({"capacitors_maximum_c2_ff": None}), "capacitors_maximum_c2_ff printed 0 times"),
     (bench_log(extra="capacitors_medium_c2_ff = 1.5e+02"), "capacitors_medium_c2_ff printed 2 times"),
     (bench_log(extra="capacitors_large_c3_ff = 1e+03"), "capacitors_large_c3_ff is printed"),
     (bench_log({"capacitors_large_c1_ff": "1.0e+03x"}), "is no number"),
@@ -286,7 +290,7 @@ def test_unsolved_operating_point_fails(run_post, report, line):
     (bench_log({"capacitors_large_c1_ff": "0"}), "must be positive"),
     (bench_log({"capacitors_minimum_c2_ff": "-30"}), "must be positive"),
     (bench_log(extra="Error: no such vector vlarge_sense2#branch"), "ngspice error"),
-], ids=["no_log", "empty", "missing_large", "missing_third", "twice", "extra_capacitor", "garbled", "nan",
+], ids=["no_log", "empty", "missing_large", "missing_third", "missing_maximum", "twice", "extra_capacitor", "garbled", "nan",
         "infinite", "zero", "negative", "error"])
 def test_broken_log_fails(run_post, report, log, message):
     result = post(run_post, log)

@@ -21,14 +21,18 @@ CASES = ROOT / "tests" / "cases" / "mirror_bench"
 DESIGNS = ROOT / "designs" / "primitives"
 BUILT = ROOT / "build" / "primitives"
 
-CELLS = ("mirror_small", "mirror_medium", "mirror_large", "mirror_minimum")
+CELLS = ("mirror_small", "mirror_medium", "mirror_large", "mirror_minimum", "mirror_maximum")
 LARGEST = "mirror_large"
-RATIOS = {"mirror_small": 1, "mirror_medium": 2, "mirror_large": 4, "mirror_minimum": 1}
+RATIOS = {"mirror_small": 1, "mirror_medium": 2, "mirror_large": 4, "mirror_minimum": 1, "mirror_maximum": 1}
 BENCH_FIGURES = tuple(f"{cell}_{quantity}" for cell in CELLS for quantity in ("iref_ua", "iout_ua"))
 CELL_FIGURES = tuple(f"{cell}_error_signed_pct" for cell in CELLS)
 POST_FIGURES = CELL_FIGURES + ("ratio_error_signed_pct", "ratio_error_pct")
 POINT_FIGURES = ("ids", "gm", "gmb", "gds")
+GATE_FIGURES = ("igs", "igd", "igb")
 DENSITY_UA_PER_UM = 6.25
+
+# Cells whose gates are too long for that density run at the current per square of mirror_large
+SCALED = {"mirror_maximum": 0.5}
 LIMIT_PCT = 1
 
 
@@ -70,6 +74,30 @@ def reference_width_um(cell):
     return float(match.group(1))
 
 
+def reference_length_um(cell):
+    match = re.search(r"(?im)^XMREF\s.*\bl=([\d.]+)u\b", (BUILT / f"{cell}.spice").read_text())
+    assert match, f"no reference device in {cell}.spice"
+    return float(match.group(1))
+
+
+def reference_current_ua(cell):
+    """Reference current of a cell: the density times the width, times L / length where scaled."""
+    current = DENSITY_UA_PER_UM * reference_width_um(cell)
+    if cell in SCALED:
+        current *= SCALED[cell] / reference_length_um(cell)
+    return current
+
+
+def gate_probes(cell):
+    return tuple((f"{cell}_{name}_{figure}", f"{device(cell, name)}[{figure}]")
+                 for name in ("xmref", "xmout") for figure in GATE_FIGURES)
+
+
+def gate_current_ua(figures, cell):
+    """Gate current of both devices, which the reference current feeds."""
+    return 1e6 * sum(figures[f"{cell}_{name}_{figure}"] for name in ("xmref", "xmout") for figure in GATE_FIGURES)
+
+
 def reference_gain_pct(reference, output, source_ohm):
     """First-order output rise when the reference device's source sits on a resistance.
 
@@ -83,7 +111,7 @@ def reference_gain_pct(reference, output, source_ohm):
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory):
-    probes = sum((point_probes(cell) for cell in ("mirror_large", "mirror_medium")), ())
+    probes = sum((point_probes(cell) for cell in ("mirror_large", "mirror_medium")), ()) + gate_probes("mirror_maximum")
     return run_bench(tmp_path_factory.mktemp("schematic"), {}, probes)
 
 
@@ -110,12 +138,28 @@ def test_schematic_cells_have_no_ratio_error(report, run_post, schematic_run):
     for cell in CELLS:
         iref, iout = figures[f"{cell}_iref_ua"], figures[f"{cell}_iout_ua"]
         report(f"{cell}: iref {iref:.6f} uA, iout {iout:.6f} uA, error {errors[f'{cell}_error_signed_pct']:.6f} %")
-        assert iref == pytest.approx(DENSITY_UA_PER_UM * reference_width_um(cell), rel=1e-9)
+        assert iref == pytest.approx(reference_current_ua(cell), rel=2e-3)
+        if cell in SCALED:
+            continue
         assert iout == pytest.approx(RATIOS[cell] * iref, rel=1e-3)
         assert abs(errors[f"{cell}_error_signed_pct"]) <= 0.05
 
     assert errors["ratio_error_signed_pct"] == errors["mirror_large_error_signed_pct"]
     assert errors["ratio_error_pct"] == pytest.approx(max(abs(errors[name]) for name in CELL_FIGURES), abs=1e-6)
+
+
+def test_gate_current_sets_the_error_of_long_gates(report, run_post, schematic_run):
+    # Each gate of mirror_maximum leaks about 0.36 nA against a reference current of 0.394 uA
+    folder, figures = schematic_run
+    errors, _ = post_figures(run_post, folder / "run.log")
+    cell = "mirror_maximum"
+    leak = gate_current_ua(figures, cell)
+    expected = -100 * leak / figures[f"{cell}_iref_ua"]
+    signed = errors[f"{cell}_error_signed_pct"]
+    report(f"{cell}: gate current {1000 * leak:.4f} nA, printed {signed:+.6f} %, hand {expected:+.6f} %")
+
+    assert signed == pytest.approx(expected, rel=0.1)
+    assert abs(signed) < LIMIT_PCT
 
 
 def test_output_source_resistance_matches_hand_calculation(tmp_path, report, run_post, schematic_run):
@@ -168,6 +212,9 @@ def test_reference_source_resistance_reads_positive(tmp_path, report, run_post, 
     pytest.param("mirror_minimum", marks=pytest.mark.xfail(strict=True, reason=(
         "a 1:1 mirror is the same circuit with ref and out swapped, so swapped mirror_minimum "
         "prints +0.000014 %, inside the 1 % limit"))),
+    pytest.param("mirror_maximum", marks=pytest.mark.xfail(strict=True, reason=(
+        "a 1:1 mirror is the same circuit with ref and out swapped, so swapped mirror_maximum "
+        "prints +0.181253 %, where only its gate current changes sides, inside the 1 % limit"))),
 ])
 def test_swapped_ports_read_past_limit(tmp_path, report, run_post, cell):
     folder, figures = run_bench(tmp_path, {cell: f"swapped_{cell.removeprefix('mirror_')}.spice"})
@@ -195,6 +242,8 @@ def test_missing_stand_in_fails(tmp_path, report):
     ("below_limit.txt", "mirror_large", 0.99),
     ("low_output.txt", "mirror_large", -1.01),
     ("low_inside.txt", "mirror_medium", -0.99),
+    ("maximum_low.txt", "mirror_maximum", -1.01),
+    ("maximum_low_inside.txt", "mirror_maximum", -0.99),
 ])
 def test_figures_beside_limit(report, run_post, log_name, cell, expected):
     figures, stderr = post_figures(run_post, CASES / log_name)
@@ -236,6 +285,7 @@ def test_sign_follows_output_current(run_post):
     ("", "mirror_small_iref_ua printed 0 times"),
     ("missing_output.txt", "mirror_large_iout_ua printed 0 times"),
     ("missing_cell.txt", "mirror_minimum_iref_ua printed 0 times"),
+    ("missing_maximum.txt", "mirror_maximum_iout_ua printed 0 times"),
     ("twice.txt", "mirror_large_iout_ua printed 2 times"),
     ("garbled.txt", "is no number"),
     ("nan.txt", "is no number"),

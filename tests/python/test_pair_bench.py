@@ -147,6 +147,8 @@ def test_missing_stand_in_fails(tmp_path, report):
     ("negative.txt", LARGEST, -501),
     ("negative_inside.txt", LARGEST, -499),
     ("pmos_negative_inside.txt", "pair_pmos", -499),
+    ("maximum_above_limit.txt", "pair_maximum", 501),
+    ("maximum_negative_inside.txt", "pair_joined_maximum", -499),
 ])
 def test_figures_beside_limit(run_post, report, sweep, cell, expected):
     result = post_case(run_post, sweep)
@@ -167,7 +169,7 @@ def test_every_cell_is_printed(run_post):
     figures = figures_of(post_case(run_post, "nominal.txt"))
     quiet = {"pair_joined_small": -0.002, "pair_joined_medium": 0.003, "pair_joined_large": -0.001,
              "pair_separate_small": 0.016, "pair_separate_medium": 0.049, "pair_separate_large": 0.026,
-             "pair_minimum": -0.012, "pair_pmos": 0.004}
+             "pair_minimum": -0.012, "pair_pmos": 0.004, "pair_maximum": 0.007, "pair_joined_maximum": -0.005}
 
     for cell, offset in quiet.items():
         assert figures[f"{cell}_offset_uv"] == pytest.approx(offset, abs=2e-4)
@@ -208,11 +210,11 @@ def test_sign_follows_crossing(run_post):
     ("header_only.txt", "clean.log", "holds 0 points"),
     ("headerless.txt", "clean.log", "column 1 of the header"),
     ("old_format.txt", "clean.log", "column 2 of the header is 'ia'"),
-    ("missing_cell.txt", "clean.log", "15 columns, 17 expected"),
+    ("missing_cell.txt", "clean.log", "19 columns, 21 expected"),
     ("swapped_currents.txt", "clean.log", "column 12 of the header is 'pair_separate_large_ib'"),
     ("swapped_cells.txt", "clean.log", "column 6 of the header is 'pair_separate_large_ia'"),
     ("garbled.txt", "clean.log", "line 12: pair_joined_large_ib"),
-    ("short_line.txt", "clean.log", "line 20: 16 fields"),
+    ("short_line.txt", "clean.log", "line 20: 20 fields"),
     ("nan.txt", "clean.log", "line 27: pair_minimum_ia = 'nan' is no number"),
     ("infinite.txt", "clean.log", "line 32: pair_pmos_ib = 'inf' is no number"),
     ("vid_repeated.txt", "clean.log", "line 22: vid -0.0001 V does not rise"),

@@ -18,7 +18,7 @@ DECK = ROOT / "benches" / "resistors.sp"
 CASES = ROOT / "tests" / "cases" / "resistors_bench"
 DESIGNS = ROOT / "designs" / "primitives"
 
-CELLS = ("resistors_small", "resistors_medium", "resistors_large", "resistors_minimum")
+CELLS = ("resistors_small", "resistors_medium", "resistors_large", "resistors_minimum", "resistors_maximum")
 LARGEST = "resistors_large"
 HEADS = ("r1_a", "r1_b", "r2_a", "r2_b")
 HEAD_FIGURES = tuple(f"{cell}_{head}_ohm" for cell in CELLS for head in HEADS)
@@ -234,6 +234,7 @@ def test_worst_head_in_both_orders(report, run_post, number, a_pct, b_pct):
 @pytest.mark.parametrize("first, second", [
     ("resistors_small", "resistors_large"),
     ("resistors_medium", "resistors_minimum"),
+    ("resistors_large", "resistors_maximum"),
 ])
 @pytest.mark.parametrize("first_pct, second_pct", [(0.6, -0.3), (-0.3, 0.6)])
 def test_worst_cell_in_both_orders(report, run_post, first, second, first_pct, second_pct):
@@ -268,6 +269,7 @@ def test_nominal_ratio_follows_connection(tmp_path, report, run_post, design_nam
     (None, "cannot read"),
     ("", "resistors_small_r1_a_ohm printed 0 times"),
     (log_text({"resistors_minimum_r2_b_ohm": None}), "resistors_minimum_r2_b_ohm printed 0 times"),
+    (log_text({"resistors_maximum_r1_a_ohm": None}), "resistors_maximum_r1_a_ohm printed 0 times"),
     (log_text() + "resistors_medium_r1_b_ohm = 1.0e+03\n", "resistors_medium_r1_b_ohm printed 2 times"),
     (log_text({"resistors_large_r2_a_ohm": "1.0000.0000e+03"}), "is no number"),
     (log_text({"resistors_large_r2_a_ohm": "nan"}), "is no number"),
@@ -275,7 +277,7 @@ def test_nominal_ratio_follows_connection(tmp_path, report, run_post, design_nam
     (log_text({"resistors_small_r1_b_ohm": 0.0}), "must be positive"),
     (log_text({"resistors_small_r1_b_ohm": -1000.0}), "must be positive"),
     ("Error: no such vector vlarge_b2#branch\n" + log_text(), "ngspice error"),
-], ids=["no_log", "empty", "missing", "twice", "garbled", "nan", "infinite", "zero", "negative", "error"])
+], ids=["no_log", "empty", "missing", "missing_maximum", "twice", "garbled", "nan", "infinite", "zero", "negative", "error"])
 def test_broken_log_fails(report, run_post, log, message):
     result = run_post(POST, log=log)
     report(f"exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")

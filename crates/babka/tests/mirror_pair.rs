@@ -38,7 +38,15 @@ const PAIRS: [&str; 6] = [
 const LARGE_PAIRS: [&str; 2] = ["pair_joined_large", "pair_separate_large"];
 
 /// Rule corners of both generators, with straps as narrow as a Via2 allows
-const RULE_CORNERS: [&str; 3] = ["mirror_minimum", "pair_minimum", "pair_pmos"];
+/// and at the top of every range
+const RULE_CORNERS: [&str; 6] = [
+    "mirror_minimum",
+    "pair_minimum",
+    "pair_pmos",
+    "mirror_maximum",
+    "pair_maximum",
+    "pair_joined_maximum",
+];
 
 fn contains(outer: &Rect, inner: &Rect) -> bool {
     outer.x0 <= inner.x0 && inner.x1 <= outer.x1 && outer.y0 <= inner.y0 && inner.y1 <= outer.y1

@@ -8,11 +8,12 @@ use babka::design::{Design, Primitive};
 use babka::geom::{Cell, Rect};
 use babka::tech::{Tech, KIT_IHP};
 
-const ARRAYS: [&str; 4] = [
+const ARRAYS: [&str; 5] = [
     "designs/primitives/resistors_small.toml",
     "designs/primitives/resistors_medium.toml",
     "designs/primitives/resistors_large.toml",
     "designs/primitives/resistors_minimum.toml",
+    "designs/primitives/resistors_maximum.toml",
 ];
 
 fn tech() -> Tech {

@@ -24,6 +24,7 @@ NOMINAL = {
     "mirror_medium": (25, 50),
     "mirror_large": (50, 200),
     "mirror_minimum": (7.5, 7.5),
+    "mirror_maximum": (0.394, 0.394),
 }
 
 # Each case maps a printed name to its value, to its text, to a list of values printed in turn,
@@ -33,10 +34,13 @@ CASES = {
     "below_limit.txt": {"mirror_large_iout_ua": 201.98},
     "low_output.txt": {"mirror_large_iout_ua": 197.98},
     "low_inside.txt": {"mirror_medium_iout_ua": 49.505},
+    "maximum_low.txt": {"mirror_maximum_iout_ua": 0.3900206},
+    "maximum_low_inside.txt": {"mirror_maximum_iout_ua": 0.3900994},
     "worst_first.txt": {"mirror_small_iout_ua": 24.8, "mirror_minimum_iout_ua": 7.545},
     "worst_last.txt": {"mirror_small_iout_ua": 24.85, "mirror_minimum_iout_ua": 7.56},
     "missing_output.txt": {"mirror_large_iout_ua": None},
     "missing_cell.txt": {"mirror_minimum_iref_ua": None, "mirror_minimum_iout_ua": None},
+    "missing_maximum.txt": {"mirror_maximum_iout_ua": None},
     "twice.txt": {"mirror_large_iout_ua": [200, 200]},
     "garbled.txt": {"mirror_large_iout_ua": "2.0000.0000e+02"},
     "nan.txt": {"mirror_minimum_iout_ua": "nan"},
