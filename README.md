@@ -34,7 +34,7 @@ The `signoff` command is the project's sign-off. Only a run whose last line is S
 
 | Configuration | Holds |
 |---|---|
-| signoff/primitives.toml | every primitive cell at three sizes with parasitics "rc", the benches mos, mirror, pair, resistors and capacitors, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap, and the tiler's first block, the stage, at three sizes with its bench stage |
+| signoff/primitives.toml | every primitive cell at three sizes with its rule and maximum corners, with parasitics "rc", the benches mos, mirror, pair, resistors and capacitors, and the faults open_mirror_strap, narrow_pair_spacing and ring_gap, and the tiler's first block, the stage, at three sizes with its bench stage |
 | signoff/vga.toml | the VGA, which has no schematic or layout yet, its specification, and four rows of the project's own on the control window: the gain at 1 GHz must be at most -10 dB at vctl = 0.2 V and at least +10 dB at vctl = 1.0 V, at every corner and in every mismatch sample, so that the gain rises with vctl over the promised range. |
 
 Each configuration includes its locked limits file (signoff/*.limits.toml, equal copies of the locked ones). Every row, cell and fault of the Babka architecture that is not built or not met stands on signoff/pending with its reason, and .ci/run prints that list.
@@ -464,7 +464,7 @@ The dummy units have their own MIM and Vmim cuts. Their Metal5 and TopMetal1 are
 
 ## Primitive cells
 
-The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table. The bench mos measures the largest NMOS array. The benches mirror, pair, resistors and capacitors each measure every cell of their kind, sizes and rule corners alike, and report the worst, while their mismatch samples are read on the largest cell.
+The cells in designs/primitives are built by `make` and signed off by `make check`. Their drc, lvs, pex and lef checks pass in `signoff run signoff/primitives.toml`, but for the lvs of the guard rings, which is explained below their table, and the drc of the maximum corners, which is explained under Maximum corners. The bench mos measures the largest NMOS array. The benches mirror, pair, resistors and capacitors each measure every cell of their kind, sizes and rule corners alike, and report the worst, while their mismatch samples are read on the largest cell.
 
 | Cell | Device | Finger width (um) | Length (um) | Pattern | Fingers per device | Dummies per end | Sources | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -477,8 +477,10 @@ The cells in designs/primitives are built by `make` and signed off by `make chec
 | nmos_array_minimum | nmos | 0.3 | 0.13 | AABB | 2 | 1 | joined | 0.2 |
 | pmos_array_minimum | pmos | 0.3 | 0.13 | AABB | 2 | 1 | separate | 0.2 |
 | pmos_array_long | pmos | 5.0 | 1.0 | AAAA | 4 | 3 | joined | 2.0 |
+| nmos_array_maximum | nmos | 10.235 | 249.12 | AA | 2 | 1 | joined | 4.26 |
+| pmos_array_maximum | pmos | 10.235 | 249.085 | AA | 2 | 1 | joined | 4.26 |
 
-The last three are rule corners of the generator rather than sizes of the library. The two minimum cells hold every parameter at its kit rule, and the long cell has wide straps running beside the body tie, where the kit's wide-metal spacing (M1.e) applies.
+The last five are rule corners of the generator rather than sizes of the library. The two minimum cells hold every parameter at its kit rule, and the long cell has wide straps running beside the body tie, where the kit's wide-metal spacing (M1.e) applies.
 
 | Mirror | Device | Finger width (um) | Length (um) | Ratio | Reference units | Units (reference A) | Dummies per end | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -486,6 +488,7 @@ The last three are rule corners of the generator rather than sizes of the librar
 | mirror_medium | pmos | 2.0 | 0.5 | 1:2 | 1 | BAB | 2 | 0.5 |
 | mirror_large | nmos | 2.0 | 0.5 | 1:4 | 2 | BBABBBBABB | 2 | 1.0 |
 | mirror_minimum | pmos | 0.3 | 0.13 | 1:1 | 2 | BAAB | 0 | 0.2 |
+| mirror_maximum | nmos | 10.455 | 165.95 | 1:1 | 1 | AB | 1 | 2.76 |
 
 | Pair | Device | Finger width (um) | Length (um) | Unit fingers | Groups per row | Fingers per device | Dummies per end | Strap width (um) |
 |---|---|---|---|---|---|---|---|---|
@@ -494,6 +497,8 @@ The last three are rule corners of the generator rather than sizes of the librar
 | pair_joined_large, pair_separate_large | nmos | 2.5 | 0.13 | 2 | 2 | 16 | 2 | 1.0 |
 | pair_minimum (separate) | nmos | 0.3 | 0.13 | 2 | 1 | 8 | 0 | 0.2 |
 | pair_pmos (joined) | pmos | 2.0 | 0.13 | 2 | 1 | 8 | 1 | 0.5 |
+| pair_maximum (separate) | nmos | 11.435 | 99.315 | 2 | 1 | 8 | 1 | 1.76 |
+| pair_joined_maximum (joined) | nmos | 10.455 | 99.42 | 2 | 1 | 8 | 1 | 2.76 |
 
 mirror_minimum and pair_minimum are rule corners, with every parameter at its kit rule and straps as narrow as a Via2 allows. pair_pmos is the PMOS form, as the VGA's cross-coupled load pair would use it.
 
@@ -507,8 +512,10 @@ The large pair has the 40 um by 0.13 um devices of the VGA's input pair in the p
 | ring_nwell_small | nwell, band | 6 x 5.5 | 0.3 | 1 | 12 x 11.5 |
 | ring_nwell_medium | nwell, filled | 11.5 x 9.5 | 0.7 | 2 | 14.5 x 12.5 |
 | ring_nwell_large | nwell, band | 34 x 11 | 1.0 | 3 | 41 x 18 |
+| ring_sub_maximum | substrate | 978 x 978 | 10 | 27 | 1000 x 1000 |
+| ring_nwell_maximum | nwell, band | 975 x 975 | 10 | 27 | 1000 x 1000 |
 
-Each interior fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run by `make check` on every ring cell and on the resistor arrays, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
+Each interior of the small, medium and large rings fits a cell of the library: nmos_array_small, pair_joined_small, nmos_array_large, pmos_array_minimum, pmos_array_medium and pmos_array_large in that order. The ring cells pass drc, pex and lef in signoff. Their lvs stays open on signoff/pending with a reason that starts with 'tool:', because signoff's analog LVS fails every schematic that holds no device and a guard ring holds none. The kit's KLayout LVS deck, run on ring_sub_small outside CI, extracted no circuit at all and reported that the netlists do not match. `babka check-rings`, run by `make check` on every ring cell and on the resistor arrays, stands in: it proves each ring closed and finds its port label on the ring's Metal1.
 
 | Resistor array | Segment (um) | Segments | Pattern | Connection | Dummies per end | Each resistor at tt (ohm) | Outline (um) |
 |---|---|---|---|---|---|---|---|
@@ -516,6 +523,7 @@ Each interior fits a cell of the library: nmos_array_small, pair_joined_small, n
 | resistors_medium | 1 x 8 | 4 and 4 | 12211221 | series | 1 | 8501 | 15 x 16 |
 | resistors_large | 2 x 16 | 8 and 8 | (1221) x 4 | parallel | 2 | 262.8 | 47.5 x 28 |
 | resistors_minimum | 0.5 x 0.5 | 1 and 1 | 12 | series | 0 | 393.9 | 4 x 6.5 |
+| resistors_maximum | 124.18 x 500 | 1 and 1 | 12 | series | 1 | 1047.3 | 500.5 x 1000 |
 
 | Capacitor array | Unit (um) | Units | Pattern of columns | Dummy rings | Each capacitor at tt (fF) | Outline (um) |
 |---|---|---|---|---|---|---|
@@ -523,8 +531,39 @@ Each interior fits a cell of the library: nmos_array_small, pair_joined_small, n
 | capacitors_medium | 5 x 5 | 4 and 4 | 1221 | 1 | 153.2 | 41 x 41.5 |
 | capacitors_large | 8 x 8 | 8 and 8 | 12212112 | 1 | 778.2 | 98 x 53.5 |
 | capacitors_minimum | 1.78 x 1.78 | 3, 6 and 3 | 2132 | 2 | 15.1, 30.2 and 15.1 | 31.5 x 46 |
+| capacitors_maximum | 75 x 75 | 1 and 1 | 12 | 0 | 8449.5 | 153.5 x 91 |
 
-The values at tt are those of the kit's models for the drawn devices alone, without wiring. resistors_minimum and capacitors_minimum are rule corners: the first holds every length at the rppd rules, the second has three capacitors of the smallest unit that holds a TopVia2 in two dummy rings. resistors_large is a matched pair near 260 ohm in parallel, where the wiring weighs most against the 0.5 % ratio limit (10 ohm of wiring difference on 1 kohm would break it). All eight cells pass drc, lvs, pex with parasitics "rc", and lef in signoff. Magic extracts the rppd and cap_cmim devices with their wire and via resistance (179 wiring resistors in resistors_large and 176 in capacitors_large in the sign-off run of this commit), and LVS drops the dummies, whose terminals all lie on sub or vss.
+The values at tt are those of the kit's models for the drawn devices alone, without wiring. resistors_minimum and capacitors_minimum are rule corners: the first holds every length at the rppd rules, the second has three capacitors of the smallest unit that holds a TopVia2 in two dummy rings. resistors_large is a matched pair near 260 ohm in parallel, where the wiring weighs most against the 0.5 % ratio limit (10 ohm of wiring difference on 1 kohm would break it). The small, medium, large and minimum cells pass drc, lvs, pex with parasitics "rc", and lef in signoff. Magic extracts the rppd and cap_cmim devices with their wire and via resistance (179 wiring resistors in resistors_large and 176 in capacitors_large in the sign-off run of this commit), and LVS drops the dummies, whose terminals all lie on sub or vss.
+
+### Maximum corners
+
+Every generator has a cell at the top of its accepted ranges, two for the pair. Each was found by building on the 5 nm grid (0.5 um for a ring's interior), and one step more on any of its lengths is refused:
+
+| Cell | One step further | Refused by |
+|---|---|---|
+| nmos_array_maximum, pmos_array_maximum | finger_width, strap_width | LU.b or LU.a, the latch-up distance of 20 um from the body tie |
+| nmos_array_maximum, pmos_array_maximum | length | the drawn outline, 1000.5 um wide |
+| mirror_maximum, pair_maximum, pair_joined_maximum | finger_width, strap_width | LU.b |
+| mirror_maximum, pair_maximum, pair_joined_maximum | length | the drawn outline, 1000.5 um wide |
+| resistors_maximum | segment_width, segment_length | the drawn outline, 1001 um and 1000.5 um tall |
+| capacitors_maximum | unit_width, unit_height | MIM.g, 5625 um2 |
+| ring_sub_maximum, ring_nwell_maximum | width | the band bound of 10 um |
+| ring_sub_maximum, ring_nwell_maximum | inner_width and inner_height | the drawn outline, 1000.5 um wide |
+
+In a transistor row the fingers and the straps and tie below them share the latch-up distance. The straps take the widest width that still leaves 10 um of fingers, and the fingers take the rest. The gate length is then the longest that keeps the outline within 1 mm with the fewest fingers the benches can measure: one device of two fingers in the arrays, a 1:1 mirror of one reference unit, and one group of two-finger units in the pairs, each with one dummy at each end. The pair is drawn with both source forms, because separate sources put four tracks below each row instead of three. Its straps are therefore narrower (1.76 um against 2.76 um) and its fingers wider (11.435 um against 10.455 um).
+
+The Metal2 tracks of a resistor array are as wide as its segments, so the segment width and length share the 1 mm height. The segments take the widest width that still leaves them 500 um long, half the bound. At the ends of that trade, the widest segment 0.5 um long is 248.93 um wide and the longest segment 0.5 um wide is 994.36 um long. The cell is 500.5 um wide, which leaves room for one dummy at each end. The MIM unit of capacitors_maximum is the largest that MIM.g allows, and the n-well ring's interior is 3 um smaller than the substrate ring's because its well reaches further beyond the band.
+
+The maximum corners pass lvs (but for the rings, as above), pex and lef in signoff, and the rings pass drc. The other seven cells fail drc in these rules:
+
+| Cell | Rule | Shapes |
+|---|---|---|
+| nmos_array_maximum, pmos_array_maximum, mirror_maximum | M1.f, 0.6 um beside Metal1 wider than 5 um over more than 10 um | the Metal1 over each dummy island, as wide as its 250 um or 166 um gate, and the outer source strap of the active island 0.35 um away |
+| pair_maximum, pair_joined_maximum | M1.f | as in the arrays, in both rows |
+| pair_maximum, pair_joined_maximum | Slt.c.M1, Metal1 wider than 30 um needs a slit | the dummies' Metal1 of both rows, joined through the shared body tie into a block 100 um by 41 um |
+| resistors_maximum | Slt.c.M1 and Slt.c.M2 | the stubs and tracks, 124.18 um wide like the segments |
+| resistors_maximum | M1.f | the substrate ring's Metal1, 0.49 um from the stubs that run to the outer tracks |
+| capacitors_maximum | Slt.c.M4 | the Metal4 strap of each bottom plate, 76.2 um by 83.28 um |
 
 ## Block descriptions
 
@@ -771,7 +810,7 @@ tests/python/test_stage_bench.py runs the deck on hand-written stand-ins in test
 
 benches/mos.sp measures every MOS array of the library at |Vgs| = |Vds| = 0.8 V. Each array drives all its devices in parallel, and beside it a single sg13_lv_nmos or sg13_lv_pmos of the same total width, length and finger count sits directly on the deck's sources (w = 64 um, l = 0.5 um, ng = 32 for nmos_array_large). The NMOS arrays have their sources and bodies at 0 V and their gates and drains at 0.8 V. The PMOS arrays have their sources and bodies on a 1.2 V supply and their gates and drains at 0.4 V. Every drain has a sense source of its own, and the deck prints `<cell>_idsat_ref_ma` and `<cell>_idsat_array_ma`.
 
-The post script benches/mos_post.py prints each cell's loss `<cell>_idsat_loss_pct`, 100 (I_ref - I_array) / I_ref, the current lost to the array's wiring. mos.idsat_loss_pct is the loss of largest magnitude over the nine cells, with its sign, which the specification limits to 3 %, and post.log names the cell. On the extracted arrays (parasitics "rc") a `signoff sim` run of the bench on commit 7f14283 printed, in %:
+The post script benches/mos_post.py prints each cell's loss `<cell>_idsat_loss_pct`, 100 (I_ref - I_array) / I_ref, the current lost to the array's wiring. mos.idsat_loss_pct is the loss of largest magnitude over the eleven cells, with its sign, which the specification limits to 3 %, and post.log names the cell. On the extracted arrays (parasitics "rc") a `signoff sim` run of the bench on commit 7f14283 printed, in %:
 
 | Cell | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -785,13 +824,13 @@ The post script benches/mos_post.py prints each cell's loss `<cell>_idsat_loss_p
 | pmos_array_minimum | 0.275 | 0.208 | 0.379 |
 | pmos_array_long | 0.101 | 0.081 | 0.133 |
 
-The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. The PMOS arrays lose less, and they also carry less current at this bias (1.016 mA in pmos_array_large against 5.370 mA in nmos_array_large at tt).
+The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. The maximum corners keep the same bias, because the bench sets voltages rather than a current, and their 249 um gates carry 6.6 uA (NMOS) and 0.59 uA (PMOS) at tt. In the scratch sign-off run of the maximum corners they lost 0.0079 %, 0.0056 % and 0.0120 % (nmos_array_maximum) and 0.0053 %, 0.0020 % and 0.0081 % (pmos_array_maximum) at tt, ss_hot and ff_cold, and the other cells printed the figures of the table. The PMOS arrays lose less, and they also carry less current at this bias (1.016 mA in pmos_array_large against 5.370 mA in nmos_array_large at tt).
 
 The test tests/python/test_mos_extracted.py compares the tt loss of nmos_array_large with a hand calculation. It reduces the extracted wiring to an effective source resistance (0.556 ohm) and drain resistance (0.486 ohm), and the loss (gm + gmb + gds) R_s + gds R_d, with the reference device's operating point, comes to 1.31 % against the printed 1.30 %. tests/python/test_mos_bench.py checks that the deck holds every MOS array of designs/primitives with a reference device of the design's total width, and that 3 ohm in the source of a PMOS stand-in reads as a loss.
 
 ## Bench mirror
 
-benches/mirror.sp measures every mirror of the library in one deck. mirror_small and mirror_large are NMOS cells with s and b at 0 V, and mirror_medium and mirror_minimum are PMOS cells with s and b on the 1.2 V supply. Each cell has its own reference current at 6.25 uA per um of reference gate width, the density of 50 uA in the 8 um reference of mirror_large, which flows into ref of an NMOS cell and is drawn out of ref of a PMOS cell. A unity voltage follower of its own holds each cell's out at the voltage of its ref, and sense sources in series with ref and out give the currents that the deck prints as `<cell>_iref_ua` and `<cell>_iout_ua`.
+benches/mirror.sp measures every mirror of the library in one deck. mirror_small and mirror_large are NMOS cells with s and b at 0 V, and mirror_medium and mirror_minimum are PMOS cells with s and b on the 1.2 V supply. Each cell has its own reference current at 6.25 uA per um of reference gate width, the density of 50 uA in the 8 um reference of mirror_large, which flows into ref of an NMOS cell and is drawn out of ref of a PMOS cell. mirror_maximum is the exception. At that density its 166 um gates would need 2.65 V, so it runs at the current per square of mirror_large instead (3.125 uA times W/L), where both sit at a gm/Id near 12 per volt and its ref near 0.25 V. A unity voltage follower of its own holds each cell's out at the voltage of its ref, and sense sources in series with ref and out give the currents that the deck prints as `<cell>_iref_ua` and `<cell>_iout_ua`.
 
 | Cell | Device | Ratio | Reference gate width (um) | Reference current (uA) |
 |---|---|---|---|---|
@@ -799,8 +838,9 @@ benches/mirror.sp measures every mirror of the library in one deck. mirror_small
 | mirror_medium | pmos | 1:2 | 4 | 25 |
 | mirror_large | nmos | 1:4 | 8 | 50 |
 | mirror_minimum | pmos | 1:1 | 1.2 | 7.5 |
+| mirror_maximum | nmos | 1:1 | 20.91 | 0.394 |
 
-The post script benches/mirror_post.py reads each cell's ratio from the cell's own design file in designs/primitives and prints `<cell>_error_signed_pct`, 100 (I_out / (ratio I_ref) - 1), for every cell. The binding figure mirror.ratio_error_pct is the largest magnitude over the four cells, which the specification limits to 1 %, and post.log names the cell that set it. mirror.ratio_error_signed_pct is the signed error of mirror_large, the cell on which the mismatch row is read. Resistance in a reference device's source adds its drop to the gate voltage that both devices share and reads positive. Resistance in an output device's source reads negative.
+The post script benches/mirror_post.py reads each cell's ratio from the cell's own design file in designs/primitives and prints `<cell>_error_signed_pct`, 100 (I_out / (ratio I_ref) - 1), for every cell. The binding figure mirror.ratio_error_pct is the largest magnitude over the five cells, which the specification limits to 1 %, and post.log names the cell that set it. mirror.ratio_error_signed_pct is the signed error of mirror_large, the cell on which the mismatch row is read. Resistance in a reference device's source adds its drop to the gate voltage that both devices share and reads positive. Resistance in an output device's source reads negative.
 
 A `signoff sim signoff/primitives.toml mirror` run on commit 1f25b3b, on the extracted netlists (parasitics "rc") of all four cells, printed these signed errors:
 
@@ -812,7 +852,9 @@ A `signoff sim signoff/primitives.toml mirror` run on commit 1f25b3b, on the ext
 | mirror_minimum | +0.033105 | +0.030685 | +0.036659 |
 | mirror.ratio_error_pct | 0.033105 | 0.030685 | 0.036659 |
 
-mirror_minimum is the worst cell at every corner, and the row is met with 0.0367 % at ff_cold. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
+mirror_minimum is the worst cell at every corner, and the row is met with 0.0367 % at ff_cold.
+
+With mirror_maximum in the deck, the scratch sign-off run of the maximum corners printed -0.180722 %, -0.068073 % and -0.377749 % for it at tt, ss_hot and ff_cold, which makes it the worst cell at every corner and the row 0.3777 % at ff_cold. Its error is the gate current of its two devices, about 0.36 nA each at tt, which the 0.394 uA reference current feeds. tests/python/test_mirror_bench.py probes that current on the schematic netlist, where it gives -0.180919 % by hand against -0.180914 % printed. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
 
 The test tests/python/test_mirror_extracted.py compares mirror_large's tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and -0.0299 %, of the wrong sign, with source and drain exchanged.
 
@@ -827,10 +869,11 @@ The test tests/python/test_mirror_bench.py runs the deck on Babka's schematic ne
 | ref and out swapped in mirror_medium | -74.999975 | -75 |
 | ref and out swapped in mirror_small | +0.000018 | 0 |
 | ref and out swapped in mirror_minimum | +0.000014 | 0 |
+| ref and out swapped in mirror_maximum | +0.181253 | 0 |
 
-For the reference source, the shared gate rises by (gm + gmb + gds) I_ref R / (gm + gds) of the reference device, and the output current follows through gm + gds of the output device, whose drain follows ref. With ref and out swapped, the output device takes the reference current and the reference device copies a ratio-th of it, so the error is 100 (1 / ratio^2 - 1), far past the limit. A 1:1 mirror is the same circuit with its ports swapped, so the bench cannot see a swap in mirror_small or mirror_minimum. Those two cases are kept as strict xfails, and such a swap is left to LVS.
+For the reference source, the shared gate rises by (gm + gmb + gds) I_ref R / (gm + gds) of the reference device, and the output current follows through gm + gds of the output device, whose drain follows ref. With ref and out swapped, the output device takes the reference current and the reference device copies a ratio-th of it, so the error is 100 (1 / ratio^2 - 1), far past the limit. A 1:1 mirror is the same circuit with its ports swapped, so the bench cannot see a swap in mirror_small, mirror_minimum or mirror_maximum, where only the gate current changes sides. Those three cases are kept as strict xfails, and such a swap is left to LVS.
 
-The post's own cases are generated by tests/cases/mirror_bench/write_logs.py. They hold +1.01 %, +0.99 % and -1.01 % on mirror_large and -0.99 % on mirror_medium. The worst pick is tested in both orders, with -0.8 % on mirror_small against +0.6 % on mirror_minimum and -0.6 % against +0.8 %. A missing run.log, an empty log, a current that is missing, repeated, garbled or infinite, a reference current that is not positive, an ngspice error, a missing design file, a broken TOML file, a design without a [mirror] table and a missing, zero or fractional ratio each make the post exit non-zero.
+The post's own cases are generated by tests/cases/mirror_bench/write_logs.py. They hold +1.01 %, +0.99 % and -1.01 % on mirror_large, -0.99 % on mirror_medium, and -1.01 % and -0.99 % on mirror_maximum. The worst pick is tested in both orders, with -0.8 % on mirror_small against +0.6 % on mirror_minimum and -0.6 % against +0.8 %. A missing run.log, an empty log, a current that is missing, repeated, garbled or infinite, a reference current that is not positive, an ngspice error, a missing design file, a broken TOML file, a design without a [mirror] table and a missing, zero or fractional ratio each make the post exit non-zero.
 
 Over 30 mismatch samples at tt the standard deviation of mirror_large's signed error is 2.74 %, against 0.5 % in the stretch row, which therefore stays missed. The samples are not those of the single-cell deck of earlier commits, which gave 2.68 %. Sample 1 run again with mirror_large alone printed 188.15 uA at out, against 199.47 uA in the four-cell deck, so the draws depend on the other devices in the deck. The same run printed a spread of 4.89 % for mirror_small, 1.27 % for mirror_medium and 9.13 % for mirror_minimum, which no row gates. By a Pelgrom estimate, not a run, the 4 um^2 reference and 16 um^2 output of mirror_large have a threshold mismatch of a few millivolts against a gm/Id near 12 per volt, so meeting 0.5 % would take roughly thirty times the gate area.
 
@@ -859,7 +902,9 @@ The `signoff sim` run on commit 2d8dff2 printed, on the extracted cells (parasit
 | pair_minimum | nmos | 72 | 0.0123 | 0.0122 | 0.0123 | 11.6 |
 | pair_pmos | pmos | 480 | 0.0045 | 0.0045 | 0.0046 | 2.19 |
 
-The worst cell is pair_separate_medium at every corner, so offset_abs_uv is 0.0498 uV at ff_cold. The figures are that small because the two rows cancel each other's wiring. A rerun of the tt deck of this run outside CI, with reltol = 1e-6, vntol = 1e-9 and steps of 0.1 mV, moved no figure by more than 0.001 uV. The bench lists every offset under as_printed, since signoff would otherwise take such figures for ones without their unit prefix. The unit is shown by the stand-in tests of tests/python/test_pair_bench.py. With 2 ohm in series with sa of pair_separate_large the offset is +1391.2 uV and with 2 ohm in series with sb it is -1391.2 uV, as I R (gm + gmb + gds) / gm predicts (1391.2 uV) from the device's operating point at 0.6 mA. With 2 ohm in the source of device A of pair_pmos it is -569.2 uV against -569.2 uV by hand, negative because a PMOS gate must fall to make up for its source drop.
+The worst cell is pair_separate_medium at every corner, so offset_abs_uv is 0.0498 uV at ff_cold.
+
+pair_maximum and pair_joined_maximum have 99 um gates, which at 15 uA per um would need their tails 0.86 V below ground. Their tails sink the current per square of pair_separate_large instead (1.95 uA times W/L), 3.59 uA and 3.28 uA, which puts the tails at 0.47 V to 0.48 V over the three corners. In the scratch sign-off run of the maximum corners they printed 0.0024, 0.0020 and 0.0031 uV (pair_maximum) and 0.0012, 0.0008 and 0.0019 uV (pair_joined_maximum) at tt, ss_hot and ff_cold, and offset_abs_uv stayed that of pair_separate_medium. The figures are that small because the two rows cancel each other's wiring. A rerun of the tt deck of this run outside CI, with reltol = 1e-6, vntol = 1e-9 and steps of 0.1 mV, moved no figure by more than 0.001 uV. The bench lists every offset under as_printed, since signoff would otherwise take such figures for ones without their unit prefix. The unit is shown by the stand-in tests of tests/python/test_pair_bench.py. With 2 ohm in series with sa of pair_separate_large the offset is +1391.2 uV and with 2 ohm in series with sb it is -1391.2 uV, as I R (gm + gmb + gds) / gm predicts (1391.2 uV) from the device's operating point at 0.6 mA. With 2 ohm in the source of device A of pair_pmos it is -569.2 uV against -569.2 uV by hand, negative because a PMOS gate must fall to make up for its source drop.
 
 Over 30 mismatch samples at tt the standard deviation of offset_uv is 2.98 mV, against 1 mV in the stretch row, which stays missed. The pair's size is set by the VGA's gain and bandwidth, not by this row. The single-cell deck before it gave 2.64 mV with the same seeds, but the seeds no longer fall on the same draws for pair_separate_large once every cell is in the deck (sample 1 gave +1771 uV alone and -1563 uV among the eight cells), and 30 samples give a standard deviation only to about 13 %.
 
@@ -867,7 +912,7 @@ The run of commit 2d8dff2 took 55 s on 2 cores: about 10 s to extract the eight 
 
 ## Bench resistors
 
-benches/resistors.sp instantiates every resistor array of the library, resistors_small, resistors_medium, resistors_large and resistors_minimum, each with four sources of its own, and ties sub of every cell to 0 V. Every cell gets the same bias:
+benches/resistors.sp instantiates every resistor array of the library, resistors_small, resistors_medium, resistors_large, resistors_minimum and resistors_maximum, each with four sources of its own, and ties sub of every cell to 0 V. Every cell gets the same bias:
 
 | Port | Voltage (V) |
 |---|---|
@@ -890,7 +935,7 @@ On the extracted arrays (parasitics "rc") a `signoff sim` run on commit 56680ae 
 | resistors_large | 263.978 | 264.003 | -0.009690 | -0.008732 | -0.010837 |
 | resistors_minimum | 424.393 | 424.393 | +0.000019 | +0.000020 | +0.000018 |
 
-resistors_large is the worst cell at every corner, and resistors.ratio_error_pct is at most 0.010837 %, at ff_cold. Its wiring adds about 1.15 ohm to each resistor at tt, and its two resistors differ by 0.0256 ohm at every corner, which is why the error does not scale with the sheet resistance.
+resistors_large is the worst cell at every corner, and resistors.ratio_error_pct is at most 0.010837 %, at ff_cold. In the scratch sign-off run of the maximum corners, resistors_maximum printed R1 = 1047.668 ohm and R2 = 1047.879 ohm at tt and errors of -0.020150 %, -0.018114 % and -0.022606 % at tt, ss_hot and ff_cold, which makes it the worst cell at every corner. Its wiring adds about 1.15 ohm to each resistor at tt, and its two resistors differ by 0.0256 ohm at every corner, which is why the error does not scale with the sheet resistance.
 
 The two resistors of a cell sit 0.1 V apart in common mode, which the rppd model's depletion term sees. In a sweep of one 2 um by 16 um segment at typ, outside CI, the resistance rose by 3.1 ppm per volt of common mode over sub, and by 2.9 ppm at 0.8 V across the segment against 0.1 V (the field term). Both resistors see the same 0.2 V, so the field term is the same in both. A one-off run of the deck with the two resistors' biases exchanged (a1 at 0.3 V, b1 at 0.1 V, a2 at 0.4 V, b2 at 0.2 V), on the extracted netlists of the same run and outside CI, printed -0.009752 %, -0.008795 % and -0.010899 % for resistors_large at tt, ss_hot and ff_cold, about 0.00006 % below the table, and for each of the other three cells the negative of its figure in the table to within 0.000005 %. The common-mode term is therefore at most about 0.00003 %, and the figures of the three series cells are almost entirely that term. The mean of the two runs for resistors_large, -0.009721 % at tt, is the figure that the bench's earlier form, which drove a1 and a2 at 0.1 V and sensed only b, printed in a `signoff sim` run on commit 378da60.
 
@@ -898,7 +943,7 @@ The tests in tests/python/test_resistors_bench.py run the deck on stand-ins with
 
 ## Bench capacitors
 
-benches/capacitors.sp instantiates every capacitor cell (capacitors_small, capacitors_medium, capacitors_large and capacitors_minimum) and holds every port at 0 V, the bottom plates through sense sources. It drives one top plate at a time with a 1 MHz AC source and reads the current into the same capacitor's bottom plate. Each capacitor k of a cell is printed once, as `<cell>_c<k>_ff` = Im(I) / (2 pi f), so capacitance to vss or to another capacitor does not count, as on the virtual ground of a switched-capacitor stage.
+benches/capacitors.sp instantiates every capacitor cell (capacitors_small, capacitors_medium, capacitors_large, capacitors_minimum and capacitors_maximum, which has no vss port) and holds every port at 0 V, the bottom plates through sense sources. It drives one top plate at a time with a 1 MHz AC source and reads the current into the same capacitor's bottom plate. Each capacitor k of a cell is printed once, as `<cell>_c<k>_ff` = Im(I) / (2 pi f), so capacitance to vss or to another capacitor does not count, as on the virtual ground of a switched-capacitor stage.
 
 The post script benches/capacitors_post.py reads the units of each cell from its design file and compares every pair of capacitors i < j, 100 ((Ci / Cj) / (ni / nj) - 1). Every pair is taken rather than each capacitor against the first, so that capacitors 2 and 3 of capacitors_minimum are compared as well. A cell's signed error is that of its worst pair, the one of largest magnitude. The post prints `<cell>_error_signed_pct` for each cell, capacitors.ratio_error_signed_pct for capacitors_large, and capacitors.ratio_error_pct, the largest magnitude over every cell, which the specification limits to 0.5 %. Its log names each cell's worst pair and the worst cell. The post fails when the run's log shows that ngspice did not solve the operating point (a singular matrix, failed gmin or source stepping, or a transient op), because ngspice still prints capacitances after such a run.
 
@@ -911,7 +956,7 @@ A `signoff sim signoff/primitives.toml capacitors` run on commit f024c0e printed
 | capacitors_large | 8, 8 | 785.982, 785.982 | 0 | 0 | 0 |
 | capacitors_minimum | 3, 6, 3 | 16.046, 32.092, 16.046 | 0.000006 | 0.000006 | 0.000007 |
 
-The worst cell is capacitors_small at every corner, so ratio_error_pct is 0.161054 % at tt, 0.146972 % at ss_hot and 0.178115 % at ff_cold. In the small and medium cells, whose pattern 1221 gives only capacitor 2 a pair of neighbouring columns, C2 exceeds C1 by 0.081 fF and 0.230 fF at every corner. That is the difference in the extracted coupling between each capacitor's own top and bottom wiring (0.939 fF against 0.858 fF in capacitors_small, 2.651 fF against 2.421 fF in capacitors_medium). The coupling does not scale with the MIM, so the error grows where the MIM capacitance is lowest (ff_cold). In capacitors_large C1 and C2 agree to twelve digits, because the layout maps one capacitor onto the other under a turn of 180 degrees, and the error prints as 0. Its extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring to the 778.24 fF of the units.
+The worst cell is capacitors_small at every corner, so ratio_error_pct is 0.161054 % at tt, 0.146972 % at ss_hot and 0.178115 % at ff_cold. In the small and medium cells, whose pattern 1221 gives only capacitor 2 a pair of neighbouring columns, C2 exceeds C1 by 0.081 fF and 0.230 fF at every corner. That is the difference in the extracted coupling between each capacitor's own top and bottom wiring (0.939 fF against 0.858 fF in capacitors_small, 2.651 fF against 2.421 fF in capacitors_medium). The coupling does not scale with the MIM, so the error grows where the MIM capacitance is lowest (ff_cold). In the scratch sign-off run of the maximum corners, capacitors_maximum printed 8458.49 fF for both capacitors at tt (8449.50 fF of units) and an error of 0 at every corner. In capacitors_large C1 and C2 agree to twelve digits, because the layout maps one capacitor onto the other under a turn of 180 degrees, and the error prints as 0. Its extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring to the 778.24 fF of the units.
 
 tests/python/test_capacitors_bench.py runs the deck on stand-ins and the post on stand-in logs. A stand-in of capacitors_large with 808 fF against 800 fF, behind wiring resistance and stray capacitance, prints +1 %, and the mirror case -1 %. On Babka's own netlists with the kit's typical model, every capacitor of every cell matches the area and perimeter capacitance of its units, for example 8 x (1.5 fF/um^2 x 64 um^2 + 0.04 fF/um x 32 um) = 778.24 fF for each capacitor of capacitors_large. Three faults are planted in a netlist in Babka's form of capacitors_large:
 
@@ -960,6 +1005,19 @@ The CI run must end within 60 minutes on a 2-core machine. The times below come 
 | Total | 45 min | 356 s |
 
 CI compiles the test binaries in its build step, so the test step only runs them. The stage cells added 67 s to the sign-off step against the run on commit 14c8279 (86 s), most of it in the bench stage, which simulates six stages at each corner, and in extracting the three stages for it. tests/python/test_ring_enclosure.py starts its two runs of the kit's DRC deck side by side. The file took 42 s on 2 cores in a pytest run outside CI, against 69 s with the runs one after the other. This CI run did not time it apart.
+
+The table predates the maximum corners, which cost more than the rest of the library together. In scratch runs outside CI on 2 cores, a sign-off of signoff/primitives.toml with them took 533 s, against 117 s for the same configuration without the nine cells and their bench instances:
+
+| Group | Without the maximum corners (s) | With them (s) |
+|---|---|---|
+| drc | 24 | 148 |
+| lvs | 27 | 151 |
+| pex | 30 | 260 |
+| spec | 78 | 304 |
+| faults | 38 | 227 |
+| Whole run, groups partly side by side | 117 | 533 |
+
+Run one at a time, resistors_maximum took 156 s to extract and 43 s for drc, and the two rings 26 s to 37 s to extract and 33 s to 43 s for drc. Each of the other maximum corners took 1 s to 6 s to extract and about 10 s for drc, most of which is the fixed cost of a run. The test crates/babka/tests/views.rs went from 2 s to 68 s, because each of its five tests builds and reads back every design, and the GDS files of the rings and of resistors_maximum hold 19 MB to 21 MB each.
 
 ## Python packages
 
