@@ -575,8 +575,11 @@ struct RowDrawing<'a> {
     /// the lowest feet to the body tie
     foot_space: i64,
     /// Activ spacing between islands, wider than the spec's where wide
-    /// Metal1 stands at an island's end
+    /// feet stand at an island's end
     island_space: i64,
+    /// Dummies whose Metal1 as one block would be wider than the M1.f
+    /// width both ways, and so are strapped by a comb of narrow strips
+    comb_dummies: bool,
 }
 
 impl<'a> RowDrawing<'a> {
@@ -589,8 +592,11 @@ impl<'a> RowDrawing<'a> {
         let pad_top = gate_cont_y0 + rules.cont + rules.poly_cont;
 
         // Feet under long gates on deep tracks, and the Metal1 of long or
-        // many dummies, can be wider than the M1.f width both ways. Space
-        // the whole row for M1.f then, judging each by its largest extent.
+        // many dummies, can be wider than the M1.f width both ways, judging
+        // each by its largest extent. Wide feet space the whole row for
+        // M1.f. Wide dummies are strapped by narrow strips instead, since
+        // the two rows of a pair join theirs through the shared tie into a
+        // block that would also need a slit.
         let fingers = &spec.fingers;
         let pitch = fingers.length + 2 * rules.cont_gate + rules.cont;
         let track_pitch = rules.strap_pitch(fingers.strap_width);
@@ -613,7 +619,7 @@ impl<'a> RowDrawing<'a> {
         } else {
             rules.metal1.wide_space
         };
-        let island_space = if feet_wide || dummies_wide {
+        let island_space = if feet_wide {
             spec.island_space
                 .max(rules.metal1.wider_space - 2 * rules.activ_cont)
         } else {
@@ -636,6 +642,7 @@ impl<'a> RowDrawing<'a> {
             tie_y0: 0,
             foot_space,
             island_space,
+            comb_dummies: dummies_wide,
         }
     }
 
@@ -991,13 +998,26 @@ impl<'a> RowDrawing<'a> {
         self.add("Metal1.drawing", metal);
         self.tie = metal;
 
-        // Dummies: gate, source and drain on the body
+        // Dummies: gate, source and drain on the body, by one block or by
+        // a strip on each contact column up to a bar over the gate contacts
         let islands = self.islands.clone();
         for island in islands.iter().filter(|i| !Self::is_active(i)) {
             let left = self.column_x(island, 0);
             let right = self.column_x(island, island.fingers.len()) + self.rules.cont;
             let top = self.gate_cont_y0 + self.rules.cont + self.rules.m1_endcap;
-            self.add("Metal1.drawing", Rect::new(left, metal.y0, right, top));
+            if !self.comb_dummies {
+                self.add("Metal1.drawing", Rect::new(left, metal.y0, right, top));
+                continue;
+            }
+            let bar_y0 = self.gate_cont_y0 - self.rules.m1_endcap;
+            self.add("Metal1.drawing", Rect::new(left, bar_y0, right, top));
+            for column in 0..=island.fingers.len() {
+                let x = self.column_x(island, column);
+                self.add(
+                    "Metal1.drawing",
+                    Rect::new(x, metal.y0, x + self.rules.cont, top),
+                );
+            }
         }
     }
 
