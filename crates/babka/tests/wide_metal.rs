@@ -20,6 +20,9 @@ const CASES: [&str; 8] = [
     "tests/cases/blocks/wide_metal_rows.toml",
 ];
 
+/// The case whose dummies drew a Metal1 block wider than 10 um both ways
+const NARROW_DUMMIES: &str = "tests/cases/babka/wide/pmos_long_gates.toml";
+
 /// Metals from Metal1 to Metal5, whose spacing steps with width
 const STEPPED_METALS: usize = 5;
 
@@ -212,11 +215,17 @@ fn wide_metal_keeps_the_spacing_of_its_width() {
                 ));
             }
         }
-        assert!(
-            wide > 0,
-            "{} draws no wide metal, so it tests nothing",
-            case
-        );
+        // Long dummies are strapped by narrow strips, so that case keeps no
+        // wide metal at all; every other case must draw some to test anything
+        if case == NARROW_DUMMIES {
+            assert_eq!(wide, 0, "{} draws wide metal", case);
+        } else {
+            assert!(
+                wide > 0,
+                "{} draws no wide metal, so it tests nothing",
+                case
+            );
+        }
     }
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
