@@ -295,7 +295,7 @@ The subcircuit holds one device per letter, with w, l and ng. Its ports come in 
 
 The fingers stand in one row. Neighbouring fingers of one device share their drain, and the source diffusion is shared between devices when the sources are joined. With separate sources the diffusion is broken wherever the device changes. Each gate has a contacted poly pad above the diffusion, and a Metal1 stub takes it to its device's Metal2 gate strap above the row. Source and drain columns drop to Metal2 straps below the row, widening under the diffusion and landing on the strap through a Via1 array. The body tie runs along the bottom (p+ in the substrate for NMOS, n+ in the NWell for PMOS), and the dummies at each end stand on their own diffusion with gate, source and drain strapped to it in Metal1. Every port is a pin on its strap, labelled at the strap's centre. The outline snaps to the placement grid of 0.5 um, which tech.rs derives from the Via1 landing with its end caps and the Metal2 spacing.
 
-The kit's spacing of metal steps with the width of a line where lines run side by side: 0.18 um on Metal1 (M1.b), 0.22 um beside a line wider than 0.3 um (M1.e) and 0.6 um beside one wider than 10 um both ways (M1.f), and 0.21, 0.24 and 0.6 um on Metal2 to Metal5 (Mn.b, Mn.e, Mn.f). The deck applies the two steps only where the parallel run is longer than 1 um and 10 um. Babka applies them at any run, so a layout may stand further apart than the deck asks but never nearer. Under long gates on deep straps the widened feet of the source and drain columns, and under long or many dummies their Metal1, can be wider than 10 um both ways. A row whose feet or dummies are that wide keeps 0.6 um between neighbouring feet, between its islands of diffusion (which come 0.07 um inside each island's Metal1, so the Activ gap grows to 0.46 um) and between its lowest feet and the body tie. Straps wider than 10 um would take the same spacing, but the latch-up distance keeps every strap of a row narrower than that.
+The kit's spacing of metal steps with the width of a line where lines run side by side: 0.18 um on Metal1 (M1.b), 0.22 um beside a line wider than 0.3 um (M1.e) and 0.6 um beside one wider than 10 um both ways (M1.f), and 0.21, 0.24 and 0.6 um on Metal2 to Metal5 (Mn.b, Mn.e, Mn.f). The deck applies the two steps only where the parallel run is longer than 1 um and 10 um. Babka applies them at any run, so a layout may stand further apart than the deck asks but never nearer. Under long gates on deep straps the widened feet of the source and drain columns can be wider than 10 um both ways. A row whose feet are that wide keeps 0.6 um between neighbouring feet, between its islands of diffusion (which come 0.07 um inside each island's Metal1, so the Activ gap grows to 0.46 um) and between its lowest feet and the body tie. Long or many dummies would make their Metal1 block wider than 10 um both ways, and the two rows of a pair would join their blocks through the shared tie into one that needs a slit, so such dummies are strapped instead by a strip on each contact column, from the tie up to a bar over their gate contacts. Straps wider than 10 um would take the same spacing, but the latch-up distance keeps every strap of a row narrower than that.
 
 ## Design file of the current mirror
 
@@ -529,7 +529,7 @@ Each interior of the small, medium and large rings fits a cell of the library: n
 | resistors_medium | 1 x 8 | 4 and 4 | 12211221 | series | 1 | 8501 | 15 x 16 |
 | resistors_large | 2 x 16 | 8 and 8 | (1221) x 4 | parallel | 2 | 262.8 | 47.5 x 28 |
 | resistors_minimum | 0.5 x 0.5 | 1 and 1 | 12 | series | 0 | 393.9 | 4 x 6.5 |
-| resistors_maximum | 124.18 x 500 | 1 and 1 | 12 | series | 1 | 1047.3 | 500.5 x 1000 |
+| resistors_maximum | 30 x 875.12 | 1 and 1 | 12 | series | 1 | 7583.7 | 125.5 x 1000 |
 
 | Capacitor array | Unit (um) | Units | Pattern of columns | Dummy rings | Each capacitor at tt (fF) | Outline (um) |
 |---|---|---|---|---|---|---|
@@ -551,25 +551,17 @@ Every generator has a cell at the top of its accepted ranges, two for the pair. 
 | nmos_array_maximum, pmos_array_maximum | length | the drawn outline, 1000.5 um wide |
 | mirror_maximum, pair_maximum, pair_joined_maximum | finger_width, strap_width | LU.b |
 | mirror_maximum, pair_maximum, pair_joined_maximum | length | the drawn outline, 1000.5 um wide |
-| resistors_maximum | segment_width, segment_length | the drawn outline, 1001 um and 1000.5 um tall |
+| resistors_maximum | segment_width | Slt.c, as the stubs and tracks as wide as a segment would need slits past 30 um |
+| resistors_maximum | segment_length | the drawn outline, 1000.5 um tall |
 | capacitors_maximum | unit_width, unit_height | MIM.g, 5625 um2 |
 | ring_sub_maximum, ring_nwell_maximum | width | the band bound of 10 um |
 | ring_sub_maximum, ring_nwell_maximum | inner_width and inner_height | the drawn outline, 1000.5 um wide |
 
 In a transistor row the fingers and the straps and tie below them share the latch-up distance. The straps take the widest width that still leaves 10 um of fingers, and the fingers take the rest. The gate length is then the longest that keeps the outline within 1 mm with the fewest fingers the benches can measure: one device of two fingers in the arrays, a 1:1 mirror of one reference unit, and one group of two-finger units in the pairs, each with one dummy at each end. The pair is drawn with both source forms, because separate sources put four tracks below each row instead of three. Its straps are therefore narrower (1.76 um against 2.76 um) and its fingers wider (11.435 um against 10.455 um).
 
-The Metal2 tracks of a resistor array are as wide as its segments, so the segment width and length share the 1 mm height. The segments take the widest width that still leaves them 500 um long, half the bound. At the ends of that trade, the widest segment 0.5 um long is 248.93 um wide and the longest segment 0.5 um wide is 994.36 um long. The cell is 500.5 um wide, which leaves room for one dummy at each end. The MIM unit of capacitors_maximum is the largest that MIM.g allows, and the n-well ring's interior is 3 um smaller than the substrate ring's because its well reaches further beyond the band.
+The segments of resistors_maximum are 30 um wide, the widest that Slt.c allows, and 875.12 um long, the longest that then fits the 1 mm height beside the four 30 um tracks. The cell is 125.5 um wide, with one dummy at each end. The MIM unit of capacitors_maximum is the largest that MIM.g allows, and the n-well ring's interior is 3 um smaller than the substrate ring's because its well reaches further beyond the band.
 
-The maximum corners pass lvs (but for the rings, as above), pex and lef in signoff, and the rings pass drc. The other seven cells fail drc in these rules:
-
-| Cell | Rule | Shapes |
-|---|---|---|
-| nmos_array_maximum, pmos_array_maximum, mirror_maximum | M1.f, 0.6 um beside Metal1 wider than 5 um over more than 10 um | the Metal1 over each dummy island, as wide as its 250 um or 166 um gate, and the outer source strap of the active island 0.35 um away |
-| pair_maximum, pair_joined_maximum | M1.f | as in the arrays, in both rows |
-| pair_maximum, pair_joined_maximum | Slt.c.M1, Metal1 wider than 30 um needs a slit | the dummies' Metal1 of both rows, joined through the shared body tie into a block 100 um by 41 um |
-| resistors_maximum | Slt.c.M1 and Slt.c.M2 | the stubs and tracks, 124.18 um wide like the segments |
-| resistors_maximum | M1.f | the substrate ring's Metal1, 0.49 um from the stubs that run to the outer tracks |
-| capacitors_maximum | Slt.c.M4 | the Metal4 strap of each bottom plate, 76.2 um by 83.28 um |
+The maximum corners pass drc, lvs (but for the rings, as above), pex and lef in signoff. Built with the generators as they stood before these corners were added, seven of the nine failed drc: M1.f beside the Metal1 block of each long dummy, Slt.c.M1 where the two rows of a pair joined their dummy blocks through the shared body tie into one block 100 um by 41 um, Slt.c.M1, Slt.c.M2 and M1.f in a resistor array of 124 um segments, and Slt.c.M4 under each 75 um MIM unit. doc/design_review.rst gives each finding and its repair (W1 to W8).
 
 ## Block descriptions
 
