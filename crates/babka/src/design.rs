@@ -174,6 +174,7 @@ impl Design {
                     "mirror.ratio",
                     "mirror.dummies",
                     "mirror.length",
+                    "mirror.strap_width",
                 ],
                 &["mirror.finger_width", "mirror.strap_width"],
             ),
@@ -183,6 +184,7 @@ impl Design {
                     "pair.groups",
                     "pair.dummies",
                     "pair.length",
+                    "pair.strap_width",
                 ],
                 &["pair.finger_width", "pair.strap_width"],
             ),
@@ -192,7 +194,11 @@ impl Design {
                     "resistors.dummies",
                     "resistors.segment_width",
                 ],
-                &["resistors.segment_length", "resistors.segments"],
+                &[
+                    "resistors.segment_length",
+                    "resistors.segments",
+                    "resistors.segment_width",
+                ],
             ),
             Primitive::Ring(_) => (
                 &["ring.inner_width", "ring.width"],

@@ -372,6 +372,15 @@ fn resistor_past_the_slit_width_is_refused() {
 }
 
 #[test]
+fn resistor_past_the_outline_names_the_segment_width() {
+    refuse_design(
+        "resistors_past_outline.toml",
+        "resistors.segment_width",
+        Some("1000.5 um tall"),
+    );
+}
+
+#[test]
 fn resistor_off_the_grid_is_refused() {
     refuse_rule("resistors_off_grid.toml", "resistors.segment_width", "grid");
 }
