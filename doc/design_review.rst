@@ -580,12 +580,12 @@ The review of the tiler and the input repairs built designs at the top of each a
    * - W2
      - A PMOS array of 10 um fingers and 10 um gates with separate sources and one dummy per end was built, and drc failed M1.f twice at (11.285, 11.27) and (53.825, 10.52) um. Each dummy's Metal1 (10.54 x 16.75 um) is wider than 10 um both ways, and stood 0.35 um from the first source column, whose edge runs on through its foot for 11.24 um.
      - serious
-     - The metal rules that the primitives draw by carry the M1.f and Mn.f step (0.6 um beside a line wider than 10 um), applied at any parallel run. A transistor row judges its feet and its dummies by their largest extent, and where either is wider than 10 um both ways it keeps 0.6 um between islands (an Activ gap of 0.46 um), between feet, and from its lowest feet to the body tie.
-     - wide_metal_keeps_the_spacing_of_its_width on pmos_long_gates (four pairs closer than 0.6 um before, none after); drc of the case in a scratch run (pass, against 2 M1.f errors before).
+     - The metal rules that the primitives draw by carry the M1.f and Mn.f step (0.6 um beside a line wider than 10 um), applied at any parallel run. A transistor row judges its feet and its dummies by their largest extent. Where the dummies' Metal1 block would be wider than 10 um both ways, each dummy island is strapped by a strip on every contact column, from the tie up to a bar over its gate contacts, so the row draws no wide Metal1 there (W8). Wide feet are W3.
+     - wide_metal_keeps_the_spacing_of_its_width on pmos_long_gates (four pairs closer than 0.6 um before; after, the case draws no Metal1 wider than 10 um both ways); drc of the case in a scratch run (pass, against 2 M1.f errors before).
    * - W3
      - Found while W2 was repaired: an NMOS array of 12 um gates on four 2.5 um straps, and a PMOS mirror of 12 um gates on 3 um straps, have feet of about 12 x 12 um that stood 0.22 um (M1.e) from the body tie. drc failed M1.f once in each. Two such rows stacked in a block failed it four times.
      - serious
-     - As W2: the tie keeps 0.6 um from wide feet.
+     - Where the feet are wider than 10 um both ways, the row keeps 0.6 um between feet, between islands (an Activ gap of 0.46 um) and from its lowest feet to the body tie.
      - wide_metal_keeps_the_spacing_of_its_width on nmos_wide_feet, mirror_wide_feet and wide_metal_rows; drc of all three in a scratch run (pass, against 1, 1 and 4 M1.f errors before).
    * - W4
      - Found while W1 was repaired: resistor segments are as wide as their stubs and tracks, and were spaced by M1.e and Mn.e (0.24 um) whatever their width. Segments of 10.5 um failed M1.f four times (stubs against stubs and against the ring), and segments of 30 um twice. Segments wider than 30 um draw stubs and tracks that need slits.
@@ -607,3 +607,18 @@ The review of the tiler and the input repairs built designs at the top of each a
      - minor
      - The tiler became a folder of four files (mod.rs, grid.rs, routes.rs, checks.rs), with each phase its own function or type: instance cells, column widths and row heights, gap widths and tracks, placement, branches and via stacks, route checks, outline and pins. ``tile`` is 29 lines (26 at the split, 3 more since for the metal rules of W5), and the longest function of the folder is check_instances (72 lines). No view changed: every view of designs/primitives, designs/blocks and the accepted cases of tests/cases/blocks was built before and after, and 54 GDS files were equal under KLayout's LayoutDiff, 54 subcircuits and 54 LEF files byte for byte, and the exit status and messages of all 40 case files byte for byte.
      - The comparison run of commit e519377 against 5b3d62e, and the 271 tests of cargo test, which passed on both.
+   * - W8
+     - Found when the maximum corners were built on the generators of 5b3d62e: the dummies of 250 um, 166 um and 99 um gates drew Metal1 blocks as wide as their gate, 0.35 um from the outer source column, and drc failed M1.f twice in each maximum array, the maximum mirror and both maximum pairs. In a pair the two rows share their body tie, so the dummy blocks of both rows joined through it into one block 100 um by 41 um, and drc failed Slt.c.M1 twice in each pair. resistors_maximum, then 124.18 um segments, failed Slt.c.M1, Slt.c.M2 and M1.f, and capacitors_maximum failed Slt.c.M4 (W1).
+     - serious
+     - Wide dummies are strapped by the comb of W2, so no row draws a wide dummy block and a pair's two rows join only narrow strips through their tie. resistors_maximum took the widest segment that W4 allows. The comb is drawn only where a block would be wide, so every cell of the library but the maximum corners is unchanged (all 35 GDS files of 5b3d62e equal under LayoutDiff).
+     - drc of the nine maximum corners in signoff/primitives.toml, which pass.
+   * - W9
+     - The latch-up distance below the fingers does not grow steadily with the gate length: in a separate-source pair, straps of 1.835 um leave 10 um of fingers at a 0.13 um gate but not from a 1.28 um gate on. A longer gate widens each foot, and a foot's Via1 array that grows past three columns takes the larger array spacing of V1.b1 between its rows, which moves the bottom of the foot.
+     - minor
+     - No fix. The refusal names the rule and the distance, and the maximum corners were found by searching the strap and the fingers at their final gate length.
+     - The refusals listed under Maximum corners in the README.
+   * - W10
+     - The outline refusal of a resistor array too tall for the 1 mm bound named segment_length and segments but not segment_width, which sets the height of its tracks. A mirror or pair too wide did not name strap_width, which sets the pitch of its Metal3 columns.
+     - minor
+     - Both keys are named.
+     - resistor_past_the_outline_names_the_segment_width (resistors_maximum with segments 5 nm longer).
