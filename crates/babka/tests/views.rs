@@ -8,6 +8,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 use babka::tech::{Tech, KIT_IHP};
 use gds21::{GdsElement, GdsLibrary};
@@ -333,6 +334,13 @@ fn build(design: Design) -> Built {
     }
 }
 
+/// Every design built once for all the tests of this file, since the largest
+/// cells take seconds each to build and read back
+fn every_design_built() -> &'static [Built] {
+    static BUILT: OnceLock<Vec<Built>> = OnceLock::new();
+    BUILT.get_or_init(|| designs().into_iter().map(build).collect())
+}
+
 fn small_nmos() -> Built {
     let design = mos_arrays()
         .into_iter()
@@ -364,8 +372,7 @@ fn gates_by_island(built: &Built) -> Vec<(Rect, Vec<Rect>)> {
 
 #[test]
 fn designs_build_into_one_cell_each() {
-    for design in designs() {
-        let built = build(design);
+    for built in every_design_built() {
         let names: Vec<&str> = built
             .gds
             .structs
@@ -382,8 +389,7 @@ fn designs_build_into_one_cell_each() {
 
 #[test]
 fn every_port_is_labelled_inside_its_pin() {
-    for design in designs() {
-        let built = build(design);
+    for built in every_design_built() {
         let ports = built.ports();
         assert!(
             !ports.is_empty(),
@@ -422,8 +428,7 @@ fn every_port_is_labelled_inside_its_pin() {
 
 #[test]
 fn lef_reads_back_with_the_outline_size() {
-    for design in designs() {
-        let built = build(design);
+    for built in every_design_built() {
         let outline = built.outline();
         let lef = LefLibrary::open(&built.lef).unwrap_or_else(|err| {
             panic!("{}: LEF does not read back: {:?}", built.design.cell, err)
@@ -464,8 +469,7 @@ fn coordinates_sit_on_their_grids() {
     let tech = Tech::load_from(&pdk_root(), KIT_IHP).expect("kit loads");
     assert_eq!(tech.mfg_grid, MFG_GRID);
     assert_eq!(tech.place_grid, PLACE_GRID);
-    for design in designs() {
-        let built = build(design);
+    for built in every_design_built() {
         let cell = built.design.cell.clone();
         assert_eq!(built.gds.units.db_unit(), 1e-9, "{}: database unit", cell);
 
@@ -511,8 +515,7 @@ fn vias_sit_inside_the_metals_they_join() {
         let (_, layer) = METALS.iter().find(|(metal, _)| *metal == name).unwrap();
         (*layer, DRAWING)
     };
-    for design in designs() {
-        let built = build(design);
+    for built in every_design_built() {
         let cell = built.design.cell.clone();
         let mut counts = Vec::new();
         for (via, name, below, above) in [
