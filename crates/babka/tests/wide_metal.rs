@@ -9,19 +9,32 @@ use babka::geom::{Rect, Shape};
 use babka::tech::Tech;
 
 /// Designs that draw metal past the M1.f, Mn.f or Slt.c widths
-const CASES: [&str; 8] = [
+const WIDE_CASES: [&str; 9] = [
     "tests/cases/babka/wide/capacitors_75um_unit.toml",
     "tests/cases/babka/wide/capacitors_split_exit.toml",
-    "tests/cases/babka/wide/pmos_long_gates.toml",
     "tests/cases/babka/wide/nmos_wide_feet.toml",
     "tests/cases/babka/wide/mirror_wide_feet.toml",
     "tests/cases/babka/wide/resistors_wide_segments.toml",
     "tests/cases/babka/wide/resistors_at_slit.toml",
     "tests/cases/blocks/wide_metal_rows.toml",
+    "designs/primitives/resistors_maximum.toml",
+    "designs/primitives/capacitors_maximum.toml",
 ];
 
-/// The case whose dummies drew a Metal1 block wider than 10 um both ways
-const NARROW_DUMMIES: &str = "tests/cases/babka/wide/pmos_long_gates.toml";
+/// Designs of long dummies, which drew Metal1 blocks wider than 10 um both
+/// ways and are now strapped by narrow strips, so they draw no wide metal
+const NARROWED_CASES: [&str; 6] = [
+    "tests/cases/babka/wide/pmos_long_gates.toml",
+    "designs/primitives/nmos_array_maximum.toml",
+    "designs/primitives/pmos_array_maximum.toml",
+    "designs/primitives/mirror_maximum.toml",
+    "designs/primitives/pair_maximum.toml",
+    "designs/primitives/pair_joined_maximum.toml",
+];
+
+fn cases() -> impl Iterator<Item = &'static str> {
+    WIDE_CASES.into_iter().chain(NARROWED_CASES)
+}
 
 /// Metals from Metal1 to Metal5, whose spacing steps with width
 const STEPPED_METALS: usize = 5;
@@ -192,7 +205,7 @@ fn too_close(shapes: &[Shape], tech: &Tech, metal: usize) -> Vec<(Rect, Rect, i6
 #[test]
 fn wide_metal_keeps_the_spacing_of_its_width() {
     let mut failures = Vec::new();
-    for case in CASES {
+    for case in cases() {
         eprintln!("wide metal spacing: {}", case);
         let (shapes, tech) = drawn(case);
         let mut wide = 0;
@@ -215,10 +228,10 @@ fn wide_metal_keeps_the_spacing_of_its_width() {
                 ));
             }
         }
-        // Long dummies are strapped by narrow strips, so that case keeps no
-        // wide metal at all; every other case must draw some to test anything
-        if case == NARROW_DUMMIES {
-            assert_eq!(wide, 0, "{} draws wide metal", case);
+        if NARROWED_CASES.contains(&case) {
+            if wide > 0 {
+                failures.push(format!("{}: {} shapes of wide metal", case, wide));
+            }
         } else {
             assert!(
                 wide > 0,
@@ -233,7 +246,7 @@ fn wide_metal_keeps_the_spacing_of_its_width() {
 #[test]
 fn no_metal_needs_a_slit() {
     let mut failures = Vec::new();
-    for case in CASES {
+    for case in cases() {
         eprintln!("slits: {}", case);
         let (shapes, tech) = drawn(case);
         let slit = tech.nm("Slt_c").unwrap();
