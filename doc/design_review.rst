@@ -611,7 +611,7 @@ The review of the tiler and the input repairs built designs at the top of each a
      - Found when the maximum corners were built on the generators of 5b3d62e: the dummies of 250 um, 166 um and 99 um gates drew Metal1 blocks as wide as their gate, 0.35 um from the outer source column, and drc failed M1.f twice in each maximum array, the maximum mirror and both maximum pairs. In a pair the two rows share their body tie, so the dummy blocks of both rows joined through it into one block 100 um by 41 um, and drc failed Slt.c.M1 twice in each pair. resistors_maximum, then 124.18 um segments, failed Slt.c.M1, Slt.c.M2 and M1.f, and capacitors_maximum failed Slt.c.M4 (W1).
      - serious
      - Wide dummies are strapped by the comb of W2, so no row draws a wide dummy block and a pair's two rows join only narrow strips through their tie. resistors_maximum took the widest segment that W4 allows. The comb is drawn only where a block would be wide, so every cell of the library but the maximum corners is unchanged (all 35 GDS files of 5b3d62e equal under LayoutDiff).
-     - drc of the nine maximum corners in signoff/primitives.toml, which pass.
+     - drc of the nine maximum corners in signoff/primitives.toml, which pass, and the wide-metal tests, which take the seven maximum corners of transistors, resistors and capacitors and fail on each of them with the generators of 5b3d62e.
    * - W9
      - The latch-up distance below the fingers does not grow steadily with the gate length: in a separate-source pair, straps of 1.835 um leave 10 um of fingers at a 0.13 um gate but not from a 1.28 um gate on. A longer gate widens each foot, and a foot's Via1 array that grows past three columns takes the larger array spacing of V1.b1 between its rows, which moves the bottom of the foot.
      - minor
