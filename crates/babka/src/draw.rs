@@ -1153,6 +1153,21 @@ impl MetalRules {
         }
     }
 
+    /// Metal1's rule values of the kit, for tests that need no kit
+    #[cfg(test)]
+    pub(crate) fn metal1_example() -> MetalRules {
+        MetalRules {
+            width: 160,
+            space: 180,
+            wide_space: 220,
+            wide_width: 300,
+            wider_space: 600,
+            wider_width: 10_000,
+            area_side: 0,
+            area: 0,
+        }
+    }
+
     /// Spacing between two shapes, by the wider of their narrow sides
     pub fn space_between(&self, first: Rect, second: Rect) -> i64 {
         let narrow = |rect: Rect| rect.width().min(rect.height());
@@ -1334,16 +1349,7 @@ mod tests {
 
     #[test]
     fn spacing_steps_just_past_each_width() {
-        let rules = MetalRules {
-            width: 160,
-            space: 180,
-            wide_space: 220,
-            wide_width: 300,
-            wider_space: 600,
-            wider_width: 10_000,
-            area_side: 0,
-            area: 0,
-        };
+        let rules = MetalRules::metal1_example();
         assert_eq!(rules.space_beside(300), 180);
         assert_eq!(rules.space_beside(305), 220);
         assert_eq!(rules.space_beside(10_000), 220);

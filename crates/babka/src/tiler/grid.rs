@@ -510,19 +510,6 @@ mod tests {
     use super::*;
     use crate::geom::Shape;
 
-    fn metal1() -> MetalRules {
-        MetalRules {
-            width: 160,
-            space: 180,
-            wide_space: 220,
-            wide_width: 300,
-            wider_space: 600,
-            wider_width: 10_000,
-            area_side: 0,
-            area: 0,
-        }
-    }
-
     fn cell_with(rect: Rect) -> Cell {
         Cell {
             name: "cut".into(),
@@ -540,7 +527,7 @@ mod tests {
 
     #[test]
     fn wide_metal_stands_nearer_by_its_extra_spacing() {
-        let metals = [metal1()];
+        let metals = [MetalRules::metal1_example()];
         for (width, left) in [(10_000, 1000), (10_005, 620)] {
             let cell = cell_with(Rect::new(1000, 1000, 1000 + width, 19_000));
             let margins = layer_margins(&cell, Orientation::R0, &metals);
