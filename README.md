@@ -822,7 +822,7 @@ The post script benches/mos_post.py prints each cell's loss `<cell>_idsat_loss_p
 | pmos_array_minimum | 0.275 | 0.208 | 0.379 |
 | pmos_array_long | 0.101 | 0.081 | 0.133 |
 
-The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. The maximum corners keep the same bias, because the bench sets voltages rather than a current, and their 249 um gates carry 6.6 uA (NMOS) and 0.59 uA (PMOS) at tt. In the scratch sign-off run of the maximum corners they lost 0.0079 %, 0.0056 % and 0.0120 % (nmos_array_maximum) and 0.0053 %, 0.0020 % and 0.0081 % (pmos_array_maximum) at tt, ss_hot and ff_cold, and the other cells printed the figures of the table. The PMOS arrays lose less, and they also carry less current at this bias (1.016 mA in pmos_array_large against 5.370 mA in nmos_array_large at tt).
+The worst cell is nmos_array_medium at every corner, 2.131 % at ff_cold. The maximum corners keep the same bias, because the bench sets voltages rather than a current, and their 249 um gates carry 6.6 uA (NMOS) and 0.59 uA (PMOS) at tt. In the sign-off run of commit da1bc1d they lost 0.0079 %, 0.0056 % and 0.0120 % (nmos_array_maximum) and 0.0053 %, 0.0020 % and 0.0081 % (pmos_array_maximum) at tt, ss_hot and ff_cold, and the other cells printed the figures of the table. The PMOS arrays lose less, and they also carry less current at this bias (1.016 mA in pmos_array_large against 5.370 mA in nmos_array_large at tt).
 
 The test tests/python/test_mos_extracted.py compares the tt loss of nmos_array_large with a hand calculation. It reduces the extracted wiring to an effective source resistance (0.556 ohm) and drain resistance (0.486 ohm), and the loss (gm + gmb + gds) R_s + gds R_d, with the reference device's operating point, comes to 1.31 % against the printed 1.30 %. tests/python/test_mos_bench.py checks that the deck holds every MOS array of designs/primitives with a reference device of the design's total width, and that 3 ohm in the source of a PMOS stand-in reads as a loss.
 
@@ -852,7 +852,7 @@ A `signoff sim signoff/primitives.toml mirror` run on commit 1f25b3b, on the ext
 
 mirror_minimum is the worst cell at every corner, and the row is met with 0.0367 % at ff_cold.
 
-With mirror_maximum in the deck, the scratch sign-off run of the maximum corners printed -0.180722 %, -0.068073 % and -0.377749 % for it at tt, ss_hot and ff_cold, which makes it the worst cell at every corner and the row 0.3777 % at ff_cold. Its error is the gate current of its two devices, about 0.36 nA each at tt, which the 0.394 uA reference current feeds. tests/python/test_mirror_bench.py probes that current on the schematic netlist, where it gives -0.180919 % by hand against -0.180914 % printed. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
+With mirror_maximum in the deck, the sign-off run of commit da1bc1d printed -0.180720 %, -0.068077 % and -0.377751 % for it at tt, ss_hot and ff_cold, which makes it the worst cell at every corner and the row 0.3778 % at ff_cold. Its error is the gate current of its two devices, about 0.36 nA each at tt, which the 0.394 uA reference current feeds. tests/python/test_mirror_bench.py probes that current on the schematic netlist, where it gives -0.180919 % by hand against -0.180914 % printed. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
 
 The test tests/python/test_mirror_extracted.py compares mirror_large's tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and -0.0299 %, of the wrong sign, with source and drain exchanged.
 
@@ -902,7 +902,7 @@ The `signoff sim` run on commit 2d8dff2 printed, on the extracted cells (parasit
 
 The worst cell is pair_separate_medium at every corner, so offset_abs_uv is 0.0498 uV at ff_cold.
 
-pair_maximum and pair_joined_maximum have 99 um gates, which at 15 uA per um would need their tails 0.86 V below ground. Their tails sink the current per square of pair_separate_large instead (1.95 uA times W/L), 3.59 uA and 3.28 uA, which puts the tails at 0.47 V to 0.48 V over the three corners. In the scratch sign-off run of the maximum corners they printed 0.0024, 0.0020 and 0.0031 uV (pair_maximum) and 0.0012, 0.0008 and 0.0019 uV (pair_joined_maximum) at tt, ss_hot and ff_cold, and offset_abs_uv stayed that of pair_separate_medium. The figures are that small because the two rows cancel each other's wiring. A rerun of the tt deck of this run outside CI, with reltol = 1e-6, vntol = 1e-9 and steps of 0.1 mV, moved no figure by more than 0.001 uV. The bench lists every offset under as_printed, since signoff would otherwise take such figures for ones without their unit prefix. The unit is shown by the stand-in tests of tests/python/test_pair_bench.py. With 2 ohm in series with sa of pair_separate_large the offset is +1391.2 uV and with 2 ohm in series with sb it is -1391.2 uV, as I R (gm + gmb + gds) / gm predicts (1391.2 uV) from the device's operating point at 0.6 mA. With 2 ohm in the source of device A of pair_pmos it is -569.2 uV against -569.2 uV by hand, negative because a PMOS gate must fall to make up for its source drop.
+pair_maximum and pair_joined_maximum have 99 um gates, which at 15 uA per um would need their tails 0.86 V below ground. Their tails sink the current per square of pair_separate_large instead (1.95 uA times W/L), 3.59 uA and 3.28 uA, which puts the tails at 0.47 V to 0.48 V over the three corners. In the sign-off run of commit da1bc1d they printed 0.0024, 0.0020 and 0.0031 uV (pair_maximum) and 0.0012, 0.0008 and 0.0020 uV (pair_joined_maximum) at tt, ss_hot and ff_cold, and offset_abs_uv stayed that of pair_separate_medium. The figures are that small because the two rows cancel each other's wiring. A rerun of the tt deck of an earlier scratch run outside CI, whose figures differed from these by at most 0.0001 uV, with reltol = 1e-6, vntol = 1e-9 and steps of 0.1 mV, moved no figure by more than 0.001 uV. The bench lists every offset under as_printed, since signoff would otherwise take such figures for ones without their unit prefix. The unit is shown by the stand-in tests of tests/python/test_pair_bench.py. With 2 ohm in series with sa of pair_separate_large the offset is +1391.2 uV and with 2 ohm in series with sb it is -1391.2 uV, as I R (gm + gmb + gds) / gm predicts (1391.2 uV) from the device's operating point at 0.6 mA. With 2 ohm in the source of device A of pair_pmos it is -569.2 uV against -569.2 uV by hand, negative because a PMOS gate must fall to make up for its source drop.
 
 Over 30 mismatch samples at tt the standard deviation of offset_uv is 2.98 mV, against 1 mV in the stretch row, which stays missed. The pair's size is set by the VGA's gain and bandwidth, not by this row. The single-cell deck before it gave 2.64 mV with the same seeds, but the seeds no longer fall on the same draws for pair_separate_large once every cell is in the deck (sample 1 gave +1771 uV alone and -1563 uV among the eight cells), and 30 samples give a standard deviation only to about 13 %.
 
@@ -933,7 +933,7 @@ On the extracted arrays (parasitics "rc") a `signoff sim` run on commit 56680ae 
 | resistors_large | 263.978 | 264.003 | -0.009690 | -0.008732 | -0.010837 |
 | resistors_minimum | 424.393 | 424.393 | +0.000019 | +0.000020 | +0.000018 |
 
-resistors_large is the worst cell at every corner, and resistors.ratio_error_pct is at most 0.010837 %, at ff_cold. In the scratch sign-off run of the maximum corners, resistors_maximum printed R1 = 1047.668 ohm and R2 = 1047.879 ohm at tt and errors of -0.020150 %, -0.018114 % and -0.022606 % at tt, ss_hot and ff_cold, which makes it the worst cell at every corner. Its wiring adds about 1.15 ohm to each resistor at tt, and its two resistors differ by 0.0256 ohm at every corner, which is why the error does not scale with the sheet resistance.
+resistors_large is the worst cell at every corner, and resistors.ratio_error_pct is at most 0.010837 %, at ff_cold. In the sign-off run of commit da1bc1d, resistors_maximum printed R1 = 7583.998 ohm and R2 = 7584.049 ohm at tt (7583.686 ohm for the segment alone) and errors of -0.000671 %, -0.000600 % and -0.000757 % at tt, ss_hot and ff_cold, far inside the limit, as 0.05 ohm of wiring difference weighs little on 7.6 kohm.
 
 The two resistors of a cell sit 0.1 V apart in common mode, which the rppd model's depletion term sees. In a sweep of one 2 um by 16 um segment at typ, outside CI, the resistance rose by 3.1 ppm per volt of common mode over sub, and by 2.9 ppm at 0.8 V across the segment against 0.1 V (the field term). Both resistors see the same 0.2 V, so the field term is the same in both. A one-off run of the deck with the two resistors' biases exchanged (a1 at 0.3 V, b1 at 0.1 V, a2 at 0.4 V, b2 at 0.2 V), on the extracted netlists of the same run and outside CI, printed -0.009752 %, -0.008795 % and -0.010899 % for resistors_large at tt, ss_hot and ff_cold, about 0.00006 % below the table, and for each of the other three cells the negative of its figure in the table to within 0.000005 %. The common-mode term is therefore at most about 0.00003 %, and the figures of the three series cells are almost entirely that term. The mean of the two runs for resistors_large, -0.009721 % at tt, is the figure that the bench's earlier form, which drove a1 and a2 at 0.1 V and sensed only b, printed in a `signoff sim` run on commit 378da60.
 
@@ -954,7 +954,7 @@ A `signoff sim signoff/primitives.toml capacitors` run on commit f024c0e printed
 | capacitors_large | 8, 8 | 785.982, 785.982 | 0 | 0 | 0 |
 | capacitors_minimum | 3, 6, 3 | 16.046, 32.092, 16.046 | 0.000006 | 0.000006 | 0.000007 |
 
-The worst cell is capacitors_small at every corner, so ratio_error_pct is 0.161054 % at tt, 0.146972 % at ss_hot and 0.178115 % at ff_cold. In the small and medium cells, whose pattern 1221 gives only capacitor 2 a pair of neighbouring columns, C2 exceeds C1 by 0.081 fF and 0.230 fF at every corner. That is the difference in the extracted coupling between each capacitor's own top and bottom wiring (0.939 fF against 0.858 fF in capacitors_small, 2.651 fF against 2.421 fF in capacitors_medium). The coupling does not scale with the MIM, so the error grows where the MIM capacitance is lowest (ff_cold). In the scratch sign-off run of the maximum corners, capacitors_maximum printed 8458.49 fF for both capacitors at tt (8449.50 fF of units) and an error of 0 at every corner. In capacitors_large C1 and C2 agree to twelve digits, because the layout maps one capacitor onto the other under a turn of 180 degrees, and the error prints as 0. Its extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring to the 778.24 fF of the units.
+The worst cell is capacitors_small at every corner, so ratio_error_pct is 0.161054 % at tt, 0.146972 % at ss_hot and 0.178115 % at ff_cold. In the small and medium cells, whose pattern 1221 gives only capacitor 2 a pair of neighbouring columns, C2 exceeds C1 by 0.081 fF and 0.230 fF at every corner. That is the difference in the extracted coupling between each capacitor's own top and bottom wiring (0.939 fF against 0.858 fF in capacitors_small, 2.651 fF against 2.421 fF in capacitors_medium). The coupling does not scale with the MIM, so the error grows where the MIM capacitance is lowest (ff_cold). In the sign-off run of commit da1bc1d, capacitors_maximum printed 8458.46 fF for both capacitors at tt (8449.50 fF of units) and an error of 0 at every corner. In capacitors_large C1 and C2 agree to twelve digits, because the layout maps one capacitor onto the other under a turn of 180 degrees, and the error prints as 0. Its extracted capacitors add 7.74 fF (1.0 %) of coupling between each capacitor's own top and bottom wiring to the 778.24 fF of the units.
 
 tests/python/test_capacitors_bench.py runs the deck on stand-ins and the post on stand-in logs. A stand-in of capacitors_large with 808 fF against 800 fF, behind wiring resistance and stray capacitance, prints +1 %, and the mirror case -1 %. On Babka's own netlists with the kit's typical model, every capacitor of every cell matches the area and perimeter capacitance of its units, for example 8 x (1.5 fF/um^2 x 64 um^2 + 0.04 fF/um x 32 um) = 778.24 fF for each capacitor of capacitors_large. Three faults are planted in a netlist in Babka's form of capacitors_large:
 
