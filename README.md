@@ -993,29 +993,16 @@ signoff counts a DRC item that its clean run lacks only when that run has no err
 
 ## CI step times
 
-The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit e212643, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
+The CI run must end within 60 minutes on a 2-core machine. The times below come from .ci/run on a clean clone of commit 1054360, with an empty HOME and the run held to 2 cores with taskset. The Python packages were already installed on the machine, so pip only checked them. The budgets are those of the Babka architecture, where the sign-off budget covers the primitives' cells, benches, mismatch runs and faults.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| Install and build (pip, cargo build of the program and its tests, make) | 6 min | 100 s |
-| cargo test, pytest, the Python reference, the ring check and the centroid check | 3 min | 103 s |
-| Sign-off of both configurations: 38 built cells (35 primitives and the three stages), 6 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 153 s |
-| Total | 45 min | 356 s |
+| Install and build (pip, cargo build of the program and its tests, make) | 6 min | 79 s |
+| cargo test, pytest, the Python reference, the ring check and the centroid check | 3 min | 93 s |
+| Sign-off of both configurations: 47 built cells (44 primitives and the three stages), 6 benches at 3 corners, 60 mismatch runs and 3 faults | 10 min | 462 s |
+| Total | 45 min | 634 s |
 
-CI compiles the test binaries in its build step, so the test step only runs them. The stage cells added 67 s to the sign-off step against the run on commit 14c8279 (86 s), most of it in the bench stage, which simulates six stages at each corner, and in extracting the three stages for it. tests/python/test_ring_enclosure.py starts its two runs of the kit's DRC deck side by side. The file took 42 s on 2 cores in a pytest run outside CI, against 69 s with the runs one after the other. This CI run did not time it apart.
-
-The table predates the maximum corners, which cost more than the rest of the library together. In scratch runs outside CI on 2 cores, a sign-off of signoff/primitives.toml with them took 533 s, against 117 s for the same configuration without the nine cells and their bench instances:
-
-| Group | Without the maximum corners (s) | With them (s) |
-|---|---|---|
-| drc | 24 | 148 |
-| lvs | 27 | 151 |
-| pex | 30 | 260 |
-| spec | 78 | 304 |
-| faults | 38 | 227 |
-| Whole run, groups partly side by side | 117 | 533 |
-
-Run one at a time, resistors_maximum took 156 s to extract and 43 s for drc, and the two rings 26 s to 37 s to extract and 33 s to 43 s for drc. Each of the other maximum corners took 1 s to 6 s to extract and about 10 s for drc, most of which is the fixed cost of a run. The test crates/babka/tests/views.rs went from 2 s to 68 s, because each of its five tests builds and reads back every design, and the GDS files of the rings and of resistors_maximum hold 19 MB to 21 MB each.
+CI compiles the test binaries in its build step, so the test step only runs them. The nine maximum corners added 309 s to the sign-off step against the run on commit e212643 (153 s). In that run the primitives' groups took drc 108 s, lvs 116 s, pex 244 s, spec 288 s and faults 172 s (the groups run partly side by side). Most of the cost is in the two 1 mm rings, whose GDS files hold 19 MB each: run one at a time in a scratch run outside CI, they took 33 s to 43 s for drc and 26 s to 37 s to extract. crates/babka/tests/views.rs builds every design once for all its checks, which keeps it near 16 s with these cells. tests/python/test_ring_enclosure.py starts its two runs of the kit's DRC deck side by side. The file took 42 s on 2 cores in a pytest run outside CI, against 69 s with the runs one after the other. This CI run did not time it apart.
 
 ## Python packages
 
