@@ -60,6 +60,8 @@ struct Frame {
     head_metal: i64,
     track: i64,
     track_pitch: i64,
+    /// Room beyond M1.e that wide stubs ask of the ring's Metal1 (M1.f)
+    ring_extra: i64,
 }
 
 impl Resistors {
@@ -216,6 +218,7 @@ impl Resistors {
             head_metal,
             track,
             track_pitch: ceil_to(track + track_space, rules.mfg),
+            ring_extra: (metal1.space_beside(self.segment_width) - metal1.wide_space).max(0),
         })
     }
 
@@ -372,15 +375,13 @@ impl Resistors {
             .expect("an array has shapes");
         // Stubs of segments wider than the M1.f width keep that rule's
         // spacing from the ring's Metal1
-        let metal1 = MetalRules::read(tech, 0)?;
-        let extra = (metal1.space_beside(width) - metal1.wide_space).max(0);
         let interior = Rect::new(
             floor_to(drawn.x0, rules.mfg),
             floor_to(drawn.y0, rules.mfg),
             ceil_to(drawn.x1, rules.mfg),
             ceil_to(drawn.y1, rules.mfg),
         )
-        .grow(extra);
+        .grow(frame.ring_extra);
         let band_width = tech.nm("Cnt_a")? + 2 * tech.nm("Cnt_c")?;
         let bottom = draw_ring(
             tech,
