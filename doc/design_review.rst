@@ -622,3 +622,8 @@ The review of the tiler and the input repairs built designs at the top of each a
      - minor
      - Both keys are named.
      - resistor_past_the_outline_names_the_segment_width (resistors_maximum with segments 5 nm longer).
+   * - W11
+     - Found later: mirror_maximum fails mirror_ratio_error at ff and 85 C through its gate current. At low vgr the extracted stage fails stage_gain_loss, as source-trunk capacitance bypasses mr.
+     - serious
+     - None yet. Both stand in the README.
+     - study:crossings (mirror), none (stage).

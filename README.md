@@ -740,7 +740,7 @@ The loads were first sized at 1.1 kohm, where the stage had 3.9 dB of gain at 10
 | the pair's drains, loads and capacitors next to one gap, the tails in a column of their own, dp and dn apart, two capacitor arrays without dummies, outputs on TopMetal1, pair straps of 0.5 um | 1.61 |
 | loads of 590 ohm, which put the drain pole near 3.5 GHz, and pair straps of 1 um, which lower the resistance in series with MR | 0.73 |
 
-Each figure is the largest loss over the three sizes in `signoff sim` runs of the bench at tt during this issue. At the middle step the extracted netlists with every wiring resistance set to 1 milliohm still lost 1.18 dB at 1 GHz, and with every wiring capacitance removed 0.48 dB, so capacitance at the drains was the larger part. At 590 ohm the stage has -1.1 dB of gain at 100 MHz (medium, tt) with vgr = 1.1 V, near the middle of a VGA cell's range, and the drain pole lies above the plan's 2.2 GHz.
+Each figure is the largest loss over the three sizes in `signoff sim` runs of the bench at tt during this issue. At the middle step the extracted netlists with every wiring resistance set to 1 milliohm still lost 1.18 dB at 1 GHz, and with every wiring capacitance removed 0.48 dB, so capacitance at the drains was the larger part. At 590 ohm the stage has -1.1 dB of gain at 100 MHz (medium, tt) with vgr = 1.1 V, near the middle of a VGA cell's range, and the drain pole lies above the plan's 2.2 GHz. The bench and the row stage_gain_loss run at vgr = 1.1 V. At lower vgr, and most where mr is off, the capacitance of the extracted source trunks bypasses mr at high frequency. The extracted stage's gain then rises with frequency and stands several dB above its kit circuit's at 1 GHz, and the stage fails stage_gain_loss there.
 
 The placement, from the lower left:
 
@@ -852,7 +852,7 @@ A `signoff sim signoff/primitives.toml mirror` run on commit 1f25b3b, on the ext
 
 mirror_minimum is the worst cell at every corner, and the row is met with 0.0367 % at ff_cold.
 
-With mirror_maximum in the deck, the sign-off run of commit da1bc1d printed -0.180720 %, -0.068077 % and -0.377751 % for it at tt, ss_hot and ff_cold, which makes it the worst cell at every corner and the row 0.3778 % at ff_cold. Its error is the gate current of its two devices, about 0.36 nA each at tt, which the 0.394 uA reference current feeds. tests/python/test_mirror_bench.py probes that current on the schematic netlist, where it gives -0.180919 % by hand against -0.180914 % printed. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
+With mirror_maximum in the deck, the sign-off run of commit da1bc1d printed -0.180720 %, -0.068077 % and -0.377751 % for it at tt, ss_hot and ff_cold, which makes it the worst cell at every corner and the row 0.3778 % at ff_cold. Its error is the gate current of its two devices, about 0.36 nA each at tt, which the 0.394 uA reference current feeds. At ff and 85 C, a crossing outside the sign-off corners, that current makes mirror_maximum fail the 1 % row. tests/python/test_mirror_bench.py probes that current on the schematic netlist, where it gives -0.180919 % by hand against -0.180914 % printed. You can repeat the run with the same command, which leaves each corner's deck, cells.spice, run.log and post.log under build/signoff/primitives.sim.mirror/spec.
 
 The test tests/python/test_mirror_extracted.py compares mirror_large's tt figure with a hand calculation. It pushes each finger's current through the extracted wiring alone, which raises the reference fingers' sources by 178.4 uV on average and the output fingers' by 168.3 uV, and lowers their drains by 158.4 uV and 180.3 uV. With the output device's operating point, the change of each device's current, -((gm + gmb + gds) dV_s - gds dV_d) / I_D, gives a ratio error of +0.01286 % against the printed +0.01281 %, and -0.0299 %, of the wrong sign, with source and drain exchanged.
 
