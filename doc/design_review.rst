@@ -625,5 +625,5 @@ The review of the tiler and the input repairs built designs at the top of each a
    * - W11
      - Found later: mirror_maximum fails mirror_ratio_error at ff and 85 C through its gate current. At low vgr the extracted stage fails stage_gain_loss, as source-trunk capacitance bypasses mr.
      - serious
-     - None yet. Both stand in the README.
+     - None yet, neither condition is benched.
      - study:crossings (mirror), none (stage).
