@@ -120,7 +120,8 @@ def violations(path, process, folder, report):
     if process.returncode not in (0, 1):
         pytest.fail(f"the DRC run exited with {process.returncode}: {output[-600:]}")
     databases = list(folder.glob("*_full.lyrdb"))
-    assert len(databases) == 1, f"the DRC run left {len(databases)} report databases in {folder}"
+    assert len(databases) == 1, \
+        f"the DRC run left {len(databases)} report databases in {folder}; its output ends: {output[-1500:]}"
     items = ElementTree.parse(databases[0]).getroot().find("items")
     assert items is not None, f"{databases[0].name} has no items section"
     categories = [item.findtext("category").strip("'") for item in items.findall("item")]
