@@ -114,14 +114,14 @@ def violations(path, process, folder, report):
     except subprocess.TimeoutExpired:
         process.kill()
         pytest.fail(f"the DRC run on {path.name} took longer than 600 s")
-    output = path.with_suffix(".out").read_text(errors="replace")
+    ending = path.with_suffix(".out").read_text(errors="replace")[-1500:]
 
     # The deck exits 1 when it finds violations, so its report database decides
     if process.returncode not in (0, 1):
-        pytest.fail(f"the DRC run exited with {process.returncode}: {output[-600:]}")
+        pytest.fail(f"the DRC run exited with {process.returncode}; its output ends: {ending}")
     databases = list(folder.glob("*_full.lyrdb"))
     assert len(databases) == 1, \
-        f"the DRC run left {len(databases)} report databases in {folder}; its output ends: {output[-1500:]}"
+        f"the DRC run left {len(databases)} report databases in {folder}; its output ends: {ending}"
     items = ElementTree.parse(databases[0]).getroot().find("items")
     assert items is not None, f"{databases[0].name} has no items section"
     categories = [item.findtext("category").strip("'") for item in items.findall("item")]
